@@ -1,0 +1,63 @@
+# =============================================================================
+# Makefile -- build, lock run and sign-off of jujumerge
+# =============================================================================
+
+CELLS     := bias pfd cpump lpf vcobias vco_core d2s clksel tspcdiv engen ormerge clkbuf
+XSCHEMRC   = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON    ?= python3
+
+.PHONY: all netlists lock test unit signoff pending tools clean
+
+all: netlists
+
+# -----------------------------------------------------------------------------
+# Tool checks
+# -----------------------------------------------------------------------------
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the sky130A kit is needed)"; exit 2; }
+	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc at $(XSCHEMRC) (is PDK_ROOT right?)"; exit 2; }
+	@for tool in xschem ngspice signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 2; }; \
+	done
+	@mkdir -p $(HOME)/.xschem
+
+# -----------------------------------------------------------------------------
+# Leaf-cell netlists from xschem
+# -----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | tools
+	@mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Transistor loop at the typical corner
+# -----------------------------------------------------------------------------
+lock: netlists
+	signoff sim signoff/jujumerge.toml loop --corner tt
+	@mkdir -p doc/plots
+	cp build/signoff/jujumerge.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
+
+# -----------------------------------------------------------------------------
+# Test command: unit tests, sign-off of every configuration, pending list
+# -----------------------------------------------------------------------------
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build
