@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+# =============================================================================
+# loop.py -- closed-loop settling and power of the macro
+# =============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+import plan     # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Run plan
+# -----------------------------------------------------------------------------
+SETTLE_N        = 23
+POWER_N         = 24
+WINDOW          = (0.6, 1.2)
+REF_PERIOD      = 10e-9
+REF_EDGE        = 100e-12
+START_AT        = 10e-9
+PRE_RUN         = 50e-9
+PHASE_STEP      = 1.5e-9
+SETTLE_CYCLES   = 180
+LOCK_CYCLES     = 30
+POWER_CYCLES    = 10
+MAX_STEP        = 10e-12
+RING_RUN        = 40e-9
+RING_SKIP       = 20e-9
+ICP_CODE        = 18
+
+STAND_INS = ("bias", "pfd", "cpump", "lpf", "vco", "divider", "clkbuf")
+LEVELS    = {"vco": "spice/vco.spice", "divider": "spice/divider.spice"}
+VERILOG   = {"divider": ("divider.v", "divider_model")}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Environment and netlists
+# -----------------------------------------------------------------------------
+class Setup:
+    def __init__(self, args):
+        self.header = Path(args.header or os.environ.get("SIGNOFF_HEADER", ""))
+        self.netlist = Path(args.netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+        self.folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
+        self.vdd = float(args.vdd or os.environ.get("SIGNOFF_VDD", "nan"))
+        self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+        self.stand_ins = set(args.stand_in.split(",")) if args.stand_in else set()
+        for name, path in (("header", self.header), ("netlist", self.netlist)):
+            if not path.is_file():
+                raise SimulationError(f"the {name} file {path} is missing")
+        if not self.folder.is_dir():
+            raise SimulationError(f"the run folder {self.folder} is missing")
+        if not np.isfinite(self.vdd):
+            raise SimulationError("the supply is not set")
+        unknown = self.stand_ins - set(STAND_INS)
+        if unknown:
+            raise SimulationError(f"no stand-in for {sorted(unknown)}")
+        self.cells = self.folder / "loop_cells.spice"
+        self.cells.write_text(self._cells())
+        self._compile()
+
+    def _cells(self):
+        text = self.netlist.read_text()
+        for name in self.stand_ins - set(LEVELS):
+            text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
+        lines = [text]
+        for name in sorted(self.stand_ins - set(LEVELS)):
+            lines.append(f".include {ROOT / 'model/behave' / (name + '.spice')}")
+        for name, level in LEVELS.items():
+            source = ROOT / "model/behave" / f"{name}.spice" if name in self.stand_ins else ROOT / level
+            lines.append(f".include {source}")
+        lines.append(f".include {ROOT / 'spice/jujumerge.spice'}")
+        return "\n".join(lines) + "\n"
+
+    def _compile(self):
+        for name in self.stand_ins & set(VERILOG):
+            source, target = VERILOG[name]
+            result = subprocess.run(["iverilog", "-g2012", "-o", str(self.folder / target),
+                                     str(ROOT / "model/behave" / source)],
+                                    capture_output=True, text=True)
+            if result.returncode:
+                raise SimulationError(f"iverilog failed on {source}: {result.stderr}")
+
+
+def run_deck(setup, name, body):
+    """Write a deck, run ngspice in the run folder and return its log."""
+    deck = setup.folder / f"{name}.cir"
+    log = setup.folder / f"{name}.log"
+    deck.write_text(f"* {name}\n.include {setup.header}\n.include {setup.cells}\n"
+                    f".param vdd={setup.vdd}\n{body}\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = log.read_text()
+    if result.returncode or re.search(r"(?im)^\s*error|simulation interrupted|"
+                                      r"timestep too small|singular matrix", text):
+        raise SimulationError(f"ngspice failed on {deck.name}, see {log}")
+    return text
+
+
+def bus(name, value, width):
+    bits = plan.to_bits(value, width)
+    return [(f"{name}[{width - 1 - i}]", bit) for i, bit in enumerate(bits)]
+
+
+def controls(channel, band, icp):
+    """Static control inputs of the macro as (net, level) pairs."""
+    pairs = [("en", 1)]
+    pairs += bus("n", channel.n, 5) + bus("sel1", channel.sel1, 2) + bus("sel2", channel.sel2, 2)
+    pairs += bus("k1", channel.k1, 5) + bus("k2", channel.k2, 5)
+    pairs += bus("band", band, 4) + bus("icp", icp, 5)
+    return pairs
+
+
+def drivers(pairs):
+    lines = []
+    for net, level in pairs:
+        label = re.sub(r"\W", "_", net)
+        lines.append(f"v_{label} d_{label} 0 {{{level}*vdd}}")
+        lines.append(f"r_{label} d_{label} {net} 1k")
+    return lines
+
+
+def step(name, net, at):
+    label = re.sub(r"\W", "_", net)
+    return [f"v_{label} d_{label} 0 pwl(0 0 {at:.4e} 0 {at + REF_EDGE:.4e} {{vdd}})",
+            f"r_{label} d_{label} {net} 1k"]
+
+
+def fall(name, net, at):
+    label = re.sub(r"\W", "_", net)
+    return [f"v_{label} d_{label} 0 pwl(0 {{vdd}} {at:.4e} {{vdd}} {at + REF_EDGE:.4e} 0)",
+            f"r_{label} d_{label} {net} 1k"]
+
+
+MACRO_PORTS = ("vdd 0 ref clk_out fb en preset pump_en pfd_rst div_start "
+               "n[4] n[3] n[2] n[1] n[0] sel1[1] sel1[0] sel2[1] sel2[0] "
+               "k1[4] k1[3] k1[2] k1[1] k1[0] k2[4] k2[3] k2[2] k2[1] k2[0] "
+               "band[3] band[2] band[1] band[0] icp[4] icp[3] icp[2] icp[1] icp[0]")
+
+
+# -----------------------------------------------------------------------------
+# Ring calibration: band and vctrl for a target
+# -----------------------------------------------------------------------------
+def ring_frequencies(setup, points, tag):
+    """Ring frequency for each (band, vctrl) point, one ngspice call."""
+    params = [".param band_code=0", ".param vtune=0.9"]
+    body = params + [
+        "vdd vdd 0 {vdd}",
+        "v_en d_en 0 {vdd}",
+        "r_en d_en en 1k",
+        "vtune d_tune 0 {vtune}",
+        "rtune d_tune vctrl 1k",
+        "ctune vctrl 0 10p",
+    ]
+    for bit in range(4):
+        body += [f"v_band{bit} d_band{bit} 0 {{vdd*floor(band_code/{2 ** bit})"
+                 f"-2*vdd*floor(band_code/{2 ** (bit + 1)})}}",
+                 f"r_band{bit} d_band{bit} band[{bit}] 1k"]
+    body += [
+        "xbias vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5 bias",
+        "rcp ib_cp 0 20k",
+        "xvco vdd 0 en vctrl band[3] band[2] band[1] band[0] ib_vco ib0 ib1 ib2 ib3 ib4 ib5"
+        " tap0 tap1 tap2 clk vco",
+        "ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f",
+        ".control",
+        "set num_threads=1",
+    ]
+    for number, (band, vtune) in enumerate(points):
+        body += [
+            f"alterparam band_code={band}",
+            f"alterparam vtune={vtune:.5f}",
+            "reset",
+            f"tran 5p {RING_RUN:.3e} 0 20p",
+            f"meas tran first_{number} when v(tap0)={{vdd/2}} rise=1 td={RING_SKIP:.3e}",
+            f"meas tran tenth_{number} when v(tap0)={{vdd/2}} rise=11 td={RING_SKIP:.3e}",
+            f"echo ring point {number} period $&tenth_{number} $&first_{number}",
+            "destroy all",
+        ]
+    body += [".endc"]
+    text = run_deck(setup, f"ring_{tag}", "\n".join(body))
+
+    result = []
+    for number, (band, vtune) in enumerate(points):
+        match = re.search(rf"(?m)^ring point {number} period (\S+) (\S+)$", text)
+        if not match:
+            raise SimulationError(f"ring point {number} gave no period")
+        tenth, first = (float(value) for value in match.groups())
+        if not (tenth > first > 0):
+            raise SimulationError(f"ring point {number} did not oscillate")
+        result.append(10.0 / (tenth - first))
+    return result
+
+
+def calibrate(setup, target_hz, tag):
+    """Band the search would choose at vdd/2 and the vctrl that hits the target."""
+    middle = setup.vdd / 2
+    centre = ring_frequencies(setup, [(band, middle) for band in range(16)], f"{tag}_bands")
+    band = int(np.argmin([abs(np.log(f / target_hz)) for f in centre]))
+
+    low, high = WINDOW
+    ends = ring_frequencies(setup, [(band, low), (band, high)], f"{tag}_ends")
+    if not ends[0] <= target_hz <= ends[1]:
+        raise SimulationError(f"band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz "
+                              f"and misses {target_hz / 1e6:.1f} MHz")
+
+    points = [(low, ends[0]), (middle, centre[band]), (high, ends[1])]
+    points.sort(key=lambda point: point[1])
+    vtune = float(np.interp(target_hz, [p[1] for p in points], [p[0] for p in points]))
+    for attempt in range(3):
+        f = ring_frequencies(setup, [(band, vtune)], f"{tag}_fit{attempt}")[0]
+        points.append((vtune, f))
+        points.sort(key=lambda point: point[1])
+        if abs(f / target_hz - 1) < 2e-4:
+            break
+        vtune = float(np.interp(target_hz, [p[1] for p in points], [p[0] for p in points]))
+    gain = (ends[1] - ends[0]) / (high - low)
+    print(f"calibration {tag}: band {band}, vctrl {vtune:.4f} V, ring {f / 1e6:.2f} MHz, "
+          f"gain over W {gain / 1e6:.0f} MHz/V")
+    return band, vtune, gain
+
+
+# -----------------------------------------------------------------------------
+# Macro runs
+# -----------------------------------------------------------------------------
+def macro_deck(channel, band, vtune, ref_first, release, stop, saves):
+    body = [
+        "vdd vdd 0 {vdd}",
+        f"v_ref d_ref 0 pulse(0 {{vdd}} {ref_first - REF_EDGE / 2:.5e} {REF_EDGE:.3e} "
+        f"{REF_EDGE:.3e} {REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        "r_ref d_ref ref 100",
+    ]
+    body += drivers(controls(channel, band, ICP_CODE) + [("preset", 0)])
+    body += step("div_start", "div_start", START_AT)
+    body += fall("pfd_rst", "pfd_rst", release)
+    body += step("pump_en", "pump_en", release)
+    body += [
+        f"xjm {MACRO_PORTS} jujumerge",
+        "cload clk_out 0 100f",
+        f".ic v(xjm.vctrl)={vtune:.5f} v(xjm.vc1)={vtune:.5f}",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+        f"tran 2p {stop:.5e} 0 {MAX_STEP:.3e}",
+    ]
+    return body
+
+
+def first_fb_edges(setup, channel, band, vtune, tag):
+    """Feedback edges of the divider with the pump off, and the run's wall time."""
+    body = macro_deck(channel, band, vtune, ref_first=PRE_RUN * 2, release=PRE_RUN * 2,
+                      stop=PRE_RUN, saves=["v(fb)", "v(ref)"])
+    body += [f"wrdata {tag}_pre.txt v(fb)", ".endc"]
+    began = time.monotonic()
+    run_deck(setup, f"{tag}_pre", "\n".join(body))
+    seconds = time.monotonic() - began
+    t, vectors = measure.read_wrdata(setup.folder / f"{tag}_pre.txt", ["fb"])
+    edges = measure.crossings(t, vectors["fb"], setup.vdd / 2, "rise")
+    if edges.size < 2:
+        raise SimulationError(f"{tag}: the divider gave {edges.size} edges in {PRE_RUN * 1e9:.0f} ns")
+    print(f"window {tag}: {PRE_RUN * 1e9:.0f} ns of the whole macro in {seconds:.1f} s, "
+          f"first feedback edges at {', '.join(f'{e * 1e9:.3f}' for e in edges[:3])} ns")
+    return edges, seconds
+
+
+def settle(setup):
+    channel = plan.channel(SETTLE_N)
+    band, vtune, gain = calibrate(setup, channel.f_out_hz, "settle")
+    edges, window_seconds = first_fb_edges(setup, channel, band, vtune, "settle")
+
+    ref_first = edges[1] - PHASE_STEP
+    release = ref_first - 3e-9
+    stop = ref_first + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 2
+    body = macro_deck(channel, band, vtune, ref_first, release, stop,
+                      saves=["v(fb)", "v(ref)", "v(xjm.vctrl)"])
+    body += ["wrdata settle.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
+    began = time.monotonic()
+    run_deck(setup, "settle", "\n".join(body))
+    seconds = time.monotonic() - began
+
+    t, vectors = measure.read_wrdata(setup.folder / "settle.txt", ["ref", "fb", "vctrl"])
+    level = setup.vdd / 2
+    ref_edges = measure.crossings(t, vectors["ref"], level, "rise")
+    fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
+    ref_edges = ref_edges[ref_edges > release]
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    if errors.size < SETTLE_CYCLES - 2:
+        raise SimulationError(f"settling run gave {errors.size} phase errors")
+    if abs(errors[0]) < 1e-9:
+        raise SimulationError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
+
+    spread = measure.lock_spread(errors, LOCK_CYCLES)
+    offset = measure.static_error(errors, LOCK_CYCLES)
+    print(f"settling run: N = {SETTLE_N}, band {band}, preset vctrl {vtune:.4f} V, "
+          f"initial error {errors[0] * 1e12:.0f} ps, {errors.size} cycles in {seconds:.0f} s")
+    print(f"lock_ps = {spread * 1e12:.3f}")
+    print(f"phase_error_ps = {offset * 1e12:.3f}")
+    plot(setup, t, vectors["vctrl"], ref_edges, errors)
+    return window_seconds
+
+
+def power(setup):
+    channel = plan.channel(POWER_N)
+    band, vtune, gain = calibrate(setup, channel.f_out_hz, "power")
+    edges, _ = first_fb_edges(setup, channel, band, vtune, "power")
+
+    ref_first = edges[1]
+    release = ref_first - 3e-9
+    begin = ref_first
+    stop = ref_first + POWER_CYCLES * REF_PERIOD
+    body = macro_deck(channel, band, vtune, ref_first, release, stop,
+                      saves=["v(fb)", "v(ref)", "i(vdd)"])
+    body += [f"meas tran supply avg i(vdd) from={begin:.5e} to={stop:.5e}",
+             "echo supply current $&supply",
+             "wrdata power.txt v(ref) v(fb)", ".endc"]
+    text = run_deck(setup, "power", "\n".join(body))
+    match = re.search(r"(?m)^supply current (\S+)$", text)
+    if not match:
+        raise SimulationError("the power run gave no supply current")
+    milliwatts = -float(match.group(1)) * setup.vdd * 1e3
+    if not milliwatts > 0:
+        raise SimulationError(f"supply power {milliwatts} mW is not positive")
+
+    t, vectors = measure.read_wrdata(setup.folder / "power.txt", ["ref", "fb"])
+    ref_edges = measure.crossings(t, vectors["ref"], setup.vdd / 2, "rise")
+    fb_edges = measure.crossings(t, vectors["fb"], setup.vdd / 2, "rise")
+    errors = measure.phase_errors(ref_edges[ref_edges > release], fb_edges)
+    print(f"power run: N = {POWER_N}, band {band}, vctrl {vtune:.4f} V, "
+          f"{errors.size} cycles, phase error from {errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
+    print(f"power_mw = {milliwatts:.3f}")
+
+
+# -----------------------------------------------------------------------------
+# Plot
+# -----------------------------------------------------------------------------
+def plot(setup, t, vctrl, ref_edges, errors):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot(ref_edges[:errors.size] * 1e6, errors * 1e12, ".", markersize=2)
+    top.set_ylabel("phase error (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(t[::20] * 1e6, vctrl[::20], linewidth=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True, alpha=0.3)
+    stand_ins = ", ".join(sorted(setup.stand_ins)) or "none"
+    figure.suptitle(f"Settling at N = {SETTLE_N}, corner {setup.corner}, schematic "
+                    f"(stand-ins: {stand_ins})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(setup.folder / "lock.png", dpi=90)
+    plt.close(figure)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="closed-loop runs of the macro")
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
+    parser.add_argument("--folder")
+    parser.add_argument("--vdd")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--stand-in", default="",
+                        help="comma-separated blocks replaced by their model/behave stand-ins")
+    parser.add_argument("--only", choices=("settle", "power"))
+    args = parser.parse_args()
+    try:
+        setup = Setup(args)
+        if args.only != "power":
+            settle(setup)
+        if args.only != "settle":
+            power(setup)
+    except (SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+# =============================================================================
+# loopfilter.py -- linear loop gain, bandwidth and phase margin
+# =============================================================================
+"""Continuous-time loop of jujumerge.
+
+G(s) = Icp * Kvco * 3 * Z(s) / (2 pi N s), Kvco in rad/s/V, with
+Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))) and the
+detector's half-period delay exp(-s T_ref / 2).  The bandwidth is the
+closed-loop -3 dB frequency of the reference-to-output phase transfer.
+"""
+
+import numpy as np
+
+F_REF = 100e6
+MERGE_PHASES = 3
+
+
+def impedance(s, r, c1, c2):
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True):
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    kvco = 2 * np.pi * kvco_hz
+    gain = icp * kvco * MERGE_PHASES * impedance(s, r, c1, c2) / (2 * np.pi * n * s)
+    if delay:
+        gain = gain * np.exp(-s / (2 * F_REF))
+    return gain
+
+
+def closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True):
+    gain = open_loop(f, icp, kvco_hz, n, r, c1, c2, delay)
+    return gain / (1 + gain)
+
+
+def _grid():
+    return np.logspace(3, 8.5, 40001)
+
+
+def crossover(icp, kvco_hz, n, r, c1, c2, delay=True):
+    f = _grid()
+    magnitude = np.abs(open_loop(f, icp, kvco_hz, n, r, c1, c2, delay))
+    above = np.nonzero(magnitude >= 1)[0]
+    if len(above) == 0 or above[-1] + 1 >= len(f):
+        raise ValueError("open-loop gain never crosses unity in the grid")
+    i = above[-1]
+    return float(np.interp(0.0, [-np.log(magnitude[i]), -np.log(magnitude[i + 1])], [f[i], f[i + 1]]))
+
+
+def phase_margin(icp, kvco_hz, n, r, c1, c2, delay=True):
+    fc = crossover(icp, kvco_hz, n, r, c1, c2, delay)
+    return float(180 + np.degrees(np.angle(open_loop(fc, icp, kvco_hz, n, r, c1, c2, delay))))
+
+
+def bandwidth(icp, kvco_hz, n, r, c1, c2, delay=True):
+    f = _grid()
+    magnitude = np.abs(closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay))
+    below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError("closed loop has no -3 dB point in the grid")
+    i = below[0]
+    level = 1 / np.sqrt(2)
+    return float(np.interp(level, [magnitude[i], magnitude[i - 1]], [f[i], f[i - 1]]))
+
+
+def peaking_db(icp, kvco_hz, n, r, c1, c2, delay=True):
+    magnitude = np.abs(closed_loop(_grid(), icp, kvco_hz, n, r, c1, c2, delay))
+    return float(20 * np.log10(magnitude.max()))
+
+
+if __name__ == "__main__":
+    values = dict(icp=45e-6, kvco_hz=400e6, n=24, r=4e3, c1=110e-12, c2=8.5e-12)
+    print("crossover %.3f MHz" % (crossover(**values) / 1e6))
+    print("bandwidth %.3f MHz" % (bandwidth(**values) / 1e6))
+    print("phase margin %.1f deg" % phase_margin(**values))
+    print("peaking %.2f dB" % peaking_db(**values))
