@@ -46,7 +46,12 @@ lock: netlists
 # -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list
 # -----------------------------------------------------------------------------
-test: unit signoff pending
+test: netlists
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

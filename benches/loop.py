@@ -4,20 +4,16 @@
 # =============================================================================
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-
-import measure  # noqa: E402
-import plan     # noqa: E402
+import benchlib
+from benchlib import ROOT, BenchError, figure, note
+from model import measure, plan
 
 # -----------------------------------------------------------------------------
 # Run plan
@@ -29,45 +25,36 @@ REF_PERIOD      = 10e-9
 REF_EDGE        = 100e-12
 START_AT        = 10e-9
 PRE_RUN         = 50e-9
-PHASE_STEP      = 1.5e-9
-SETTLE_CYCLES   = 180
+PHASE_STEP      = 1.2e-9
+SETTLE_CYCLES   = 150
 LOCK_CYCLES     = 30
 POWER_CYCLES    = 10
-MAX_STEP        = 10e-12
+MAX_STEP        = 25e-12
 RING_RUN        = 40e-9
-RING_SKIP       = 20e-9
+RING_SKIP       = 12e-9
 ICP_CODE        = 18
+OPTIONS         = ".option method=trap"
 
 STAND_INS = ("bias", "pfd", "cpump", "lpf", "vco", "divider", "clkbuf")
 LEVELS    = {"vco": "spice/vco.spice", "divider": "spice/divider.spice"}
 VERILOG   = {"divider": ("divider.v", "divider_model")}
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # -----------------------------------------------------------------------------
 # Environment and netlists
 # -----------------------------------------------------------------------------
 class Setup:
-    def __init__(self, args):
-        self.header = Path(args.header or os.environ.get("SIGNOFF_HEADER", ""))
-        self.netlist = Path(args.netlist or os.environ.get("SIGNOFF_NETLIST", ""))
-        self.folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
-        self.vdd = float(args.vdd or os.environ.get("SIGNOFF_VDD", "nan"))
-        self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-        self.stand_ins = set(args.stand_in.split(",")) if args.stand_in else set()
-        for name, path in (("header", self.header), ("netlist", self.netlist)):
-            if not path.is_file():
-                raise SimulationError(f"the {name} file {path} is missing")
-        if not self.folder.is_dir():
-            raise SimulationError(f"the run folder {self.folder} is missing")
-        if not np.isfinite(self.vdd):
-            raise SimulationError("the supply is not set")
+    def __init__(self, stand_ins):
+        env = benchlib.signoff_environment()
+        self.header = env.header
+        self.netlist = env.netlist
+        self.folder = env.folder
+        self.vdd = env.vdd
+        self.corner = env.corner
+        self.stand_ins = set(stand_ins)
         unknown = self.stand_ins - set(STAND_INS)
         if unknown:
-            raise SimulationError(f"no stand-in for {sorted(unknown)}")
+            raise BenchError(f"no stand-in for {sorted(unknown)}")
         self.cells = self.folder / "loop_cells.spice"
         self.cells.write_text(self._cells())
         self._compile()
@@ -92,23 +79,15 @@ class Setup:
                                      str(ROOT / "model/behave" / source)],
                                     capture_output=True, text=True)
             if result.returncode:
-                raise SimulationError(f"iverilog failed on {source}: {result.stderr}")
+                raise BenchError(f"iverilog failed on {source}: {result.stderr}")
 
 
 def run_deck(setup, name, body):
     """Write a deck, run ngspice in the run folder and return its log."""
-    deck = setup.folder / f"{name}.cir"
-    log = setup.folder / f"{name}.log"
-    deck.write_text(f"* {name}\n.include {setup.header}\n.include {setup.cells}\n"
-                    f".param vdd={setup.vdd}\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    text = log.read_text()
-    if result.returncode or re.search(r"(?im)^\s*error|simulation interrupted|"
-                                      r"timestep too small|singular matrix", text):
-        raise SimulationError(f"ngspice failed on {deck.name}, see {log}")
-    return text
+    text = (f"* {name}\n.include {setup.header}\n.include {setup.cells}\n"
+            f".param vdd={setup.vdd}\n{body}\n.end\n")
+    output, _ = benchlib.run_ngspice(setup.folder / f"{name}.cir", text)
+    return output
 
 
 def bus(name, value, width):
@@ -155,6 +134,13 @@ MACRO_PORTS = ("vdd 0 ref clk_out fb en preset pump_en pfd_rst div_start "
 # -----------------------------------------------------------------------------
 # Ring calibration: band and vctrl for a target
 # -----------------------------------------------------------------------------
+def kick(setup, instance):
+    """Initial condition that starts the transistor ring in one mode."""
+    if "vco" in setup.stand_ins:
+        return ""
+    return f".ic v({instance}.s0p)={setup.vdd:.3f} v({instance}.s0n)={setup.vdd - 0.6:.3f}"
+
+
 def ring_frequencies(setup, points, tag):
     """Ring frequency for each (band, vctrl) point, one ngspice call."""
     params = [".param band_code=0", ".param vtune=0.9"]
@@ -176,6 +162,7 @@ def ring_frequencies(setup, points, tag):
         "xvco vdd 0 en vctrl band[3] band[2] band[1] band[0] ib_vco ib0 ib1 ib2 ib3 ib4 ib5"
         " tap0 tap1 tap2 clk vco",
         "ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f",
+        kick(setup, "xvco"),
         ".control",
         "set num_threads=1",
     ]
@@ -197,24 +184,37 @@ def ring_frequencies(setup, points, tag):
     for number, (band, vtune) in enumerate(points):
         match = re.search(rf"(?m)^ring point {number} period (\S+) (\S+)$", text)
         if not match:
-            raise SimulationError(f"ring point {number} gave no period")
+            raise BenchError(f"ring point {number} gave no period")
         tenth, first = (float(value) for value in match.groups())
         if not (tenth > first > 0):
-            raise SimulationError(f"ring point {number} did not oscillate")
+            raise BenchError(f"ring point {number} did not oscillate")
         result.append(10.0 / (tenth - first))
     return result
 
 
 def calibrate(setup, target_hz, tag):
-    """Band the search would choose at vdd/2 and the vctrl that hits the target."""
+    """Band that a binary search picks at vdd/2, and the vctrl that hits the target."""
     middle = setup.vdd / 2
-    centre = ring_frequencies(setup, [(band, middle) for band in range(16)], f"{tag}_bands")
-    band = int(np.argmin([abs(np.log(f / target_hz)) for f in centre]))
+    centre = {}
+
+    def measured(band):
+        if band not in centre:
+            centre[band] = ring_frequencies(setup, [(band, middle)], f"{tag}_band{band}")[0]
+        return centre[band]
+
+    fast, slow = 0, 15
+    while slow - fast > 1:
+        band = (fast + slow) // 2
+        if measured(band) > target_hz:
+            fast = band
+        else:
+            slow = band
+    band = min((fast, slow), key=lambda b: abs(np.log(measured(b) / target_hz)))
 
     low, high = WINDOW
     ends = ring_frequencies(setup, [(band, low), (band, high)], f"{tag}_ends")
     if not ends[0] <= target_hz <= ends[1]:
-        raise SimulationError(f"band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz "
+        raise BenchError(f"band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz "
                               f"and misses {target_hz / 1e6:.1f} MHz")
 
     points = [(low, ends[0]), (middle, centre[band]), (high, ends[1])]
@@ -228,7 +228,7 @@ def calibrate(setup, target_hz, tag):
             break
         vtune = float(np.interp(target_hz, [p[1] for p in points], [p[0] for p in points]))
     gain = (ends[1] - ends[0]) / (high - low)
-    print(f"calibration {tag}: band {band}, vctrl {vtune:.4f} V, ring {f / 1e6:.2f} MHz, "
+    note(f"calibration {tag}: band {band}, vctrl {vtune:.4f} V, ring {f / 1e6:.2f} MHz, "
           f"gain over W {gain / 1e6:.0f} MHz/V")
     return band, vtune, gain
 
@@ -236,7 +236,7 @@ def calibrate(setup, target_hz, tag):
 # -----------------------------------------------------------------------------
 # Macro runs
 # -----------------------------------------------------------------------------
-def macro_deck(channel, band, vtune, ref_first, release, stop, saves):
+def macro_deck(setup, channel, band, vtune, ref_first, release, stop, saves):
     body = [
         "vdd vdd 0 {vdd}",
         f"v_ref d_ref 0 pulse(0 {{vdd}} {ref_first - REF_EDGE / 2:.5e} {REF_EDGE:.3e} "
@@ -251,9 +251,11 @@ def macro_deck(channel, band, vtune, ref_first, release, stop, saves):
         f"xjm {MACRO_PORTS} jujumerge",
         "cload clk_out 0 100f",
         f".ic v(xjm.vctrl)={vtune:.5f} v(xjm.vc1)={vtune:.5f}",
-        ".option method=trap",
+        kick(setup, "xjm.xvco"),
+        OPTIONS,
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
         "save " + " ".join(saves),
         f"tran 2p {stop:.5e} 0 {MAX_STEP:.3e}",
     ]
@@ -262,7 +264,7 @@ def macro_deck(channel, band, vtune, ref_first, release, stop, saves):
 
 def first_fb_edges(setup, channel, band, vtune, tag):
     """Feedback edges of the divider with the pump off, and the run's wall time."""
-    body = macro_deck(channel, band, vtune, ref_first=PRE_RUN * 2, release=PRE_RUN * 2,
+    body = macro_deck(setup, channel, band, vtune, ref_first=PRE_RUN * 2, release=PRE_RUN * 2,
                       stop=PRE_RUN, saves=["v(fb)", "v(ref)"])
     body += [f"wrdata {tag}_pre.txt v(fb)", ".endc"]
     began = time.monotonic()
@@ -271,8 +273,8 @@ def first_fb_edges(setup, channel, band, vtune, tag):
     t, vectors = measure.read_wrdata(setup.folder / f"{tag}_pre.txt", ["fb"])
     edges = measure.crossings(t, vectors["fb"], setup.vdd / 2, "rise")
     if edges.size < 2:
-        raise SimulationError(f"{tag}: the divider gave {edges.size} edges in {PRE_RUN * 1e9:.0f} ns")
-    print(f"window {tag}: {PRE_RUN * 1e9:.0f} ns of the whole macro in {seconds:.1f} s, "
+        raise BenchError(f"{tag}: the divider gave {edges.size} edges in {PRE_RUN * 1e9:.0f} ns")
+    note(f"window {tag}: {PRE_RUN * 1e9:.0f} ns of the whole macro in {seconds:.1f} s, "
           f"first feedback edges at {', '.join(f'{e * 1e9:.3f}' for e in edges[:3])} ns")
     return edges, seconds
 
@@ -285,7 +287,7 @@ def settle(setup):
     ref_first = edges[1] - PHASE_STEP
     release = ref_first - 3e-9
     stop = ref_first + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 2
-    body = macro_deck(channel, band, vtune, ref_first, release, stop,
+    body = macro_deck(setup, channel, band, vtune, ref_first, release, stop,
                       saves=["v(fb)", "v(ref)", "v(xjm.vctrl)"])
     body += ["wrdata settle.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
     began = time.monotonic()
@@ -299,16 +301,16 @@ def settle(setup):
     ref_edges = ref_edges[ref_edges > release]
     errors = measure.phase_errors(ref_edges, fb_edges)
     if errors.size < SETTLE_CYCLES - 2:
-        raise SimulationError(f"settling run gave {errors.size} phase errors")
+        raise BenchError(f"settling run gave {errors.size} phase errors")
     if abs(errors[0]) < 1e-9:
-        raise SimulationError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
+        raise BenchError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
 
     spread = measure.lock_spread(errors, LOCK_CYCLES)
     offset = measure.static_error(errors, LOCK_CYCLES)
-    print(f"settling run: N = {SETTLE_N}, band {band}, preset vctrl {vtune:.4f} V, "
+    note(f"settling run: N {SETTLE_N}, band {band}, preset vctrl {vtune:.4f} V, "
           f"initial error {errors[0] * 1e12:.0f} ps, {errors.size} cycles in {seconds:.0f} s")
-    print(f"lock_ps = {spread * 1e12:.3f}")
-    print(f"phase_error_ps = {offset * 1e12:.3f}")
+    figure("lock_ps", spread * 1e12)
+    figure("phase_error_ps", offset * 1e12)
     plot(setup, t, vectors["vctrl"], ref_edges, errors)
     return window_seconds
 
@@ -322,7 +324,7 @@ def power(setup):
     release = ref_first - 3e-9
     begin = ref_first
     stop = ref_first + POWER_CYCLES * REF_PERIOD
-    body = macro_deck(channel, band, vtune, ref_first, release, stop,
+    body = macro_deck(setup, channel, band, vtune, ref_first, release, stop,
                       saves=["v(fb)", "v(ref)", "i(vdd)"])
     body += [f"meas tran supply avg i(vdd) from={begin:.5e} to={stop:.5e}",
              "echo supply current $&supply",
@@ -330,18 +332,18 @@ def power(setup):
     text = run_deck(setup, "power", "\n".join(body))
     match = re.search(r"(?m)^supply current (\S+)$", text)
     if not match:
-        raise SimulationError("the power run gave no supply current")
+        raise BenchError("the power run gave no supply current")
     milliwatts = -float(match.group(1)) * setup.vdd * 1e3
     if not milliwatts > 0:
-        raise SimulationError(f"supply power {milliwatts} mW is not positive")
+        raise BenchError(f"supply power {milliwatts} mW is not positive")
 
     t, vectors = measure.read_wrdata(setup.folder / "power.txt", ["ref", "fb"])
     ref_edges = measure.crossings(t, vectors["ref"], setup.vdd / 2, "rise")
     fb_edges = measure.crossings(t, vectors["fb"], setup.vdd / 2, "rise")
     errors = measure.phase_errors(ref_edges[ref_edges > release], fb_edges)
-    print(f"power run: N = {POWER_N}, band {band}, vctrl {vtune:.4f} V, "
+    note(f"power run: N {POWER_N}, band {band}, vctrl {vtune:.4f} V, "
           f"{errors.size} cycles, phase error from {errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
-    print(f"power_mw = {milliwatts:.3f}")
+    figure("power_mw", milliwatts)
 
 
 # -----------------------------------------------------------------------------
@@ -352,7 +354,7 @@ def plot(setup, t, vctrl, ref_edges, errors):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    canvas, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(ref_edges[:errors.size] * 1e6, errors * 1e12, ".", markersize=2)
     top.set_ylabel("phase error (ps)")
     top.grid(True, alpha=0.3)
@@ -361,11 +363,11 @@ def plot(setup, t, vctrl, ref_edges, errors):
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
     stand_ins = ", ".join(sorted(setup.stand_ins)) or "none"
-    figure.suptitle(f"Settling at N = {SETTLE_N}, corner {setup.corner}, schematic "
+    canvas.suptitle(f"Settling at N = {SETTLE_N}, corner {setup.corner}, schematic "
                     f"(stand-ins: {stand_ins})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(setup.folder / "lock.png", dpi=90)
-    plt.close(figure)
+    canvas.tight_layout()
+    canvas.savefig(setup.folder / "lock.png", dpi=90)
+    plt.close(canvas)
 
 
 # -----------------------------------------------------------------------------
@@ -373,23 +375,18 @@ def plot(setup, t, vctrl, ref_edges, errors):
 # -----------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description="closed-loop runs of the macro")
-    parser.add_argument("--header")
-    parser.add_argument("--netlist")
-    parser.add_argument("--folder")
-    parser.add_argument("--vdd")
-    parser.add_argument("--corner", default="tt")
     parser.add_argument("--stand-in", default="",
                         help="comma-separated blocks replaced by their model/behave stand-ins")
     parser.add_argument("--only", choices=("settle", "power"))
     args = parser.parse_args()
     try:
-        setup = Setup(args)
+        setup = Setup(filter(None, args.stand_in.split(",")))
         if args.only != "power":
             settle(setup)
         if args.only != "settle":
             power(setup)
-    except (SimulationError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+    except (BenchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
     return 0
 

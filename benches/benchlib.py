@@ -1,0 +1,202 @@
+# =============================================================================
+# benchlib.py -- shared helpers of the command benches
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+# Wire load of a net between blocks, 50 um of metal at 0.2 fF/um
+WIRE_CAP = "10f"
+
+FAILURES = re.compile(
+    r"^\s*error\b|fatal|timestep too small|simulation\(s\) aborted"
+    r"|singular matrix|no such vector|could not find|unknown subckt"
+    r"|too few parameters|run simulation\(s\) aborted",
+    re.IGNORECASE | re.MULTILINE)
+
+
+# Same start-up as the sign-off's own decks.  Without ngbehavior=hsa, ngspice
+# drops m= on the kit's subcircuit devices (MIM units, switch fingers).
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Sign-off environment
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Signoff:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    temp: float
+    seed: str
+
+    @property
+    def mismatch(self):
+        return self.seed != ""
+
+
+def signoff_environment(environ=None):
+    environ = os.environ if environ is None else environ
+
+    def value(name):
+        text = environ.get(name)
+        if text is None or text.strip() == "":
+            raise BenchError(f"{name} is not set")
+        return text.strip()
+
+    def existing(name, kind):
+        path = Path(value(name))
+        if not (path.is_file() if kind == "file" else path.is_dir()):
+            raise BenchError(f"{name} names no {kind}: {path}")
+        return path
+
+    def number(name):
+        try:
+            result = float(value(name))
+        except ValueError:
+            raise BenchError(f"{name} is not a number") from None
+        if not math.isfinite(result):
+            raise BenchError(f"{name} is not finite")
+        return result
+
+    return Signoff(header=existing("SIGNOFF_HEADER", "file"),
+                   netlist=existing("SIGNOFF_NETLIST", "file"),
+                   folder=existing("SIGNOFF_DIR", "folder"),
+                   corner=value("SIGNOFF_CORNER"),
+                   vdd=number("SIGNOFF_VDD"),
+                   temp=number("SIGNOFF_TEMP"),
+                   seed=environ.get("SIGNOFF_SEED", "").strip())
+
+
+def spice_level(name):
+    path = ROOT / "spice" / name
+    if not path.is_file():
+        raise BenchError(f"spice/{name} is not there")
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def deck_text(title, env, levels, circuit, control):
+    lines = [title,
+             f'.include "{env.header}"',
+             f'.include "{env.netlist}"']
+    lines += [f'.include "{path}"' for path in levels]
+    lines += [".options method=trap", ""]
+    lines += list(circuit)
+    lines += ["", ".control", "set num_threads=1"]
+    lines += list(control)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bus_sources(name, bits, vdd):
+    """DC sources on bus nets name_<bit>, MSB first as bits is ordered."""
+    width = len(bits)
+    return [f"v_{name}_{width - 1 - index} {name}_{width - 1 - index} 0 "
+            f"dc {vdd if bit else 0}" for index, bit in enumerate(bits)]
+
+
+def bus_alters(name, bits, vdd):
+    width = len(bits)
+    return [f"alter v_{name}_{width - 1 - index} dc = {vdd if bit else 0}"
+            for index, bit in enumerate(bits)]
+
+
+def bus_nets(name, width):
+    return " ".join(f"{name}_{bit}" for bit in reversed(range(width)))
+
+
+def diode_load(name, node):
+    """Diode-connected NMOS standing for the consumer of a bias current."""
+    return (f"x{name} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 "
+            "L=2 W=4 nf=2")
+
+
+# -----------------------------------------------------------------------------
+# ngspice
+# -----------------------------------------------------------------------------
+def check_log(text, log):
+    match = FAILURES.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1:
+                    text.find("\n", match.end())]
+        raise BenchError(f"ngspice reports a failure in {log}: "
+                         f"{line.strip()}")
+
+
+def run_ngspice(deck, text):
+    """Writes deck, runs ngspice in its folder and returns the log text."""
+    deck = Path(deck)
+    deck.write_text(text)
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    log = deck.with_suffix(".log")
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name],
+                            cwd=deck.parent, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    seconds = time.monotonic() - started
+    output = log.read_text(errors="replace") if log.is_file() else ""
+    output += result.stdout
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on "
+                         f"{deck.name}, see {log}")
+    check_log(output, log)
+    return output, seconds
+
+
+def read_vectors(path, names):
+    try:
+        return measure.read_wrdata(path, names)
+    except ValueError as error:
+        raise BenchError(f"no result: {error}") from None
+
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+def figure(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    if "=" in text:
+        raise BenchError("a note must not hold '=', it would read as a figure")
+    print(text, flush=True)
+
+
+def main(bench):
+    """Runs bench(env) and turns every failure into a non-zero exit."""
+    try:
+        bench(signoff_environment())
+    except (BenchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,227 @@
+# =============================================================================
+# merge.py -- merged-edge spacing of ring and divider
+# =============================================================================
+
+import time
+
+import numpy as np
+
+from benchlib import (WIRE_CAP, BenchError, bus_alters, bus_nets, bus_sources,
+                      deck_text, diode_load, figure, main, note, read_vectors,
+                      run_ngspice, spice_level)
+from model import measure, plan
+
+NOMINAL_N   = list(range(plan.N_MIN, plan.N_MAX + 1))
+MISMATCH_N  = [16, 17, 22, 23, 24]
+SWEEP_BANDS = [0, 5, 10, 15]
+
+T_SWEEP    = 20e-9
+T_START    = 8e-9
+EDGE       = 80e-12
+MAX_STEP   = 40e-12
+KICK       = 0.4
+SKIP_EDGES = 3
+USED_EDGES = 7
+LATENCY    = 21
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def circuit(env, band, chan, start_at, divider=True):
+    """Bias, ring and divider, with the ring free-running at VDD/2."""
+    vdd = env.vdd
+    lines = [
+        "* supply, enable and control voltage",
+        "vdd vdd 0 {vdd}",
+        "ven en 0 dc {vdd}",
+        f"vvctrl vctrl_source 0 dc {vdd / 2}",
+        "rvctrl vctrl_source vctrl 1k",
+        "",
+        "* bias and its consumers outside this bench",
+        "xbias vdd 0 en ib_cp ib_vco ib_d2s0 ib_d2s1 ib_d2s2 ib_d2s3 "
+        "ib_d2s4 ib_d2s5 bias",
+        diode_load("mcp", "ib_cp"),
+        "",
+        "* ring with its six d2s",
+        "xvco vdd 0 en vctrl band_3 band_2 band_1 band_0 ib_vco ib_d2s0 "
+        "ib_d2s1 ib_d2s2 ib_d2s3 ib_d2s4 ib_d2s5 tap0 tap1 tap2 clk vco",
+    ]
+    nets = ["vctrl", "ib_cp", "ib_vco", "ib_d2s0", "ib_d2s1", "ib_d2s2",
+            "ib_d2s3", "ib_d2s4", "ib_d2s5", "tap0", "tap1", "tap2", "clk"]
+    if divider:
+        lines += [
+            "",
+            "* divider, started by a controller edge",
+            f"vstart start_source 0 pulse(0 {{vdd}} {start_at} {EDGE} {EDGE} "
+            "1 2)",
+            "rstart start_source start 500",
+            "xdiv vdd 0 tap0 tap1 tap2 start "
+            f"{bus_nets('n', 5)} {bus_nets('sel1', 2)} {bus_nets('sel2', 2)} "
+            f"{bus_nets('k1', 5)} {bus_nets('k2', 5)} fb divider",
+            "cin_fb fb 0 3f"]
+        nets += ["start", "fb"]
+    lines += ["", "* wires and the clkbuf input on clk"]
+    lines += [f"cw_{net} {net} 0 {WIRE_CAP}" for net in nets]
+    lines += ["cin_clk clk 0 5f", "", "* codes"]
+    lines += bus_sources("band", plan.to_bits(band, 4), vdd)
+    if divider:
+        for name in plan.WIDTHS:
+            lines += bus_sources(name, chan.bits[name], vdd)
+    lines += [
+        "",
+        "* The ring starts from this split of stage 0 rather than from",
+        "* numerical noise, which takes long and differs from corner to corner.",
+        f".ic v(xvco.s0p)={vdd} v(xvco.s0n)={vdd - KICK}",
+        ".save v(tap0) v(fb)" if divider else ".save v(tap0)"]
+    return lines
+
+
+def channel_alters(env, band, chan):
+    lines = bus_alters("band", plan.to_bits(band, 4), env.vdd)
+    for name in plan.WIDTHS:
+        lines += bus_alters(name, chan.bits[name], env.vdd)
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Band sweep
+# -----------------------------------------------------------------------------
+def sweep_bands(env, levels):
+    """Ring period per band at VDD/2.
+
+    The ring runs alone here. Its stages see only the d2s inputs, so the
+    divider's load on the taps does not move its period.
+    """
+    control = []
+    for band in SWEEP_BANDS:
+        control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
+        control += [f"tran {MAX_STEP} {T_SWEEP} 0 {MAX_STEP}",
+                    f"wrdata sweep_band{band}.txt v(tap0)", "destroy all"]
+    text = deck_text("merge bench of jujumerge, band sweep", env, levels[:1],
+                     circuit(env, SWEEP_BANDS[0], None, None, divider=False),
+                     control)
+    _, seconds = run_ngspice(env.folder / "merge_sweep.sp", text)
+
+    periods = {}
+    for band in SWEEP_BANDS:
+        t, vectors = read_vectors(env.folder / f"sweep_band{band}.txt",
+                                  ["tap0"])
+        try:
+            periods[band] = measure.period(t, vectors["tap0"], env.vdd / 2,
+                                           skip=2)
+        except ValueError as error:
+            raise BenchError(f"ring sweep, band {band}: {error}") from None
+    return periods, seconds
+
+
+def pick_band(periods, target):
+    """Band whose period, interpolated over the sweep, is nearest target.
+
+    The band bank is binary-weighted capacitance, so the period is close to
+    linear in the band code and the interpolation holds between sweep points.
+    """
+    bands = sorted(periods)
+    every = np.arange(bands[0], bands[-1] + 1)
+    estimate = np.interp(every, bands, [periods[band] for band in bands])
+    index = int(np.argmin(np.abs(estimate - target)))
+    return int(every[index]), float(estimate[index])
+
+
+# -----------------------------------------------------------------------------
+# Channels
+# -----------------------------------------------------------------------------
+def stop_time(chan, vco_period):
+    """Start, latency to the first merged edge, then the edges measured."""
+    cycles = LATENCY + (SKIP_EDGES + USED_EDGES - 1) * chan.n / 3 + 1
+    return T_START + 1.05 * cycles * vco_period
+
+
+def run_channels(env, levels, periods, channel_list):
+    choices = {}
+    control = []
+    for chan in channel_list:
+        band, estimate = pick_band(periods, 3.0 / (plan.F_REF_HZ * chan.n))
+        choices[chan.n] = (band, estimate)
+        control += channel_alters(env, band, chan)
+        control += [f"tran {MAX_STEP} {stop_time(chan, estimate):.6g} 0 "
+                    f"{MAX_STEP}",
+                    f"wrdata channel_n{chan.n}.txt v(tap0) v(fb)",
+                    "destroy all"]
+    first = channel_list[0]
+    text = deck_text("merge bench of jujumerge, channels", env, levels,
+                     circuit(env, choices[first.n][0], first, T_START),
+                     control)
+    _, seconds = run_ngspice(env.folder / "merge_channels.sp", text)
+    return choices, seconds
+
+
+def measure_channel(env, chan):
+    """Spacing error and counter slots of one channel's run."""
+    t, vectors = read_vectors(env.folder / f"channel_n{chan.n}.txt",
+                              ["tap0", "fb"])
+    level = env.vdd / 2
+    try:
+        fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
+    except ValueError:
+        raise BenchError(f"N = {chan.n}: fb never rises") from None
+    fb_edges = fb_edges[fb_edges > T_START]
+    if fb_edges.size < SKIP_EDGES + USED_EDGES:
+        raise BenchError(f"N = {chan.n}: {fb_edges.size} fb edges after start, "
+                         f"{SKIP_EDGES + USED_EDGES} needed")
+    used = fb_edges[SKIP_EDGES:SKIP_EDGES + USED_EDGES]
+
+    window = (t >= used[0]) & (t <= used[-1])
+    vco_period = measure.period(t[window], vectors["tap0"][window], level)
+    error, intervals = measure.spacing_error(used, vco_period, chan.n)
+
+    # A ring still settling makes the intervals unequal by itself.
+    middle = (used[0] + used[-1]) / 2
+    halves = [(t >= used[0]) & (t <= middle), (t >= middle) & (t <= used[-1])]
+    drift = np.subtract(*[measure.period(t[half], vectors["tap0"][half], level)
+                          for half in reversed(halves)])
+
+    # Edges are counted from the first after start, which is counter 0's.
+    merges = (used.size - 1) // 3
+    slots = [np.mean([(used[3 * merge + j] - used[3 * merge]) / vco_period
+                      for merge in range(merges)]) for j in range(3)]
+    return error, vco_period, slots, drift
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def bench(env):
+    started = time.monotonic()
+    levels = [spice_level("vco.spice"), spice_level("divider.spice")]
+    numbers = MISMATCH_N if env.mismatch else NOMINAL_N
+    channel_list = [plan.channel(n) for n in numbers]
+
+    periods, sweep_seconds = sweep_bands(env, levels)
+    note("ring sweep at VDD/2: " + ", ".join(
+        f"band {band} {1e-6 / period:.1f} MHz"
+        for band, period in sorted(periods.items())))
+
+    choices, run_seconds = run_channels(env, levels, periods, channel_list)
+
+    errors = {}
+    for chan in channel_list:
+        error, vco_period, slots, drift = measure_channel(env, chan)
+        errors[chan.n] = error
+        band = choices[chan.n][0]
+        planned = " ".join(f"{chan.slot(j):.3f}" for j in range(3))
+        found = " ".join(f"{slot:.3f}" for slot in slots)
+        note(f"N {chan.n} band {band} ring {1e-6 / vco_period:.1f} MHz, "
+             f"slots {found} VCO cycles (plan {planned}), "
+             f"spacing error {error * 1e12:.2f} ps, "
+             f"ring period drift {drift * 1e12:+.2f} ps")
+
+    worst_n, worst_error = measure.worst(errors)
+    figure("spacing_ps", worst_error * 1e12)
+    note(f"worst channel N {worst_n}, sweep {sweep_seconds:.0f} s, "
+         f"channels {run_seconds:.0f} s, "
+         f"wall {time.monotonic() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    main(bench)

@@ -1,0 +1,147 @@
+* vco bench
+* =============================================================================
+* vco.sp -- tuning range of the ring over all bands
+* =============================================================================
+
+.include $ROOT/spice/vco.spice
+
+* -----------------------------------------------------------------------------
+* Supply, bias and controls
+* -----------------------------------------------------------------------------
+vsup    vdd   0  {vdd}
+ven     en    0  {vdd}
+vctl    vcs   0  0.6
+rctl    vcs   vctrl  1k
+vb3     b3    0  0
+vb2     b2    0  0
+vb1     b1    0  0
+vb0     b0    0  0
+rmid1   vdd   mid  100k
+rmid2   mid   0    100k
+
+xbias   vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5  bias
+xcp     ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+
+* -----------------------------------------------------------------------------
+* Oscillator
+* -----------------------------------------------------------------------------
+xdut    vdd 0 en vctrl b3 b2 b1 b0 ib_vco ib0 ib1 ib2 ib3 ib4 ib5
++       tap0 tap1 tap2 clk  vco
+
+* -----------------------------------------------------------------------------
+* Next stages, one kit inverter and the 10 fF wire on every output
+* -----------------------------------------------------------------------------
+.subckt nextstage vdd in
+xp  out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+xn  out in 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
+cw  in  0  10f
+.ends nextstage
+xload0  vdd tap0  nextstage
+xload1  vdd tap1  nextstage
+xload2  vdd tap2  nextstage
+xload3  vdd clk   nextstage
+
+* The kick starts the ring in the same mode in every run.
+.ic v(xdut.s0p)=1.8 v(xdut.s0n)=1.2
+
+.control
+set num_threads=1
+option method=trap
+let vsupply = @vsup[dc]
+let fslow = vector(16)
+let ffast = vector(16)
+let failed = 0
+
+* -----------------------------------------------------------------------------
+* All bands at both ends of the control window
+* -----------------------------------------------------------------------------
+let band = 0
+while band < 16
+  alter vb0 dc = (band % 2) * vsupply
+  alter vb1 dc = (floor(band / 2) % 2) * vsupply
+  alter vb2 dc = (floor(band / 4) % 2) * vsupply
+  alter vb3 dc = (floor(band / 8) % 2) * vsupply
+  let side = 0
+  while side < 2
+    alter vctl dc = 0.6 + 0.6 * side
+    tran 20p 34n 0 20p
+    let tfirst = 0
+    let tlast = 0
+    meas tran tfirst when v(tap0)=v(mid) rise=1 td=10n
+    meas tran tlast  when v(tap0)=v(mid) rise=7 td=10n
+    if tfirst > 10e-9 & tlast > tfirst
+      let freq = 6 / (tlast - tfirst) / 1e6
+    else
+      let freq = 0
+      let failed = failed + 1
+    end
+    if side = 0
+      let fslow[band] = freq
+    else
+      let ffast[band] = freq
+    end
+    destroy all
+    let side = side + 1
+  end
+  let band = band + 1
+end
+
+* -----------------------------------------------------------------------------
+* Band table and figures
+* -----------------------------------------------------------------------------
+echo band  f(0.6 V) MHz  f(1.2 V) MHz
+let band = 0
+while band < 16
+  let flow = fslow[band]
+  let fhigh = ffast[band]
+  echo $&band  $&flow  $&fhigh
+  let band = band + 1
+end
+
+let worst = 1e9
+let band = 0
+while band < 15
+  let lowa = fslow[band]
+  let higha = ffast[band]
+  let lowb = fslow[band + 1]
+  let highb = ffast[band + 1]
+  let narrow = higha - lowa
+  if highb - lowb < narrow
+    let narrow = highb - lowb
+  end
+  let shared = highb - lowa
+  if higha < highb
+    let shared = higha - lowa
+  end
+  if lowb > lowa
+    let shared = shared - lowb + lowa
+  end
+  if narrow > 0
+    let share = 100 * shared / narrow
+  else
+    let share = -100
+  end
+  if share < worst
+    let worst = share
+  end
+  let band = band + 1
+end
+
+if failed = 0
+  let fmin = fslow[15]
+  if ffast[15] < fmin
+    let fmin = ffast[15]
+  end
+  let fmax = ffast[0]
+  if fslow[0] > fmax
+    let fmax = fslow[0]
+  end
+  echo fmin_mhz = $&fmin
+  echo fmax_mhz = $&fmax
+  echo overlap_pct = $&worst
+else
+  echo error: $&failed runs gave no frequency
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,69 @@
+# =============================================================================
+# plan.py -- frequency plan and divider codes per channel
+# =============================================================================
+
+from dataclasses import dataclass
+
+F_REF_HZ = 100e6
+N_MIN    = 16
+N_MAX    = 24
+PHASES   = 3
+
+WIDTHS = {"n": 5, "sel1": 2, "sel2": 2, "k1": 5, "k2": 5}
+
+
+@dataclass(frozen=True)
+class Channel:
+    n: int
+    taps: tuple
+    offsets: tuple
+    f_out_hz: float
+
+    @property
+    def sel1(self):
+        return self.taps[1]
+
+    @property
+    def sel2(self):
+        return self.taps[2]
+
+    @property
+    def k1(self):
+        return self.offsets[1]
+
+    @property
+    def k2(self):
+        return self.offsets[2]
+
+    @property
+    def bits(self):
+        """Bus values MSB first, as the netlist orders the bus ports."""
+        values = {"n": self.n, "sel1": self.sel1, "sel2": self.sel2,
+                  "k1": self.k1, "k2": self.k2}
+        return {name: to_bits(values[name], WIDTHS[name]) for name in WIDTHS}
+
+    def slot(self, j):
+        """Position of merged edge j after edge 0, in VCO cycles."""
+        return self.offsets[j] + self.taps[j] / PHASES
+
+
+def to_bits(value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return tuple((value >> bit) & 1 for bit in reversed(range(width)))
+
+
+def channel(n):
+    if isinstance(n, bool) or not isinstance(n, int):
+        raise ValueError(f"N must be an integer, not {n!r}")
+    if not N_MIN <= n <= N_MAX:
+        raise ValueError(f"N = {n} is outside {N_MIN}..{N_MAX}")
+
+    taps = tuple((j * n) % PHASES for j in range(PHASES))
+    offsets = tuple((j * n) // PHASES for j in range(PHASES))
+    return Channel(n=n, taps=taps, offsets=offsets,
+                   f_out_hz=F_REF_HZ * n / PHASES)
+
+
+def channels():
+    return [channel(n) for n in range(N_MIN, N_MAX + 1)]

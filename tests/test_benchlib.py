@@ -1,0 +1,134 @@
+# =============================================================================
+# test_benchlib.py -- environment, deck and ngspice helpers of the benches
+# =============================================================================
+
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import benchlib
+
+
+def environment(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n.param vdd=1.8\n")
+    netlist.write_text("* cells\n")
+    values = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
+              "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": ""}
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+# -----------------------------------------------------------------------------
+# Environment
+# -----------------------------------------------------------------------------
+def test_environment_without_seed_has_no_mismatch(tmp_path):
+    env = benchlib.signoff_environment(environment(tmp_path))
+    assert env.vdd == 1.8 and env.corner == "tt"
+    assert not env.mismatch
+
+
+def test_environment_with_seed_is_a_sample(tmp_path):
+    env = benchlib.signoff_environment(environment(tmp_path, SIGNOFF_SEED="7"))
+    assert env.mismatch
+
+
+@pytest.mark.parametrize("changes", [
+    {"SIGNOFF_HEADER": None},
+    {"SIGNOFF_NETLIST": "/nonexistent/cells.spice"},
+    {"SIGNOFF_DIR": "/nonexistent"},
+    {"SIGNOFF_VDD": "high"},
+    {"SIGNOFF_VDD": "nan"},
+    {"SIGNOFF_CORNER": ""},
+])
+def test_environment_refuses_missing_or_bad_values(tmp_path, changes):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.signoff_environment(environment(tmp_path, **changes))
+
+
+# -----------------------------------------------------------------------------
+# Deck text
+# -----------------------------------------------------------------------------
+def test_bus_sources_are_msb_first():
+    lines = benchlib.bus_sources("k1", (0, 0, 1, 1, 1), 1.8)
+    assert lines[0] == "v_k1_4 k1_4 0 dc 0"
+    assert lines[-1] == "v_k1_0 k1_0 0 dc 1.8"
+    assert benchlib.bus_nets("k1", 5) == "k1_4 k1_3 k1_2 k1_1 k1_0"
+    assert benchlib.bus_alters("sel1", (1, 0), 1.8) == [
+        "alter v_sel1_1 dc = 1.8", "alter v_sel1_0 dc = 0"]
+
+
+def test_deck_starts_with_title_and_includes(tmp_path):
+    env = benchlib.signoff_environment(environment(tmp_path))
+    text = benchlib.deck_text("title line", env, [], ["r1 a 0 1k"], ["op"])
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert lines[1] == f'.include "{env.header}"'
+    assert lines[2] == f'.include "{env.netlist}"'
+    assert "set num_threads=1" in lines
+    assert lines[-1] == ".end"
+
+
+# -----------------------------------------------------------------------------
+# Log checks and output
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("text", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+    "Error: unknown subckt: xdiv vdd 0 tap0 divider\n",
+    "tran simulation(s) aborted\n",
+    "Error on line 12 :\n",
+])
+def test_check_log_finds_failures(text):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.check_log("Circuit: merge\n" + text, "run.log")
+
+
+def test_check_log_passes_a_clean_run():
+    benchlib.check_log("Circuit: merge\nNo. of Data Rows : 314\n", "run.log")
+
+
+def test_figure_and_note(capsys):
+    benchlib.figure("spacing_ps", 3.25)
+    benchlib.note("N 23 band 5 spacing error 3.25 ps")
+    assert capsys.readouterr().out.splitlines() == [
+        "spacing_ps = 3.25", "N 23 band 5 spacing error 3.25 ps"]
+    with pytest.raises(benchlib.BenchError):
+        benchlib.figure("spacing_ps", float("nan"))
+    with pytest.raises(benchlib.BenchError):
+        benchlib.note("slot = 7")
+
+
+# -----------------------------------------------------------------------------
+# ngspice runs
+# -----------------------------------------------------------------------------
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
+                                   reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_run_ngspice_writes_vectors(tmp_path):
+    text = "\n".join([
+        "rc step", "v1 a 0 pulse(0 1 0 10p 10p 1 2)", "r1 a b 1k",
+        "c1 b 0 1p", ".control", "set num_threads=1", "tran 10p 5n",
+        "wrdata out.txt v(a) v(b)", ".endc", ".end", ""])
+    benchlib.run_ngspice(tmp_path / "rc.sp", text)
+    t, vectors = benchlib.read_vectors(tmp_path / "out.txt", ["a", "b"])
+    final = np.interp(1e-9, t, vectors["b"])
+    assert final == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+@needs_ngspice
+def test_run_ngspice_fails_on_a_missing_subcircuit(tmp_path):
+    text = "\n".join([
+        "missing cell", "x1 a 0 nothere", "v1 a 0 1", ".control",
+        "set num_threads=1", "op", ".endc", ".end", ""])
+    with pytest.raises(benchlib.BenchError):
+        benchlib.run_ngspice(tmp_path / "missing.sp", text)
+
+
+def test_read_vectors_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.read_vectors(tmp_path / "none.txt", ["a"])

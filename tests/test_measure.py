@@ -1,0 +1,273 @@
+# =============================================================================
+# test_measure.py -- known-answer and bad-input tests of measure
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+
+CASES = Path(__file__).parent / "cases"
+EDGE  = 50e-12
+VDD   = 1.8
+
+
+def square(period, duty, cycles, delay=1e-9, step=5e-12):
+    """Square wave of linear edges, mid-level rises at delay + c*period."""
+    corners_t, corners_v = [0.0], [0.0]
+    for cycle in range(cycles):
+        rise = delay + cycle * period
+        fall = rise + duty * period
+        corners_t += [rise - EDGE / 2, rise + EDGE / 2,
+                      fall - EDGE / 2, fall + EDGE / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    t = np.arange(0.0, delay + cycles * period, step)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+# -----------------------------------------------------------------------------
+# Crossings
+# -----------------------------------------------------------------------------
+def test_crossings_rise_and_fall_times():
+    t, v = square(1.25e-9, 0.3, 6)
+    rises = measure.crossings(t, v, VDD / 2, "rise")
+    falls = measure.crossings(t, v, VDD / 2, "fall")
+    expected = 1e-9 + 1.25e-9 * np.arange(6)
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert falls == pytest.approx(expected + 0.3 * 1.25e-9, abs=1e-15)
+
+
+def test_crossings_interpolates_between_samples():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 0.4, 2.0])
+    assert measure.crossings(t, v, 0.9, "rise") == pytest.approx([1.3125e-9])
+
+
+@pytest.mark.parametrize("edge", ["up", "Rise", None])
+def test_crossings_refuses_unknown_edge(edge):
+    t, v = square(1e-9, 0.5, 3)
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, VDD / 2, edge)
+
+
+def test_crossings_needs_an_edge():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.crossings(t, np.zeros(11), VDD / 2, "rise")
+
+
+@pytest.mark.parametrize("t, v", [
+    (None, [0.0, 1.0]),
+    ([0.0, 1.0], None),
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.8, 0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.8, 0.0]),
+    ([0.0, np.nan, 2.0], [0.0, 1.8, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.8]),
+])
+def test_crossings_refuses_bad_waveform(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, VDD / 2, "rise")
+
+
+# -----------------------------------------------------------------------------
+# Period and duty
+# -----------------------------------------------------------------------------
+def test_period_of_known_clock():
+    t, v = square(1.25e-9, 0.5, 8)
+    assert measure.period(t, v, VDD / 2, skip=2) == pytest.approx(
+        1.25e-9, rel=1e-6)
+
+
+def test_period_skips_the_first_edges():
+    t, v = square(1.0e-9, 0.5, 3)
+    slow_t, slow_v = square(2.0e-9, 0.5, 4, delay=4.0e-9)
+    keep = slow_t > 3.9e-9
+    t = np.concatenate([t[t < 3.9e-9], slow_t[keep]])
+    v = np.concatenate([v[:np.count_nonzero(t < 3.9e-9)], slow_v[keep]])
+    assert measure.period(t, v, VDD / 2, skip=3) == pytest.approx(
+        2.0e-9, rel=1e-6)
+
+
+def test_period_needs_two_edges_after_skip():
+    t, v = square(1e-9, 0.5, 4)
+    with pytest.raises(ValueError):
+        measure.period(t, v, VDD / 2, skip=3)
+
+
+def test_duty_of_thirty_percent_clock():
+    t, v = square(1.5e-9, 0.3, 10)
+    assert measure.duty_pct(t, v, VDD / 2, skip=1) == pytest.approx(
+        30.0, abs=1e-6)
+
+
+def test_duty_needs_a_whole_cycle():
+    t, v = square(1.5e-9, 0.3, 3)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, v, VDD / 2, skip=2)
+
+
+# -----------------------------------------------------------------------------
+# Merged-edge spacing
+# -----------------------------------------------------------------------------
+def merged_edges(n, vco_period, count):
+    return 3e-9 + np.arange(count) * n * vco_period / 3
+
+
+@pytest.mark.parametrize("shift", [7e-12, -9e-12])
+def test_spacing_error_of_one_late_interval(shift):
+    n, vco_period = 23, 3 / 2.3e9
+    edges = merged_edges(n, vco_period, 8)
+    edges[5:] += shift
+    error, intervals = measure.spacing_error(edges, vco_period, n)
+    assert error == pytest.approx(abs(shift), abs=1e-15)
+    assert intervals.size == 7
+    deviation = intervals - n * vco_period / 3
+    assert deviation[4] == pytest.approx(shift, abs=1e-15)
+    assert np.delete(deviation, 4) == pytest.approx(np.zeros(6), abs=1e-15)
+
+
+def test_spacing_error_of_a_whole_cycle_slip():
+    n, vco_period = 16, 3 / 1.6e9
+    edges = merged_edges(n, vco_period, 7)
+    edges[2:] += vco_period
+    error, _ = measure.spacing_error(edges, vco_period, n)
+    assert error == pytest.approx(vco_period, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, vco_period, n", [
+    (None, 1.25e-9, 24),
+    ([], 1.25e-9, 24),
+    ([0.0, 10e-9, 20e-9], 1.25e-9, 24),
+    ([0.0, 10e-9, 5e-9, 30e-9], 1.25e-9, 24),
+    ([0.0, 10e-9, np.nan, 30e-9], 1.25e-9, 24),
+    ([0.0, 10e-9, 20e-9, 30e-9], 0.0, 24),
+    ([0.0, 10e-9, 20e-9, 30e-9], -1.25e-9, 24),
+    ([0.0, 10e-9, 20e-9, 30e-9], None, 24),
+    ([0.0, 10e-9, 20e-9, 30e-9], 1.25e-9, 23.5),
+])
+def test_spacing_error_refuses_bad_input(edges, vco_period, n):
+    with pytest.raises(ValueError):
+        measure.spacing_error(edges, vco_period, n)
+
+
+# -----------------------------------------------------------------------------
+# Phase error, lock spread and static error
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [120e-12, -80e-12])
+def test_phase_errors_sign_follows_fb(offset):
+    ref = 10e-9 * np.arange(1, 11)
+    fb = np.sort(np.concatenate([ref + offset, [0.5e-9, 200e-9]]))
+    errors = measure.phase_errors(ref, fb)
+    assert errors == pytest.approx(np.full(10, offset), abs=1e-15)
+
+
+def test_phase_errors_pick_the_nearest_edge():
+    ref = np.array([10e-9, 20e-9])
+    fb = np.array([9.7e-9, 10.2e-9, 19.9e-9, 20.6e-9])
+    assert measure.phase_errors(ref, fb) == pytest.approx(
+        [0.2e-9, -0.1e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("ref, fb", [
+    (None, [1.0]), ([1.0], None), ([], [1.0]), ([1.0], []),
+    ([2.0, 1.0], [1.0, 2.0]), ([1.0, 2.0], [1.0, np.nan]),
+])
+def test_phase_errors_refuse_bad_edges(ref, fb):
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, fb)
+
+
+def merge_pattern(repeats, offset=0.0):
+    return np.tile([10e-12, -5e-12, -5e-12], repeats) + offset
+
+
+def test_lock_spread_averages_the_merge_phases():
+    assert measure.lock_spread(merge_pattern(20)) == pytest.approx(
+        0.0, abs=1e-18)
+
+
+def test_lock_spread_of_a_late_step():
+    errors = merge_pattern(20)
+    errors[-3:] += 4e-12
+    errors[:10] += 1e-9
+    assert measure.lock_spread(errors, cycles=30) == pytest.approx(
+        4e-12, abs=1e-18)
+
+
+def test_lock_spread_needs_the_cycles():
+    with pytest.raises(ValueError):
+        measure.lock_spread(merge_pattern(9), cycles=30)
+    with pytest.raises(ValueError):
+        measure.lock_spread([1e-12, np.nan] * 20)
+
+
+def test_static_error_is_the_mean_of_the_last_cycles():
+    errors = merge_pattern(20, offset=-2e-12)
+    errors[:30] += 1e-9
+    assert measure.static_error(errors, cycles=30) == pytest.approx(
+        -2e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, cycles", [
+    (merge_pattern(20), 29), (merge_pattern(9), 30), ([], 30), (None, 30),
+])
+def test_static_error_refuses_bad_input(errors, cycles):
+    with pytest.raises(ValueError):
+        measure.static_error(errors, cycles)
+
+
+# -----------------------------------------------------------------------------
+# Worst of several figures
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("values, key, value", [
+    ({"n16": 3e-12, "n23": -5e-12}, "n23", -5e-12),
+    ({"n23": -5e-12, "n16": 3e-12}, "n23", -5e-12),
+    ({"n22": 5e-12, "n24": 3e-12}, "n22", 5e-12),
+    ({"n24": 3e-12, "n22": 5e-12}, "n22", 5e-12),
+])
+def test_worst_picks_largest_magnitude(values, key, value):
+    assert measure.worst(values) == (key, value)
+
+
+@pytest.mark.parametrize("values", [None, {}, {"a": 1.0, "b": np.nan}])
+def test_worst_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        measure.worst(values)
+
+
+# -----------------------------------------------------------------------------
+# wrdata files
+# -----------------------------------------------------------------------------
+def test_read_wrdata_columns():
+    t, vectors = measure.read_wrdata(CASES / "wrdata_good.txt", ["a", "b"])
+    assert t == pytest.approx([0.0, 1e-10, 2e-10, 3e-10])
+    assert vectors["a"] == pytest.approx([0.0, 0.9, 1.8, 1.8])
+    assert vectors["b"] == pytest.approx([1.8, 0.9, 0.0, 0.0])
+
+
+def test_read_wrdata_keeps_the_later_of_a_repeated_time():
+    t, vectors = measure.read_wrdata(CASES / "wrdata_repeated_time.txt",
+                                     ["a", "b"])
+    assert t == pytest.approx([0.0, 1e-10, 2e-10])
+    assert vectors["a"] == pytest.approx([0.0, 0.9, 1.8])
+
+
+@pytest.mark.parametrize("name, names", [
+    ("wrdata_missing.txt", ["a", "b"]),
+    ("wrdata_empty.txt", ["a", "b"]),
+    ("wrdata_short_line.txt", ["a", "b"]),
+    ("wrdata_garbled.txt", ["a", "b"]),
+    ("wrdata_nan.txt", ["a", "b"]),
+    ("wrdata_time_skew.txt", ["a", "b"]),
+    ("wrdata_time_back.txt", ["a", "b"]),
+    ("wrdata_one_vector.txt", ["a", "b"]),
+    ("wrdata_good.txt", ["a"]),
+    ("wrdata_good.txt", []),
+])
+def test_read_wrdata_refuses_bad_files(name, names):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name, names)
