@@ -23,9 +23,8 @@ EDGE       = 80e-12
 MAX_STEP   = 40e-12
 KICK       = 0.4
 SOURCE_RES = "1k"
-SKIP_EDGES = 3
-USED_EDGES = 7
-LATENCY    = 21
+USED_EDGES = 6
+LATENCY    = 24
 SLIP       = 0.25
 
 DIVIDER = ("xdiv vdd 0 tap0 tap1 tap2 start "
@@ -129,8 +128,12 @@ def clock_lines(clock_period, low, high):
 
 
 def stop_time(chan, clock_period):
-    """Start, latency to the first merged edge, then the edges checked."""
-    cycles = LATENCY + (SKIP_EDGES + USED_EDGES - 1) * chan.n / 3 + 1
+    """Start, latency to the first merged edge, then the edges checked.
+
+    Six edges hold a second pulse of every counter, enough to see a count
+    off by one, and the clocks are ideal, so no edge is skipped.
+    """
+    cycles = LATENCY + (USED_EDGES - 1) * chan.n / 3 + 1
     return T_START + 1.05 * cycles * clock_period
 
 
@@ -186,13 +189,13 @@ def check_channel(env, chan, clock_period, index):
                                   "rise")
     except ValueError:
         return False, f"N {chan.n} no fb edge"
-    if edges.size < SKIP_EDGES + USED_EDGES:
+    if edges.size >= 4:
+        error, _ = measure.spacing_error(edges, clock_period, chan.n)
+        if error > SLIP * clock_period:
+            return False, (f"N {chan.n} spacing off by "
+                           f"{error / clock_period:.2f} clock cycles")
+    if edges.size < USED_EDGES:
         return False, f"N {chan.n} {edges.size} fb edges"
-    used = edges[SKIP_EDGES:]
-    error, _ = measure.spacing_error(used, clock_period, chan.n)
-    if error > SLIP * clock_period:
-        return False, (f"N {chan.n} spacing off by "
-                       f"{error / clock_period:.2f} clock cycles")
     return True, f"N {chan.n} spacing error {error * 1e12:.1f} ps"
 
 

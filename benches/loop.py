@@ -8,12 +8,13 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import benchlib
 from benchlib import ROOT, BenchError, figure, note
-from model import measure, plan
+from model import loopfilter, measure, plan
 
 # -----------------------------------------------------------------------------
 # Run plan
@@ -25,15 +26,17 @@ REF_PERIOD      = 10e-9
 REF_EDGE        = 100e-12
 START_AT        = 10e-9
 PRE_RUN         = 50e-9
-PHASE_STEP      = 1.2e-9
-SETTLE_CYCLES   = 150
+PHASE_STEP      = 1.1e-9
+SETTLE_CYCLES   = 120
 LOCK_CYCLES     = 30
 POWER_CYCLES    = 10
-MAX_STEP        = 25e-12
+MAX_STEP        = 40e-12
 RING_RUN        = 40e-9
 RING_SKIP       = 12e-9
 ICP_CODE        = 18
 OPTIONS         = ".option method=trap"
+POWER_LAG       = 100e-12
+FULL_CORNERS    = ("tt",)
 
 STAND_INS = ("bias", "pfd", "cpump", "lpf", "vco", "divider", "clkbuf")
 LEVELS    = {"vco": "spice/vco.spice", "divider": "spice/divider.spice"}
@@ -44,7 +47,7 @@ VERILOG   = {"divider": ("divider.v", "divider_model")}
 # Environment and netlists
 # -----------------------------------------------------------------------------
 class Setup:
-    def __init__(self, stand_ins):
+    def __init__(self, stand_ins, name="loop", vco_fit=None, latency=None):
         env = benchlib.signoff_environment()
         self.header = env.header
         self.netlist = env.netlist
@@ -55,9 +58,24 @@ class Setup:
         unknown = self.stand_ins - set(STAND_INS)
         if unknown:
             raise BenchError(f"no stand-in for {sorted(unknown)}")
-        self.cells = self.folder / "loop_cells.spice"
+        self.vco_fit = vco_fit
+        self.cells = self.folder / f"{name}_cells.spice"
         self.cells.write_text(self._cells())
-        self._compile()
+        self._compile(latency)
+
+    def _behaviour(self, name):
+        path = ROOT / "model/behave" / f"{name}.spice"
+        if name != "vco" or self.vco_fit is None:
+            return path
+        text = path.read_text()
+        for parameter, value in self.vco_fit.items():
+            text, count = re.subn(rf"(?m)^\.param {parameter}\s*=.*$",
+                                  f".param {parameter} = {value:.6g}", text)
+            if count != 1:
+                raise BenchError(f"the ring stand-in has no parameter {parameter}")
+        fitted = self.folder / "vco_fitted.spice"
+        fitted.write_text(text)
+        return fitted
 
     def _cells(self):
         text = self.netlist.read_text()
@@ -65,19 +83,21 @@ class Setup:
             text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
         lines = [text]
         for name in sorted(self.stand_ins - set(LEVELS)):
-            lines.append(f".include {ROOT / 'model/behave' / (name + '.spice')}")
+            lines.append(f".include {self._behaviour(name)}")
         for name, level in LEVELS.items():
-            source = ROOT / "model/behave" / f"{name}.spice" if name in self.stand_ins else ROOT / level
+            source = self._behaviour(name) if name in self.stand_ins else ROOT / level
             lines.append(f".include {source}")
         lines.append(f".include {ROOT / 'spice/jujumerge.spice'}")
         return "\n".join(lines) + "\n"
 
-    def _compile(self):
+    def _compile(self, latency):
         for name in self.stand_ins & set(VERILOG):
             source, target = VERILOG[name]
-            result = subprocess.run(["iverilog", "-g2012", "-o", str(self.folder / target),
-                                     str(ROOT / "model/behave" / source)],
-                                    capture_output=True, text=True)
+            command = ["iverilog", "-g2012", "-o", str(self.folder / target)]
+            if latency is not None:
+                command.append(f"-P{target}.LATENCY={latency}")
+            command.append(str(ROOT / "model/behave" / source))
+            result = subprocess.run(command, capture_output=True, text=True)
             if result.returncode:
                 raise BenchError(f"iverilog failed on {source}: {result.stderr}")
 
@@ -171,7 +191,7 @@ def ring_frequencies(setup, points, tag):
             f"alterparam band_code={band}",
             f"alterparam vtune={vtune:.5f}",
             "reset",
-            f"tran 5p {RING_RUN:.3e} 0 20p",
+            f"tran 5p {RING_RUN:.3e} 0 {MAX_STEP:.3e}",
             f"meas tran first_{number} when v(tap0)={{vdd/2}} rise=1 td={RING_SKIP:.3e}",
             f"meas tran tenth_{number} when v(tap0)={{vdd/2}} rise=11 td={RING_SKIP:.3e}",
             f"echo ring point {number} period $&tenth_{number} $&first_{number}",
@@ -227,16 +247,21 @@ def calibrate(setup, target_hz, tag):
         if abs(f / target_hz - 1) < 2e-4:
             break
         vtune = float(np.interp(target_hz, [p[1] for p in points], [p[0] for p in points]))
-    gain = (ends[1] - ends[0]) / (high - low)
+    below = [p for p in points if p[0] < vtune - 0.02]
+    above = [p for p in points if p[0] > vtune + 0.02]
+    if not below or not above:
+        raise BenchError(f"vctrl {vtune:.3f} V lies at the edge of W")
+    near = (max(below), min(above))
+    gain = (near[1][1] - near[0][1]) / (near[1][0] - near[0][0])
     note(f"calibration {tag}: band {band}, vctrl {vtune:.4f} V, ring {f / 1e6:.2f} MHz, "
-          f"gain over W {gain / 1e6:.0f} MHz/V")
+         f"gain {gain / 1e6:.0f} MHz/V near vctrl, {(ends[1] - ends[0]) / (high - low) / 1e6:.0f} MHz/V over W")
     return band, vtune, gain
 
 
 # -----------------------------------------------------------------------------
 # Macro runs
 # -----------------------------------------------------------------------------
-def macro_deck(setup, channel, band, vtune, ref_first, release, stop, saves):
+def macro_deck(setup, channel, band, vfilter, ref_first, release, stop, saves):
     body = [
         "vdd vdd 0 {vdd}",
         f"v_ref d_ref 0 pulse(0 {{vdd}} {ref_first - REF_EDGE / 2:.5e} {REF_EDGE:.3e} "
@@ -250,7 +275,7 @@ def macro_deck(setup, channel, band, vtune, ref_first, release, stop, saves):
     body += [
         f"xjm {MACRO_PORTS} jujumerge",
         "cload clk_out 0 100f",
-        f".ic v(xjm.vctrl)={vtune:.5f} v(xjm.vc1)={vtune:.5f}",
+        f".ic v(xjm.vctrl)={vfilter:.5f} v(xjm.vc1)={vfilter:.5f}",
         kick(setup, "xjm.xvco"),
         OPTIONS,
         ".control",
@@ -274,24 +299,49 @@ def first_fb_edges(setup, channel, band, vtune, tag):
     edges = measure.crossings(t, vectors["fb"], setup.vdd / 2, "rise")
     if edges.size < 2:
         raise BenchError(f"{tag}: the divider gave {edges.size} edges in {PRE_RUN * 1e9:.0f} ns")
-    note(f"window {tag}: {PRE_RUN * 1e9:.0f} ns of the whole macro in {seconds:.1f} s, "
-          f"first feedback edges at {', '.join(f'{e * 1e9:.3f}' for e in edges[:3])} ns")
+    note(f"window {tag}: {PRE_RUN * 1e9:.0f} ns of the macro in {seconds:.1f} s, "
+         f"first feedback edges at {', '.join(f'{e * 1e9:.3f}' for e in edges[:3])} ns")
     return edges, seconds
+
+
+def two_run_setup(setup, channel, band, vtune, gain):
+    """Ring and dividers behavioural, fitted to this corner's transistors."""
+    edges, _ = first_fb_edges(setup, channel, band, vtune, "fit")
+    period = 1 / channel.f_out_hz
+    latency = int(np.floor((edges[0] - START_AT) / period)) - 1
+    fit = {"bhv_fbase": channel.f_out_hz, "bhv_fstep": 0.0, "bhv_krel": gain / channel.f_out_hz,
+           "bhv_vmid": vtune}
+    note(f"two-run form at {setup.corner}: ring stand-in {channel.f_out_hz / 1e6:.2f} MHz at "
+         f"{vtune:.4f} V with {gain / 1e6:.0f} MHz/V, divider stand-in latency {latency} cycles")
+    return Setup(setup.stand_ins | {"vco", "divider"}, name="fitted", vco_fit=fit, latency=latency)
 
 
 def settle(setup):
     channel = plan.channel(SETTLE_N)
     band, vtune, gain = calibrate(setup, channel.f_out_hz, "settle")
-    edges, window_seconds = first_fb_edges(setup, channel, band, vtune, "settle")
+    run = setup if setup.corner in FULL_CORNERS else two_run_setup(setup, channel, band, vtune, gain)
+    if run is not setup:
+        form = "two-run form, ring and dividers fitted"
+    elif setup.stand_ins:
+        form = "stand-ins " + ", ".join(sorted(setup.stand_ins))
+    else:
+        form = "whole transistor macro"
+
+    # Both filter nodes start off the lock point by the amount that leaves the
+    # filter's slow mode out of the phase step, so the run settles in 1.2 us.
+    offset = loopfilter.slow_mode_preset(ICP_CODE * loopfilter.ICP_STEP, gain, SETTLE_N,
+                                         loopfilter.LPF_R, loopfilter.LPF_C1, loopfilter.LPF_C2,
+                                         PHASE_STEP)
+    edges, _ = first_fb_edges(run, channel, band, vtune + offset, "settle")
 
     ref_first = edges[1] - PHASE_STEP
     release = ref_first - 3e-9
     stop = ref_first + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 2
-    body = macro_deck(setup, channel, band, vtune, ref_first, release, stop,
+    body = macro_deck(run, channel, band, vtune + offset, ref_first, release, stop,
                       saves=["v(fb)", "v(ref)", "v(xjm.vctrl)"])
     body += ["wrdata settle.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
     began = time.monotonic()
-    run_deck(setup, "settle", "\n".join(body))
+    run_deck(run, "settle", "\n".join(body))
     seconds = time.monotonic() - began
 
     t, vectors = measure.read_wrdata(setup.folder / "settle.txt", ["ref", "fb", "vctrl"])
@@ -306,29 +356,30 @@ def settle(setup):
         raise BenchError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
 
     spread = measure.lock_spread(errors, LOCK_CYCLES)
-    offset = measure.static_error(errors, LOCK_CYCLES)
-    note(f"settling run: N {SETTLE_N}, band {band}, preset vctrl {vtune:.4f} V, "
-          f"initial error {errors[0] * 1e12:.0f} ps, {errors.size} cycles in {seconds:.0f} s")
+    mean = measure.static_error(errors, LOCK_CYCLES)
+    note(f"settling run ({form}): N {SETTLE_N}, band {band}, vctrl {vtune:.4f} V, filter "
+         f"preset {offset * 1e3:+.1f} mV off it, initial error {errors[0] * 1e12:.0f} ps, "
+         f"{errors.size} cycles in {seconds:.0f} s")
     figure("lock_ps", spread * 1e12)
-    figure("phase_error_ps", offset * 1e12)
-    plot(setup, t, vectors["vctrl"], ref_edges, errors)
-    return window_seconds
+    figure("phase_error_ps", mean * 1e12)
+    plot(setup, t, vectors["vctrl"], ref_edges, errors, form)
 
 
 def power(setup):
+    """Ten cycles on transistors started in lock: supply power, count and sign."""
     channel = plan.channel(POWER_N)
     band, vtune, gain = calibrate(setup, channel.f_out_hz, "power")
     edges, _ = first_fb_edges(setup, channel, band, vtune, "power")
 
-    ref_first = edges[1]
+    # A small lag of fb must be met by a rising vctrl
+    ref_first = edges[1] - POWER_LAG
     release = ref_first - 3e-9
-    begin = ref_first
     stop = ref_first + POWER_CYCLES * REF_PERIOD
     body = macro_deck(setup, channel, band, vtune, ref_first, release, stop,
-                      saves=["v(fb)", "v(ref)", "i(vdd)"])
-    body += [f"meas tran supply avg i(vdd) from={begin:.5e} to={stop:.5e}",
+                      saves=["v(fb)", "v(ref)", "v(xjm.vctrl)", "i(vdd)"])
+    body += [f"meas tran supply avg i(vdd) from={ref_first:.5e} to={stop:.5e}",
              "echo supply current $&supply",
-             "wrdata power.txt v(ref) v(fb)", ".endc"]
+             "wrdata power.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
     text = run_deck(setup, "power", "\n".join(body))
     match = re.search(r"(?m)^supply current (\S+)$", text)
     if not match:
@@ -337,19 +388,26 @@ def power(setup):
     if not milliwatts > 0:
         raise BenchError(f"supply power {milliwatts} mW is not positive")
 
-    t, vectors = measure.read_wrdata(setup.folder / "power.txt", ["ref", "fb"])
-    ref_edges = measure.crossings(t, vectors["ref"], setup.vdd / 2, "rise")
-    fb_edges = measure.crossings(t, vectors["fb"], setup.vdd / 2, "rise")
+    t, vectors = measure.read_wrdata(setup.folder / "power.txt", ["ref", "fb", "vctrl"])
+    level = setup.vdd / 2
+    ref_edges = measure.crossings(t, vectors["ref"], level, "rise")
+    fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
+    window = (fb_edges > ref_first - REF_PERIOD / 2) & (fb_edges < stop - REF_PERIOD / 2)
+    count = int(np.count_nonzero(window))
     errors = measure.phase_errors(ref_edges[ref_edges > release], fb_edges)
-    note(f"power run: N {POWER_N}, band {band}, vctrl {vtune:.4f} V, "
-          f"{errors.size} cycles, phase error from {errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
+    moved = float(np.interp(stop, t, vectors["vctrl"]) - np.interp(ref_first, t, vectors["vctrl"]))
+    source = "stand-ins " + ", ".join(sorted(setup.stand_ins)) if setup.stand_ins else "transistors"
+    note(f"ten-cycle run on {source}: N {POWER_N}, band {band}, vctrl {vtune:.4f} V, "
+         f"{count} feedback edges in {POWER_CYCLES} reference cycles, phase error from "
+         f"{errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps, vctrl moved {moved * 1e3:+.2f} mV")
+    if count != POWER_CYCLES:
+        raise BenchError(f"{count} feedback edges in {POWER_CYCLES} reference cycles")
+    if not moved > 0:
+        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV against a lagging fb")
     figure("power_mw", milliwatts)
 
 
-# -----------------------------------------------------------------------------
-# Plot
-# -----------------------------------------------------------------------------
-def plot(setup, t, vctrl, ref_edges, errors):
+def plot(setup, t, vctrl, ref_edges, errors, form):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -362,9 +420,8 @@ def plot(setup, t, vctrl, ref_edges, errors):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    stand_ins = ", ".join(sorted(setup.stand_ins)) or "none"
-    canvas.suptitle(f"Settling at N = {SETTLE_N}, corner {setup.corner}, schematic "
-                    f"(stand-ins: {stand_ins})", fontsize=9)
+    canvas.suptitle(f"Settling at N = {SETTLE_N}, corner {setup.corner}, schematic ({form})",
+                    fontsize=9)
     canvas.tight_layout()
     canvas.savefig(setup.folder / "lock.png", dpi=90)
     plt.close(canvas)
@@ -381,14 +438,21 @@ def main():
     args = parser.parse_args()
     try:
         setup = Setup(filter(None, args.stand_in.split(",")))
-        if args.only != "power":
-            settle(setup)
-        if args.only != "settle":
-            power(setup)
     except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
-    return 0
+
+    # The power run is short and independent, so it goes beside the settling run.
+    runs = [run for name, run in (("settle", settle), ("power", power)) if args.only in (None, name)]
+    failed = False
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        for job in [pool.submit(run, setup) for run in runs]:
+            try:
+                job.result()
+            except (BenchError, ValueError) as error:
+                print(f"error: {error}", file=sys.stderr, flush=True)
+                failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ MAX_STEP   = 40e-12
 KICK       = 0.4
 SKIP_EDGES = 3
 USED_EDGES = 7
-LATENCY    = 21
+LATENCY    = 20
 
 
 # -----------------------------------------------------------------------------
@@ -134,7 +134,7 @@ def pick_band(periods, target):
 def stop_time(chan, vco_period):
     """Start, latency to the first merged edge, then the edges measured."""
     cycles = LATENCY + (SKIP_EDGES + USED_EDGES - 1) * chan.n / 3 + 1
-    return T_START + 1.05 * cycles * vco_period
+    return T_START + 1.03 * cycles * vco_period
 
 
 def run_channels(env, levels, periods, channel_list):

@@ -9,11 +9,12 @@ outbuf bench -- d2s and clkbuf from a ring-like source at 800 MHz
 * The stage nodes are modelled as a sine behind the ring's output resistance
 * with the stage-node capacitance. The amplitude is raised so that the node
 * itself swings the target peak to peak after the R-C pole. Swing and common
-* mode are those of s0p in spice/vco.spice at tt, band 8, vctrl 0.9 V
-* (845 MHz, 0.125 V peak to peak at 1.49 V, sine-shaped edges).
+* mode follow s0p of spice/vco.spice loaded by these converters, which ran
+* 0.28 V peak to peak at VDD-0.24 V (tt, band 5, vctrl 0.9 V, 545 MHz) and
+* 0.24 V at VDD-0.25 V (ss, band 2, 519 MHz), with sine-shaped edges.
 .param freq     = 800e6
-.param swing    = 0.125
-.param headroom = 0.31
+.param swing    = 0.24
+.param headroom = 0.25
 .param rstage   = 3k
 .param cstage   = 20f
 .param vcm      = {vdd - headroom}

@@ -64,12 +64,12 @@ while band < 16
   let side = 0
   while side < 2
     alter vctl dc = 0.6 + 0.6 * side
-    tran 20p 34n 0 20p
+    tran 20p 40n 0 20p
     let tfirst = 0
     let tlast = 0
     meas tran tfirst when v(tap0)=v(mid) rise=1 td=10n
     meas tran tlast  when v(tap0)=v(mid) rise=7 td=10n
-    if tfirst > 10e-9 & tlast > tfirst
+    if tfirst > 9e-9 & tlast > tfirst
       let freq = 6 / (tlast - tfirst) / 1e6
     else
       let freq = 0

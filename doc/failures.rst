@@ -27,3 +27,168 @@ detector is built of XSPICE gates.
 XSPICE reads a bracket in a node name as a vector, so n[4] in an a-device
 line is refused. The behavioural divider reads each bus bit through a 1 Ohm
 resistor onto a local net.
+
+2. Clock converters
+===================
+
+2.1 Delay mismatch of the first d2s
+-----------------------------------
+The first d2s, an NMOS pair into a PMOS mirror, had 26 ps of 3-sigma delay
+mismatch. The narrow L = 0.15 um NMOS of the kit mismatch badly (26 mV of
+sigma Vt at W = 1 um against 8.5 mV at L = 0.3 um), and the mirror adds about
+as much again. Resizing, degeneration and a resistor-loaded preamplifier all
+stayed above 8 ps sigma, so the converter became an AC-coupled inverter
+biased at its own threshold.
+
+2.2 Model bins refused by ngspice
+---------------------------------
+Some multi-finger devices (W = 8 um, nf = 4, L = 2 um and W = 6 um, nf = 3,
+L = 0.15 um) select a model bin by total width whose parameters go negative
+in ngspice (Dsub, Eta0), and the run stops. Such devices are drawn as
+repeated units with mult instead of fingers.
+
+2.3 Latch in the cross-coupled converter
+----------------------------------------
+Cross-coupled inverters between the two halves of the converter latched and
+gave an irregular or stuck output. They were removed.
+
+2.4 Converter loading the ring
+------------------------------
+The second cut loaded each ring node with 42 to 87 uS, because its feedback
+resistor looked about ten times smaller at the gate. The ring swing halved
+and the ring stopped at ss. An R-C-R low-pass in the feedback brought the
+load to 12 to 14 uS and the swing back to 0.28 V.
+
+2.5 Replica bias of the converter
+---------------------------------
+Biasing the converter inputs from a separate replica inverter gave 40 to 73 %
+duty over corners at small swing. The self-bias was kept.
+
+2.6 Unequal input capacitance
+-----------------------------
+At small swing the two inputs of the converter differed (2.9 against
+3.65 fF), because only the inn half drove the output inverter. The inp half
+now carries an equal dummy load.
+
+2.7 Dropped device multipliers in scratch decks
+-----------------------------------------------
+Runs outside the sign-off first gave ring frequencies far from the vco
+bench, because ngspice drops m= on the kit's subcircuit devices unless
+ngbehavior is hsa. The command benches now write the same .spiceinit as the
+sign-off into their run folder.
+
+3. Bias, detector and pump
+==========================
+
+3.1 Bias without an operating point at ss
+-----------------------------------------
+The bias cell found no operating point at ss, because the kit's NMOS at
+W = 0.42 um and L = 20 um gives milliamperes there. Its length is now 15 um.
+
+3.2 Bias current while disabled
+-------------------------------
+With en low the bias drew 4.9 uA, because the wells of the amplifier pair
+were tied to its sources and the drain-to-well diode turned on. The wells
+are tied to vdd.
+
+3.3 Up current halved at ss and -40 C
+-------------------------------------
+A PMOS-only gate switch could not pass the low PMOS reference (0.46 V) of
+the pump. The gate switches are transmission gates.
+
+3.4 Idle follower low at the top of W
+-------------------------------------
+The unity-gain follower of the idle node sat 40 mV low at 1.2 V, because its
+PMOS mirror load pushed the input pair into triode. The load is lvt.
+
+3.5 Overlap too long
+--------------------
+A NAND and a delay in the reset path gave 310 ps of overlap. One OAI gate
+fed from the hold nodes now resets both flops, sized to centre the overlap
+in 100 to 200 ps.
+
+3.6 Charge at zero phase offset
+-------------------------------
+At zero offset the pump delivered -2.3 fC, about 30 ps of phase, because
+both steering switches were off at the crossing. The final drivers are
+skewed so the PMOS pair crosses low and the NMOS pair high. The offset is
+now 2 ps at tt.
+
+3.7 Up ended on the falling reference edge
+------------------------------------------
+The hold stage was a static NAND, so up fell with ref. It is a dynamic hold
+with weak keepers.
+
+3.8 Detector between states at power-up
+---------------------------------------
+The operating point of the dynamic detector sat between states. The pump
+bench pulses rst at the start, as the controller does.
+
+3.9 Current droop with up held
+------------------------------
+With up held high the follower could not source the full dn current, so the
+idle node collapsed and disturbed the bias for 45 ns. The follower tail
+went from 20 to 40 uA, and the bench measures the currents from the extra
+charge of a 2 ns phase offset, so the fixed overlap cancels.
+
+3.10 Preset error
+-----------------
+The preset first left vctrl 62 mV from VDD/2. The divider units are now
+500 Ohm with matched switch resistance, and the error is under 9 mV.
+
+3.11 Overlap at ss and -40 C
+----------------------------
+The overlap reached 213 ps at ss and -40 C and was retuned to 189 ps.
+
+4. Counters, enable generator and merge
+=======================================
+
+4.1 First counter period short by eight
+---------------------------------------
+The first period after release was N - 8, because the clock of the last 2/3
+cell sits high during reset and its stored modulus took its value at the
+release itself. One NMOS now holds that cell's first stage low in reset.
+
+4.2 Output glitch at every clock edge
+-------------------------------------
+A TSPC output that is high on two edges in a row dips at the clock edge, and
+the stored complement of the modulus was high almost all the time. The
+modulus is stored true, so it is never high on two edges running.
+
+4.3 Skew between select inputs
+------------------------------
+clksel had 4.1 ps of input-position skew, because branch 0's switch gate came
+from a NOR while branches 1 and 2 took the select port directly, so the clock
+coupled into their gates differently. Every branch now has the same NOR and
+inverter decode, and the skew is 0.1 ps.
+
+4.4 Run released at start
+-------------------------
+The hand-over flops held a stale 1 from before start, so the sticky latch set
+at once and stopped the clocks. The hand-over flops are reset, and start must
+stay low for at least three tap-0 cycles.
+
+4.5 Slow gated clocks at ss
+---------------------------
+At ss and 1.5 GHz the gated clocks passed transmission-gate muxes that loaded
+the NAND outputs, so their edges came 0.38 cycle late and one hand-over clock
+never reached full swing. The clocks are picked by two NAND levels straight
+from the taps, with the enable folded into the decode.
+
+4.6 k select missing the retime edge
+------------------------------------
+At ss and 1.5 GHz the select of chain stage k missed the retime edge. Stage
+k - 1 is read into a launch flop on tap 0, so the select has a whole cycle.
+For run2 at 1.65 GHz this was still short, so each parity of k2 has its own
+launch flop and the parity is chosen inside the retime hop.
+
+4.7 Bouncing chain stage
+------------------------
+A settled stage of the chain bounced from 0 to 1, because the dynamic outputs
+float while tap 0 is low and charge flowed back from the select network.
+Every stage that the select reads is buffered.
+
+4.8 Late run2
+-------------
+run2 came about 60 ps after the other runs, because the clock-enable load sat
+on its latch. The enable comes from a separate small inverter.

@@ -14,6 +14,12 @@ import numpy as np
 F_REF = 100e6
 MERGE_PHASES = 3
 
+# Filter as drawn: 4 kOhm, 61 and 5 MIM units of about 1.82 pF
+LPF_R  = 4.0e3
+LPF_C1 = 61 * 1.82e-12
+LPF_C2 = 5 * 1.82e-12
+ICP_STEP = 2.5e-6
+
 
 def impedance(s, r, c1, c2):
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
@@ -66,6 +72,42 @@ def bandwidth(icp, kvco_hz, n, r, c1, c2, delay=True):
 def peaking_db(icp, kvco_hz, n, r, c1, c2, delay=True):
     magnitude = np.abs(closed_loop(_grid(), icp, kvco_hz, n, r, c1, c2, delay))
     return float(20 * np.log10(magnitude.max()))
+
+
+# -----------------------------------------------------------------------------
+# Averaged state equations and the preset that skips the slow mode
+# -----------------------------------------------------------------------------
+def state_matrix(icp, kvco_hz, n, r, c1, c2):
+    """d/dt of (fb lag in s, vctrl offset, vc1 offset) for the averaged loop."""
+    lag_rate = MERGE_PHASES * kvco_hz / (n * F_REF)
+    return np.array([
+        [0.0,                 -lag_rate,       0.0],
+        [icp * F_REF / c2,    -1 / (r * c2),   1 / (r * c2)],
+        [0.0,                  1 / (r * c1),  -1 / (r * c1)],
+    ])
+
+
+def slow_mode_preset(icp, kvco_hz, n, r, c1, c2, lag):
+    """Offset of vctrl and vc1 that leaves the slowest mode out of a phase step.
+
+    With both filter nodes preset by this much off the lock point, the step
+    of `lag` seconds decays with the two faster modes only.
+    """
+    matrix = state_matrix(icp, kvco_hz, n, r, c1, c2)
+    values, left = np.linalg.eig(matrix.T)
+    slow = left[:, np.argmin(np.abs(values.real))].real
+    if abs(slow[1] + slow[2]) < 1e-12 * np.abs(slow).max():
+        raise ValueError("the slow mode cannot be reached through the filter nodes")
+    return float(-slow[0] * lag / (slow[1] + slow[2]))
+
+
+def step_response(icp, kvco_hz, n, r, c1, c2, state, times):
+    """Fb lag at the given times from an initial state, averaged model."""
+    matrix = state_matrix(icp, kvco_hz, n, r, c1, c2)
+    values, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, np.asarray(state, dtype=float))
+    modes = np.exp(np.outer(np.asarray(times, dtype=float), values))
+    return (modes * (vectors[0] * weights)).sum(axis=1).real
 
 
 if __name__ == "__main__":

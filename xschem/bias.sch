@@ -246,6 +246,7 @@ C {lab_pin.sym} 1360 -350 0 1 {name=l77 lab=tail}
 C {lab_pin.sym} 1360 -290 0 1 {name=l78 lab=pbias}
 C {lab_pin.sym} 1320 -320 0 0 {name=l79 lab=vref}
 C {lab_pin.sym} 1360 -320 0 1 {name=l80 lab=vdd}
+T {as the device above} 1390 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -480 0 0 {name=M6 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -265,6 +266,7 @@ C {lab_pin.sym} 1360 -670 0 1 {name=l85 lab=pbias}
 C {lab_pin.sym} 1360 -610 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1320 -640 0 0 {name=l87 lab=x1}
 C {lab_pin.sym} 1360 -640 0 1 {name=l88 lab=vss}
+T {as the device above} 1390 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -800 0 0 {name=M8 L=20 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -314,6 +316,7 @@ C {lab_pin.sym} 1620 -350 0 1 {name=l105 lab=spd}
 C {lab_pin.sym} 1620 -290 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1580 -320 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1620 -320 0 1 {name=l108 lab=vss}
+T {as the device above} 1650 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -480 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -333,6 +336,7 @@ C {lab_pin.sym} 1620 -670 0 1 {name=l113 lab=kick}
 C {lab_pin.sym} 1620 -610 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 1580 -640 0 0 {name=l115 lab=sense}
 C {lab_pin.sym} 1620 -640 0 1 {name=l116 lab=vss}
+T {logic, near minimum} 1650 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -800 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -372,6 +376,7 @@ C {lab_pin.sym} 1880 -190 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1880 -130 0 1 {name=l130 lab=ib_vco}
 C {lab_pin.sym} 1840 -160 0 0 {name=l131 lab=pbias}
 C {lab_pin.sym} 1880 -160 0 1 {name=l132 lab=vdd}
+T {as the device above} 1910 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -320 0 0 {name=M19 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -381,6 +386,7 @@ C {lab_pin.sym} 1880 -350 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 1880 -290 0 1 {name=l134 lab=ib_d2s0}
 C {lab_pin.sym} 1840 -320 0 0 {name=l135 lab=pbias}
 C {lab_pin.sym} 1880 -320 0 1 {name=l136 lab=vdd}
+T {as the device above} 1910 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -480 0 0 {name=M20 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -390,6 +396,7 @@ C {lab_pin.sym} 1880 -510 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1880 -450 0 1 {name=l138 lab=ib_d2s1}
 C {lab_pin.sym} 1840 -480 0 0 {name=l139 lab=pbias}
 C {lab_pin.sym} 1880 -480 0 1 {name=l140 lab=vdd}
+T {as the device above} 1910 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -640 0 0 {name=M21 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -399,6 +406,7 @@ C {lab_pin.sym} 1880 -670 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 1880 -610 0 1 {name=l142 lab=ib_d2s2}
 C {lab_pin.sym} 1840 -640 0 0 {name=l143 lab=pbias}
 C {lab_pin.sym} 1880 -640 0 1 {name=l144 lab=vdd}
+T {as the device above} 1910 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -800 0 0 {name=M22 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -408,6 +416,7 @@ C {lab_pin.sym} 1880 -830 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1880 -770 0 1 {name=l146 lab=ib_d2s3}
 C {lab_pin.sym} 1840 -800 0 0 {name=l147 lab=pbias}
 C {lab_pin.sym} 1880 -800 0 1 {name=l148 lab=vdd}
+T {as the device above} 1910 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -960 0 0 {name=M23 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -417,6 +426,7 @@ C {lab_pin.sym} 1880 -990 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 1880 -930 0 1 {name=l150 lab=ib_d2s4}
 C {lab_pin.sym} 1840 -960 0 0 {name=l151 lab=pbias}
 C {lab_pin.sym} 1880 -960 0 1 {name=l152 lab=vdd}
+T {as the device above} 1910 -980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -1120 0 0 {name=M24 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -426,3 +436,4 @@ C {lab_pin.sym} 1880 -1150 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1880 -1090 0 1 {name=l154 lab=ib_d2s5}
 C {lab_pin.sym} 1840 -1120 0 0 {name=l155 lab=pbias}
 C {lab_pin.sym} 1880 -1120 0 1 {name=l156 lab=vdd}
+T {as the device above} 1910 -1140 0 0 0.2 0.2 {}
