@@ -33,7 +33,7 @@ POWER_CYCLES    = 10
 MAX_STEP        = 40e-12
 RING_RUN        = 40e-9
 RING_SKIP       = 12e-9
-ICP_CODE        = 18
+ICP_CODE        = 14
 OPTIONS         = ".option method=trap"
 POWER_LAG       = 100e-12
 FULL_CORNERS    = ("tt",)

@@ -192,3 +192,53 @@ Every stage that the select reads is buffered.
 -------------
 run2 came about 60 ps after the other runs, because the clock-enable load sat
 on its latch. The enable comes from a separate small inverter.
+
+5. Ring oscillator
+==================
+
+5.1 PMOS drain and source swapped
+---------------------------------
+A placement slip put the drain and source pins of the load PMOS the wrong
+way round. The netlist showed it and the pin positions were corrected.
+
+5.2 Kit model bins refused at some corners
+------------------------------------------
+Some nfet geometries at L = 0.15 um with nf = 4 or 8, and the pfet at
+W = 0.42 um and L = 20 um, stop ngspice at some corners with negative u0 and
+Pclm. The switches are repeated units, and every geometry was scanned at
+five corner and temperature points.
+
+5.3 Open bank plates pumped below vss
+-------------------------------------
+At ss the open bottom plates of the band bank were pumped 0.35 V below vss
+until the junction clamped them. A strong pull-up added loss, a long one
+added about 50 fF of gate capacitance on each plate, and a res_xhigh_po
+bias gained only 4 %. The plates now bias themselves with no pull-up, and
+band 0 is limited by the off-state capacitance of the bank.
+
+5.4 Ring stopped at ss
+----------------------
+With the loads too strong and the converter's loss, the loop gain of the
+ring was too low and it stopped at ss. The input pair was doubled and the
+loads cut from 15 to 9 um.
+
+5.5 Too little tuning in band 0 at ss
+-------------------------------------
+Band 0 tuned only 1.16 times over W at ss, against 1.22 needed. The share of
+the V-to-I in the tail current was raised.
+
+5.6 Slow bands without a frequency
+----------------------------------
+The slowest bands gave no frequency, because the window was too short and a
+check refused a crossing at 9.997 ns against a 10 ns start. The window is
+40 ns and the check starts at 9 ns.
+
+5.7 vctrl amplifier low at the bottom of W
+------------------------------------------
+At 125 C, 1.71 V and fast devices the V-to-I amplifier lost 61 mV at the
+bottom of W. Its lvt output PMOS is narrower.
+
+5.8 Current with en low
+-----------------------
+With en low, 24 uA still flowed backwards through the PMOS pair of the
+V-to-I. A switch now opens its mirror.
