@@ -9,7 +9,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 
-.PHONY: all netlists lock test unit signoff pending tools clean
+.PHONY: all netlists lock merge-mismatch test unit signoff pending tools clean
 
 all: netlists
 
@@ -42,6 +42,12 @@ lock: netlists
 	signoff sim signoff/jujumerge.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp build/signoff/jujumerge.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
+
+# -----------------------------------------------------------------------------
+# Longer sweep: 30 mismatch samples of five channels at the slow corner
+# -----------------------------------------------------------------------------
+merge-mismatch: netlists
+	MERGE_MISMATCH_N=16,17,22,23,24 signoff sim signoff/jujumerge.toml merge --corner ss --samples 30
 
 # -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list

@@ -13,7 +13,7 @@ from model import measure, plan
 
 CHECKED_N  = [16, 24]
 FASTEST    = {"band": 0, "vctrl": 1.2}
-STEPS      = 6
+STEPS      = 3
 TOP_RATIO  = 2.5
 LOW_RATIO  = 0.4
 

@@ -24,18 +24,18 @@ POWER_N         = 24
 WINDOW          = (0.6, 1.2)
 REF_PERIOD      = 10e-9
 REF_EDGE        = 100e-12
-START_AT        = 10e-9
-PRE_RUN         = 50e-9
+START_AT        = 40e-9
+PRE_RUN         = 80e-9
 PHASE_STEP      = 1.1e-9
 SETTLE_CYCLES   = 120
 LOCK_CYCLES     = 30
 POWER_CYCLES    = 10
 MAX_STEP        = 40e-12
-RING_RUN        = 40e-9
-RING_SKIP       = 12e-9
+RING_RUN        = 80e-9
+RING_SKIP       = 40e-9
 ICP_CODE        = 14
 OPTIONS         = ".option method=trap"
-POWER_LAG       = 100e-12
+POWER_LAG       = 150e-12
 FULL_CORNERS    = ("tt",)
 
 STAND_INS = ("bias", "pfd", "cpump", "lpf", "vco", "divider", "clkbuf")
@@ -269,9 +269,11 @@ def macro_deck(setup, channel, band, vfilter, ref_first, release, stop, saves):
         "r_ref d_ref ref 100",
     ]
     body += drivers(controls(channel, band, ICP_CODE) + [("preset", 0)])
+    # The pump is enabled with the dividers, so its own start-up is over by
+    # the time the detector is released.
     body += step("div_start", "div_start", START_AT)
+    body += step("pump_en", "pump_en", START_AT)
     body += fall("pfd_rst", "pfd_rst", release)
-    body += step("pump_en", "pump_en", release)
     body += [
         f"xjm {MACRO_PORTS} jujumerge",
         "cload clk_out 0 100f",
@@ -371,7 +373,7 @@ def power(setup):
     band, vtune, gain = calibrate(setup, channel.f_out_hz, "power")
     edges, _ = first_fb_edges(setup, channel, band, vtune, "power")
 
-    # A small lag of fb must be met by a rising vctrl
+    # Started with fb a little late, so the pump has a correction to show
     ref_first = edges[1] - POWER_LAG
     release = ref_first - 3e-9
     stop = ref_first + POWER_CYCLES * REF_PERIOD
@@ -396,14 +398,19 @@ def power(setup):
     count = int(np.count_nonzero(window))
     errors = measure.phase_errors(ref_edges[ref_edges > release], fb_edges)
     moved = float(np.interp(stop, t, vectors["vctrl"]) - np.interp(ref_first, t, vectors["vctrl"]))
+    lag = float(np.mean(errors))
     source = "stand-ins " + ", ".join(sorted(setup.stand_ins)) if setup.stand_ins else "transistors"
     note(f"ten-cycle run on {source}: N {POWER_N}, band {band}, vctrl {vtune:.4f} V, "
          f"{count} feedback edges in {POWER_CYCLES} reference cycles, phase error from "
-         f"{errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps, vctrl moved {moved * 1e3:+.2f} mV")
+         f"{errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps with mean {lag * 1e12:.0f} ps, "
+         f"vctrl moved {moved * 1e3:+.2f} mV")
     if count != POWER_CYCLES:
         raise BenchError(f"{count} feedback edges in {POWER_CYCLES} reference cycles")
-    if not moved > 0:
-        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV against a lagging fb")
+    if abs(lag) < 20e-12:
+        raise BenchError(f"mean phase error {lag * 1e12:.1f} ps is too small to show the sign")
+    if not moved * lag > 0:
+        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV against a mean lag of "
+                         f"{lag * 1e12:.0f} ps")
     figure("power_mw", milliwatts)
 
 

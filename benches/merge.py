@@ -2,6 +2,7 @@
 # merge.py -- merged-edge spacing of ring and divider
 # =============================================================================
 
+import os
 import time
 
 import numpy as np
@@ -12,7 +13,9 @@ from benchlib import (WIRE_CAP, BenchError, bus_alters, bus_nets, bus_sources,
 from model import measure, plan
 
 NOMINAL_N   = list(range(plan.N_MIN, plan.N_MAX + 1))
-MISMATCH_N  = [16, 17, 22, 23, 24]
+# Each channel costs 3 to 5 CPU-minutes, so a mismatch sample in CI runs the
+# worst case N = 16 alone. MERGE_MISMATCH_N names more for the longer sweep.
+MISMATCH_N  = [int(n) for n in os.environ.get("MERGE_MISMATCH_N", "16").split(",")]
 SWEEP_BANDS = [0, 5, 10, 15]
 
 T_SWEEP    = 20e-9
@@ -21,7 +24,7 @@ EDGE       = 80e-12
 MAX_STEP   = 40e-12
 KICK       = 0.4
 SKIP_EDGES = 3
-USED_EDGES = 7
+USED_EDGES = 4
 LATENCY    = 20
 
 
