@@ -52,7 +52,7 @@ def main(argv):
         axis.grid(True, linewidth=0.3)
     axes[0][0].set_ylabel("f tap0 (MHz)")
     figure.tight_layout()
-    figure.savefig(argv[1], dpi=120)
+    figure.savefig(argv[1], dpi=72)
 
 
 if __name__ == "__main__":

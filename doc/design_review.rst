@@ -143,9 +143,30 @@ cases. They are kept here with what became of them.
        slow corner and counter 0 starts a cycle late.
      - The release of a tap-0 counter is retimed on tap 2 before the tap-1
        flop, so every hop has 2/3 cycle.
-     - See section 3.
+     - Fixed in engen, see section 3.
    * - S3
      - Spacing under mismatch was sampled only at N = 22 to 24, but ring and
        d2s errors grow as the period grows, so N = 16 is worst.
      - Every mismatch sample runs N = 16 and 17 as well.
-     - See section 3.
+     - Still open and listed, see section 3.
+
+3. How the second-reading cases stand
+=====================================
+
+S2 is fixed in engen. Every run path is a launch flop on tap 0, a retime
+flop and the hand-over flop, so every hop has 2/3 of a cycle and each counter
+starts 2 + p_j/3 cycles after its launch edge, the same for all three. The
+merge bench at tt, mismatch off, found every counter within 0.005 cycle of
+its planned slot for N = 16 to 23 (first cut of the cells, run stopped at
+N = 24 by its time limit).
+
+S3 held. A merge channel costs 3 to 5 CPU-minutes on the transistor
+divider, so a mismatch sample of five channels takes about 15 minutes and
+30 samples about 7.5 CPU-hours, which CI cannot carry. Each mismatch sample
+in CI runs N = 16, the case this finding names as the worst. N = 17, 22, 23
+and 24 run in ``make merge-mismatch``, which has not been run. Two earlier
+samples of all five channels gave 24.6 ps (worst at N = 17) and 37.9 ps
+(worst at N = 24), so the row misses and stands on signoff/pending.
+
+S1 concerns the controller, which is not built. Its rule stands in the
+controller's entry on signoff/pending.

@@ -242,3 +242,40 @@ bottom of W. Its lvt output PMOS is narrower.
 -----------------------
 With en low, 24 uA still flowed backwards through the PMOS pair of the
 V-to-I. A switch now opens its mirror.
+
+6. Closed loop
+==============
+
+6.1 Settling run too long for CI
+--------------------------------
+A 50 ns window of the whole macro took 136 to 148 s at tt on a loaded
+machine (about 1,500 MOSFETs, five Newton iterations a step), and the first
+settling run from a plain phase step needed 150 cycles or more, because the
+filter's slow mode (near the zero at 0.36 MHz) leaves a tail of tens of
+picoseconds after 1.2 us. The averaged loop equations now give the preset of
+vctrl and vc1 that leaves the slow mode out of the step, and the step is
+1.1 ns, so 120 cycles settle with margin. The behavioural loop settles
+without overshoot by 0.6 us from such a start.
+
+6.2 Ring frequency in the macro off its calibration
+---------------------------------------------------
+The ten-cycle run first drifted 10 to 30 ps a cycle although it was started
+in lock. The calibration measured the ring 12 ns after start and with a
+20 ps step limit, while the converters' self-bias was still settling and
+the macro ran at 40 ps. The ring's frequency moves by 0.1 to 0.5 % with the
+step limit, and keeps drifting by about 0.05 % per 100 ns at ss. The
+calibration now uses the macro's step limit and measures from 40 ns, and
+the counters start at 40 ns.
+
+6.3 Pump start-up transient
+---------------------------
+Enabling the pump together with the detector's release pulled vctrl down by
+about 1.7 mV over 60 ns. The pump is now enabled with the dividers, while
+the detector is still held in reset.
+
+6.4 Correction check fooled by drift
+------------------------------------
+The ten-cycle run first required vctrl to rise because the feedback started
+late, but the ring's drift carried the feedback early within a few cycles,
+and vctrl then rightly fell. The check now compares the sign of the vctrl
+move with the sign of the mean phase error over the ten cycles.

@@ -35,6 +35,14 @@ The two commands are:
 
 `make` alone netlists the xschem leaf cells into build/xschem. `bash .ci/run`
 installs the Python packages, builds from source and runs `make test`.
+`make merge-mismatch` is the longer sweep that CI does not carry: 30 mismatch
+samples at ss of N = 16, 17, 22, 23 and 24, where CI runs N = 16 alone.
+
+The loop bench can run any block as its behavioural stand-in from
+model/behave, for example `python3 benches/loop.py --stand-in vco,divider`
+inside a signoff run folder, which is how the loop was closed before the
+transistor cells existed. The datasheet is doc/datasheet.rst, the design
+review record doc/design_review.rst, and the design notes doc/failures.rst.
 
 ## 3. Tools
 
