@@ -156,17 +156,19 @@ cases. They are kept here with what became of them.
 S2 is fixed in engen. Every run path is a launch flop on tap 0, a retime
 flop and the hand-over flop, so every hop has 2/3 of a cycle and each counter
 starts 2 + p_j/3 cycles after its launch edge, the same for all three. The
-merge bench at tt, mismatch off, found every counter within 0.005 cycle of
-its planned slot for N = 16 to 23 (first cut of the cells, run stopped at
-N = 24 by its time limit).
+merge bench, mismatch off, found every counter within 0.006 cycle of its
+planned slot for all nine N at tt and ss in the CI rehearsal of commit
+6fb641e.
 
 S3 held. A merge channel costs 3 to 5 CPU-minutes on the transistor
 divider, so a mismatch sample of five channels takes about 15 minutes and
 30 samples about 7.5 CPU-hours, which CI cannot carry. Each mismatch sample
 in CI runs N = 16, the case this finding names as the worst. N = 17, 22, 23
-and 24 run in ``make merge-mismatch``, which has not been run. Two earlier
-samples of all five channels gave 24.6 ps (worst at N = 17) and 37.9 ps
-(worst at N = 24), so the row misses and stands on signoff/pending.
+and 24 run in ``make merge-mismatch``, which has not been run. In the CI
+rehearsal the 30 samples of N = 16 gave 5.0 to 36.7 ps, and the mean plus
+3 sigma is 44.3 ps, so the row misses and stands on signoff/pending. Two
+earlier samples of all five channels gave 24.6 ps (worst at N = 17) and
+37.9 ps (worst at N = 24).
 
 S1 concerns the controller, which is not built. Its rule stands in the
 controller's entry on signoff/pending.

@@ -110,6 +110,8 @@ def status_text(row, item, pending):
         return "met"
     if f"jujumerge:spec:{row['name']}" in pending:
         return "pending"
+    if state == "error":
+        return "no value at a corner"
     return "missed" if state == "fail" else state
 
 

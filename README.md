@@ -21,8 +21,51 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table is written by doc/results.py from the last sign-off run.
+The table below is written by doc/results.py from the run `make test in the CI rehearsal of commit 6fb641e on a clean clone` (signoff 1.6c, verdict SIGNOFF FAIL). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+
+| Row | Limit | Worst | Unit | Corner | Status | Source |
+|---|---|---|---|---|---|---|
+| band_low | at most 533.3 | 440.1 | MHz | ff | met | schematic |
+| band_high | at least 800 | 883.6 | MHz | ss | met | schematic |
+| band_overlap | at least 15 | 81.93 | % | ss | met | schematic |
+| lock_tt | at most 10 | 13.69 | ps | tt | pending | schematic |
+| lock_corners | at most 10 | not measured | ps |  | pending |  |
+| static_phase_error | at least -150, at most 150 | not measured | ps |  | pending |  |
+| power | at most 8 | 3.718 | mW | tt | met | schematic |
+| power_stretch | at most 5 | 3.718 | mW | tt | stretch, gates nothing | schematic |
+| model_agreement | at most 20 | not measured | % |  | pending |  |
+| spacing_error | at most 25 | 44.34 | ps | ss, 3sigma of 30 samples | pending | schematic |
+| spacing_corners | at most 25 | not measured | ps |  | no value at a corner |  |
+| sideband | at most -30 | not measured | dBc |  | pending |  |
+| sideband_mismatch | at most -30 | not measured | dBc |  | pending |  |
+| divider_margin | at least 20 | 56.25 | % | tt | met | schematic |
+| pump_mismatch | at most 10 | 2.003 | % | ff | met | schematic |
+| dead_zone | at most 5 | 0 | ps | tt | met | schematic |
+| duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
+| bandwidth_n16 | at least 1.5, at most 3 | not measured | MHz |  | pending |  |
+| bandwidth_n24 | at least 1.5, at most 3 | not measured | MHz |  | pending |  |
+| phase_margin_n16 | at least 50 | not measured | deg |  | pending |  |
+| phase_margin_n24 | at least 50 | not measured | deg |  | pending |  |
+| cold_lock | at most 15 | not measured | us |  | pending |  |
+| relock | at most 6 | not measured | us |  | pending |  |
+| jitter | at most 12 | not measured | ps |  | pending |  |
+| jitter_stretch | at most 8 | not measured | ps |  | stretch, gates nothing |  |
+| area | reported | not measured | um2 |  | stretch, gates nothing |  |
+| logic_failures | at most 0 | not measured |  |  | pending |  |
+| logic_cases | at least 8 | not measured |  |  | pending |  |
+| logic_reset | at most 0 | not measured |  |  | pending |  |
+| slack_slow | at least 0 | not measured | ns |  | pending |  |
+| slack_fast | at least 0 | not measured | ns |  | pending |  |
+| route_violations | at most 0 | not measured |  |  | pending |  |
+| flow_derate | at least 5 | not measured | % |  | pending |  |
 <!-- results end -->
+
+In that run the rows lock_tt, lock_corners and static_phase_error were not
+yet on signoff/pending, and the merge bench at ff reached its 60-minute limit
+during N = 24, so spacing_corners got no value there (tt 9.8 ps, ss 7.8 ps,
+ff 0.7 to 7.2 ps for N = 16 to 22 from the files that run left). The pending
+list and the merge bench's limit of 90 minutes were set from this run. CI
+took 88 minutes on 8 cores, against an aim of 30.
 
 ## 2. Building and signing off
 
