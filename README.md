@@ -63,7 +63,8 @@ The table below is written by doc/results.py from the run `make test in the CI r
 In that run the rows lock_tt, lock_corners and static_phase_error were not
 yet on signoff/pending, and the merge bench at ff reached its 60-minute limit
 during N = 24, so spacing_corners got no value there (tt 9.8 ps, ss 7.8 ps,
-ff 0.7 to 7.2 ps for N = 16 to 22 from the files that run left). The pending
+ff 0.7 to 7.2 ps for N = 16 to 22 from the files that run left, and 0.5 and
+12.9 ps for N = 23 and 24 from a separate run of the same bench code). The pending
 list and the merge bench's limit of 90 minutes were set from this run. CI
 took 88 minutes on 8 cores, against an aim of 30.
 
