@@ -279,3 +279,17 @@ The ten-cycle run first required vctrl to rise because the feedback started
 late, but the ring's drift carried the feedback early within a few cycles,
 and vctrl then rightly fell. The check now compares the sign of the vctrl
 move with the sign of the mean phase error over the ten cycles.
+
+6.5 Lock spread at tt over the limit
+------------------------------------
+In the CI rehearsal of commit 6fb641e the whole transistor macro locked at
+tt, but the spread of the three-edge mean over the last 30 of 120 cycles was
+13.7 ps against 10 ps. The mean was still moving 0.3 ps a cycle toward
+-50 ps, so the loop had not finished settling. The pump's enable transient
+and a 0.1 % difference between the ring alone and the ring in the macro
+excite the slow mode that the filter preset leaves out, and the error first
+grew from 1.1 to 1.38 ns. A trim of vctrl from the macro's first feedback
+interval was tried on the behavioural loop and made its spread worse
+(19.5 ps against 6.1 ps), because the stand-in's frequency in the macro
+moves with the simulator's step pattern. It was not kept. The row stands on
+signoff/pending as a first attempt.
