@@ -293,3 +293,15 @@ interval was tried on the behavioural loop and made its spread worse
 (19.5 ps against 6.1 ps), because the stand-in's frequency in the macro
 moves with the simulator's step pattern. It was not kept. The row stands on
 signoff/pending as a first attempt.
+
+6.6 Wire loads counted twice on the divider's ports
+---------------------------------------------------
+The divider level puts its 10 fF estimate on its own ports (tap0 to tap2,
+start, fb and the code nets), and the macro and the merge and divider benches
+put 10 fF on tap0 to tap2 and fb again, so those nets carry 20 fF where the
+rule gives 10 fF. The vco level caps only its inner nets, which is the rule
+the divider level should follow as well: a net belongs to the level that
+joins its two blocks. The fix (drop the port capacitors from the divider
+level) changes the figures of the merge, divider and loop benches, and had
+not been run through CI when this was found, so it stands on
+signoff/pending.
