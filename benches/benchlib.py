@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -107,7 +108,7 @@ def deck_text(title, env, levels, circuit, control):
              f'.include "{env.header}"',
              f'.include "{env.netlist}"']
     lines += [f'.include "{path}"' for path in levels]
-    lines += [".options method=trap", ""]
+    lines += [".options method=trap klu", ""]
     lines += list(circuit)
     lines += ["", ".control", "set num_threads=1"]
     lines += list(control)
@@ -193,10 +194,23 @@ def note(text):
     print(text, flush=True)
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulator run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+def report_cpu():
+    print(f"CPU time of the bench: {cpu_seconds():.0f} s", flush=True)
+
+
 def main(bench):
     """Runs bench(env) and turns every failure into a non-zero exit."""
     try:
         bench(signoff_environment())
     except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
+        report_cpu()
         sys.exit(1)
+    report_cpu()

@@ -57,7 +57,7 @@ cload clk_out vss 100f
 xtap  vdd vss s0p s0n ib_tap tap0 d2s
 ctap  tap0 vss 20f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran 1p 22n 0 2p
@@ -103,5 +103,6 @@ if failed = 0
 else
   echo "error: clk_out crossings missing, no duty figure"
 end
+rusage time
 .endc
 .end

@@ -42,7 +42,8 @@ xload2  vdd tap2  nextstage
 xload3  vdd clk   nextstage
 
 * The kick starts the ring in the same mode in every run.
-.ic v(xdut.s0p)=1.8 v(xdut.s0n)=1.2
+.options klu
+.ic v(xdut.s0p)={vdd} v(xdut.s0n)={vdd-0.6}
 
 .control
 set num_threads=1
@@ -139,6 +140,7 @@ if failed = 0
   echo fmin_mhz = $&fmin
   echo fmax_mhz = $&fmax
   echo overlap_pct = $&worst
+  rusage time
 else
   echo error: $&failed runs gave no frequency
   quit 1
