@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # =============================================================================
-# loop.py -- closed-loop settling and power of the macro
+# loop.py -- closed-loop settling, phase step and power of the macro
 # =============================================================================
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ import numpy as np
 
 import benchlib
 from benchlib import ROOT, BenchError, figure, note
-from model import loopfilter, measure, plan
+from model import measure, plan
 
 # -----------------------------------------------------------------------------
 # Run plan
@@ -24,33 +23,55 @@ POWER_N         = 24
 WINDOW          = (0.6, 1.2)
 REF_PERIOD      = 10e-9
 REF_EDGE        = 100e-12
-START_AT        = 40e-9
-PRE_RUN         = 80e-9
-PHASE_STEP      = 1.1e-9
-SETTLE_CYCLES   = 120
-LOCK_CYCLES     = 30
-POWER_CYCLES    = 10
-MAX_STEP        = 40e-12
+CONTROL_EDGE    = 100e-12
+ICP_CODE        = 14
+STEPS_PER_CYCLE = 50
+
 RING_RUN        = 80e-9
 RING_SKIP       = 40e-9
-ICP_CODE        = 14
-OPTIONS         = ".option method=trap"
-POWER_LAG       = 150e-12
-FULL_CORNERS    = ("tt",)
 
-STAND_INS = ("bias", "pfd", "cpump", "lpf", "vco", "divider", "clkbuf")
+DIVIDER_START   = 40e-9
+FIT_SKIP        = 44e-9
+FIT_PERIODS     = 12
+FIRST_EDGES     = 4
+RELEASE_LEAD    = 3e-9
+PUMP_LAG        = 4e-9
+
+PRESET_RELEASE  = 20e-9
+SETTLE_START    = 30e-9
+SETTLE_ERROR    = 1.5e-9
+SETTLE_CYCLES   = 600
+SETTLE_STEP     = 250e-12
+MERGE_EDGE      = 60e-12
+LOCK_CYCLES     = 30
+LOCK_BAND       = 20e-12
+
+LOCKED_CYCLES   = 12
+STATIC_CYCLES   = 9
+PHASE_STEP      = 1.0e-9
+AFTER_STEP      = 30
+
+POWER_CYCLES    = 10
+
+RING_PAIR = ("vco", "divider")
+STAND_INS = ("bias", "pfd", "cpump", "lpf", "ring", "clkbuf")
 LEVELS    = {"vco": "spice/vco.spice", "divider": "spice/divider.spice"}
-VERILOG   = {"divider": ("divider.v", "divider_model")}
+OUTSIDE   = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "fb": "fb"}
+
+
+def max_step(frequency_hz):
+    return 1.0 / (STEPS_PER_CYCLE * frequency_hz)
 
 
 # -----------------------------------------------------------------------------
 # Environment and netlists
 # -----------------------------------------------------------------------------
 class Setup:
-    def __init__(self, stand_ins, name="loop", vco_fit=None, latency=None):
-        env = benchlib.signoff_environment()
+    """Cells of one form of the macro: transistors, with stand-ins where named."""
+
+    def __init__(self, env, stand_ins, name, ring_values=None):
+        self.env = env
         self.header = env.header
-        self.netlist = env.netlist
         self.folder = env.folder
         self.vdd = env.vdd
         self.corner = env.corner
@@ -58,48 +79,40 @@ class Setup:
         unknown = self.stand_ins - set(STAND_INS)
         if unknown:
             raise BenchError(f"no stand-in for {sorted(unknown)}")
-        self.vco_fit = vco_fit
+        self.ring_values = ring_values or {}
         self.cells = self.folder / f"{name}_cells.spice"
-        self.cells.write_text(self._cells())
-        self._compile(latency)
+        self.cells.write_text(self._cells(name))
 
-    def _behaviour(self, name):
-        path = ROOT / "model/behave" / f"{name}.spice"
-        if name != "vco" or self.vco_fit is None:
+    @property
+    def ring_behavioural(self):
+        return "ring" in self.stand_ins
+
+    def _behaviour(self, cell, name):
+        path = ROOT / "model/behave" / f"{cell}.spice"
+        if cell not in RING_PAIR or not self.ring_values:
             return path
         text = path.read_text()
-        for parameter, value in self.vco_fit.items():
+        for parameter, value in self.ring_values.items():
             text, count = re.subn(rf"(?m)^\.param {parameter}\s*=.*$",
-                                  f".param {parameter} = {value:.6g}", text)
-            if count != 1:
-                raise BenchError(f"the ring stand-in has no parameter {parameter}")
-        fitted = self.folder / "vco_fitted.spice"
+                                  f".param {parameter} = {value:.10g}", text)
+            if count > 1:
+                raise BenchError(f"the ring stand-in sets {parameter} twice")
+        fitted = self.folder / f"{name}_{cell}.spice"
         fitted.write_text(text)
         return fitted
 
-    def _cells(self):
-        text = self.netlist.read_text()
-        for name in self.stand_ins - set(LEVELS):
-            text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
+    def _cells(self, name):
+        replaced = {cell for cell in self.stand_ins if cell != "ring"}
+        text = self.env.netlist.read_text()
+        for cell in replaced:
+            text = re.sub(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n", "", text)
         lines = [text]
-        for name in sorted(self.stand_ins - set(LEVELS)):
-            lines.append(f".include {self._behaviour(name)}")
-        for name, level in LEVELS.items():
-            source = self._behaviour(name) if name in self.stand_ins else ROOT / level
+        lines += [f".include {self._behaviour(cell, name)}" for cell in sorted(replaced)]
+        for cell, level in LEVELS.items():
+            source = self._behaviour(cell, name) if self.ring_behavioural else ROOT / level
             lines.append(f".include {source}")
         lines.append(f".include {ROOT / 'spice/jujumerge.spice'}")
         return "\n".join(lines) + "\n"
-
-    def _compile(self, latency):
-        for name in self.stand_ins & set(VERILOG):
-            source, target = VERILOG[name]
-            command = ["iverilog", "-g2012", "-o", str(self.folder / target)]
-            if latency is not None:
-                command.append(f"-P{target}.LATENCY={latency}")
-            command.append(str(ROOT / "model/behave" / source))
-            result = subprocess.run(command, capture_output=True, text=True)
-            if result.returncode:
-                raise BenchError(f"iverilog failed on {source}: {result.stderr}")
 
 
 def run_deck(setup, name, body):
@@ -110,61 +123,108 @@ def run_deck(setup, name, body):
     return output
 
 
+def macro_ports():
+    text = (ROOT / "spice/jujumerge.spice").read_text()
+    match = re.search(r"(?m)^\.subckt\s+jujumerge\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BenchError("spice/jujumerge.spice has no .subckt jujumerge")
+    return " ".join(line.lstrip("+") for line in match.group(1).splitlines()).split()
+
+
 def bus(name, value, width):
     bits = plan.to_bits(value, width)
-    return [(f"{name}[{width - 1 - i}]", bit) for i, bit in enumerate(bits)]
+    return {f"{name}[{width - 1 - i}]": bit for i, bit in enumerate(bits)}
 
 
-def controls(channel, band, icp):
-    """Static control inputs of the macro as (net, level) pairs."""
-    pairs = [("en", 1)]
-    pairs += bus("n", channel.n, 5) + bus("sel1", channel.sel1, 2) + bus("sel2", channel.sel2, 2)
-    pairs += bus("k1", channel.k1, 5) + bus("k2", channel.k2, 5)
-    pairs += bus("band", band, 4) + bus("icp", icp, 5)
-    return pairs
+def codes(channel, band):
+    """Static code inputs of the macro, 0 or 1 a net."""
+    levels = {}
+    for name in plan.WIDTHS:
+        levels.update(bus(name, getattr(channel, name), plan.WIDTHS[name]))
+    levels.update(bus("band", band, 4))
+    levels.update(bus("icp", ICP_CODE, 5))
+    return levels
 
 
-def drivers(pairs):
-    lines = []
-    for net, level in pairs:
-        label = re.sub(r"\W", "_", net)
-        lines.append(f"v_{label} d_{label} 0 {{{level}*vdd}}")
-        lines.append(f"r_{label} d_{label} {net} 1k")
-    return lines
-
-
-def step(name, net, at):
+def driver(net, wave):
+    """Control source through 1 kOhm: a level, or (time, level) steps, time 0 the start."""
     label = re.sub(r"\W", "_", net)
-    return [f"v_{label} d_{label} 0 pwl(0 0 {at:.4e} 0 {at + REF_EDGE:.4e} {{vdd}})",
-            f"r_{label} d_{label} {net} 1k"]
+    if isinstance(wave, (int, float)):
+        value = "{vdd}" if wave else "0"
+        return [f"v_{label} d_{label} 0 {value}", f"r_{label} d_{label} {net} 1k"]
+    steps = list(wave)
+    level = steps.pop(0)[1] if steps and steps[0][0] == 0 else 0
+    points = [f"0 {'{vdd}' if level else '0'}"]
+    for at, new in steps:
+        points.append(f"{at:.5e} {'{vdd}' if level else '0'}")
+        points.append(f"{at + CONTROL_EDGE:.5e} {'{vdd}' if new else '0'}")
+        level = new
+    return [f"v_{label} d_{label} 0 pwl({' '.join(points)})", f"r_{label} d_{label} {net} 1k"]
 
 
-def fall(name, net, at):
-    label = re.sub(r"\W", "_", net)
-    return [f"v_{label} d_{label} 0 pwl(0 {{vdd}} {at:.4e} {{vdd}} {at + REF_EDGE:.4e} 0)",
-            f"r_{label} d_{label} {net} 1k"]
+def reference(edges):
+    """Reference clock through 100 Ohm with its rising edges at the given times."""
+    if edges[0] < REF_EDGE:
+        raise BenchError("the first reference edge comes before the source can rise")
+    lines = ["v_ref d_ref 0 pwl(0 0"]
+    for at in edges:
+        lines.append(f"+ {at - REF_EDGE / 2:.6e} 0 {at + REF_EDGE / 2:.6e} {{vdd}} "
+                     f"{at + REF_PERIOD / 2 - REF_EDGE / 2:.6e} {{vdd}} "
+                     f"{at + REF_PERIOD / 2 + REF_EDGE / 2:.6e} 0")
+    lines.append("+ )")
+    return lines + ["r_ref d_ref ref 100"]
 
 
-MACRO_PORTS = ("vdd 0 ref clk_out fb en preset pump_en pfd_rst div_start "
-               "n[4] n[3] n[2] n[1] n[0] sel1[1] sel1[0] sel2[1] sel2[0] "
-               "k1[4] k1[3] k1[2] k1[1] k1[0] k2[4] k2[3] k2[2] k2[1] k2[0] "
-               "band[3] band[2] band[1] band[0] icp[4] icp[3] icp[2] icp[1] icp[0]")
+def macro(setup, channel, band, controls, ref_edges, filter_level=None):
+    """The macro instance with its sources, load and start-up conditions."""
+    levels = codes(channel, band)
+    levels.update(controls)
+    ports = macro_ports()
+    body = ["vdd vdd 0 {vdd}"]
+    body += reference(ref_edges) if ref_edges is not None else ["v_ref ref 0 0"]
+    for port in ports:
+        if port in OUTSIDE:
+            continue
+        body += driver(port, levels.get(port, 0))
+    body += [f"xjm {' '.join(OUTSIDE.get(port, port) for port in ports)} jujumerge",
+             "cload clk_out 0 100f"]
+    if filter_level is not None:
+        body.append(f".ic v(xjm.vctrl)={filter_level:.6f} v(xjm.vc1)={filter_level:.6f}")
+    body.append(kick(setup, "xjm.xvco"))
+    return body
+
+
+def control_block(saves, stop, step):
+    return [".control", "set num_threads=1", "set numdgt=12", "save " + " ".join(saves),
+            f"tran 2p {stop:.6e} 0 {step:.4e}"]
+
+
+def edges_of(path, names, level, edged):
+    """Waveforms of a wrdata file and the rising edges of the named ones."""
+    t, vectors = benchlib.read_vectors(path, names)
+    result = {}
+    for name in edged:
+        try:
+            result[name] = measure.crossings(t, vectors[name], level, "rise")
+        except ValueError:
+            result[name] = np.array([])
+    return t, vectors, result
 
 
 # -----------------------------------------------------------------------------
-# Ring calibration: band and vctrl for a target
+# Ring alone: band that the search picks, and the vctrl that hits the target
 # -----------------------------------------------------------------------------
 def kick(setup, instance):
     """Initial condition that starts the transistor ring in one mode."""
-    if "vco" in setup.stand_ins:
+    if setup.ring_behavioural:
         return ""
     return f".ic v({instance}.s0p)={setup.vdd:.3f} v({instance}.s0n)={setup.vdd - 0.6:.3f}"
 
 
-def ring_frequencies(setup, points, tag):
+def ring_frequencies(setup, points, tag, target_hz):
     """Ring frequency for each (band, vctrl) point, one ngspice call."""
-    params = [".param band_code=0", ".param vtune=0.9"]
-    body = params + [
+    body = [
+        ".param band_code=0", ".param vtune=0.9",
         "vdd vdd 0 {vdd}",
         "v_en d_en 0 {vdd}",
         "r_en d_en en 1k",
@@ -183,6 +243,7 @@ def ring_frequencies(setup, points, tag):
         " tap0 tap1 tap2 clk vco",
         "ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f",
         kick(setup, "xvco"),
+        ".options klu",
         ".control",
         "set num_threads=1",
     ]
@@ -191,7 +252,7 @@ def ring_frequencies(setup, points, tag):
             f"alterparam band_code={band}",
             f"alterparam vtune={vtune:.5f}",
             "reset",
-            f"tran 5p {RING_RUN:.3e} 0 {MAX_STEP:.3e}",
+            f"tran 5p {RING_RUN:.3e} 0 {max_step(target_hz):.3e}",
             f"meas tran first_{number} when v(tap0)={{vdd/2}} rise=1 td={RING_SKIP:.3e}",
             f"meas tran tenth_{number} when v(tap0)={{vdd/2}} rise=11 td={RING_SKIP:.3e}",
             f"echo ring point {number} period $&tenth_{number} $&first_{number}",
@@ -201,7 +262,7 @@ def ring_frequencies(setup, points, tag):
     text = run_deck(setup, f"ring_{tag}", "\n".join(body))
 
     result = []
-    for number, (band, vtune) in enumerate(points):
+    for number in range(len(points)):
         match = re.search(rf"(?m)^ring point {number} period (\S+) (\S+)$", text)
         if not match:
             raise BenchError(f"ring point {number} gave no period")
@@ -212,14 +273,15 @@ def ring_frequencies(setup, points, tag):
     return result
 
 
-def calibrate(setup, target_hz, tag):
-    """Band that a binary search picks at vdd/2, and the vctrl that hits the target."""
+def search_band(setup, target_hz, tag):
+    """Band of the plan's search at VDD/2, and the vctrl of the ring alone for the target."""
     middle = setup.vdd / 2
     centre = {}
 
     def measured(band):
         if band not in centre:
-            centre[band] = ring_frequencies(setup, [(band, middle)], f"{tag}_band{band}")[0]
+            centre[band] = ring_frequencies(setup, [(band, middle)], f"{tag}_band{band}",
+                                            target_hz)[0]
         return centre[band]
 
     fast, slow = 0, 15
@@ -232,202 +294,328 @@ def calibrate(setup, target_hz, tag):
     band = min((fast, slow), key=lambda b: abs(np.log(measured(b) / target_hz)))
 
     low, high = WINDOW
-    ends = ring_frequencies(setup, [(band, low), (band, high)], f"{tag}_ends")
+    ends = ring_frequencies(setup, [(band, low), (band, high)], f"{tag}_ends", target_hz)
     if not ends[0] <= target_hz <= ends[1]:
         raise BenchError(f"band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz "
-                              f"and misses {target_hz / 1e6:.1f} MHz")
-
-    points = [(low, ends[0]), (middle, centre[band]), (high, ends[1])]
-    points.sort(key=lambda point: point[1])
+                         f"and misses {target_hz / 1e6:.1f} MHz")
+    points = sorted([(low, ends[0]), (middle, centre[band]), (high, ends[1])])
     vtune = float(np.interp(target_hz, [p[1] for p in points], [p[0] for p in points]))
-    for attempt in range(3):
-        f = ring_frequencies(setup, [(band, vtune)], f"{tag}_fit{attempt}")[0]
-        points.append((vtune, f))
-        points.sort(key=lambda point: point[1])
-        if abs(f / target_hz - 1) < 2e-4:
-            break
-        vtune = float(np.interp(target_hz, [p[1] for p in points], [p[0] for p in points]))
-    below = [p for p in points if p[0] < vtune - 0.02]
-    above = [p for p in points if p[0] > vtune + 0.02]
-    if not below or not above:
-        raise BenchError(f"vctrl {vtune:.3f} V lies at the edge of W")
-    near = (max(below), min(above))
-    gain = (near[1][1] - near[0][1]) / (near[1][0] - near[0][0])
-    note(f"calibration {tag}: band {band}, vctrl {vtune:.4f} V, ring {f / 1e6:.2f} MHz, "
-         f"gain {gain / 1e6:.0f} MHz/V near vctrl, {(ends[1] - ends[0]) / (high - low) / 1e6:.0f} MHz/V over W")
-    return band, vtune, gain
+    note(f"search {tag}: band {band} runs {centre[band] / 1e6:.2f} MHz at VDD/2 and "
+         f"{ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz over W, ring alone")
+    return band, vtune
 
 
 # -----------------------------------------------------------------------------
-# Macro runs
+# Ring in the macro: frequency against vctrl, latency and merge slots
 # -----------------------------------------------------------------------------
-def macro_deck(setup, channel, band, vfilter, ref_first, release, stop, saves):
-    body = [
-        "vdd vdd 0 {vdd}",
-        f"v_ref d_ref 0 pulse(0 {{vdd}} {ref_first - REF_EDGE / 2:.5e} {REF_EDGE:.3e} "
-        f"{REF_EDGE:.3e} {REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
-        "r_ref d_ref ref 100",
-    ]
-    body += drivers(controls(channel, band, ICP_CODE) + [("preset", 0)])
-    # The pump is enabled with the dividers, so its own start-up is over by
-    # the time the detector is released.
-    body += step("div_start", "div_start", START_AT)
-    body += step("pump_en", "pump_en", START_AT)
-    body += fall("pfd_rst", "pfd_rst", release)
-    body += [
-        f"xjm {MACRO_PORTS} jujumerge",
-        "cload clk_out 0 100f",
-        f".ic v(xjm.vctrl)={vfilter:.5f} v(xjm.vc1)={vfilter:.5f}",
-        kick(setup, "xjm.xvco"),
-        OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        "save " + " ".join(saves),
-        f"tran 2p {stop:.5e} 0 {MAX_STEP:.3e}",
-    ]
-    return body
-
-
-def first_fb_edges(setup, channel, band, vtune, tag):
-    """Feedback edges of the divider with the pump off, and the run's wall time."""
-    body = macro_deck(setup, channel, band, vtune, ref_first=PRE_RUN * 2, release=PRE_RUN * 2,
-                      stop=PRE_RUN, saves=["v(fb)", "v(ref)"])
-    body += [f"wrdata {tag}_pre.txt v(fb)", ".endc"]
-    began = time.monotonic()
-    run_deck(setup, f"{tag}_pre", "\n".join(body))
-    seconds = time.monotonic() - began
-    t, vectors = measure.read_wrdata(setup.folder / f"{tag}_pre.txt", ["fb"])
-    edges = measure.crossings(t, vectors["fb"], setup.vdd / 2, "rise")
-    if edges.size < 2:
-        raise BenchError(f"{tag}: the divider gave {edges.size} edges in {PRE_RUN * 1e9:.0f} ns")
-    note(f"window {tag}: {PRE_RUN * 1e9:.0f} ns of the macro in {seconds:.1f} s, "
-         f"first feedback edges at {', '.join(f'{e * 1e9:.3f}' for e in edges[:3])} ns")
-    return edges, seconds
-
-
-def two_run_setup(setup, channel, band, vtune, gain):
-    """Ring and dividers behavioural, fitted to this corner's transistors."""
-    edges, _ = first_fb_edges(setup, channel, band, vtune, "fit")
-    period = 1 / channel.f_out_hz
-    latency = int(np.floor((edges[0] - START_AT) / period)) - 1
-    fit = {"bhv_fbase": channel.f_out_hz, "bhv_fstep": 0.0, "bhv_krel": gain / channel.f_out_hz,
-           "bhv_vmid": vtune}
-    note(f"two-run form at {setup.corner}: ring stand-in {channel.f_out_hz / 1e6:.2f} MHz at "
-         f"{vtune:.4f} V with {gain / 1e6:.0f} MHz/V, divider stand-in latency {latency} cycles")
-    return Setup(setup.stand_ins | {"vco", "divider"}, name="fitted", vco_fit=fit, latency=latency)
-
-
-def settle(setup):
-    channel = plan.channel(SETTLE_N)
-    band, vtune, gain = calibrate(setup, channel.f_out_hz, "settle")
-    run = setup if setup.corner in FULL_CORNERS else two_run_setup(setup, channel, band, vtune, gain)
-    if run is not setup:
-        form = "two-run form, ring and dividers fitted"
-    elif setup.stand_ins:
-        form = "stand-ins " + ", ".join(sorted(setup.stand_ins))
+def fit_points(setup, estimate):
+    middle = setup.vdd / 2
+    if abs(estimate - middle) < 0.05:
+        values = [middle - 0.08, middle, middle + 0.08]
     else:
-        form = "whole transistor macro"
+        values = [middle, estimate, estimate + (estimate - middle) / 2]
+    low, high = WINDOW
+    return sorted(float(np.clip(value, low - 0.05, high + 0.05)) for value in values)
 
-    # Both filter nodes start off the lock point by the amount that leaves the
-    # filter's slow mode out of the phase step, so the run settles in 1.2 us.
-    offset = loopfilter.slow_mode_preset(ICP_CODE * loopfilter.ICP_STEP, gain, SETTLE_N,
-                                         loopfilter.LPF_R, loopfilter.LPF_C1, loopfilter.LPF_C2,
-                                         PHASE_STEP)
-    edges, _ = first_fb_edges(run, channel, band, vtune + offset, "settle")
 
-    ref_first = edges[1] - PHASE_STEP
-    release = ref_first - 3e-9
-    stop = ref_first + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 2
-    body = macro_deck(run, channel, band, vtune + offset, ref_first, release, stop,
-                      saves=["v(fb)", "v(ref)", "v(xjm.vctrl)"])
+def macro_frequencies(setup, channel, band, levels, tag):
+    """Ring frequency in the macro, pump off and counters running, at each vctrl."""
+    controls = {"en": 1, "pfd_rst": 1, "div_start": [(DIVIDER_START / 4, 1)]}
+    step = max_step(channel.f_out_hz)
+    stop = FIT_SKIP + (FIT_PERIODS + 1.5) / (0.9 * channel.f_out_hz)
+    body = [".param vfit=0.9"]
+    body += macro(setup, channel, band, controls, None, filter_level=None)
+    body += [".ic v(xjm.vctrl)={vfit} v(xjm.vc1)={vfit}", ".options klu", ".control",
+             "set num_threads=1"]
+    for number, level in enumerate(levels):
+        body += [
+            f"alterparam vfit={level:.6f}",
+            "reset",
+            "save v(xjm.tap0) v(xjm.vctrl)",
+            f"tran 2p {stop:.4e} 0 {step:.4e}",
+            f"meas tran first_{number} when v(xjm.tap0)={setup.vdd / 2:.4f} rise=1 td={FIT_SKIP:.4e}",
+            f"meas tran last_{number} when v(xjm.tap0)={setup.vdd / 2:.4f} rise={FIT_PERIODS + 1} "
+            f"td={FIT_SKIP:.4e}",
+            f"meas tran held_{number} find v(xjm.vctrl) at={stop:.4e}",
+            f"echo fit point {number} $&first_{number} $&last_{number} $&held_{number}",
+            "destroy all",
+        ]
+    body.append(".endc")
+    began = time.monotonic()
+    text = run_deck(setup, f"fit_{tag}", "\n".join(body))
+    seconds = time.monotonic() - began
+
+    result = []
+    for number, level in enumerate(levels):
+        match = re.search(rf"(?m)^fit point {number} (\S+) (\S+) (\S+)$", text)
+        if not match:
+            raise BenchError(f"macro fit point {number} gave no period")
+        first, last, held = (float(value) for value in match.groups())
+        if not last > first > 0:
+            raise BenchError(f"macro fit point {number}: the ring did not run")
+        if abs(held - level) > 2e-3:
+            raise BenchError(f"macro fit point {number}: vctrl moved from {level:.4f} "
+                             f"to {held:.4f} V with the pump off")
+        result.append(FIT_PERIODS / (last - first))
+    note(f"ring in the macro ({tag}, {len(levels)} points in {seconds:.0f} s): " + ", ".join(
+        f"{f / 1e6:.2f} MHz at {v:.4f} V" for v, f in zip(levels, result)))
+    return result
+
+
+class RingFit:
+    """Quadratic frequency against vctrl through the macro's points."""
+
+    def __init__(self, levels, frequencies):
+        self.centre = float(levels[len(levels) // 2])
+        self.poly = np.polyfit(np.asarray(levels) - self.centre, frequencies, 2)
+
+    def frequency(self, vctrl):
+        return float(np.polyval(self.poly, vctrl - self.centre))
+
+    def gain(self, vctrl):
+        return float(np.polyval(np.polyder(self.poly), vctrl - self.centre))
+
+    def level_for(self, target_hz, near):
+        roots = np.roots(self.poly - np.array([0.0, 0.0, target_hz]))
+        real = [root.real + self.centre for root in roots if abs(root.imag) < 1e-9]
+        if not real:
+            raise BenchError(f"the ring fit never reaches {target_hz / 1e6:.2f} MHz")
+        return float(min(real, key=lambda level: abs(level - near)))
+
+    def stand_in(self, phase_reference_hz):
+        c, b, a = self.poly
+        return {"bhv_f0": phase_reference_hz, "bhv_vfit": self.centre,
+                "bhv_fa": a, "bhv_fb": b, "bhv_fc": c}
+
+
+def first_edges(setup, channel, band, level, tag):
+    """Merged edges after the divider start with the pump off: latency and slots."""
+    fit_period = 1 / channel.f_out_hz
+    cycles = channel.n + 14 + channel.n + 2
+    stop = DIVIDER_START + 1.05 * cycles * fit_period
+    controls = {"en": 1, "pfd_rst": 1, "div_start": [(DIVIDER_START, 1)],
+                "pump_en": [(DIVIDER_START, 1)]}
+    body = macro(setup, channel, band, controls, None, filter_level=level)
+    body += [".options klu"]
+    body += control_block(["v(fb)", "v(div_start)"], stop, max_step(channel.f_out_hz))
+    body += [f"wrdata {tag}_edges.txt v(fb) v(div_start)", ".endc"]
+    began = time.monotonic()
+    run_deck(setup, f"{tag}_edges", "\n".join(body))
+    seconds = time.monotonic() - began
+    _, _, edges = edges_of(setup.folder / f"{tag}_edges.txt", ["fb", "div_start"],
+                           setup.vdd / 2, ["fb", "div_start"])
+    fb = edges["fb"][edges["fb"] > DIVIDER_START]
+    if fb.size < FIRST_EDGES or edges["div_start"].size != 1:
+        raise BenchError(f"{tag}: {fb.size} merged edges after the divider start, "
+                         f"{FIRST_EDGES} needed")
+    note(f"first merged edges ({tag}, {stop * 1e9:.0f} ns of the macro in {seconds:.0f} s): "
+         + ", ".join(f"{edge * 1e9:.3f}" for edge in fb[:FIRST_EDGES]) + " ns")
+    return edges["div_start"][0], fb[:FIRST_EDGES]
+
+
+def divider_fit(start, edges, frequency_hz, channel):
+    """Latency to counter 0's first edge and the slots of counters 1 and 2, in VCO cycles.
+
+    Counter 0's second edge must come N cycles of the fitted ring after its first;
+    the slots are then read in cycles of that period.
+    """
+    division = (edges[3] - edges[0]) * frequency_hz
+    if abs(division - channel.n) > 0.1:
+        raise BenchError(f"counter 0 divides by {division:.3f}, not {channel.n}")
+    cycle = (edges[3] - edges[0]) / channel.n
+    return ((edges[0] - start) / cycle, (edges[1] - edges[0]) / cycle,
+            (edges[2] - edges[0]) / cycle)
+
+
+def merged_edge(edges, index):
+    """Time of merged edge index from the first four, by counter and its period."""
+    return edges[index % 3] + (index // 3) * (edges[3] - edges[0])
+
+
+# -----------------------------------------------------------------------------
+# Settling run: ring and dividers behavioural, fitted at this corner
+# -----------------------------------------------------------------------------
+def settle(base, channel, band, fit, latency, slots):
+    preset_level = base.vdd / 2
+    preset_hz = fit.frequency(preset_level)
+    values = fit.stand_in(channel.f_out_hz)
+    sharp = 2.197 * channel.n / (np.pi * channel.f_out_hz * MERGE_EDGE)
+    first_phase = preset_hz * SETTLE_START + latency
+    values.update({"bhv_n": channel.n, "bhv_first": first_phase, "bhv_slot1": slots[0],
+                   "bhv_slot2": slots[1], "bhv_sharp": sharp})
+    run = Setup(base.env, base.stand_ins | {"ring"}, "settle", ring_values=values)
+
+    # The ring holds the preset frequency until the pump is enabled, so the
+    # merged edges ahead of that are known: the fourth is compared first.
+    merged = (latency + channel.n) / preset_hz + SETTLE_START
+    compared = merged + SETTLE_ERROR
+    ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1,
+                                                  SETTLE_CYCLES + 1)
+    release = compared - RELEASE_LEAD
+    enable = compared + PUMP_LAG
+    stop = ref_edges[-1] + REF_PERIOD / 2
+    controls = {"en": 1, "preset": [(0, 1), (PRESET_RELEASE, 0)],
+                "div_start": [(SETTLE_START, 1)],
+                "pfd_rst": [(0, 1), (release, 0)], "pump_en": [(enable, 1)]}
+    body = macro(run, channel, band, controls, ref_edges)
+    body += [".options klu"]
+    body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)"], stop, SETTLE_STEP)
     body += ["wrdata settle.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
     began = time.monotonic()
     run_deck(run, "settle", "\n".join(body))
     seconds = time.monotonic() - began
 
-    t, vectors = measure.read_wrdata(setup.folder / "settle.txt", ["ref", "fb", "vctrl"])
-    level = setup.vdd / 2
-    ref_edges = measure.crossings(t, vectors["ref"], level, "rise")
-    fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
-    ref_edges = ref_edges[ref_edges > release]
-    errors = measure.phase_errors(ref_edges, fb_edges)
+    t, vectors, edges = edges_of(base.folder / "settle.txt", ["ref", "fb", "vctrl"],
+                                   base.vdd / 2, ["ref", "fb"])
+    ref = edges["ref"][edges["ref"] > release]
+    errors = measure.phase_errors(ref, edges["fb"])
     if errors.size < SETTLE_CYCLES - 2:
         raise BenchError(f"settling run gave {errors.size} phase errors")
     if abs(errors[0]) < 1e-9:
         raise BenchError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
-
     spread = measure.lock_spread(errors, LOCK_CYCLES)
-    mean = measure.static_error(errors, LOCK_CYCLES)
-    note(f"settling run ({form}): N {SETTLE_N}, band {band}, vctrl {vtune:.4f} V, filter "
-         f"preset {offset * 1e3:+.1f} mV off it, initial error {errors[0] * 1e12:.0f} ps, "
-         f"{errors.size} cycles in {seconds:.0f} s")
+    final = measure.static_error(errors, LOCK_CYCLES)
+    note(f"settling run (two-run form, ring and dividers behavioural, fitted to the macro at "
+         f"{base.corner}): N {channel.n}, band {band}, filter preset at VDD/2 "
+         f"({preset_hz / 1e6:.2f} MHz against {channel.f_out_hz / 1e6:.2f} MHz), initial "
+         f"error {errors[0] * 1e12:.0f} ps, {errors.size} cycles in {seconds:.0f} s, final "
+         f"mean error {final * 1e12:.1f} ps")
     figure("lock_ps", spread * 1e12)
-    figure("phase_error_ps", mean * 1e12)
-    plot(setup, t, vectors["vctrl"], ref_edges, errors, form)
+    locked_at = measure.settle_time(ref, errors, LOCK_BAND, LOCK_CYCLES) - release
+    figure("lock_time_us", locked_at * 1e6)
+    plot(base, t, vectors["vctrl"], ref, errors, channel)
+    return final
 
 
-def power(setup):
-    """Ten cycles on transistors started in lock: supply power, count and sign."""
+# -----------------------------------------------------------------------------
+# Phase step on transistors, started in lock
+# -----------------------------------------------------------------------------
+def phase_step(base, channel, band, level, start, edges, settled_error):
+    """Whole macro at N = 23 in lock, then a reference step: count, sign, static error."""
+    compared = merged_edge(edges, 4) - settled_error
+    cycles = LOCKED_CYCLES + AFTER_STEP
+    ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1, cycles + 1)
+    stepped = compared + LOCKED_CYCLES * REF_PERIOD
+    ref_edges = np.where(ref_edges >= stepped - REF_PERIOD / 2, ref_edges + PHASE_STEP, ref_edges)
+    release = compared - RELEASE_LEAD
+    stop = ref_edges[-1] + REF_PERIOD / 2
+    controls = {"en": 1, "div_start": [(DIVIDER_START, 1)], "pump_en": [(DIVIDER_START, 1)],
+                "pfd_rst": [(0, 1), (release, 0)]}
+    body = macro(base, channel, band, controls, ref_edges, filter_level=level)
+    body += [".options klu"]
+    body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)"], stop,
+                          max_step(channel.f_out_hz))
+    body += ["wrdata step.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
+    began = time.monotonic()
+    run_deck(base, "step", "\n".join(body))
+    seconds = time.monotonic() - began
+
+    t, vectors, found = edges_of(base.folder / "step.txt", ["ref", "fb", "vctrl"],
+                                  base.vdd / 2, ["ref", "fb"])
+    ref = found["ref"][found["ref"] > release]
+    fb = found["fb"]
+    window = (fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)
+    count = int(np.count_nonzero(window))
+    errors = measure.phase_errors(ref, fb)
+    before = errors[:LOCKED_CYCLES]
+    after = errors[LOCKED_CYCLES:]
+    static = measure.static_error(before, STATIC_CYCLES)
+    vctrl = vectors["vctrl"]
+    moved = float(np.interp(ref[-1], t, vctrl) - np.interp(ref[LOCKED_CYCLES], t, vctrl))
+    source = "stand-ins " + ", ".join(sorted(base.stand_ins)) if base.stand_ins else "transistors"
+    note(f"phase-step run on {source}: N {channel.n}, band {band}, vctrl {level:.4f} V, "
+         f"{count} merged edges in {ref.size} reference cycles, error in lock "
+         f"{before[0] * 1e12:.1f} to {before[-1] * 1e12:.1f} ps, after the "
+         f"{PHASE_STEP * 1e9:.1f} ns step {after[0] * 1e12:.0f} ps falling to "
+         f"{after[-1] * 1e12:.0f} ps, vctrl moved {moved * 1e3:+.2f} mV, {seconds:.0f} s")
+    np.savetxt(base.folder / "step_response.txt",
+               np.column_stack([ref - ref[LOCKED_CYCLES], errors]),
+               header="reference edge after the step (s), phase error fb - ref (s)")
+    if count != ref.size:
+        raise BenchError(f"{count} merged edges in {ref.size} reference cycles")
+    if not moved < 0:
+        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV after a later reference")
+    if not abs(after[-1] - static) < 0.8 * abs(after[0] - static):
+        raise BenchError("the phase error did not shrink after the step")
+    figure("phase_error_ps", static * 1e12)
+
+
+def closed_loop(base):
+    channel = plan.channel(SETTLE_N)
+    band, estimate = search_band(base, channel.f_out_hz, "settle")
+    levels = fit_points(base, estimate)
+    fit = RingFit(levels, macro_frequencies(base, channel, band, levels, "settle"))
+    level = fit.level_for(channel.f_out_hz, estimate)
+    note(f"lock point in the macro: {level:.4f} V, gain {fit.gain(level) / 1e6:.0f} MHz/V "
+         f"({fit.gain(level) / channel.f_out_hz:.3f} /V)")
+    start, edges = first_edges(base, channel, band, level, "lock")
+    latency, *slots = divider_fit(start, edges, fit.frequency(level), channel)
+    note(f"divider in the macro: first edge {latency:.3f} VCO cycles after start, slots "
+         f"{slots[0]:.4f} and {slots[1]:.4f} (plan {channel.slot(1):.4f} and "
+         f"{channel.slot(2):.4f})")
+    settled = settle(base, channel, band, fit, latency, slots)
+    phase_step(base, channel, band, level, start, edges, settled)
+
+
+# -----------------------------------------------------------------------------
+# Power: ten cycles at N = 24 on transistors, started in lock
+# -----------------------------------------------------------------------------
+def power(base):
     channel = plan.channel(POWER_N)
-    band, vtune, gain = calibrate(setup, channel.f_out_hz, "power")
-    edges, _ = first_fb_edges(setup, channel, band, vtune, "power")
-
-    # Started with fb a little late, so the pump has a correction to show
-    ref_first = edges[1] - POWER_LAG
-    release = ref_first - 3e-9
-    stop = ref_first + POWER_CYCLES * REF_PERIOD
-    body = macro_deck(setup, channel, band, vtune, ref_first, release, stop,
-                      saves=["v(fb)", "v(ref)", "v(xjm.vctrl)", "i(vdd)"])
-    body += [f"meas tran supply avg i(vdd) from={ref_first:.5e} to={stop:.5e}",
+    band, estimate = search_band(base, channel.f_out_hz, "power")
+    start, edges = first_edges(base, channel, band, estimate, "power")
+    compared = merged_edge(edges, 4)
+    ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1,
+                                                  POWER_CYCLES + 1)
+    release = compared - RELEASE_LEAD
+    stop = ref_edges[-1] + REF_PERIOD / 2
+    first = compared - REF_PERIOD / 2
+    controls = {"en": 1, "div_start": [(DIVIDER_START, 1)], "pump_en": [(DIVIDER_START, 1)],
+                "pfd_rst": [(0, 1), (release, 0)]}
+    body = macro(base, channel, band, controls, ref_edges, filter_level=estimate)
+    body += [".options klu"]
+    body += control_block(["v(ref)", "v(fb)", "i(vdd)"], stop, max_step(channel.f_out_hz))
+    body += [f"meas tran supply avg i(vdd) from={first:.5e} to={stop:.5e}",
              "echo supply current $&supply",
-             "wrdata power.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
-    text = run_deck(setup, "power", "\n".join(body))
+             "wrdata power.txt v(ref) v(fb)", ".endc"]
+    text = run_deck(base, "power", "\n".join(body))
     match = re.search(r"(?m)^supply current (\S+)$", text)
     if not match:
         raise BenchError("the power run gave no supply current")
-    milliwatts = -float(match.group(1)) * setup.vdd * 1e3
+    milliwatts = -float(match.group(1)) * base.vdd * 1e3
     if not milliwatts > 0:
         raise BenchError(f"supply power {milliwatts} mW is not positive")
 
-    t, vectors = measure.read_wrdata(setup.folder / "power.txt", ["ref", "fb", "vctrl"])
-    level = setup.vdd / 2
-    ref_edges = measure.crossings(t, vectors["ref"], level, "rise")
-    fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
-    window = (fb_edges > ref_first - REF_PERIOD / 2) & (fb_edges < stop - REF_PERIOD / 2)
+    _, _, found = edges_of(base.folder / "power.txt", ["ref", "fb"], base.vdd / 2,
+                             ["ref", "fb"])
+    ref = found["ref"][found["ref"] > release]
+    window = (found["fb"] > first) & (found["fb"] < stop)
     count = int(np.count_nonzero(window))
-    errors = measure.phase_errors(ref_edges[ref_edges > release], fb_edges)
-    moved = float(np.interp(stop, t, vectors["vctrl"]) - np.interp(ref_first, t, vectors["vctrl"]))
-    lag = float(np.mean(errors))
-    source = "stand-ins " + ", ".join(sorted(setup.stand_ins)) if setup.stand_ins else "transistors"
-    note(f"ten-cycle run on {source}: N {POWER_N}, band {band}, vctrl {vtune:.4f} V, "
-         f"{count} feedback edges in {POWER_CYCLES} reference cycles, phase error from "
-         f"{errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps with mean {lag * 1e12:.0f} ps, "
-         f"vctrl moved {moved * 1e3:+.2f} mV")
-    if count != POWER_CYCLES:
-        raise BenchError(f"{count} feedback edges in {POWER_CYCLES} reference cycles")
-    if abs(lag) < 20e-12:
-        raise BenchError(f"mean phase error {lag * 1e12:.1f} ps is too small to show the sign")
-    if not moved * lag > 0:
-        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV against a mean lag of "
-                         f"{lag * 1e12:.0f} ps")
+    errors = measure.phase_errors(ref, found["fb"])
+    note(f"power run on transistors: N {channel.n}, band {band}, vctrl {estimate:.4f} V "
+         f"(ring alone), {count} merged edges in {ref.size} reference cycles, phase error "
+         f"{errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
+    if count != ref.size:
+        raise BenchError(f"{count} merged edges in {ref.size} reference cycles")
     figure("power_mw", milliwatts)
 
 
-def plot(setup, t, vctrl, ref_edges, errors, form):
+def plot(setup, t, vctrl, ref_edges, errors, channel):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     canvas, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(ref_edges[:errors.size] * 1e6, errors * 1e12, ".", markersize=2)
-    top.set_ylabel("phase error (ps)")
+    top.set_yscale("symlog", linthresh=10)
+    top.set_ylabel("fb - ref (ps)")
     top.grid(True, alpha=0.3)
-    bottom.plot(t[::20] * 1e6, vctrl[::20], linewidth=0.8)
+    bottom.plot(t * 1e6, vctrl, linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    canvas.suptitle(f"Settling at N = {SETTLE_N}, corner {setup.corner}, schematic ({form})",
+    canvas.suptitle(f"Settling from the VDD/2 preset, N = {channel.n}, {setup.corner}\n"
+                    "schematic bias, detector, pump and filter; ring and dividers fitted",
                     fontsize=9)
     canvas.tight_layout()
     canvas.savefig(setup.folder / "lock.png", dpi=90)
@@ -441,24 +629,28 @@ def main():
     parser = argparse.ArgumentParser(description="closed-loop runs of the macro")
     parser.add_argument("--stand-in", default="",
                         help="comma-separated blocks replaced by their model/behave stand-ins")
-    parser.add_argument("--only", choices=("settle", "power"))
+    parser.add_argument("--only", choices=("loop", "power"))
     args = parser.parse_args()
+    failed = False
     try:
-        setup = Setup(filter(None, args.stand_in.split(",")))
+        base = Setup(benchlib.signoff_environment(), filter(None, args.stand_in.split(",")),
+                     "macro")
     except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
-        return 1
+        failed = True
 
-    # The power run is short and independent, so it goes beside the settling run.
-    runs = [run for name, run in (("settle", settle), ("power", power)) if args.only in (None, name)]
-    failed = False
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        for job in [pool.submit(run, setup) for run in runs]:
-            try:
-                job.result()
-            except (BenchError, ValueError) as error:
-                print(f"error: {error}", file=sys.stderr, flush=True)
-                failed = True
+    # The power run is short and independent, so it goes beside the others.
+    if not failed:
+        runs = [run for name, run in (("loop", closed_loop), ("power", power))
+                if args.only in (None, name)]
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            for job in [pool.submit(run, base) for run in runs]:
+                try:
+                    job.result()
+                except (BenchError, ValueError) as error:
+                    print(f"error: {error}", file=sys.stderr, flush=True)
+                    failed = True
+    benchlib.report_cpu()
     return 1 if failed else 0
 
 

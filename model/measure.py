@@ -173,6 +173,30 @@ def static_error(errors, cycles=30):
     return float(np.mean(window))
 
 
+def settle_time(times, errors, band, cycles=30):
+    """Time of the first edge after which every error stays within band of the final mean.
+
+    The final mean is taken over the last cycles, which must all lie inside
+    the band, so a run that ends before it settles is refused.
+    """
+    times = _increasing(times, "times")
+    errors = _vector(errors, "errors")
+    if times.size != errors.size:
+        raise ValueError(f"{times.size} times and {errors.size} errors")
+    band = _number(band, "band")
+    if band <= 0:
+        raise ValueError("band must be positive")
+    final = static_error(errors, cycles)
+
+    outside = np.flatnonzero(np.abs(errors - final) > band)
+    if outside.size == 0:
+        return float(times[0])
+    last = int(outside[-1])
+    if last >= errors.size - cycles:
+        raise ValueError("the phase error leaves the band within the last cycles")
+    return float(times[last + 1])
+
+
 # -----------------------------------------------------------------------------
 # Worst of several figures
 # -----------------------------------------------------------------------------

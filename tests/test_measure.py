@@ -271,3 +271,52 @@ def test_read_wrdata_keeps_the_later_of_a_repeated_time():
 def test_read_wrdata_refuses_bad_files(name, names):
     with pytest.raises(ValueError):
         measure.read_wrdata(CASES / name, names)
+
+
+# -----------------------------------------------------------------------------
+# Settling time
+# -----------------------------------------------------------------------------
+def decay(amplitude, final=-40e-12, cycles=600):
+    k = np.arange(cycles)
+    return k * 10e-9, final + amplitude * np.exp(-k / 50.0)
+
+
+@pytest.mark.parametrize("amplitude", [1e-9, -1e-9])
+def test_settle_time_of_a_known_decay(amplitude):
+    times, errors = decay(amplitude)
+    # 1 ns * exp(-k/50) stays above 20 ps up to k = 195
+    assert measure.settle_time(times, errors, 20e-12) == pytest.approx(196 * 10e-9)
+
+
+def test_settle_time_follows_the_band():
+    times, errors = decay(1e-9)
+    narrow = measure.settle_time(times, errors, 10e-12)
+    assert narrow == pytest.approx(231 * 10e-9)
+    assert narrow > measure.settle_time(times, errors, 20e-12)
+
+
+def test_settle_time_of_a_settled_run_is_its_start():
+    times, errors = decay(0.0)
+    assert measure.settle_time(times, errors, 20e-12) == 0.0
+
+
+def test_settle_time_refuses_an_unsettled_run():
+    times, errors = decay(1e-9, cycles=100)
+    with pytest.raises(ValueError):
+        measure.settle_time(times, errors, 20e-12)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "band", "none"])
+def test_settle_time_refuses_bad_input(change):
+    times, errors = decay(1e-9)
+    band = 20e-12
+    if change == "short":
+        errors = errors[:-1]
+    elif change == "nan":
+        errors[5] = np.nan
+    elif change == "band":
+        band = -1.0
+    else:
+        errors = None
+    with pytest.raises(ValueError):
+        measure.settle_time(times, errors, band)
