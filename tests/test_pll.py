@@ -272,6 +272,18 @@ def test_loop_figures_of_the_first_cut():
     assert margin == pytest.approx(57.6, abs=0.3)
 
 
+def test_open_loop_by_hand_at_the_first_cut_crossover():
+    # G(j w) of the first cut at 1.33 MHz, written out without the model's code
+    w = 2 * math.pi * 1.33e6
+    z = (1 + 1j * w * R * C1) / (1j * w * (C1 + C2) * (1 + 1j * w * R * C1 * C2 / (C1 + C2)))
+    gain = 45e-6 * 2 * math.pi * 400e6 * 3 * z / (2 * math.pi * 24 * 1j * w)
+    gain *= np.exp(-1j * w * pll.REF_PERIOD / 2)
+    assert abs(gain) == pytest.approx(1.0, abs=0.01)
+    assert 180 + math.degrees(np.angle(gain)) == pytest.approx(57.6, abs=0.3)
+    assert pll.loop_figures(24, 45e-6, 45e-6, 400e6, 800e6, R, C1, C2)[1] == pytest.approx(
+        180 + math.degrees(np.angle(gain)), abs=0.3)
+
+
 def test_loop_figures_use_both_currents():
     low = pll.loop_figures(24, 30e-6, 60e-6, 400e6, 800e6, R, C1, C2)[0]
     high = pll.loop_figures(24, 60e-6, 30e-6, 400e6, 800e6, R, C1, C2)[0]
