@@ -257,30 +257,37 @@ def read_filter(log):
 # -----------------------------------------------------------------------------
 # Command-line entry
 # -----------------------------------------------------------------------------
-def bench(env, relative_gain=None):
+def loop_blocks(env, code=ICP_CODE):
+    """Pump and filter of the loop model at the corner of env."""
     r, c1, c2 = filter_values(env)
-    figure("lpf_r_kohm", r / 1e3)
-    figure("lpf_c1_pf", c1 * 1e12)
-    figure("lpf_c2_pf", c2 * 1e12)
-
     overlaps = detector_overlap(env)
-    figure("overlap_ps", overlaps[0.0] * 1e12)
+    points, up, down = pump_currents(env, code)
+    pump = pll.Pump(up=up, down=down, overlap=overlaps[0.0], code=code, vctrl=points)
+    return pump, pll.Filter(r, c1, c2), overlaps
+
+
+def bench(env, relative_gain=None):
+    pump, lpf, overlaps = loop_blocks(env)
+    figure("lpf_r_kohm", lpf.r / 1e3)
+    figure("lpf_c1_pf", lpf.c1 * 1e12)
+    figure("lpf_c2_pf", lpf.c2 * 1e12)
+    figure("overlap_ps", pump.overlap * 1e12)
     note("overlap with ref 1 ns ahead and behind: "
          f"{overlaps[1e-9] * 1e12:.1f} and {overlaps[-1e-9] * 1e12:.1f} ps")
 
-    points, up, down = pump_currents(env)
-    middle = points.index(LOCK_POINT)
-    figure("icp_up_ua", up[middle] * 1e6)
-    figure("icp_dn_ua", down[middle] * 1e6)
-    for vctrl, i_up, i_down in zip(points, up, down):
-        note(f"code {ICP_CODE} at {vctrl:.2f} V: up {i_up * 1e6:.3f} uA, "
+    up, down = pump.currents(LOCK_POINT)
+    figure("icp_up_ua", up * 1e6)
+    figure("icp_dn_ua", down * 1e6)
+    for vctrl in WINDOW_POINTS:
+        i_up, i_down = pump.currents(vctrl)
+        note(f"code {pump.code} at {vctrl:.2f} V: up {i_up * 1e6:.3f} uA, "
              f"dn {i_down * 1e6:.3f} uA")
 
     if relative_gain is not None:
         for n in (plan.N_MIN, plan.N_MAX):
             f_out = plan.channel(n).f_out_hz
-            bandwidth, margin = pll.loop_figures(n, up[middle], down[middle],
-                                                 relative_gain * f_out, f_out, r, c1, c2)
+            bandwidth, margin = pll.loop_figures(n, up, down, relative_gain * f_out, f_out,
+                                                 lpf.r, lpf.c1, lpf.c2)
             note(f"linear loop at N {n} with {relative_gain:.2f} per V: bandwidth "
                  f"{bandwidth:.3f} MHz, phase margin {margin:.1f} deg")
 

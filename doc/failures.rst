@@ -305,3 +305,14 @@ joins its two blocks. The fix (drop the port capacitors from the divider
 level) changes the figures of the merge, divider and loop benches, and had
 not been run through CI when this was found, so it stands on
 signoff/pending.
+
+7. Loop model
+=============
+
+7.1 A two-point AC sweep gives one point
+----------------------------------------
+The filter deck first took R, C1 and C2 from one sweep, ``ac lin 2`` from
+100 kHz to 1 MHz, and stopped on "indexing a scalar". In ngspice 45 a linear
+sweep of two points returns a single row at the start frequency, while three
+points or ``ac dec`` return them all. The deck now runs one single-point
+analysis for each frequency and reads each as a scalar.

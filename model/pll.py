@@ -9,14 +9,14 @@ import numpy as np
 
 from model import loopfilter, measure, plan
 
-F_REF      = plan.F_REF_HZ
-REF_PERIOD = 1 / F_REF
-PHASES     = plan.PHASES
-VDD        = 1.8
-PRESET_R   = 1.0e3
+F_REF         = plan.F_REF_HZ
+REF_PERIOD    = 1 / F_REF
+PHASES        = plan.PHASES
+VDD           = 1.8
+PRESET_R      = 1.0e3
 PRESET_LEVELS = (1 / 3, 1 / 2, 2 / 3)
-ICP_STEP   = loopfilter.ICP_STEP
-ICP_BITS   = 5
+ICP_STEP      = loopfilter.ICP_STEP
+ICP_BITS      = 5
 
 
 def _finite(value, name):
@@ -427,9 +427,10 @@ class EdgeLoop:
     def _check(self, controls):
         if not isinstance(controls, Controls):
             raise ValueError("step takes a Controls record")
-        self.ring._band(controls.band)
+        self.ring._band(_code(controls.band, "band", 4))
         plan.channel(controls.n)
-        if not any(abs(controls.level - level) < 1e-9 for level in PRESET_LEVELS):
+        level = _finite(controls.level, "preset level")
+        if not any(abs(level - allowed) < 1e-9 for allowed in PRESET_LEVELS):
             raise ValueError(f"preset level {controls.level!r} is not 1/3, 1/2 or 2/3 of VDD")
         if controls.icp is not None:
             _code(controls.icp, "pump code", ICP_BITS)
@@ -445,7 +446,11 @@ class EdgeLoop:
         return {UP: up, DOWN: -down, BOTH: up - down}[self.detector]
 
     def _time_to_edge(self, segment, band, need, limit):
-        """Time at which the ring gains need cycles, or None past limit."""
+        """Time at which the ring gains need cycles, or None past limit.
+
+        The ring is taken as linear across one segment, which is exact between
+        two measured points, so its phase gain over t is t f(mean vctrl over t).
+        """
         def gained(t):
             return t * self.ring.frequency(band, segment.at(t)[2])
 

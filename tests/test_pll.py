@@ -256,6 +256,8 @@ def test_preset_drives_both_nodes_to_its_level():
     pll.Controls(band=4, n=23, level=0.4),
     pll.Controls(band=4, n=23, icp=32),
     pll.Controls(band=4, n=23.0),
+    pll.Controls(band=4.0, n=23),
+    pll.Controls(band=4, n=23, level="half"),
 ])
 def test_loop_refuses_garbled_controls(controls):
     loop = pll.EdgeLoop(RING, pump(), LPF, DIVIDER)
