@@ -9,13 +9,11 @@ import numpy as np
 
 from model import loopfilter, measure, plan
 
-F_REF         = plan.F_REF_HZ
-REF_PERIOD    = 1 / F_REF
+REF_PERIOD    = 1 / plan.F_REF_HZ
 PHASES        = plan.PHASES
 VDD           = 1.8
 PRESET_R      = 1.0e3
 PRESET_LEVELS = (1 / 3, 1 / 2, 2 / 3)
-ICP_STEP      = loopfilter.ICP_STEP
 ICP_BITS      = 5
 
 
