@@ -9,7 +9,8 @@ import numpy as np
 
 from model import loopfilter, measure, plan
 
-REF_PERIOD    = 1 / plan.F_REF_HZ
+F_REF         = plan.F_REF_HZ
+REF_PERIOD    = 1 / F_REF
 PHASES        = plan.PHASES
 VDD           = 1.8
 PRESET_R      = 1.0e3
