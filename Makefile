@@ -9,7 +9,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 
-.PHONY: all netlists lock merge-mismatch test unit signoff pending tools clean
+.PHONY: all netlists lock settle-whole merge-mismatch test unit signoff pending tools clean
 
 all: netlists
 
@@ -42,6 +42,14 @@ lock: netlists
 	signoff sim signoff/jujumerge.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp build/signoff/jujumerge.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
+
+# -----------------------------------------------------------------------------
+# Longer run: the whole transistor macro settling from the preset at tt
+# -----------------------------------------------------------------------------
+settle-whole: netlists
+	signoff sim benches/long.toml loop --corner tt
+	@mkdir -p doc/plots
+	cp build/signoff/long.sim.loop/spec/loop/tt/lock.png doc/plots/lock_whole_tt.png
 
 # -----------------------------------------------------------------------------
 # Longer sweep: 30 mismatch samples of five channels at the slow corner

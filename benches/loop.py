@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import os
 import re
 import sys
 import time
@@ -12,8 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import benchlib
+import blocks
 from benchlib import ROOT, BenchError, figure, note
-from model import measure, plan
+from model import measure, plan, pll
 
 # -----------------------------------------------------------------------------
 # Run plan
@@ -37,9 +39,10 @@ FIRST_EDGES     = 4
 RELEASE_LEAD    = 3e-9
 PUMP_LAG        = 4e-9
 
-PRESET_RELEASE  = 20e-9
-SETTLE_START    = 30e-9
+PRESET_RELEASE  = 30e-9
+SETTLE_START    = DIVIDER_START
 SETTLE_ERROR    = 1.5e-9
+WHOLE_ERROR     = 3e-9
 SETTLE_CYCLES   = 600
 SETTLE_STEP     = 250e-12
 MERGE_EDGE      = 60e-12
@@ -52,6 +55,10 @@ PHASE_STEP      = 1.0e-9
 AFTER_STEP      = 30
 
 POWER_CYCLES    = 10
+
+MODEL_N         = (16, 24)
+GAIN_SPAN       = 0.03
+MODEL_SETTLE    = 300
 
 RING_PAIR = ("vco", "divider")
 STAND_INS = ("bias", "pfd", "cpump", "lpf", "ring", "clkbuf")
@@ -435,20 +442,55 @@ def merged_edge(edges, index):
 # -----------------------------------------------------------------------------
 # Settling run: ring and dividers behavioural, fitted at this corner
 # -----------------------------------------------------------------------------
-def settle(base, channel, band, fit, latency, slots):
-    preset_level = base.vdd / 2
-    preset_hz = fit.frequency(preset_level)
-    values = fit.stand_in(channel.f_out_hz)
-    sharp = 2.197 * channel.n / (np.pi * channel.f_out_hz * MERGE_EDGE)
-    first_phase = preset_hz * SETTLE_START + latency
-    values.update({"bhv_n": channel.n, "bhv_first": first_phase, "bhv_slot1": slots[0],
-                   "bhv_slot2": slots[1], "bhv_sharp": sharp})
-    run = Setup(base.env, base.stand_ins | {"ring"}, "settle", ring_values=values)
+def settle(base, channel, band, fit, latency, slots, whole=False):
+    """Settling from the VDD/2 preset at N = 23: lock spread and time to lock.
 
-    # The ring holds the preset frequency until the pump is enabled, so the
-    # merged edges ahead of that are known: the fourth is compared first.
+    In the two-run form the ring and dividers are the phase-domain stand-ins
+    fitted to the macro; whole runs the transistor macro instead.
+    """
+    preset_hz = fit.frequency(base.vdd / 2)
+    if whole:
+        run, form = base, "whole transistor macro"
+    else:
+        values = fit.stand_in(channel.f_out_hz)
+        values.update({"bhv_n": channel.n, "bhv_first": preset_hz * SETTLE_START + latency,
+                       "bhv_slot1": slots[0], "bhv_slot2": slots[1],
+                       "bhv_sharp": 2.197 * channel.n / (np.pi * channel.f_out_hz * MERGE_EDGE)})
+        run = Setup(base.env, base.stand_ins | {"ring"}, "settle", ring_values=values)
+        form = f"two-run form, ring and dividers behavioural, fitted to the macro at {base.corner}"
+
+    # The ring holds about the preset frequency until the pump is enabled, so
+    # the merged edges ahead of that are known: the fourth is compared first.
+    # Where the start still lands within 1 ns, the reference moves on.
     merged = (latency + channel.n) / preset_hz + SETTLE_START
-    compared = merged + SETTLE_ERROR
+    for attempt in range(1 if whole else 2):
+        lead = (WHOLE_ERROR if whole else SETTLE_ERROR) + attempt * REF_PERIOD / 3
+        began = time.monotonic()
+        t, vectors, ref, errors, release = settle_run(run, channel, band, merged + lead,
+                                                      max_step(channel.f_out_hz) if whole
+                                                      else SETTLE_STEP)
+        seconds = time.monotonic() - began
+        if abs(errors[0]) >= 1e-9:
+            break
+        note(f"settling run from {errors[0] * 1e12:.0f} ps, under 1 ns, so the reference "
+             "is moved by a third of a period")
+    if abs(errors[0]) < 1e-9:
+        raise BenchError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
+    spread = measure.lock_spread(errors, LOCK_CYCLES)
+    final = measure.static_error(errors, LOCK_CYCLES)
+    note(f"settling run ({form}): N {channel.n}, band {band}, filter preset at VDD/2 "
+         f"({preset_hz / 1e6:.2f} MHz against {channel.f_out_hz / 1e6:.2f} MHz), initial "
+         f"error {errors[0] * 1e12:.0f} ps, {errors.size} cycles in {seconds:.0f} s, final "
+         f"mean error {final * 1e12:.1f} ps")
+    figure("lock_ps", spread * 1e12)
+    locked_at = measure.settle_time(ref, errors, LOCK_BAND, LOCK_CYCLES) - release
+    figure("lock_time_us", locked_at * 1e6)
+    plot(base, t, vectors["vctrl"], ref, errors, channel, form)
+    return final
+
+
+def settle_run(run, channel, band, compared, step):
+    """One settling deck: preset release, divider start, detector release, pump enable."""
     ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1,
                                                   SETTLE_CYCLES + 1)
     release = compared - RELEASE_LEAD
@@ -459,32 +501,17 @@ def settle(base, channel, band, fit, latency, slots):
                 "pfd_rst": [(0, 1), (release, 0)], "pump_en": [(enable, 1)]}
     body = macro(run, channel, band, controls, ref_edges)
     body += [".options klu"]
-    body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)"], stop, SETTLE_STEP)
+    body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)"], stop, step)
     body += ["wrdata settle.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
-    began = time.monotonic()
     run_deck(run, "settle", "\n".join(body))
-    seconds = time.monotonic() - began
 
-    t, vectors, edges = edges_of(base.folder / "settle.txt", ["ref", "fb", "vctrl"],
-                                   base.vdd / 2, ["ref", "fb"])
+    t, vectors, edges = edges_of(run.folder / "settle.txt", ["ref", "fb", "vctrl"],
+                                 run.vdd / 2, ["ref", "fb"])
     ref = edges["ref"][edges["ref"] > release]
     errors = measure.phase_errors(ref, edges["fb"])
     if errors.size < SETTLE_CYCLES - 2:
         raise BenchError(f"settling run gave {errors.size} phase errors")
-    if abs(errors[0]) < 1e-9:
-        raise BenchError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
-    spread = measure.lock_spread(errors, LOCK_CYCLES)
-    final = measure.static_error(errors, LOCK_CYCLES)
-    note(f"settling run (two-run form, ring and dividers behavioural, fitted to the macro at "
-         f"{base.corner}): N {channel.n}, band {band}, filter preset at VDD/2 "
-         f"({preset_hz / 1e6:.2f} MHz against {channel.f_out_hz / 1e6:.2f} MHz), initial "
-         f"error {errors[0] * 1e12:.0f} ps, {errors.size} cycles in {seconds:.0f} s, final "
-         f"mean error {final * 1e12:.1f} ps")
-    figure("lock_ps", spread * 1e12)
-    locked_at = measure.settle_time(ref, errors, LOCK_BAND, LOCK_CYCLES) - release
-    figure("lock_time_us", locked_at * 1e6)
-    plot(base, t, vectors["vctrl"], ref, errors, channel)
-    return final
+    return t, vectors, ref, errors, release
 
 
 # -----------------------------------------------------------------------------
@@ -538,13 +565,35 @@ def phase_step(base, channel, band, level, start, edges, settled_error):
     if not abs(after[-1] - static) < 0.8 * abs(after[0] - static):
         raise BenchError("the phase error did not shrink after the step")
     figure("phase_error_ps", static * 1e12)
+    return after - static
 
 
-def closed_loop(base):
+def model_agreement(base, channel, band, fit_levels, fit_hz, latency, slots, measured,
+                    response):
+    """Largest difference of the edge model's and the transistors' step responses."""
+    pump, lpf, _ = measured
+    ring = pll.Ring.from_points([(band, v, f) for v, f in zip(fit_levels, fit_hz)])
+    divider = pll.Divider(latency={channel.n: latency},
+                          slots={channel.n: (0.0, slots[0], slots[1])})
+    errors = pll.step_response(ring, pump, lpf, divider, band, channel.n, PHASE_STEP,
+                               response.size + 1, settle=MODEL_SETTLE, vdd=base.vdd)
+    before = pll.step_response(ring, pump, lpf, divider, band, channel.n, 0.0, 3,
+                               settle=MODEL_SETTLE, vdd=base.vdd)
+    model = errors[:response.size] - np.mean(before)
+    worst = float(np.max(np.abs(model - response)))
+    note(f"edge model after the {PHASE_STEP * 1e9:.1f} ns step: {model[0] * 1e12:.0f} ps "
+         f"falling to {model[-1] * 1e12:.0f} ps from its static error "
+         f"{np.mean(before) * 1e12:.1f} ps; transistors {response[0] * 1e12:.0f} to "
+         f"{response[-1] * 1e12:.0f} ps; largest difference {worst * 1e12:.1f} ps")
+    figure("model_err_pct", 100 * worst / PHASE_STEP)
+
+
+def closed_loop(base, whole=False):
     channel = plan.channel(SETTLE_N)
     band, estimate = search_band(base, channel.f_out_hz, "settle")
     levels = fit_points(base, estimate)
-    fit = RingFit(levels, macro_frequencies(base, channel, band, levels, "settle"))
+    fit_hz = macro_frequencies(base, channel, band, levels, "settle")
+    fit = RingFit(levels, fit_hz)
     level = fit.level_for(channel.f_out_hz, estimate)
     note(f"lock point in the macro: {level:.4f} V, gain {fit.gain(level) / 1e6:.0f} MHz/V "
          f"({fit.gain(level) / channel.f_out_hz:.3f} /V)")
@@ -553,8 +602,15 @@ def closed_loop(base):
     note(f"divider in the macro: first edge {latency:.3f} VCO cycles after start, slots "
          f"{slots[0]:.4f} and {slots[1]:.4f} (plan {channel.slot(1):.4f} and "
          f"{channel.slot(2):.4f})")
-    settled = settle(base, channel, band, fit, latency, slots)
-    phase_step(base, channel, band, level, start, edges, settled)
+    if whole:
+        settle(base, channel, band, fit, latency, slots, whole=True)
+        return
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(blocks.loop_blocks, base.env)
+        settled = settle(base, channel, band, fit, latency, slots)
+        response = phase_step(base, channel, band, level, start, edges, settled)
+        measured = measured.result()
+    model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, response)
 
 
 # -----------------------------------------------------------------------------
@@ -600,7 +656,44 @@ def power(base):
     figure("power_mw", milliwatts)
 
 
-def plot(setup, t, vctrl, ref_edges, errors, channel):
+# -----------------------------------------------------------------------------
+# Model mode: linear loop at N = 16 and 24 from the corner's blocks
+# -----------------------------------------------------------------------------
+def ring_gain(base, channel, band, estimate):
+    """Kvco of the ring alone across the lock point, and the vctrl there."""
+    levels = (estimate - GAIN_SPAN, estimate + GAIN_SPAN)
+    low, high = ring_frequencies(base, [(band, v) for v in levels], f"gain_n{channel.n}",
+                                 channel.f_out_hz)
+    gain = (high - low) / (2 * GAIN_SPAN)
+    level = float(np.interp(channel.f_out_hz, [low, high], levels))
+    return gain, level
+
+
+def model_figures(base):
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(blocks.loop_blocks, base.env)
+        gains = {}
+        for n in MODEL_N:
+            channel = plan.channel(n)
+            band, estimate = search_band(base, channel.f_out_hz, f"model_n{n}")
+            gains[n] = (band, *ring_gain(base, channel, band, estimate))
+        pump, lpf, overlaps = measured.result()
+    note(f"filter at {base.corner}: R {lpf.r / 1e3:.3f} kOhm, C1 {lpf.c1 * 1e12:.1f} pF, "
+         f"C2 {lpf.c2 * 1e12:.2f} pF; detector overlap {pump.overlap * 1e12:.1f} ps")
+    for n in MODEL_N:
+        channel = plan.channel(n)
+        band, gain, level = gains[n]
+        up, down = pump.currents(level)
+        bandwidth, margin = pll.loop_figures(n, up, down, gain, channel.f_out_hz,
+                                             lpf.r, lpf.c1, lpf.c2)
+        note(f"linear loop at N {n}: band {band}, vctrl {level:.3f} V, Kvco "
+             f"{gain / 1e6:.0f} MHz/V ({gain / channel.f_out_hz:.3f} /V), pump code "
+             f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
+        figure(f"bw_n{n}_mhz", bandwidth)
+        figure(f"pm_n{n}_deg", margin)
+
+
+def plot(setup, t, vctrl, ref_edges, errors, channel, form):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -614,9 +707,8 @@ def plot(setup, t, vctrl, ref_edges, errors, channel):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    canvas.suptitle(f"Settling from the VDD/2 preset, N = {channel.n}, {setup.corner}\n"
-                    "schematic bias, detector, pump and filter; ring and dividers fitted",
-                    fontsize=9)
+    canvas.suptitle(f"Settling from the VDD/2 preset, N = {channel.n}, {setup.corner}, "
+                    f"schematic\n{form}", fontsize=9)
     canvas.tight_layout()
     canvas.savefig(setup.folder / "lock.png", dpi=90)
     plt.close(canvas)
@@ -629,7 +721,13 @@ def main():
     parser = argparse.ArgumentParser(description="closed-loop runs of the macro")
     parser.add_argument("--stand-in", default="",
                         help="comma-separated blocks replaced by their model/behave stand-ins")
+    parser.add_argument("--mode", choices=("model", "loop"), default="loop",
+                        help="model: block figures and the linear loop; loop: transistor runs")
     parser.add_argument("--only", choices=("loop", "power"))
+    parser.add_argument("--whole", action="store_true",
+                        default=os.environ.get("LOOP_WHOLE") == "1",
+                        help="settle the whole transistor macro from the preset "
+                             "(LOOP_WHOLE=1 sets it too), with no other run")
     args = parser.parse_args()
     failed = False
     try:
@@ -641,8 +739,13 @@ def main():
 
     # The power run is short and independent, so it goes beside the others.
     if not failed:
-        runs = [run for name, run in (("loop", closed_loop), ("power", power))
-                if args.only in (None, name)]
+        if args.mode == "model":
+            runs = [model_figures]
+        elif args.whole:
+            runs = [lambda setup: closed_loop(setup, whole=True)]
+        else:
+            runs = [run for name, run in (("loop", closed_loop), ("power", power))
+                    if args.only in (None, name)]
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             for job in [pool.submit(run, base) for run in runs]:
                 try:
