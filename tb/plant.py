@@ -23,7 +23,9 @@ PUMP_CODE    = 14
 PUMP_CURRENT = PUMP_CODE * loopfilter.ICP_STEP
 OVERLAP      = 150e-12
 
-# Start to first merged edge, in VCO cycles beyond N
+# Start to first merged edge, assumed N + 3 VCO cycles.  The model starts
+# its counters on the first reference edge after it sees div_start, one
+# period after the edge that raised it, so it takes the latency less N.
 DIVIDER_LATENCY = 3
 
 # plevel code to preset level as a fraction of VDD
@@ -96,7 +98,7 @@ class Plant:
         self.ring = pll.Ring(read_bands(path, scale))
         pump = pll.Pump(up=PUMP_CURRENT, down=PUMP_CURRENT, overlap=OVERLAP, code=PUMP_CODE)
         lpf = pll.Filter(r=loopfilter.LPF_R, c1=loopfilter.LPF_C1, c2=loopfilter.LPF_C2)
-        divider = pll.Divider(latency={n: n + DIVIDER_LATENCY for n in range(16, 25)})
+        divider = pll.Divider(latency=DIVIDER_LATENCY)
         self.loop = pll.EdgeLoop(self.ring, pump, lpf, divider)
         self.stopped = False
 
