@@ -405,19 +405,22 @@ module jm_ctrl (
                         end
                     end
 
-                    // The pfd is armed on the restart edge, ahead of the
-                    // first feedback edge, so that this edge is compared
+                    // The pump is enabled a cycle before the pfd is released,
+                    // so that its enable transient passes while no current
+                    // flows.  The pfd is armed on the restart edge, ahead of
+                    // the first feedback edge, so that this edge is compared
                     // with the next reference edge and not the one after.
                     S_RESTART: begin
                         timer <= timer + 8'd1;
                         if (timer == 8'd0)
                             div_start <= 1'b0;
-                        if (timer == 8'd1)
-                            preset <= 1'b0;
+                        if (timer == 8'd1) begin
+                            preset  <= 1'b0;
+                            pump_en <= 1'b1;
+                        end
                         if (timer == 8'd2) begin
                             div_start     <= 1'b1;
                             pfd_rst       <= 1'b0;
-                            pump_en       <= 1'b1;
                             cal_done      <= 1'b1;
                             calibrated    <= 1'b1;
                             good_window   <= 1'b0;

@@ -143,8 +143,9 @@ class Bench:
             check(s["icp"] == PUMP_TABLE[s["n"]], f"icp {s['icp']} at N = {s['n']}")
         check(s["plevel"] != 3, "plevel 11 is no preset level")
         if s["pump_en"]:
-            check(s["en"] and not s["preset"] and not s["pfd_rst"],
-                  "pump enabled with the preset on, the pfd in reset or the macro off")
+            check(s["en"] and not s["preset"], "pump enabled with the preset on or the macro off")
+        if not s["pfd_rst"]:
+            check(s["pump_en"] and s["div_start"], "pfd released with the pump off or the counters held")
         if s["lock"]:
             check(s["pump_en"] and s["cal_done"] and not s["cal_fail"],
                   "lock without a running, calibrated loop")
