@@ -126,3 +126,205 @@ alone, started in lock with the feedback 150 ps late, which must show ten
 feedback edges and a vctrl that moves against the mean phase error. Each
 figure names its run in the bench log. The power figure is the supply
 power of the macro over those ten cycles, with 100 fF on clk_out.
+
+6. Controller
+=============
+
+jm_ctrl is synthesisable SystemVerilog (rtl/) clocked by the 100 MHz
+reference. It holds the start-up sequencer, the band search, the relock, lock
+detection, the pump table and a register block. Every reference-domain flop
+has an asynchronous reset whose release is synchronised to clk_ref.
+
+6.1 Ports
+---------
+
+The controller's ports are listed in the table below. Every output comes from
+a flop, except rdata (a read of the register that addr selects) and sel1,
+sel2, k1, k2 and icp (the programming table of 6.4 on the applied N).
+
+===========  =========  =====  ==========================================================
+Port         Direction  Width  Function
+===========  =========  =====  ==========================================================
+clk_ref      in         1      100 MHz reference
+rst_n        in         1      asynchronous reset, active low
+fb           in         1      merged feedback clock from ormerge
+addr         in         8      register address
+wdata        in         8      write data
+we           in         1      write strobe, sampled on the rising edge of clk_ref
+rdata        out        8      read data of the register at addr
+en           out        1      bias and ring enable
+preset       out        1      drives vctrl and vc1 to the level that plevel selects
+plevel       out        2      preset level: 00 VDD/2, 01 VDD/3 (low edge of W),
+                               10 2 VDD/3 (high edge of W)
+pump_en      out        1      charge pump enable
+pfd_rst      out        1      holds the detector cleared
+div_start    out        1      counters run while high, restart on its rising edge
+n            out        5      divide ratio N
+sel1, sel2   out        2      clock selects of counters 1 and 2
+k1, k2       out        5      start offsets of counters 1 and 2
+band         out        4      ring band, band 0 the fastest
+icp          out        5      pump code, 2.5 uA a step
+lock         out        1      loop in lock
+cal_done     out        1      band calibrated and the loop closed at the present N
+cal_fail     out        1      no band brings the ring to the channel
+===========  =========  =====  ==========================================================
+
+6.2 Registers
+-------------
+
+The register block is given in the table below. A read of an unlisted
+address returns 0, and a write to it is ignored.
+
+=======  =======  ======  =============================================================
+Address  Name     Access  Bits
+=======  =======  ======  =============================================================
+0x00     N        rw      [4:0] target N, 24 after reset. A write of 16 to 24 starts
+                          a relock (or a cold start when no band is calibrated). Any
+                          other value is refused, sets ERROR and changes nothing.
+0x01     CONTROL  rw      [0] AUTO_RELOCK, a new search after a loss of lock.
+                          [1] SEARCH, write 1 to run the full search, reads 0.
+0x02     STATUS   r, w1c  [0] LOCK, [1] CAL_DONE, [2] CAL_FAIL, [3] ERROR (write 1 to
+                          clear)
+0x03     BAND     r       [3:0] band, [5:4] plevel
+0x04     COUNT    r       last feedback count, 255 when above
+0x05     ICP      r       [4:0] pump code
+0x06     STATE    r       [3:0] sequencer state, [6:4] count mode
+=======  =======  ======  =============================================================
+
+After reset the macro is off (en low, preset on at VDD/2, pump off, pfd
+cleared, counters held) until N is written or SEARCH is set. A host reads
+STATUS until CAL_DONE or CAL_FAIL is set.
+
+6.3 Sequences
+-------------
+
+Every count opens a window on the falling edge of clk_ref, so in lock the
+feedback edges sit half a period away from its transitions. The window is
+synchronised into the fb domain, counted there by a saturating 9-bit counter
+with asynchronous reset, and acknowledged back to clk_ref through two flops.
+A count whose acknowledgement does not return within 24 reference cycles
+after the window reads 0 and clears the fb domain. A stopped fb therefore
+reads as a slow ring, which ends the search in cal_fail and declares a loss
+of lock.
+
+The start-up enables the bias and the ring with the preset on at VDD/2, the
+pump off and the pfd cleared, loads the codes of N while the counters are
+held, and releases the counters before the search. The search then tests
+bands 8, 4 or 12 and so on, keeping a band whose count exceeds the window
+(the ring too fast). One more count, of the neighbour of the last trial,
+picks the band whose count is nearer the target. A tie goes to the band on
+the target's side. When that band is 0 or 15 it is counted again with the
+preset at the edge of W toward the target (2 VDD/3 when the ring is slow),
+and cal_fail is set only if that count still misses. The sequencer then
+holds in that state with the preset on and the pump off, and lock is never
+asserted.
+
+After the search the counters are held for two cycles, the preset is
+released and the pump enabled, and on the next edge the counters restart
+with the pfd released. The pfd is armed before the first feedback edge, so
+that edge is paired with the next reference edge. A write of N while
+calibrated stops the pump, clears the pfd, holds the counters for four
+cycles while the codes change, and presets vctrl to VDD/2. It then counts
+the present band over 32 cycles and moves one band at a time, at most twice,
+until two counts bracket the target, and takes the nearer. When two moves do
+not bracket the target, or the next move would pass band 0 or 15, the full
+search runs before the pump is enabled. A relock at a range end (a channel
+locked above or below W's middle in band 0 or 15) therefore takes the full
+search.
+
+Lock is declared on two consecutive 128-cycle windows that count exactly
+128, and lost on one window that differs by two or more or times out. A
+write of N and a search clear it. The table below gives the lengths in
+reference cycles.
+
+==========================================  ======
+Step                                        Cycles
+==========================================  ======
+Start-up before the search                  48
+Search step (settle, count)                 16 + 64
+Final count (settle, count)                 16 + 64
+Range-end count (preset settle, count)      32 + 64
+Relock preset before the first count        20
+Relock step (settle, count)                 16 + 32
+Acknowledgement after a window, typical     5
+Time-out after a window                     24
+Restart to pump and pfd                     3
+Lock window                                 128
+==========================================  ======
+
+6.4 Programming table
+---------------------
+
+The codes below follow from the frequency plan (section 1). The pump code is
+a table in the controller. The measured relative gain is nearly flat in
+f_out (section 4), so every entry is 14 today.
+
+=====  ====  ====  ==  ==  ===
+N      sel1  sel2  k1  k2  icp
+=====  ====  ====  ==  ==  ===
+16     1     2     5   10  14
+17     2     1     5   11  14
+18     0     0     6   12  14
+19     1     2     6   12  14
+20     2     1     6   13  14
+21     0     0     7   14  14
+22     1     2     7   14  14
+23     2     1     7   15  14
+24     0     0     8   16  14
+=====  ====  ====  ==  ==  ===
+
+6.5 Verification
+----------------
+
+The logic bench (tb/logic.py, ``signoff sim signoff/jujumerge.toml logic``)
+runs the reset test in Icarus and fifteen cocotb cases on Icarus. In each
+case the controller drives the edge-by-edge loop model (model/pll.py) as its
+plant, with the ring's band table from the vco bench at tt on the schematic
+(tb/bands_tt.csv), the pump at code 14 with a 150 ps overlap, the filter as
+drawn and an assumed divider latency of N + 3 VCO cycles. The figures are
+therefore from the model, not from transistors. A monitor checks in every
+cycle that sel, k and icp follow N, that the codes change only while the
+counters are held, that the pump is never enabled with the preset on, and
+that lock never stands with cal_fail or with the pump off. The cases and
+their results in the run of commit 59627c6 are given in the table below
+(the lock cycles count from the write of N).
+
+==========================  =======================================================  ======
+Case                        What it checks                                           Result
+==========================  =======================================================  ======
+cold_lock_n16               lock in 904 cycles on band 10, ring on the channel       pass
+cold_lock_n20               lock in 767 cycles on band 5                             pass
+cold_lock_n24               lock in 769 cycles on band 2                             pass
+relock_start16_target17     bands 10 to 8 without a search, lock in 592 cycles       pass
+relock_start17_target16     bands 8 to 10 without a search, lock in 590 cycles       pass
+relock_start23_target24     band 3 to 2, lock in 396 cycles                          pass
+relock_start24_target23     bands 2 and 3 counted, lock in 395 cycles on band 2      pass
+write_16_to_24              full search before the pump, lock at 24                  pass
+ring_too_slow_fails         ring at 0.65 of tt: cal_fail, never lock or pump         pass
+range_end_locks             ring at 0.8 of tt: band 0 at 2 VDD/3, lock at 1.04 V     pass
+fb_stopped_in_search        cal_fail without a hang, then lock once fb returns       pass
+fb_stopped_in_lock          loss of lock, then with AUTO_RELOCK a search to          pass
+                            cal_fail
+invalid_n_refused           N = 0, 15, 25, 31 set ERROR and change nothing           pass
+search_command              SEARCH clears lock and runs the search                   pass
+reset_in_search             reset values in reset, idle after it, then lock          pass
+==========================  =======================================================  ======
+
+The bench's figures in that run are given in the table below. Yosys
+(read_slang, ``synth``, flattened generic cells) synthesises the controller
+with no latch and no loop, and the unit tests repeat that synthesis.
+
+==========================  =====
+Figure                      Value
+==========================  =====
+failures                    0
+cases                       15
+reset_unknown_bits          0
+CPU time of the bench       16 s
+Synthesised cells           895
+Flops                       121
+Latches and loops           0
+==========================  =====
+
+The kit's OpenROAD flow and the timing at slow and fast corners are not run
+yet, and no planted logic fault exists yet. Both stand on signoff/pending.

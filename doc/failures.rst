@@ -305,3 +305,42 @@ joins its two blocks. The fix (drop the port capacitors from the divider
 level) changes the figures of the merge, divider and loop benches, and had
 not been run through CI when this was found, so it stands on
 signoff/pending.
+
+7. Controller
+=============
+
+7.1 Dead feedback ended the search on band 1
+--------------------------------------------
+With fb stopped during the search every count read 0, and the final count
+compared band 0 with band 1 at equal distance from the target. The tie went
+to the last trial, band 1, which is no range end, so the range-end count was
+skipped and the pump was enabled with no feedback instead of setting
+cal_fail. A tie now goes to the band on the target's side (the faster band
+when both counts are low), so dead feedback ends on band 0, misses at the
+top of W and sets cal_fail.
+
+7.2 First feedback edge paired with the wrong reference edge
+------------------------------------------------------------
+The first restart released the pfd one cycle after the counters restarted.
+The first feedback edge after a restart comes about one period plus the
+divider's latency after the start edge, so the detector, armed after the
+reference edge that this feedback edge belongs to, would have paired it with
+the following one and started the loop with the error of the wrong sign.
+The pfd is now released on the restart edge itself, and the pump is enabled
+one cycle earlier with the detector still cleared, which also keeps the
+pump's enable transient (6.3) out of the first comparison.
+
+7.3 Relock check blind to the divide ratio
+------------------------------------------
+The relock cases first checked only the lock flag and that the band could
+reach the new channel. A controller that never loaded the new N passed four
+of the five, because a band reaches neighbouring channels and the loop locks
+at the old N. Every lock case now also checks that n equals the target and
+that the ring, at the plant's vctrl, runs within 0.2 % of the channel.
+
+7.4 Latches reported as loops
+-----------------------------
+Yosys's read_slang turns an incomplete combinational assignment into a
+combinational loop rather than a latch cell, so a count of latch cells alone
+read 0 on a module that holds a latch. The synthesis check counts loops
+(scc) with the latch cells, and a test case with a latch must count two.
