@@ -106,7 +106,7 @@ module jm_fbcount #(
             end else begin
                 case (state)
                     IDLE: begin
-                        if (start) begin
+                        if (start && !cancel) begin
                             state        <= OPEN;
                             timer        <= '0;
                             seen         <= 1'b0;

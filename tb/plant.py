@@ -5,6 +5,7 @@
 import csv
 import math
 import sys
+from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -101,6 +102,7 @@ class Plant:
         divider = pll.Divider(latency=DIVIDER_LATENCY)
         self.loop = pll.EdgeLoop(self.ring, pump, lpf, divider)
         self.stopped = False
+        self.errors = deque(maxlen=64)
 
     def controls(self, outputs):
         if outputs.plevel not in LEVELS:
@@ -116,8 +118,20 @@ class Plant:
 
     def step(self, outputs):
         """Feedback edge times of the next cycle, reference edge k at k T_ref."""
+        cycle = self.loop.cycle
         edges = self.loop.step(self.controls(outputs))
+        if len(edges) == 1:
+            self.errors.append(edges[0] - (cycle * pll.REF_PERIOD + self.loop.ref_shift))
+        else:
+            self.errors.append(math.nan)
         return [] if self.stopped else list(edges)
+
+    def phase_error(self, cycles):
+        """Mean fb minus ref (s) over the last cycles, nan unless one edge each."""
+        recent = list(self.errors)[-cycles:]
+        if len(recent) < cycles or any(math.isnan(error) for error in recent):
+            return math.nan
+        return sum(recent) / cycles
 
     @property
     def vctrl(self):

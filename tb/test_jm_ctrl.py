@@ -29,6 +29,10 @@ CAL_FAIL_CYCLES    = 1500
 LOSS_CYCLES        = 2 * (128 + 40)
 HOLD_LIMIT_CYCLES  = 4
 
+# Phase in lock: the static phase error limit of the specification
+PHASE_CYCLES = 32
+PHASE_LIMIT  = 150e-12
+
 RESET_VALUES = {"en": 0, "preset": 1, "plevel": 0, "pump_en": 0, "pfd_rst": 1,
                 "div_start": 0, "n": 24, "band": 8, "lock": 0, "cal_done": 0,
                 "cal_fail": 0}
@@ -232,6 +236,11 @@ class Bench:
         f_out = plan.channel(n).f_out_hz
         self.check(abs(ring / f_out - 1) < 0.002,
                    f"ring at {ring / 1e6:.2f} MHz in lock, channel {f_out / 1e6:.2f} MHz")
+        error = self.plant.phase_error(PHASE_CYCLES)
+        self.dut._log.info("N = %d in lock: ring %.2f MHz, mean phase error %.1f ps",
+                           n, ring / 1e6, error * 1e12)
+        self.check(abs(error) < PHASE_LIMIT,
+                   f"mean phase error {error * 1e12:.0f} ps over {PHASE_CYCLES} cycles in lock")
 
     async def hold_lock(self, cycles, n):
         mark = self.cycle
@@ -432,6 +441,16 @@ async def invalid_n_refused(dut):
         await bench.write(ADDR_STATUS, ERROR_BIT)
         status = await bench.read(ADDR_STATUS)
         bench.check(not status & ERROR_BIT, "the error bit did not clear")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def write_in_search(dut):
+    bench = await begin(dut)
+    await bench.write(ADDR_N, 16)
+    await bench.wait(200)
+    await bench.cold_lock(24)
+    await bench.hold_lock(300, 24)
     bench.finish()
 
 
