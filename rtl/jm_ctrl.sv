@@ -40,6 +40,7 @@ module jm_ctrl (
 
     localparam logic [7:0] STARTUP_CYCLES = 8'd48;
     localparam logic [7:0] SETTLE_CYCLES  = 8'd16;
+    localparam logic [7:0] MOVE_CYCLES    = 8'd8;
     localparam logic [7:0] EDGE_CYCLES    = 8'd32;
     localparam logic [7:0] PRESET_CYCLES  = 8'd20;
     localparam logic [7:0] SEARCH_WINDOW  = 8'd64;
@@ -369,11 +370,15 @@ module jm_ctrl (
                                     end else if (moves == 2'd2 || at_end) begin
                                         state <= S_SEARCH;
                                     end else begin
-                                        last_band  <= band;
-                                        last_count <= measure_result;
-                                        slower     <= too_fast;
-                                        band       <= too_fast ? band + 4'd1 : band - 4'd1;
-                                        moves      <= moves + 2'd1;
+                                        // The ring follows a band at once and the preset
+                                        // holds vctrl, so a relock move waits only for the
+                                        // fb counter's synchroniser.
+                                        last_band     <= band;
+                                        last_count    <= measure_result;
+                                        slower        <= too_fast;
+                                        band          <= too_fast ? band + 4'd1 : band - 4'd1;
+                                        moves         <= moves + 2'd1;
+                                        settle_cycles <= MOVE_CYCLES;
                                     end
                                 end
 

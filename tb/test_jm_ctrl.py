@@ -201,6 +201,17 @@ class Bench:
     def since(self, cycle):
         return [s for c, s in self.history if c > cycle]
 
+    def search_log(self, written, taken, text):
+        """Bands and plevels until the pump is enabled, with the cycles taken."""
+        steps = []
+        for s in self.since(written):
+            if s["pump_en"]:
+                break
+            steps.append((s["band"], s["plevel"]))
+        self.dut._log.info("%s: pump enabled after %d cycles, lock after %s cycles",
+                           text, len(steps) + 1, taken)
+        return steps
+
     # -------------------------------------------------------------------------
     # Shared steps
     # -------------------------------------------------------------------------
@@ -265,18 +276,12 @@ class Bench:
                 break
             held += 1
         self.check(held <= HOLD_LIMIT_CYCLES, f"counters held {held} cycles on a write of N")
-        before_pump = []
-        for s in samples:
-            if s["pump_en"]:
-                break
-            before_pump.append(s["band"])
+        before_pump = [band for band, _ in self.search_log(written, taken, f"relock {start} to {target}")]
         self.check(all(abs(b - band) <= 2 for b in before_pump),
                    f"a one-step change left bands {band} +- 2: {sorted(set(before_pump))}")
         self.check(len(set(before_pump)) <= 3, f"more than two band moves: {sorted(set(before_pump))}")
         self.check_band(target)
         if taken is not None:
-            self.dut._log.info("relock %d to %d in %d cycles, bands %s", start, target, taken,
-                               sorted(set(before_pump)))
             await self.hold_lock(300, target)
 
 
@@ -318,12 +323,7 @@ async def write_16_to_24(dut):
     written = await bench.write(ADDR_N, 24)
     taken = await bench.until(lambda s: s["lock"], COLD_LOCK_CYCLES)
     bench.check(taken is not None, "no lock after the write from 16 to 24")
-    samples = bench.since(written)
-    before_pump = []
-    for s in samples:
-        if s["pump_en"]:
-            break
-        before_pump.append(s["band"])
+    before_pump = [band for band, _ in bench.search_log(written, taken, "write 16 to 24")]
     bench.check(8 in before_pump and len(set(before_pump)) >= 5,
                 f"no full search before the pump: bands {sorted(set(before_pump))}")
     bench.check_band(24)
@@ -363,6 +363,24 @@ async def range_end_locks(dut):
     await bench.hold_lock(600, 24)
     bench.check(bench.plant.vctrl > 0.9, f"vctrl {bench.plant.vctrl:.3f} V, not above VDD/2")
     bench.check(not any(s["cal_fail"] for _, s in bench.history), "cal_fail on a channel the ring covers")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def relock_at_range_end(dut):
+    # At 0.8 of the tt ring, 766.7 and 800 MHz both lie in band 0 above VDD/2,
+    # so the relock count finds band 0 slow with no faster band to move to.
+    bench = await begin(dut, scale=0.8)
+    await bench.cold_lock(23)
+    await bench.hold_lock(300, 23)
+    written = await bench.write(ADDR_N, 24)
+    taken = await bench.until(lambda s: s["lock"], COLD_LOCK_CYCLES)
+    bench.check(taken is not None, "no lock after the relock at the range end")
+    before_pump = bench.search_log(written, taken, "relock 23 to 24 at the range end")
+    bench.check((8, 0b00) in before_pump, "no full search after the last band was reached")
+    bench.check((0, 0b10) in before_pump, "no range-end count in the search after the relock")
+    bench.check_band(24)
+    await bench.hold_lock(300, 24)
     bench.finish()
 
 

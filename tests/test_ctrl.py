@@ -2,6 +2,7 @@
 # test_ctrl.py -- controller synthesis, reset test and bench readers
 # =============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -142,3 +143,17 @@ def test_plant_gives_feedback_near_100_mhz_at_the_channel():
     rate = (len(edges) - 1) / (edges[-1] - edges[0])
     assert rate == pytest.approx(expected, rel=0.01)
     assert 95e6 < rate < 105e6
+
+
+def test_phase_error_is_the_mean_of_the_last_cycles():
+    macro = plant.Plant()
+    macro.errors.extend([5e-12] * 10 + [1e-12] * 3 + [3e-12])
+    assert macro.phase_error(4) == pytest.approx(1.5e-12)
+    assert macro.phase_error(14) == pytest.approx(4.0e-12)
+
+
+def test_phase_error_without_one_edge_a_cycle_is_nan():
+    macro = plant.Plant()
+    macro.errors.extend([1e-12, float("nan"), 1e-12])
+    assert math.isnan(macro.phase_error(3))
+    assert math.isnan(macro.phase_error(8))
