@@ -19,6 +19,7 @@ LATCH_CELL = re.compile(r"DLATCH|\$dlatch|\$adlatch", re.IGNORECASE)
 LOOPS      = re.compile(r"^Found (\d+) SCCs\.$", re.MULTILINE)
 PROBLEMS   = re.compile(r"^Found and reported (\d+) problems\.$", re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*ERROR", re.MULTILINE)
+FRONT_END  = re.compile(r"^Build succeeded: (\d+) errors, (\d+) warnings$", re.MULTILINE)
 
 
 class SynthError(Exception):
@@ -31,6 +32,7 @@ class Synthesis:
     flops: int
     latches: int
     problems: int
+    warnings: int
     by_type: dict
 
 
@@ -65,14 +67,17 @@ def synthesise(sources=RTL, top=TOP):
         raise SynthError(f"{top} synthesised to no cells")
     # read_slang turns an incomplete combinational assignment into a loop
     # rather than a latch cell, so every loop counts as a latch.
-    loops, problems = LOOPS.findall(log), PROBLEMS.findall(log)
-    if not loops or not problems:
-        raise SynthError("the yosys log has no loop or check summary")
+    loops, problems, front = LOOPS.findall(log), PROBLEMS.findall(log), FRONT_END.findall(log)
+    if not loops or not problems or len(front) != 1:
+        raise SynthError("the yosys log has no front-end, loop or check summary")
+    if int(front[0][0]) != 0:
+        raise SynthError(f"read_slang reported {front[0][0]} errors")
     latches = sum(count for kind, count in by_type.items() if LATCH_CELL.search(kind))
     latches += int(loops[-1])
     flops = sum(count for kind, count in by_type.items() if "DFF" in kind.upper())
     return Synthesis(cells=int(module["num_cells"]), flops=flops, latches=latches,
-                     problems=int(problems[-1]), by_type=dict(by_type))
+                     problems=int(problems[-1]), warnings=int(front[0][1]),
+                     by_type=dict(by_type))
 
 
 def main():
@@ -85,6 +90,7 @@ def main():
     print(f"flops = {result.flops}")
     print(f"latches = {result.latches}")
     print(f"problems = {result.problems}")
+    print(f"warnings = {result.warnings}")
 
 
 if __name__ == "__main__":

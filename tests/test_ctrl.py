@@ -24,6 +24,7 @@ def test_controller_synthesises_without_latch():
     result = synth.synthesise()
     assert result.latches == 0
     assert result.problems == 0
+    assert result.warnings == 0
     assert 400 < result.cells < 4000
     assert 80 < result.flops < 300
 
