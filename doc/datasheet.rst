@@ -245,7 +245,7 @@ Search step (settle, count)                 16 + 64
 Final count (settle, count)                 16 + 64
 Range-end count (preset settle, count)      32 + 64
 Relock preset before the first count        20
-Relock step (settle, count)                 16 + 32
+Relock move (settle, count)                 8 + 32
 Acknowledgement after a window, typical     5
 Time-out after a window                     24
 Restart to pump and pfd                     3
@@ -277,7 +277,7 @@ N      sel1  sel2  k1  k2  icp
 ----------------
 
 The logic bench (tb/logic.py, ``signoff sim signoff/jujumerge.toml logic``)
-runs the reset test in Icarus and fifteen cocotb cases on Icarus. In each
+runs the reset test in Icarus and seventeen cocotb cases on Icarus. In each
 case the controller drives the edge-by-edge loop model (model/pll.py) as its
 plant, with the ring's band table from the vco bench at tt on the schematic
 (tb/bands_tt.csv), the pump at code 14 with a 150 ps overlap, the filter as
@@ -285,46 +285,67 @@ drawn and an assumed divider latency of N + 3 VCO cycles. The figures are
 therefore from the model, not from transistors. A monitor checks in every
 cycle that sel, k and icp follow N, that the codes change only while the
 counters are held, that the pump is never enabled with the preset on, and
-that lock never stands with cal_fail or with the pump off. The cases and
-their results in the run of commit 59627c6 are given in the table below
-(the lock cycles count from the write of N).
+that lock never stands with cal_fail or with the pump off. Every lock is
+checked for the target N, for a ring within 0.2 % of the channel and for a
+mean phase error under 150 ps over 32 cycles.
 
-==========================  =======================================================  ======
-Case                        What it checks                                           Result
-==========================  =======================================================  ======
-cold_lock_n16               lock in 904 cycles on band 10, ring on the channel       pass
-cold_lock_n20               lock in 767 cycles on band 5                             pass
-cold_lock_n24               lock in 769 cycles on band 2                             pass
-relock_start16_target17     bands 10 to 8 without a search, lock in 592 cycles       pass
-relock_start17_target16     bands 8 to 10 without a search, lock in 590 cycles       pass
-relock_start23_target24     band 3 to 2, lock in 396 cycles                          pass
-relock_start24_target23     bands 2 and 3 counted, lock in 395 cycles on band 2      pass
-write_16_to_24              full search before the pump, lock at 24                  pass
-ring_too_slow_fails         ring at 0.65 of tt: cal_fail, never lock or pump         pass
-range_end_locks             ring at 0.8 of tt: band 0 at 2 VDD/3, lock at 1.04 V     pass
-fb_stopped_in_search        cal_fail without a hang, then lock once fb returns       pass
-fb_stopped_in_lock          loss of lock, then with AUTO_RELOCK a search to          pass
-                            cal_fail
-invalid_n_refused           N = 0, 15, 25, 31 set ERROR and change nothing           pass
-search_command              SEARCH clears lock and runs the search                   pass
-reset_in_search             reset values in reset, idle after it, then lock          pass
-==========================  =======================================================  ======
+The cases and their results in the run of commit 891333b are given in the
+table below. The cycles count reference cycles from the write of N, to the
+pump's enable and to the lock flag, which needs two windows after the loop
+settles.
 
-The bench's figures in that run are given in the table below. Yosys
-(read_slang, ``synth``, flattened generic cells) synthesises the controller
-with no latch and no loop, and the unit tests repeat that synthesis.
+==========================  ==================================================  ======
+Case                        What it checks and what it gave                     Result
+==========================  ==================================================  ======
+cold_lock_n16               band 10, lock flag after 904 cycles                 pass
+cold_lock_n20               band 5, lock flag after 767 cycles                  pass
+cold_lock_n24               band 2, lock flag after 769 cycles                  pass
+relock_start16_target17     bands 10 to 8 with no search, pump after 165,       pass
+                            lock after 438 cycles
+relock_start17_target16     bands 8 to 10 with no search, pump after 163,       pass
+                            lock after 574 cycles
+relock_start23_target24     band 3 to 2, pump after 114, lock after 388         pass
+relock_start24_target23     bands 2 and 3 counted, band 2 kept, pump after      pass
+                            115, lock after 390
+write_16_to_24              full search before the pump (612 cycles), lock      pass
+                            after 886
+ring_too_slow_fails         ring at 0.65 of tt: cal_fail, never lock or pump    pass
+range_end_locks             ring at 0.8 of tt: band 0 counted at 2 VDD/3, lock  pass
+                            at vctrl 1.04 V
+relock_at_range_end         ring at 0.8 of tt, 23 to 24 on band 0: full search  pass
+                            (pump after 619 cycles), lock after 1029
+fb_stopped_in_search        cal_fail with no hang, then lock once fb returns    pass
+fb_stopped_in_lock          loss of lock, then with AUTO_RELOCK a search that   pass
+                            ends in cal_fail
+invalid_n_refused           N = 0, 15, 25, 31 set ERROR and change nothing      pass
+write_in_search             a write of 24 during the search at 16 locks at 24   pass
+search_command              SEARCH clears lock and runs the search              pass
+reset_in_search             reset values in reset, idle after it, then lock     pass
+==========================  ==================================================  ======
+
+The bench's figures in that run are given in the table below, with the
+synthesis of the same commit. Yosys (read_slang, ``synth``, flattened generic
+cells) synthesises the controller with no latch, no loop and no front-end
+warning, and the unit tests repeat that synthesis.
 
 ==========================  =====
 Figure                      Value
 ==========================  =====
 failures                    0
-cases                       15
+cases                       17
 reset_unknown_bits          0
 CPU time of the bench       16 s
-Synthesised cells           895
-Flops                       121
+Synthesised cells           899
+Flops                       122
 Latches and loops           0
 ==========================  =====
+
+A relock between channels that lie in band 0 above the middle of W (or in
+band 15 below it) runs the full search, because the relock count at VDD/2
+misses toward the range end. With the ring at 0.8 of tt this put the pump's
+enable 6.2 us after the write, against 1.1 to 1.7 us for the other one-step
+relocks. At ss the channels N = 23 and 24 lie there (section 3), so the
+model bench's relock row must be read at ss with this in mind.
 
 The kit's OpenROAD flow and the timing at slow and fast corners are not run
 yet, and no planted logic fault exists yet. Both stand on signoff/pending.
