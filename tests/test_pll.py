@@ -256,6 +256,8 @@ def test_preset_drives_both_nodes_to_its_level():
     pll.Controls(band=4, n=23, level=0.4),
     pll.Controls(band=4, n=23, icp=32),
     pll.Controls(band=4, n=23.0),
+    pll.Controls(band=4.0, n=23),
+    pll.Controls(band=4, n=23, level="half"),
 ])
 def test_loop_refuses_garbled_controls(controls):
     loop = pll.EdgeLoop(RING, pump(), LPF, DIVIDER)
@@ -270,6 +272,18 @@ def test_loop_figures_of_the_first_cut():
     bandwidth, margin = pll.loop_figures(24, 45e-6, 45e-6, 400e6, 800e6, R, C1, C2)
     assert bandwidth == pytest.approx(2.18, abs=0.02)
     assert margin == pytest.approx(57.6, abs=0.3)
+
+
+def test_open_loop_by_hand_at_the_first_cut_crossover():
+    # G(j w) of the first cut at 1.33 MHz, written out without the model's code
+    w = 2 * math.pi * 1.33e6
+    z = (1 + 1j * w * R * C1) / (1j * w * (C1 + C2) * (1 + 1j * w * R * C1 * C2 / (C1 + C2)))
+    gain = 45e-6 * 2 * math.pi * 400e6 * 3 * z / (2 * math.pi * 24 * 1j * w)
+    gain *= np.exp(-1j * w * pll.REF_PERIOD / 2)
+    assert abs(gain) == pytest.approx(1.0, abs=0.01)
+    assert 180 + math.degrees(np.angle(gain)) == pytest.approx(57.6, abs=0.3)
+    assert pll.loop_figures(24, 45e-6, 45e-6, 400e6, 800e6, R, C1, C2)[1] == pytest.approx(
+        180 + math.degrees(np.angle(gain)), abs=0.3)
 
 
 def test_loop_figures_use_both_currents():
