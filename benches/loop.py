@@ -53,6 +53,7 @@ LOCKED_CYCLES   = 12
 STATIC_CYCLES   = 9
 PHASE_STEP      = 1.0e-9
 AFTER_STEP      = 30
+SIGN_CYCLES     = 5
 
 POWER_CYCLES    = 10
 
@@ -548,20 +549,24 @@ def phase_step(base, channel, band, level, start, edges, settled_error):
     after = errors[LOCKED_CYCLES:]
     static = measure.static_error(before, STATIC_CYCLES)
     vctrl = vectors["vctrl"]
-    moved = float(np.interp(ref[-1], t, vctrl) - np.interp(ref[LOCKED_CYCLES], t, vctrl))
+    # A type-II loop returns vctrl to its lock point after a phase step, so the
+    # sign is read over the first cycles of the correction.
+    moved = float(np.interp(ref[LOCKED_CYCLES + SIGN_CYCLES] - PUMP_LAG, t, vctrl)
+                  - np.interp(ref[LOCKED_CYCLES] - PUMP_LAG, t, vctrl))
     source = "stand-ins " + ", ".join(sorted(base.stand_ins)) if base.stand_ins else "transistors"
     note(f"phase-step run on {source}: N {channel.n}, band {band}, vctrl {level:.4f} V, "
          f"{count} merged edges in {ref.size} reference cycles, error in lock "
          f"{before[0] * 1e12:.1f} to {before[-1] * 1e12:.1f} ps, after the "
          f"{PHASE_STEP * 1e9:.1f} ns step {after[0] * 1e12:.0f} ps falling to "
-         f"{after[-1] * 1e12:.0f} ps, vctrl moved {moved * 1e3:+.2f} mV, {seconds:.0f} s")
+         f"{after[-1] * 1e12:.0f} ps, vctrl moved {moved * 1e3:+.2f} mV over the first "
+         f"{SIGN_CYCLES} cycles after it, {seconds:.0f} s")
     np.savetxt(base.folder / "step_response.txt",
                np.column_stack([ref - ref[LOCKED_CYCLES], errors]),
                header="reference edge after the step (s), phase error fb - ref (s)")
     if count != ref.size:
         raise BenchError(f"{count} merged edges in {ref.size} reference cycles")
     if not moved < 0:
-        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV after a later reference")
+        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV after the reference moved later")
     if not abs(after[-1] - static) < 0.8 * abs(after[0] - static):
         raise BenchError("the phase error did not shrink after the step")
     figure("phase_error_ps", static * 1e12)
