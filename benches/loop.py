@@ -44,6 +44,7 @@ SETTLE_START    = DIVIDER_START
 SETTLE_ERROR    = 1.5e-9
 WHOLE_ERROR     = 3e-9
 SETTLE_CYCLES   = 600
+WHOLE_CYCLES    = 300
 SETTLE_STEP     = 250e-12
 MERGE_EDGE      = 60e-12
 LOCK_CYCLES     = 30
@@ -52,7 +53,7 @@ LOCK_BAND       = 20e-12
 LOCKED_CYCLES   = 12
 STATIC_CYCLES   = 9
 PHASE_STEP      = 1.0e-9
-AFTER_STEP      = 30
+AFTER_STEP      = 24
 SIGN_CYCLES     = 5
 
 POWER_CYCLES    = 10
@@ -317,11 +318,12 @@ def search_band(setup, target_hz, tag):
 # Ring in the macro: frequency against vctrl, latency and merge slots
 # -----------------------------------------------------------------------------
 def fit_points(setup, estimate):
+    """VDD/2, where the settling run starts, and a point just past the lock estimate."""
     middle = setup.vdd / 2
     if abs(estimate - middle) < 0.05:
-        values = [middle - 0.08, middle, middle + 0.08]
+        values = [middle - 0.05, middle + 0.05]
     else:
-        values = [middle, estimate, estimate + (estimate - middle) / 2]
+        values = [middle, estimate + (estimate - middle) / 4]
     low, high = WINDOW
     return sorted(float(np.clip(value, low - 0.05, high + 0.05)) for value in values)
 
@@ -371,11 +373,13 @@ def macro_frequencies(setup, channel, band, levels, tag):
 
 
 class RingFit:
-    """Quadratic frequency against vctrl through the macro's points."""
+    """Frequency against vctrl through the macro's points, a line for two points."""
 
     def __init__(self, levels, frequencies):
         self.centre = float(levels[len(levels) // 2])
-        self.poly = np.polyfit(np.asarray(levels) - self.centre, frequencies, 2)
+        self.poly = np.polyfit(np.asarray(levels) - self.centre, frequencies,
+                               min(2, len(levels) - 1))
+        self.poly = np.concatenate([np.zeros(3 - self.poly.size), self.poly])
 
     def frequency(self, vctrl):
         return float(np.polyval(self.poly, vctrl - self.centre))
@@ -467,9 +471,9 @@ def settle(base, channel, band, fit, latency, slots, whole=False):
     for attempt in range(1 if whole else 2):
         lead = (WHOLE_ERROR if whole else SETTLE_ERROR) + attempt * REF_PERIOD / 3
         began = time.monotonic()
-        t, vectors, ref, errors, release = settle_run(run, channel, band, merged + lead,
-                                                      max_step(channel.f_out_hz) if whole
-                                                      else SETTLE_STEP)
+        t, vectors, ref, errors, release = settle_run(
+            run, channel, band, merged + lead, WHOLE_CYCLES if whole else SETTLE_CYCLES,
+            max_step(channel.f_out_hz) if whole else SETTLE_STEP)
         seconds = time.monotonic() - began
         if abs(errors[0]) >= 1e-9:
             break
@@ -490,10 +494,9 @@ def settle(base, channel, band, fit, latency, slots, whole=False):
     return final
 
 
-def settle_run(run, channel, band, compared, step):
+def settle_run(run, channel, band, compared, cycles, step):
     """One settling deck: preset release, divider start, detector release, pump enable."""
-    ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1,
-                                                  SETTLE_CYCLES + 1)
+    ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1, cycles + 1)
     release = compared - RELEASE_LEAD
     enable = compared + PUMP_LAG
     stop = ref_edges[-1] + REF_PERIOD / 2
@@ -510,7 +513,7 @@ def settle_run(run, channel, band, compared, step):
                                  run.vdd / 2, ["ref", "fb"])
     ref = edges["ref"][edges["ref"] > release]
     errors = measure.phase_errors(ref, edges["fb"])
-    if errors.size < SETTLE_CYCLES - 2:
+    if errors.size < cycles - 2:
         raise BenchError(f"settling run gave {errors.size} phase errors")
     return t, vectors, ref, errors, release
 

@@ -95,8 +95,9 @@ review record doc/design_review.rst, and the design notes doc/failures.rst.
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending. |
 | ngspice 45 | Every bench, with one thread a run. |
 | xschem | Netlists the leaf cells (with the kit's xschemrc). |
-| Icarus Verilog | The behavioural divider stand-in, through ngspice's d_cosim. |
-| Python 3.11 | Benches, measurement code and the loop model, with numpy, scipy, matplotlib and pytest pinned in .ci/run. |
+| Icarus Verilog | The controller's testbench and reset test. |
+| Yosys | Synthesis check of the controller (read_slang), from the unit tests. |
+| Python 3.11 | Benches, measurement code and the loop model, with numpy, scipy, matplotlib, pytest and cocotb pinned in .ci/run. |
 | SKY130 | The sky130A kit under $PDK_ROOT, devices of sky130_fd_pr. |
 
 ## 4. Repository
