@@ -26,7 +26,7 @@ that is on signoff/pending.
      - serious
      - Dividers are held only while n, sel and k change and run through the
        search. The restart on a reference edge follows the search.
-     - Logic bench and model relock row (not built yet).
+     - Logic bench cases of relock at both ends (run); model relock row.
    * - R2
      - engen had no select input, so N = 18 and 19 could not be told apart,
        and a run into a tap-0 counter raced the select, putting a merged edge
@@ -42,8 +42,8 @@ that is on signoff/pending.
      - serious
      - Bandwidth is the closed-loop -3 dB point with the detector's
        half-period delay. Filter and pump are sized from the measured gain.
-     - model/loopfilter.py (run); rows bandwidth_n16 and bandwidth_n24 of
-       the model bench (not built yet).
+     - Rows bandwidth_n16 and bandwidth_n24 of the model bench at every
+       corner (run).
    * - R4
      - A static 3-input gate in the merge and a mux in the select have
        input-position skew of 6 to 25 ps at the slow corner, with the same
@@ -58,14 +58,15 @@ that is on signoff/pending.
      - serious
      - A search ending on band 0 or 15 counts again with vctrl at the edge of
        W toward the target.
-     - Logic bench case at a range end (not built yet).
+     - Logic bench cases at a range end and where calibration cannot
+       succeed (run).
    * - R6
      - A stopped fb hung the controller in its first search step and froze
        the lock flag at 1.
      - serious
      - Every count has a timeout in reference cycles, and a missing answer
        counts as 0.
-     - Logic bench cases with fb stopped (not built yet).
+     - Logic bench cases with fb stopped in the search and in lock (run).
    * - R7
      - The whole transistor loop was estimated at 20 to 70 minutes a corner.
      - serious
@@ -88,12 +89,12 @@ that is on signoff/pending.
      - The binary search ends one-sided, and its time was short.
      - minor
      - One more count picks the nearer band. Budgets corrected.
-     - Model cold-lock row (not built yet).
+     - Model cold-lock row.
    * - M2
      - The lock flag bounded frequency only to 3 % and survived N changes.
      - minor
      - Two equal 128-cycle windows declare lock. Every N write clears it.
-     - Logic bench (not built yet).
+     - Logic bench (run).
    * - M3
      - The loop at N = 24 never used taps 1 and 2.
      - minor
@@ -160,15 +161,112 @@ merge bench, mismatch off, found every counter within 0.006 cycle of its
 planned slot for all nine N at tt and ss in the CI rehearsal of commit
 6fb641e.
 
-S3 held. A merge channel costs 3 to 5 CPU-minutes on the transistor
-divider, so a mismatch sample of five channels takes about 15 minutes and
-30 samples about 7.5 CPU-hours, which CI cannot carry. Each mismatch sample
-in CI runs N = 16, the case this finding names as the worst. N = 17, 22, 23
-and 24 run in ``make merge-mismatch``, which has not been run. In the CI
-rehearsal the 30 samples of N = 16 gave 5.0 to 36.7 ps, and the mean plus
-3 sigma is 44.3 ps, so the row misses and stands on signoff/pending. Two
-earlier samples of all five channels gave 24.6 ps (worst at N = 17) and
-37.9 ps (worst at N = 24).
+S3 is taken up by L4 below: every mismatch sample now runs N = 16, 17, 22,
+23 and 24.
 
-S1 concerns the controller, which is not built. Its rule stands in the
-controller's entry on signoff/pending.
+S1 is built into the controller. A write of N that two band moves do not
+bracket, or that reaches the last band, runs the full search before the pump
+is enabled. The logic bench's case of a write from 16 to 24 covers it (run).
+
+4. Findings on the first landing
+================================
+
+The first whole loop was read as netlists, benches and waveforms, and some
+cases were simulated. The table below gives each finding with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The settling run started from filter voltages set by initial
+       condition to leave the slow mode out, so its figure measured the start
+       and not the loop.
+     - serious
+     - The settling run starts from the pump's preset at VDD/2 on both filter
+       nodes, with the band of the plan's search and at least 1 ns of phase
+       error, and runs 600 reference cycles. No filter node has an initial
+       condition in it.
+     - Loop bench at every corner, rows lock_tt and lock_corners (run).
+   * - L2
+     - Off the typical corner the merge never ran on transistors in a closed
+       loop, and the ring stand-in was fitted to the target rather than to
+       the ring in the macro.
+     - serious
+     - The stand-in ring is fitted to the transistor ring as it runs in the
+       macro with its divider load, and the divider stand-in to the
+       transistor divider's latency and slots at the same corner. The whole
+       macro runs on transistors at N = 23 (taps 0, 2, 1) in lock and takes a
+       1 ns reference step. Each figure names its run.
+     - Loop bench at every corner, rows static_phase_error and
+       model_agreement (run).
+   * - L3
+     - The d2s compares one side of the ring with its own threshold, 20 ps
+       of 3-sigma delay mismatch against 8 ps in the budget.
+     - serious
+     - Not yet redesigned.
+     - Row spacing_error, on signoff/pending.
+   * - L4
+     - Each mismatch sample ran N = 16 alone.
+     - serious
+     - Every sample runs N = 16, 17, 22, 23 and 24 from the first edge of
+       each counter, in one ngspice call.
+     - Row spacing_error.
+   * - L5
+     - The divider margin was checked at N = 16 and 24 only.
+     - serious
+     - N = 16, 17 and 24 are checked, so every select pattern and both
+       parities of k2 run.
+     - Row divider_margin.
+   * - L6
+     - The preset reached only VDD/2, so the range-end recount could not put
+       vctrl at the edge of W.
+     - serious
+     - cpump takes plevel[1:0] for VDD/3, VDD/2 and 2 VDD/3, ported through
+       the macro and driven by the controller.
+     - Pump bench at each level, logic bench's range-end case.
+   * - L7
+     - CI took 88 of its 120 minutes for a quarter of the rows.
+     - serious
+     - KLU in every transient, a phase-domain stand-in for the settling run,
+       a smaller engen, cheaper merge channels, and every bench's CPU time
+       printed.
+     - CPU time of each bench in the CI log and the datasheet.
+   * - L8
+     - Switched-off band capacitors float, so the tuning curve depends on
+       history (3 % in band 0 at tt).
+     - serious
+     - Not yet mended.
+     - On signoff/pending.
+   * - L9
+     - The time step is not converged for ring frequency.
+     - minor
+     - One step rule, 50 steps a cycle of the ring simulated, checked by
+       halving.
+     - Datasheet, simulation settings.
+   * - L10
+     - The pump's idle follower cannot source code 31's current, and
+       enabling the pump pulls vctrl down by about 2 mV.
+     - minor
+     - The follower is sized for the largest code and the pump is enabled
+       from its operating point.
+     - Pump bench, enable step figure.
+   * - L11
+     - A simulator model-check file was committed, the results table came
+       from a failing run, and the vco bench's start-up condition assumed
+       1.8 V.
+     - minor
+     - The file is removed and ignored, the table comes from a run that
+       ended OPEN, and the start-up condition follows the corner's supply.
+     - Repository and README (run).
+   * - L12
+     - At ff and N = 24 counter 1 sits at 8.010 cycles, half the spacing
+       limit before mismatch.
+     - minor
+     - Under study in engen's hand-over.
+     - Row spacing_corners at ff.
