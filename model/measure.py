@@ -131,6 +131,32 @@ def spacing_error(fb_edges, vco_period, n):
     return float(error), intervals
 
 
+def first_edge_spacing(first_edges, vco_period, n):
+    """Spacing error of one merge cycle from each counter's first edge.
+
+    first_edges holds the first merged edge of counters 0, 1 and 2. Counter
+    0's next edge falls exactly n VCO cycles after its first, which closes
+    the third interval. Returns the error in seconds, the three intervals
+    and the slot of each counter after counter 0 in VCO cycles.
+    """
+    edges = _increasing(first_edges, "first_edges")
+    if edges.size != 3:
+        raise ValueError(f"{edges.size} first edges, one for each of the "
+                         "three counters needed")
+    vco_period = _number(vco_period, "vco_period")
+    if vco_period <= 0:
+        raise ValueError("vco_period must be positive")
+    n = _count(n, "n", 3)
+
+    cycle = n * vco_period
+    if edges[2] - edges[0] >= cycle:
+        raise ValueError("counter 2's first edge lies a whole merge cycle "
+                         "after counter 0's")
+    intervals = np.append(np.diff(edges), cycle - (edges[2] - edges[0]))
+    error = np.max(np.abs(intervals - cycle / 3.0))
+    return float(error), intervals, (edges - edges[0]) / vco_period
+
+
 # -----------------------------------------------------------------------------
 # Phase error in lock
 # -----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, plan
 
 CASES = Path(__file__).parent / "cases"
 EDGE  = 50e-12
@@ -152,6 +152,77 @@ def test_spacing_error_of_a_whole_cycle_slip():
 def test_spacing_error_refuses_bad_input(edges, vco_period, n):
     with pytest.raises(ValueError):
         measure.spacing_error(edges, vco_period, n)
+
+
+def first_edges(n, vco_period, late=(0.0, 0.0, 0.0)):
+    chan = plan.channel(n)
+    return np.array([40e-9 + chan.slot(j) * vco_period + late[j]
+                     for j in range(3)])
+
+
+def test_first_edge_spacing_of_ideal_counters():
+    n, vco_period = 17, 3 / 1.7e9
+    error, intervals, slots = measure.first_edge_spacing(
+        first_edges(n, vco_period), vco_period, n)
+    assert error == pytest.approx(0.0, abs=1e-15)
+    assert intervals == pytest.approx(np.full(3, n * vco_period / 3),
+                                      abs=1e-15)
+    assert slots == pytest.approx([0.0, 17 / 3, 34 / 3], abs=1e-6)
+
+
+@pytest.mark.parametrize("late, deviation", [
+    ((0.0, 7e-12, 0.0), [7e-12, -7e-12, 0.0]),
+    ((0.0, 0.0, -9e-12), [0.0, -9e-12, 9e-12]),
+    ((5e-12, 0.0, 0.0), [-5e-12, 0.0, 5e-12]),
+])
+def test_first_edge_spacing_follows_the_late_counter(late, deviation):
+    n, vco_period = 16, 3 / 1.6e9
+    error, intervals, slots = measure.first_edge_spacing(
+        first_edges(n, vco_period, late), vco_period, n)
+    assert error == pytest.approx(max(abs(value) for value in deviation),
+                                  abs=1e-15)
+    assert intervals - n * vco_period / 3 == pytest.approx(deviation,
+                                                           abs=1e-15)
+    assert slots[1] == pytest.approx(16 / 3 + (late[1] - late[0]) / vco_period,
+                                     abs=1e-9)
+
+
+@pytest.mark.parametrize("late, error", [
+    ((0.0, 4e-12, 10e-12), 10e-12),
+    ((0.0, 10e-12, 4e-12), 10e-12),
+    ((0.0, 3e-12, -8e-12), 11e-12),
+    ((0.0, -8e-12, 3e-12), 11e-12),
+])
+def test_first_edge_spacing_takes_the_worst_interval(late, error):
+    n, vco_period = 24, 3 / 2.4e9
+    found, _, _ = measure.first_edge_spacing(
+        first_edges(n, vco_period, late), vco_period, n)
+    assert found == pytest.approx(error, abs=1e-15)
+
+
+def test_first_edge_spacing_uses_the_period_given():
+    n, vco_period = 22, 3 / 2.2e9
+    edges = first_edges(n, vco_period)
+    error, _, _ = measure.first_edge_spacing(edges, vco_period * 1.001, n)
+    assert error == pytest.approx(2 * n * vco_period * 0.001 / 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges, vco_period, n", [
+    (None, 1.25e-9, 24),
+    ([], 1.25e-9, 24),
+    ([0.0, 10e-9], 1.25e-9, 24),
+    ([0.0, 10e-9, 20e-9, 30e-9], 1.25e-9, 24),
+    ([0.0, 20e-9, 10e-9], 1.25e-9, 24),
+    ([0.0, 10e-9, np.nan], 1.25e-9, 24),
+    ([0.0, 10e-9, 20e-9], 0.0, 24),
+    ([0.0, 10e-9, 20e-9], -1.25e-9, 24),
+    ([0.0, 10e-9, 20e-9], None, 24),
+    ([0.0, 10e-9, 20e-9], 1.25e-9, 23.5),
+    ([0.0, 10e-9, 20e-9], 1.25e-9, 16),
+])
+def test_first_edge_spacing_refuses_bad_input(edges, vco_period, n):
+    with pytest.raises(ValueError):
+        measure.first_edge_spacing(edges, vco_period, n)
 
 
 # -----------------------------------------------------------------------------
