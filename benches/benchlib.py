@@ -21,6 +21,13 @@ from model import measure  # noqa: E402
 # Wire load of a net between blocks, 50 um of metal at 0.2 fF/um
 WIRE_CAP = "10f"
 
+# Step rule of every run whose frequency feeds another bench or the model.
+# RING_TOP_HZ lies above the fastest ring of any corner (1308 MHz at ff,
+# band 0 at the top of W) and sets the step where the ring is not known yet.
+STEPS_PER_CYCLE = 50
+STEP_CEILING    = 20e-12
+RING_TOP_HZ     = 1.4e9
+
 FAILURES = re.compile(
     r"^\s*error\b|fatal|timestep too small|simulation\(s\) aborted"
     r"|singular matrix|no such vector|could not find|unknown subckt"
@@ -133,10 +140,50 @@ def bus_nets(name, width):
     return " ".join(f"{name}_{bit}" for bit in reversed(range(width)))
 
 
+DIVIDER = ("xdiv vdd 0 tap0 tap1 tap2 start "
+           f"{bus_nets('n', 5)} {bus_nets('sel1', 2)} {bus_nets('sel2', 2)} "
+           f"{bus_nets('k1', 5)} {bus_nets('k2', 5)} fb divider")
+
+
+def code_sources(chan, vdd):
+    """Sources of the divider's n, sel and k buses for one channel."""
+    lines = []
+    for name in chan.bits:
+        lines += bus_sources(name, chan.bits[name], vdd)
+    return lines
+
+
+def code_alters(chan, vdd):
+    lines = []
+    for name in chan.bits:
+        lines += bus_alters(name, chan.bits[name], vdd)
+    return lines
+
+
 def diode_load(name, node):
     """Diode-connected NMOS standing for the consumer of a bias current."""
     return (f"x{name} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 "
             "L=2 W=4 nf=2")
+
+
+# -----------------------------------------------------------------------------
+# Time step
+# -----------------------------------------------------------------------------
+def max_step(frequency_hz):
+    """Largest time step of a run whose fastest ring or clock is given.
+
+    Fifty steps a cycle hold the ring's frequency. The ceiling holds the
+    counter and merge edges, whose spacing moves by 5 ps at N = 16 when
+    37.5 ps steps are halved.
+    """
+    try:
+        frequency = float(frequency_hz)
+    except (TypeError, ValueError):
+        raise BenchError(f"no frequency for the step rule: {frequency_hz!r}") \
+            from None
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise BenchError(f"no step for a frequency of {frequency_hz!r}")
+    return min(1.0 / (STEPS_PER_CYCLE * frequency), STEP_CEILING)
 
 
 # -----------------------------------------------------------------------------

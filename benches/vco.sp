@@ -65,7 +65,9 @@ while band < 16
   let side = 0
   while side < 2
     alter vctl dc = 0.6 + 0.6 * side
-    tran 20p 40n 0 20p
+    * 14 ps is the benches' step rule of 50 steps a cycle at 1.4 GHz, above
+    * the fastest ring of any corner (1308 MHz at ff).
+    tran 14p 40n 0 14p
     let tfirst = 0
     let tlast = 0
     meas tran tfirst when v(tap0)=v(mid) rise=1 td=10n

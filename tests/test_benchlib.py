@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import benchlib
+from model import plan
 
 
 def environment(tmp_path, **changes):
@@ -70,6 +71,36 @@ def test_deck_starts_with_title_and_includes(tmp_path):
     assert lines[2] == f'.include "{env.netlist}"'
     assert "set num_threads=1" in lines
     assert lines[-1] == ".end"
+
+
+def test_divider_codes_follow_the_plan():
+    chan = plan.channel(17)
+    sources = benchlib.code_sources(chan, 1.8)
+    assert "v_sel1_1 sel1_1 0 dc 1.8" in sources
+    assert "v_sel1_0 sel1_0 0 dc 0" in sources
+    assert "v_k2_0 k2_0 0 dc 1.8" in sources
+    assert len(sources) == 19
+    assert benchlib.code_alters(chan, 1.8)[0] == "alter v_n_4 dc = 1.8"
+
+
+# -----------------------------------------------------------------------------
+# Time step
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("frequency, step", [
+    (1.4e9, 14.29e-12), (2.8e9, 7.143e-12), (1.1e9, 18.18e-12)])
+def test_max_step_is_fifty_steps_a_cycle(frequency, step):
+    assert benchlib.max_step(frequency) == pytest.approx(step, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency", [533.3e6, 800e6, 1e9])
+def test_max_step_keeps_to_its_ceiling(frequency):
+    assert benchlib.max_step(frequency) == pytest.approx(20e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [0, -800e6, float("nan"), None, "fast"])
+def test_max_step_refuses_bad_frequency(frequency):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.max_step(frequency)
 
 
 # -----------------------------------------------------------------------------
