@@ -9,7 +9,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 
-.PHONY: all netlists lock merge-mismatch test unit signoff pending tools clean
+.PHONY: all netlists lock test unit signoff pending tools clean
 
 all: netlists
 
@@ -44,14 +44,10 @@ lock: netlists
 	cp build/signoff/jujumerge.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
 # -----------------------------------------------------------------------------
-# Longer sweep: 30 mismatch samples of five channels at the slow corner
-# -----------------------------------------------------------------------------
-merge-mismatch: netlists
-	MERGE_MISMATCH_N=16,17,22,23,24 signoff sim signoff/jujumerge.toml merge --corner ss --samples 30
-
-# -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list
 # -----------------------------------------------------------------------------
+# The sign-off carries the whole mismatch run of the merge bench: 30 samples
+# at ss, each of N = 16, 17, 22, 23 and 24.
 test: netlists
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \

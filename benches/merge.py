@@ -2,36 +2,37 @@
 # merge.py -- merged-edge spacing of ring and divider
 # =============================================================================
 
-import os
 import time
 
 import numpy as np
 
-from benchlib import (WIRE_CAP, BenchError, bus_alters, bus_nets, bus_sources,
-                      deck_text, diode_load, figure, main, note, read_vectors,
+from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
+                      bus_sources, code_alters, code_sources, deck_text,
+                      diode_load, figure, main, max_step, note, read_vectors,
                       run_ngspice, spice_level)
 from model import measure, plan
 
 NOMINAL_N   = list(range(plan.N_MIN, plan.N_MAX + 1))
-# Each channel costs 3 to 5 CPU-minutes, so a mismatch sample in CI runs the
-# worst case N = 16 alone. MERGE_MISMATCH_N names more for the longer sweep.
-MISMATCH_N  = [int(n) for n in os.environ.get("MERGE_MISMATCH_N", "16").split(",")]
+MISMATCH_N  = [16, 17, 22, 23, 24]
 SWEEP_BANDS = [0, 5, 10, 15]
 
-T_SWEEP    = 20e-9
-T_START    = 8e-9
-EDGE       = 80e-12
-MAX_STEP   = 40e-12
-KICK       = 0.4
-SKIP_EDGES = 3
-USED_EDGES = 4
-LATENCY    = 20
+T_SWEEP = 20e-9
+T_START = 8e-9
+EDGE    = 80e-12
+KICK    = 0.4
+
+# Counter 0's first edge comes about 18 VCO cycles after start at every N
+# (synchroniser, release and the counter's first count), counter j's k_j and
+# a third of a cycle per tap later. The run stops MARGIN cycles after the
+# last of them.
+LATENCY = 18
+MARGIN  = 2.5
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def circuit(env, band, chan, start_at, divider=True):
+def circuit(env, band, chan, divider=True):
     """Bias, ring and divider, with the ring free-running at VDD/2."""
     vdd = env.vdd
     lines = [
@@ -56,12 +57,10 @@ def circuit(env, band, chan, start_at, divider=True):
         lines += [
             "",
             "* divider, started by a controller edge",
-            f"vstart start_source 0 pulse(0 {{vdd}} {start_at} {EDGE} {EDGE} "
+            f"vstart start_source 0 pulse(0 {{vdd}} {T_START} {EDGE} {EDGE} "
             "1 2)",
             "rstart start_source start 500",
-            "xdiv vdd 0 tap0 tap1 tap2 start "
-            f"{bus_nets('n', 5)} {bus_nets('sel1', 2)} {bus_nets('sel2', 2)} "
-            f"{bus_nets('k1', 5)} {bus_nets('k2', 5)} fb divider",
+            DIVIDER,
             "cin_fb fb 0 3f"]
         nets += ["start", "fb"]
     lines += ["", "* wires and the clkbuf input on clk"]
@@ -69,21 +68,13 @@ def circuit(env, band, chan, start_at, divider=True):
     lines += ["cin_clk clk 0 5f", "", "* codes"]
     lines += bus_sources("band", plan.to_bits(band, 4), vdd)
     if divider:
-        for name in plan.WIDTHS:
-            lines += bus_sources(name, chan.bits[name], vdd)
+        lines += code_sources(chan, vdd)
     lines += [
         "",
         "* The ring starts from this split of stage 0 rather than from",
         "* numerical noise, which takes long and differs from corner to corner.",
         f".ic v(xvco.s0p)={vdd} v(xvco.s0n)={vdd - KICK}",
         ".save v(tap0) v(fb)" if divider else ".save v(tap0)"]
-    return lines
-
-
-def channel_alters(env, band, chan):
-    lines = bus_alters("band", plan.to_bits(band, 4), env.vdd)
-    for name in plan.WIDTHS:
-        lines += bus_alters(name, chan.bits[name], env.vdd)
     return lines
 
 
@@ -96,13 +87,14 @@ def sweep_bands(env, levels):
     The ring runs alone here. Its stages see only the d2s inputs, so the
     divider's load on the taps does not move its period.
     """
+    step = max_step(RING_TOP_HZ)
     control = []
     for band in SWEEP_BANDS:
         control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
-        control += [f"tran {MAX_STEP} {T_SWEEP} 0 {MAX_STEP}",
+        control += [f"tran {step:.4g} {T_SWEEP} 0 {step:.4g}",
                     f"wrdata sweep_band{band}.txt v(tap0)", "destroy all"]
     text = deck_text("merge bench of jujumerge, band sweep", env, levels[:1],
-                     circuit(env, SWEEP_BANDS[0], None, None, divider=False),
+                     circuit(env, SWEEP_BANDS[0], None, divider=False),
                      control)
     _, seconds = run_ngspice(env.folder / "merge_sweep.sp", text)
 
@@ -135,32 +127,34 @@ def pick_band(periods, target):
 # Channels
 # -----------------------------------------------------------------------------
 def stop_time(chan, vco_period):
-    """Start, latency to the first merged edge, then the edges measured."""
-    cycles = LATENCY + (SKIP_EDGES + USED_EDGES - 1) * chan.n / 3 + 1
-    return T_START + 1.03 * cycles * vco_period
+    """Start, then counter 2's first edge with a margin."""
+    cycles = LATENCY + chan.slot(2) + MARGIN
+    return T_START + 1.02 * cycles * vco_period
 
 
 def run_channels(env, levels, periods, channel_list):
+    """Every channel in one ngspice call, each from its own ring start."""
     choices = {}
     control = []
     for chan in channel_list:
         band, estimate = pick_band(periods, 3.0 / (plan.F_REF_HZ * chan.n))
         choices[chan.n] = (band, estimate)
-        control += channel_alters(env, band, chan)
-        control += [f"tran {MAX_STEP} {stop_time(chan, estimate):.6g} 0 "
-                    f"{MAX_STEP}",
+        step = max_step(1.0 / estimate)
+        control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
+        control += code_alters(chan, env.vdd)
+        control += [f"tran {step:.4g} {stop_time(chan, estimate):.6g} 0 "
+                    f"{step:.4g}",
                     f"wrdata channel_n{chan.n}.txt v(tap0) v(fb)",
                     "destroy all"]
     first = channel_list[0]
     text = deck_text("merge bench of jujumerge, channels", env, levels,
-                     circuit(env, choices[first.n][0], first, T_START),
-                     control)
+                     circuit(env, choices[first.n][0], first), control)
     _, seconds = run_ngspice(env.folder / "merge_channels.sp", text)
     return choices, seconds
 
 
 def measure_channel(env, chan):
-    """Spacing error and counter slots of one channel's run."""
+    """Spacing error, counter slots and ring drift of one channel's run."""
     t, vectors = read_vectors(env.folder / f"channel_n{chan.n}.txt",
                               ["tap0", "fb"])
     level = env.vdd / 2
@@ -168,26 +162,26 @@ def measure_channel(env, chan):
         fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
     except ValueError:
         raise BenchError(f"N = {chan.n}: fb never rises") from None
-    fb_edges = fb_edges[fb_edges > T_START]
-    if fb_edges.size < SKIP_EDGES + USED_EDGES:
-        raise BenchError(f"N = {chan.n}: {fb_edges.size} fb edges after start, "
-                         f"{SKIP_EDGES + USED_EDGES} needed")
-    used = fb_edges[SKIP_EDGES:SKIP_EDGES + USED_EDGES]
 
-    window = (t >= used[0]) & (t <= used[-1])
-    vco_period = measure.period(t[window], vectors["tap0"][window], level)
-    error, intervals = measure.spacing_error(used, vco_period, chan.n)
+    # The first three after start are counters 0, 1 and 2 in turn.
+    first = fb_edges[fb_edges > T_START][:3]
+    if first.size < 3:
+        raise BenchError(f"N = {chan.n}: {first.size} fb edges after start, "
+                         "3 needed")
+
+    window = (t >= first[0]) & (t <= first[-1])
+    try:
+        vco_period = measure.period(t[window], vectors["tap0"][window], level)
+        error, _, slots = measure.first_edge_spacing(first, vco_period,
+                                                     chan.n)
+    except ValueError as error:
+        raise BenchError(f"N = {chan.n}: {error}") from None
 
     # A ring still settling makes the intervals unequal by itself.
-    middle = (used[0] + used[-1]) / 2
-    halves = [(t >= used[0]) & (t <= middle), (t >= middle) & (t <= used[-1])]
+    middle = (first[0] + first[-1]) / 2
+    halves = [(t >= first[0]) & (t <= middle), (t >= middle) & (t <= first[-1])]
     drift = np.subtract(*[measure.period(t[half], vectors["tap0"][half], level)
                           for half in reversed(halves)])
-
-    # Edges are counted from the first after start, which is counter 0's.
-    merges = (used.size - 1) // 3
-    slots = [np.mean([(used[3 * merge + j] - used[3 * merge]) / vco_period
-                      for merge in range(merges)]) for j in range(3)]
     return error, vco_period, slots, drift
 
 
@@ -214,8 +208,11 @@ def bench(env):
         band = choices[chan.n][0]
         planned = " ".join(f"{chan.slot(j):.3f}" for j in range(3))
         found = " ".join(f"{slot:.3f}" for slot in slots)
+        offsets = ", ".join(
+            f"counter {j} {(slots[j] - chan.slot(j)) * vco_period * 1e12:+.2f} ps"
+            for j in (1, 2))
         note(f"N {chan.n} band {band} ring {1e-6 / vco_period:.1f} MHz, "
-             f"slots {found} VCO cycles (plan {planned}), "
+             f"slots {found} VCO cycles (plan {planned}), {offsets}, "
              f"spacing error {error * 1e12:.2f} ps, "
              f"ring period drift {drift * 1e12:+.2f} ps")
 

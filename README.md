@@ -79,8 +79,8 @@ The two commands are:
 
 `make` alone netlists the xschem leaf cells into build/xschem. `bash .ci/run`
 installs the Python packages, builds from source and runs `make test`.
-`make merge-mismatch` is the longer sweep that CI does not carry: 30 mismatch
-samples at ss of N = 16, 17, 22, 23 and 24, where CI runs N = 16 alone.
+CI carries the whole mismatch run of the merge bench, 30 samples at ss that
+each run N = 16, 17, 22, 23 and 24.
 
 The loop bench can run any block as its behavioural stand-in from
 model/behave, for example `python3 benches/loop.py --stand-in vco,divider`
