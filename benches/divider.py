@@ -6,12 +6,15 @@ import time
 
 import numpy as np
 
-from benchlib import (WIRE_CAP, BenchError, bus_alters, bus_nets, bus_sources,
-                      deck_text, diode_load, figure, main, note, read_vectors,
-                      run_ngspice, spice_level)
+from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError,
+                      bus_sources, code_sources, deck_text, diode_load, figure,
+                      main, max_step, note, read_vectors, run_ngspice,
+                      spice_level)
 from model import measure, plan
 
-CHECKED_N  = [16, 24]
+# Every select pattern, (0, 1, 2), (0, 2, 1) and (0, 0, 0), and both parities
+# of k2 (10, 11 and 16)
+CHECKED_N  = [16, 17, 24]
 FASTEST    = {"band": 0, "vctrl": 1.2}
 STEPS      = 3
 TOP_RATIO  = 2.5
@@ -20,30 +23,18 @@ LOW_RATIO  = 0.4
 T_RING     = 20e-9
 T_START    = 4e-9
 EDGE       = 80e-12
-MAX_STEP   = 40e-12
 KICK       = 0.4
 SOURCE_RES = "1k"
 USED_EDGES = 6
-LATENCY    = 24
 SLIP       = 0.25
 
-DIVIDER = ("xdiv vdd 0 tap0 tap1 tap2 start "
-           f"{bus_nets('n', 5)} {bus_nets('sel1', 2)} {bus_nets('sel2', 2)} "
-           f"{bus_nets('k1', 5)} {bus_nets('k2', 5)} fb divider")
-
-
-def codes(env, chan):
-    lines = []
-    for name in plan.WIDTHS:
-        lines += bus_sources(name, chan.bits[name], env.vdd)
-    return lines
-
-
-def code_alters(env, chan):
-    lines = []
-    for name in plan.WIDTHS:
-        lines += bus_alters(name, chan.bits[name], env.vdd)
-    return lines
+# Counter 0's first edge comes about SETTLE plus LATENCY clock cycles after
+# start, because the d2s take some nanoseconds to bias up from the first
+# clock edge. A run that ends while edges are still due is run again with
+# LATENCY more cycles, so that a late start never reads as a miscount.
+SETTLE     = 4e-9
+LATENCY    = 15
+MARGIN     = 3
 
 
 def supply_and_bias():
@@ -82,7 +73,8 @@ def fastest_ring(env, levels):
         f".ic v(xvco.s0p)={env.vdd} v(xvco.s0n)={env.vdd - KICK}",
         ".save v(tap0) v(xvco.s0p) v(xvco.s0n)"]
 
-    control = [f"tran 10p {T_RING + 10e-9} 0 10p",
+    step = max_step(RING_TOP_HZ)
+    control = [f"tran {step:.4g} {T_RING + 10e-9} 0 {step:.4g}",
                "wrdata ring.txt v(tap0) v(xvco.s0p) v(xvco.s0n)"]
     text = deck_text("divider bench of jujumerge, fastest ring", env,
                      levels[:1], lines, control)
@@ -92,6 +84,10 @@ def fastest_ring(env, levels):
     keep = t >= T_RING
     vco_period = measure.period(t[keep], vectors["tap0"][keep], env.vdd / 2,
                                 skip=1)
+    if 1 / vco_period > RING_TOP_HZ:
+        raise BenchError(f"the ring runs at {1e-6 / vco_period:.0f} MHz, "
+                         f"above the {RING_TOP_HZ / 1e6:.0f} MHz that its "
+                         "time step was set for")
     stage = np.concatenate([vectors["s0p"][keep], vectors["s0n"][keep]])
     low, high = np.percentile(stage, [2, 98])
     if high - low < 0.05:
@@ -103,16 +99,20 @@ def fastest_ring(env, levels):
 # Divider from three-phase sources
 # -----------------------------------------------------------------------------
 def clock_lines(clock_period, low, high):
-    """Three differential sources 120 degrees apart, each into a d2s."""
-    edge = min(EDGE, clock_period / 5)
-    width = clock_period / 2 - edge
+    """Three differential sources 120 degrees apart, each into a d2s.
+
+    The sources are sines of the ring stage's swing. A pulse source would
+    set four breakpoints a cycle on each of six sources, which costs more
+    time points than the step rule itself.
+    """
+    middle, amplitude = (low + high) / 2, (high - low) / 2
     lines = ["", "* three-phase clock through a source impedance into d2s"]
     for tap in range(3):
         delay = T_START / 2 + tap * clock_period / 3
-        for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
-            lines += [f"vclk{tap}{side} clk{tap}{side}_source 0 pulse({first} "
-                      f"{second} {delay:.6g} {edge:.6g} {edge:.6g} "
-                      f"{width:.6g} {clock_period:.6g})",
+        for side, phase in (("p", 0), ("n", 180)):
+            lines += [f"vclk{tap}{side} clk{tap}{side}_source 0 sin({middle:.6g} "
+                      f"{amplitude:.6g} {1 / clock_period:.6g} {delay:.6g} 0 "
+                      f"{phase})",
                       f"rclk{tap}{side} clk{tap}{side}_source clk{tap}{side} "
                       f"{SOURCE_RES}",
                       f"cw_clk{tap}{side} clk{tap}{side} 0 {WIRE_CAP}"]
@@ -127,19 +127,23 @@ def clock_lines(clock_period, low, high):
     return lines
 
 
-def stop_time(chan, clock_period):
-    """Start, latency to the first merged edge, then the edges checked.
+def stop_time(chan, clock_period, longer=False):
+    """Start, then the edges checked with a margin.
 
     Six edges hold a second pulse of every counter, enough to see a count
     off by one, and the clocks are ideal, so no edge is skipped.
     """
-    cycles = LATENCY + (USED_EDGES - 1) * chan.n / 3 + 1
-    return T_START + 1.05 * cycles * clock_period
+    cycles = (2 if longer else 1) * LATENCY
+    cycles += (USED_EDGES - 1) * chan.n / 3 + MARGIN
+    return T_START + SETTLE + cycles * clock_period
 
 
-def divides(env, levels, clock_period, low, high, index):
-    """True when every checked N gives merged edges at the right spacing."""
-    chans = [plan.channel(n) for n in CHECKED_N]
+def divides(env, levels, clock_period, low, high, index, order):
+    """True when every checked N gives merged edges at the right spacing.
+
+    Each N is its own ngspice run, and the search stops at the first N that
+    fails, which then leads the order of the next clock.
+    """
     lines = supply_and_bias() + [
         "",
         "* divider, started by a controller edge",
@@ -148,29 +152,39 @@ def divides(env, levels, clock_period, low, high, index):
         DIVIDER,
         "cin_fb fb 0 3f"]
     lines += clock_lines(clock_period, low, high)
-    lines += codes(env, chans[0])
     lines += [".save v(tap0) v(tap1) v(tap2) v(fb)"]
-    control = []
-    for chan in chans:
-        control += code_alters(env, chan)
-        step = min(MAX_STEP, clock_period / 20)
-        control += [f"tran {step:.4g} {stop_time(chan, clock_period):.6g} 0 "
-                    f"{step:.4g}",
-                    f"wrdata clock{index}_n{chan.n}.txt v(tap0) v(tap1) "
-                    "v(tap2) v(fb)",
-                    "destroy all"]
-    text = deck_text("divider bench of jujumerge, clock step", env, levels,
-                     lines, control)
-    _, seconds = run_ngspice(env.folder / f"divider_clock{index}.sp", text)
+    step = max_step(1 / clock_period)
 
-    verdicts = []
-    for chan in chans:
-        verdicts.append(check_channel(env, chan, clock_period, index))
-    return all(ok for ok, _ in verdicts), [why for _, why in verdicts], seconds
+    verdicts, seconds = [], 0.0
+    for n in list(order):
+        chan = plan.channel(n)
+        for longer in (False, True):
+            name = f"clock{index}_n{n}" + ("_longer" if longer else "")
+            stop = stop_time(chan, clock_period, longer)
+            control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                       f"wrdata {name}.txt v(tap0) v(tap1) v(tap2) v(fb)"]
+            text = deck_text(f"divider bench of jujumerge, clock step, N {n}",
+                             env, levels, lines + code_sources(chan, env.vdd),
+                             control)
+            _, run_seconds = run_ngspice(env.folder / f"divider_{name}.sp",
+                                         text)
+            seconds += run_seconds
+            ok, why, due = check_channel(env, chan, clock_period, name, stop)
+            if not due:
+                break
+        if due:
+            why += " with edges still due in the longer run"
+        verdicts.append(why)
+        if not ok:
+            order.remove(n)
+            order.insert(0, n)
+            return False, verdicts, seconds
+    return True, verdicts, seconds
 
 
-def check_channel(env, chan, clock_period, index):
-    t, vectors = read_vectors(env.folder / f"clock{index}_n{chan.n}.txt",
+def check_channel(env, chan, clock_period, name, stop):
+    """Verdict, its reason, and whether edges were still due at the stop."""
+    t, vectors = read_vectors(env.folder / f"{name}.txt",
                               ["tap0", "tap1", "tap2", "fb"])
     level = env.vdd / 2
     after = t > T_START
@@ -180,23 +194,25 @@ def check_channel(env, chan, clock_period, index):
         try:
             found = measure.period(t[after], vectors[tap][after], level)
         except ValueError:
-            return False, f"N {chan.n} {tap} does not toggle"
+            return False, f"N {chan.n} {tap} does not toggle", False
         if abs(found / clock_period - 1) > 0.02:
-            return False, f"N {chan.n} {tap} runs at the wrong rate"
+            return False, f"N {chan.n} {tap} runs at the wrong rate", False
 
     try:
         edges = measure.crossings(t[after], vectors["fb"][after], level,
                                   "rise")
     except ValueError:
-        return False, f"N {chan.n} no fb edge"
+        edges = np.array([])
     if edges.size >= 4:
         error, _ = measure.spacing_error(edges, clock_period, chan.n)
         if error > SLIP * clock_period:
             return False, (f"N {chan.n} spacing off by "
-                           f"{error / clock_period:.2f} clock cycles")
+                           f"{error / clock_period:.2f} clock cycles"), False
     if edges.size < USED_EDGES:
-        return False, f"N {chan.n} {edges.size} fb edges"
-    return True, f"N {chan.n} spacing error {error * 1e12:.1f} ps"
+        last = edges[-1] if edges.size else T_START
+        due = stop - last < (chan.n / 3 + MARGIN) * clock_period
+        return False, f"N {chan.n} {edges.size} fb edges", due
+    return True, f"N {chan.n} spacing error {error * 1e12:.1f} ps", False
 
 
 # -----------------------------------------------------------------------------
@@ -206,13 +222,14 @@ def bench(env):
     started = time.monotonic()
     levels = [spice_level("vco.spice"), spice_level("divider.spice")]
 
+    order = list(CHECKED_N)
     ring_period, low, high, ring_seconds = fastest_ring(env, levels)
     ring_hz = 1 / ring_period
     note(f"fastest ring {ring_hz / 1e6:.1f} MHz, stage swing {low:.3f} to "
          f"{high:.3f} V, {ring_seconds:.0f} s")
 
     # The ring's own clock must pass, or the search drops below it.
-    ok, why, seconds = divides(env, levels, ring_period, low, high, 0)
+    ok, why, seconds = divides(env, levels, ring_period, low, high, 0, order)
     note(f"clock {ring_hz / 1e6:.1f} MHz {'passes' if ok else 'fails'}: "
          + ", ".join(why) + f", {seconds:.0f} s")
     passing, failing = (1.0, TOP_RATIO) if ok else (LOW_RATIO, 1.0)
@@ -220,7 +237,7 @@ def bench(env):
     for step in range(1, STEPS + 1):
         ratio = (passing + failing) / 2
         ok, why, seconds = divides(env, levels, ring_period / ratio, low, high,
-                                   step)
+                                   step, order)
         note(f"clock {ratio * ring_hz / 1e6:.1f} MHz "
              f"{'passes' if ok else 'fails'}: " + ", ".join(why)
              + f", {seconds:.0f} s")
