@@ -227,16 +227,20 @@ cases were simulated. The table below gives each finding with what was done.
      - The preset reached only VDD/2, so the range-end recount could not put
        vctrl at the edge of W.
      - serious
-     - cpump takes plevel[1:0] for VDD/3, VDD/2 and 2 VDD/3, ported through
-       the macro and driven by the controller.
-     - Pump bench at each level, logic bench's range-end case.
+     - Not yet landed. The controller drives plevel[1:0] and its range-end
+       case runs in the logic bench around the model, but cpump still
+       presets to VDD/2 only. A cpump with the three levels is drafted and
+       has not run in the loop.
+     - Logic bench's range-end case (run, model plant), on signoff/pending
+       as preset-levels.
    * - L7
      - CI took 88 of its 120 minutes for a quarter of the rows.
      - serious
      - KLU in every transient, a phase-domain stand-in for the settling run,
-       a smaller engen, cheaper merge channels, and every bench's CPU time
-       printed.
-     - CPU time of each bench in the CI log and the datasheet.
+       cheaper merge channels, and every bench's CPU time printed. A
+       282-MOSFET engen is drafted and gave the planned slots at tt, but it
+       has not run at ss and ff and has not landed.
+     - CPU time of each bench in the CI log, engen-size on signoff/pending.
    * - L8
      - Switched-off band capacitors float, so the tuning curve depends on
        history (3 % in band 0 at tt).
@@ -253,9 +257,8 @@ cases were simulated. The table below gives each finding with what was done.
      - The pump's idle follower cannot source code 31's current, and
        enabling the pump pulls vctrl down by about 2 mV.
      - minor
-     - The follower is sized for the largest code and the pump is enabled
-       from its operating point.
-     - Pump bench, enable step figure.
+     - Not yet landed. The repair is drafted with the preset levels.
+     - On signoff/pending as pump-follower.
    * - L11
      - A simulator model-check file was committed, the results table came
        from a failing run, and the vco bench's start-up condition assumed
@@ -268,5 +271,7 @@ cases were simulated. The table below gives each finding with what was done.
      - At ff and N = 24 counter 1 sits at 8.010 cycles, half the spacing
        limit before mismatch.
      - minor
-     - Under study in engen's hand-over.
-     - Row spacing_corners at ff.
+     - Not yet traced. The hand-over select network, which clocks run 1 and
+       run 2 through a two-bit multiplexer and run 0 directly, is the first
+       suspect.
+     - Row spacing_corners at ff, counter-skew on signoff/pending.
