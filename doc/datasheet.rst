@@ -90,42 +90,54 @@ doc/plots/vco_tuning.png, made by benches/vco_plot.py from the bench logs.
 
 The relative gain is close to 0.6 /V at every corner, so Kvco is nearly
 proportional to f_out and the pump table is flat: icp = 14 (35 uA) for every
-N. The table below gives the loop from model/loopfilter.py with the
-detector's half-period delay, for the relative gain and pump current at
-each corner (pump current scaled as VDD/R). It is a calculation, not a run
-of the model bench, which is not built.
+N. The model bench (``benches/loop.py --mode model``) measures the blocks at
+its corner, fits the edge-by-edge model and gives the closed-loop -3 dB
+bandwidth and the phase margin. The table below is from the CI run of commit
+b3ae1e8 on a clean clone (model fitted to the schematic).
 
-======  ========  ===========  ==============  ============
-Corner  Relative  Icp          Bandwidth       Phase margin
-======  ========  ===========  ==============  ============
-tt      0.64 /V   35 uA        2.2 MHz         57°
-ss      0.60 /V   28 uA        1.6 MHz         57°
-ff      0.67 /V   44 uA        2.8 MHz         56°
-======  ========  ===========  ==============  ============
+======  ===========  ===========  ==========  ==========
+Corner  Bandwidth    Bandwidth    Margin      Margin
+        N = 16       N = 24       N = 16      N = 24
+======  ===========  ===========  ==========  ==========
+tt      2.26 MHz     2.23 MHz     56.7°       56.8°
+ss      2.15 MHz     1.91 MHz     56.0°       56.8°
+ff      2.58 MHz     2.44 MHz     56.2°       56.2°
+======  ===========  ===========  ==========  ==========
+
+The lock times (cold_lock_us, relock_us) are not printed by the model bench
+yet. In development runs of the controller around the model, a relock between
+two channels in band 0 or band 15 runs the full search and misses the 6 us
+limit, so both rows stand on signoff/pending.
 
 5. Closed-loop runs
 ===================
 
-The loop bench (benches/loop.py) finds the band that a binary search picks
-at VDD/2 and the vctrl that puts the ring on the channel, from runs of the
-ring with its bias at the corner. It then runs the macro at N = 23 from that
-band and vctrl with the feedback 1.1 ns behind the reference. Both filter
-nodes are preset off the lock point by the amount that leaves the filter's
-slow mode out of the phase step (a few millivolts, from the averaged loop
-equations with the measured gain), so the settling run fits in 1.2 us. The
-lock figure is the spread of the three-edge mean phase error over the last
-30 reference cycles.
+The loop bench runs in the two-run form at every corner. The settling run has
+the ring and the dividers behavioural (model/behave), fitted by the same
+script to the transistor ring as it runs in the macro and to the transistor
+divider at that corner. It starts from the pump's preset at VDD/2 on both
+filter nodes, with the band that the plan's search picks and at least 1 ns of
+phase error, and gives lock_ps. The whole macro then runs on transistors at
+N = 23 (taps 0, 2, 1), started in lock, takes a 1 ns reference phase step and
+gives the static phase error as the mean over the three merge phases and the
+response that the model is compared with. The power figure comes from ten
+cycles at N = 24 on transistors, started in lock, with 100 fF on clk_out.
 
-At tt the whole macro is on transistors. A 50 ns window of the whole macro
-took 136 to 148 s at tt with the machine loaded, so the settling run takes
-about 40 to 60 minutes. At ss and ff the two-run form stands in: the
-settling run with the ring and the dividers behavioural (model/behave),
-fitted to the transistor ring's frequency and gain and to the divider's
-latency at that corner, and ten reference cycles at N = 24 on transistors
-alone, started in lock with the feedback 150 ps late, which must show ten
-feedback edges and a vctrl that moves against the mean phase error. Each
-figure names its run in the bench log. The power figure is the supply
-power of the macro over those ten cycles, with 100 fF on clk_out.
+The table below is from the CI run of commit b3ae1e8 on a clean clone.
+
+======  ==========  ============  ===========  ==========  ========
+Corner  lock_ps     Phase error   Model error  Power       CPU time
+======  ==========  ============  ===========  ==========  ========
+tt      0.83 ps     23.8 ps       15.7 %       3.64 mW     see below
+ss      1.53 ps     -15.6 ps      27.3 %       not run
+ff      0.0001 ps   23.1 ps       13.0 %       not run
+======  ==========  ============  ===========  ==========  ========
+
+The model error at ss misses the 20 % limit and stands on signoff/pending.
+The whole transistor settling run at tt from the preset is the make target
+``settle-whole``; it has not been rerun since the two-run form landed. The
+CI run took 2107 s of wall time on 8 cores, and each bench prints its CPU
+seconds in its command log under build/signoff/jujumerge/spec.
 
 6. Controller
 =============

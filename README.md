@@ -21,39 +21,39 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI rehearsal of commit 6fb641e on a clean clone` (signoff 1.6c, verdict SIGNOFF FAIL). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit b3ae1e8 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
-| band_low | at most 533.3 | 440.1 | MHz | ff | met | schematic |
-| band_high | at least 800 | 883.6 | MHz | ss | met | schematic |
-| band_overlap | at least 15 | 81.93 | % | ss | met | schematic |
-| lock_tt | at most 10 | 13.69 | ps | tt | pending | schematic |
-| lock_corners | at most 10 | not measured | ps |  | pending |  |
-| static_phase_error | at least -150, at most 150 | not measured | ps |  | pending |  |
-| power | at most 8 | 3.718 | mW | tt | met | schematic |
-| power_stretch | at most 5 | 3.718 | mW | tt | stretch, gates nothing | schematic |
-| model_agreement | at most 20 | not measured | % |  | pending |  |
-| spacing_error | at most 25 | 44.34 | ps | ss, 3sigma of 30 samples | pending | schematic |
-| spacing_corners | at most 25 | not measured | ps |  | no value at a corner |  |
+| band_low | at most 533.3 | 440.2 | MHz | ff | met | schematic |
+| band_high | at least 800 | 884 | MHz | ss | met | schematic |
+| band_overlap | at least 15 | 81.94 | % | ss | met | schematic |
+| lock_tt | at most 10 | 0.8323 | ps | tt | met | schematic |
+| lock_corners | at most 10 | 1.533 | ps | ss | met | schematic |
+| static_phase_error | at least -150, at most 150 | 23.78 | ps | tt | met | schematic |
+| power | at most 8 | 3.636 | mW | tt | met | schematic |
+| power_stretch | at most 5 | 3.636 | mW | tt | stretch, gates nothing | schematic |
+| model_agreement | at most 20 | 27.32 | % | ss | pending | schematic |
+| spacing_error | at most 25 | not measured | ps |  | pending |  |
+| spacing_corners | at most 25 | 6.206 | ps | ss | met | schematic |
 | sideband | at most -30 | not measured | dBc |  | pending |  |
 | sideband_mismatch | at most -30 | not measured | dBc |  | pending |  |
-| divider_margin | at least 20 | 56.25 | % | tt | met | schematic |
+| divider_margin | at least 20 | 93.75 | % | ss | met | schematic |
 | pump_mismatch | at most 10 | 2.003 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
 | duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
-| bandwidth_n16 | at least 1.5, at most 3 | not measured | MHz |  | pending |  |
-| bandwidth_n24 | at least 1.5, at most 3 | not measured | MHz |  | pending |  |
-| phase_margin_n16 | at least 50 | not measured | deg |  | pending |  |
-| phase_margin_n24 | at least 50 | not measured | deg |  | pending |  |
+| bandwidth_n16 | at least 1.5, at most 3 | 2.577 | MHz | ff | met | schematic |
+| bandwidth_n24 | at least 1.5, at most 3 | 1.913 | MHz | ss | met | schematic |
+| phase_margin_n16 | at least 50 | 55.98 | deg | ss | met | schematic |
+| phase_margin_n24 | at least 50 | 56.17 | deg | ff | met | schematic |
 | cold_lock | at most 15 | not measured | us |  | pending |  |
 | relock | at most 6 | not measured | us |  | pending |  |
 | jitter | at most 12 | not measured | ps |  | pending |  |
 | jitter_stretch | at most 8 | not measured | ps |  | stretch, gates nothing |  |
 | area | reported | not measured | um2 |  | stretch, gates nothing |  |
-| logic_failures | at most 0 | not measured |  |  | pending |  |
-| logic_cases | at least 8 | not measured |  |  | pending |  |
-| logic_reset | at most 0 | not measured |  |  | pending |  |
+| logic_failures | at most 0 | 0 |  | tt | met | configured |
+| logic_cases | at least 8 | 17 |  | tt | met | configured |
+| logic_reset | at most 0 | 0 |  | tt | met | configured |
 | slack_slow | at least 0 | not measured | ns |  | pending |  |
 | slack_fast | at least 0 | not measured | ns |  | pending |  |
 | route_violations | at most 0 | not measured |  |  | pending |  |
