@@ -245,8 +245,10 @@ cases were simulated. The table below gives each finding with what was done.
      - Switched-off band capacitors float, so the tuning curve depends on
        history (3 % in band 0 at tt).
      - serious
-     - Not yet mended.
-     - On signoff/pending.
+     - Not yet mended. The repair in view is a weak PMOS from each plate to
+       vdd, gated by the same band bit, of about 1 MOhm per unit so that a
+       switched-off capacitor still barely loads the ring.
+     - On signoff/pending as band-plates.
    * - L9
      - The time step is not converged for ring frequency.
      - minor
