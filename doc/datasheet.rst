@@ -125,19 +125,35 @@ cycles at N = 24 on transistors, started in lock, with 100 fF on clk_out.
 
 The table below is from the CI run of commit b3ae1e8 on a clean clone.
 
-======  ==========  ============  ===========  ==========  ========
-Corner  lock_ps     Phase error   Model error  Power       CPU time
-======  ==========  ============  ===========  ==========  ========
-tt      0.83 ps     23.8 ps       15.7 %       3.64 mW     see below
-ss      1.53 ps     -15.6 ps      27.3 %       not run
-ff      0.0001 ps   23.1 ps       13.0 %       not run
-======  ==========  ============  ===========  ==========  ========
+======  ==========  ============  ===========  ==========
+Corner  lock_ps     Phase error   Model error  Power
+======  ==========  ============  ===========  ==========
+tt      0.83 ps     23.8 ps       15.7 %       3.64 mW
+ss      1.53 ps     -15.6 ps      27.3 %       3.22 mW
+ff      0.0001 ps   23.1 ps       13.0 %       4.44 mW
+======  ==========  ============  ===========  ==========
 
-The model error at ss misses the 20 % limit and stands on signoff/pending.
+The power row is judged at tt only. The model error at ss misses the 20 %
+limit and stands on signoff/pending.
 The whole transistor settling run at tt from the preset is the make target
 ``settle-whole``; it has not been rerun since the two-run form landed. The
-CI run took 2107 s of wall time on 8 cores, and each bench prints its CPU
-seconds in its command log under build/signoff/jujumerge/spec.
+CI run took 2107 s of wall time on 8 cores. The CPU time of each bench in
+that run is given in the table below, as printed in its log (the command
+benches print their own CPU seconds, the decks print ngspice's analysis
+time). The pump bench prints neither yet.
+
+==========================  =======  =======  =======
+Bench                       tt       ss       ff
+==========================  =======  =======  =======
+vco (analysis time)         220 s    215 s    246 s
+outbuf (analysis time)      3.5 s    3.6 s    3.5 s
+divider                     432 s    509 s    483 s
+merge, nominal              499 s    426 s    546 s
+merge, 30 mismatch samples           7470 s
+model                       108 s    98 s     163 s
+loop                        1118 s   1011 s   1936 s
+logic (no corner)           16 s
+==========================  =======  =======  =======
 
 6. Controller
 =============
