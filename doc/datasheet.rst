@@ -375,5 +375,9 @@ enable 6.2 us after the write, against 1.1 to 1.7 us for the other one-step
 relocks. At ss the channels N = 23 and 24 lie there (section 3), so the
 model bench's relock row must be read at ss with this in mind.
 
+The planted logic fault (tests/faults/relock_wrong_way.patch) turns the
+relock's band move the wrong way. Applied to a copy and run through the logic
+bench (``signoff sim signoff/jujumerge.toml logic``), it gave 4 failures of
+17 cases, and sign-off lists it as a fault that row logic_failures must catch.
 The kit's OpenROAD flow and the timing at slow and fast corners are not run
-yet, and no planted logic fault exists yet. Both stand on signoff/pending.
+yet and stand on signoff/pending.
