@@ -1,9 +1,10 @@
 * pump bench
 * =============================================================================
-* pump.sp -- pump mismatch over W and detector dead zone
+* pump.sp -- pump mismatch, dead zone, preset levels and enable step
 * =============================================================================
 
 .param b4=1 b3=1 b2=1 b1=1 b0=1 window=1 offsets=0 inphase=0
+.param refon=1 etest=0 presets=0 pumpon=1 fstart=0.9 rhold=10m rfilt=1T
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -11,7 +12,6 @@
 vbias  vdd_b 0 {vdd}
 vpfd   vdd_d 0 {vdd}
 vpump  vdd_p 0 {vdd}
-vspare vdd_s 0 {vdd}
 xbias vdd_b 0 vdd_b ib_cp ib_vco ib_d0 ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 bias
 
 * Consumer diodes on the outputs that no pump uses
@@ -27,7 +27,8 @@ xload5 ib_d5 ib_d5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 * -----------------------------------------------------------------------------
 * fb takes one offset a cycle, positive with ref ahead, and is high 4 ns so that
 * a late edge never meets an early one. One of the three sources runs at a time.
-vref  ref_s 0 pulse(0 {vdd} 2n 0.07n 0.07n 4.93n 10n)
+vref  ref_0 0 pulse(0 {vdd*refon} 2n 0.07n 0.07n 4.93n 10n)
+bref  ref_s 0 v = v(ref_0) * (({etest} < 0.5 || time < 250e-9) ? 1 : 0)
 vfbw  fb_s fb_o pwl(0 0
 + 2.0000n 0 2.0700n {vdd*window} 6.0000n {vdd*window} 6.0700n 0
 + 12.0000n 0 12.0700n {vdd*window} 16.0000n {vdd*window} 16.0700n 0
@@ -68,7 +69,8 @@ vfbo  fb_o fb_p pwl(0 0
 + 101.9900n 0 102.0600n {vdd*offsets} 105.9900n {vdd*offsets} 106.0600n 0
 + 112.0500n 0 112.1200n {vdd*offsets} 116.0500n {vdd*offsets} 116.1200n 0
 + 121.9500n 0 122.0200n {vdd*offsets} 125.9500n {vdd*offsets} 126.0200n 0)
-vfbp  fb_p 0 pulse(0 {vdd*inphase} 2n 0.07n 0.07n 4n 10n)
+vfbp  fb_0 0 pulse(0 {vdd*inphase} 2n 0.07n 0.07n 4n 10n)
+bfbp  fb_p 0 v = v(fb_0) * (({etest} < 0.5 || time < 200e-9 || time > 240e-9) ? 1 : 0)
 rref  ref_s ref 100
 rfb   fb_s fb 100
 cref  ref 0 10f
@@ -83,22 +85,41 @@ vb2 b2 0 {vdd*b2}
 vb1 b1 0 {vdd*b1}
 vb0 b0 0 {vdd*b0}
 * rst clears the detector at the start, whose operating point can sit between states
-vrst  rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+vrst  rst 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd*etest} 95n {vdd*etest} 95.1n 0)
+ven   en 0 pwl(0 {vdd*pumpon*(1-etest)} 27n {vdd*pumpon*(1-etest)}
++ 27.1n {vdd*(pumpon*(1-etest)+etest)} 87n {vdd*(pumpon*(1-etest)+etest)}
++ 87.1n {vdd*pumpon*(1-etest)} 137n {vdd*pumpon*(1-etest)}
++ 137.1n {vdd*(pumpon*(1-etest)+etest)})
+vpre  preset 0 pwl(0 0 10n 0 10.1n {vdd*presets} 850n {vdd*presets} 850.1n 0)
+vpl1  plevel1 0 pwl(0 0 430n 0 430.1n {vdd*presets})
+vpl0  plevel0 0 pwl(0 0 220n 0 220.1n {vdd*presets} 430n {vdd*presets} 430.1n 0
++ 640n 0 640.1n {vdd*presets})
 xpfd  vdd_d 0 rst ref fb up upb dn dnb pfd
-xpump vdd_p 0 vdd_p up upb dn dnb b4 b3 b2 b1 b0 ib_cp vctrl vctrl 0 cpump
+xpump vdd_p 0 en up upb dn dnb b4 b3 b2 b1 b0 ib_cp vctrl_p vc1_p preset plevel1 plevel0
++ cpump
 vhold vctrl 0 pwl(
 + 0 {0.9+window*-0.3} 48n {0.9+window*-0.3} 63n {0.9+window*-0.15} 98n {0.9+window*-0.15}
 + 113n {0.9+window*0} 148n {0.9+window*0} 163n {0.9+window*0.15} 198n {0.9+window*0.15}
 + 213n {0.9+window*0.3})
+rhold1 vctrl_p vctrl {rhold}
+rhold2 vc1_p vctrl {rhold}
 
 * -----------------------------------------------------------------------------
-* Second pump on its own filter for the preset, pump off
+* Filter for the enable step and the preset levels
 * -----------------------------------------------------------------------------
-vpre preset 0 pulse(0 {vdd} 10n 1n 1n 300n 1u)
-xspare vdd_s 0 0 0 vdd_s 0 vdd_s 0 0 0 0 0 ib_vco vctrl_s vc1_s preset cpump
-xlpf_s vctrl_s vc1_s 0 lpf
-.ic v(vctrl_s)=0 v(vc1_s)=0
+* rhold and rfilt move the pump from the ammeter to the filter. With etest = 1
+* the pump is enabled at 27 ns with the detector in reset, disabled at 87 ns,
+* and enabled again at 137 ns with the detector running in step since 95 ns.
+* Then fb stops from 200 ns (up held) and ref from 250 ns (dn held). With
+* presets = 1 the preset is high from 10 to 850 ns with plevel 00, 01, 10 and
+* 11 for 210 ns each, without clocks.
+rfilt1  vctrl_p vctrl_f {rfilt}
+rfilt2  vc1_p vc1_f {rfilt}
+xlpf    vctrl_f vc1_f 0 lpf
+cw_f    vctrl_f 0 10f
+.ic v(vctrl_f)={fstart} v(vc1_f)={fstart}
 
+.options klu
 .control
 set num_threads=1
 option method=trap
@@ -175,20 +196,10 @@ if mm4 > mismatch
 end
 let icp = (iup2+idn2)/2
 
-* Preset of the spare filter, 200 ns after preset rises
-meas tran vctrl_pre find v(vctrl_s) at=210n
-meas tran vc1_pre find v(vc1_s) at=210n
-let preset = 1000*max(abs(vctrl_pre-vsup/2), abs(vc1_pre-vsup/2))
-let vctrl_pre_mv = 1000*(vctrl_pre-vsup/2)
-let vc1_pre_mv = 1000*(vc1_pre-vsup/2)
-
 * Results are kept as variables because the next run opens a new plot
 set valid = $&valid
 set mismatch = $&mismatch
 set icp = $&icp
-set preset = $&preset
-set vctrl_pre_mv = $&vctrl_pre_mv
-set vc1_pre_mv = $&vc1_pre_mv
 set iup0 = $&iup0
 set idn0 = $&idn0
 set iup1 = $&iup1
@@ -199,6 +210,7 @@ set iup3 = $&iup3
 set idn3 = $&idn3
 set iup4 = $&iup4
 set idn4 = $&idn4
+rusage time
 
 * -----------------------------------------------------------------------------
 * Dead zone at 0.9 V, tighter tolerance for charges of a few tenths of a fC
@@ -286,6 +298,7 @@ set deadzone = $&deadzone
 set overlap = $&overlap
 set skew = $&skew
 set offset = $&offset
+rusage time
 
 * -----------------------------------------------------------------------------
 * Power at code 18, both inputs in step, vctrl at 0.9 V
@@ -305,6 +318,81 @@ let power = -1e6*vsup*(ibias+ipfd+ipump)
 let power_bias = -1e6*vsup*ibias
 let power_pfd = -1e6*vsup*ipfd
 let power_pump = -1e6*vsup*ipump
+set power = $&power
+set power_bias = $&power_bias
+set power_pfd = $&power_pfd
+set power_pump = $&power_pump
+rusage time
+
+* -----------------------------------------------------------------------------
+* Enable step and held follower on the filter at code 31
+* -----------------------------------------------------------------------------
+alterparam b3=1
+alterparam b2=1
+alterparam b0=1
+alterparam etest=1
+alterparam rhold=1T
+alterparam rfilt=10m
+reset
+tran 20p 290n
+
+* Largest move of vctrl in the 60 ns after each enable edge
+meas tran v_en0 find v(vctrl_f) at=26.9n
+meas tran v_en0max max v(vctrl_f) from=27n to=87n
+meas tran v_en0min min v(vctrl_f) from=27n to=87n
+meas tran v_en1 find v(vctrl_f) at=136.9n
+meas tran v_en1max max v(vctrl_f) from=137n to=197n
+meas tran v_en1min min v(vctrl_f) from=137n to=197n
+let step_reset = 1000*max(v_en0max-v_en0, v_en0-v_en0min)
+let step_running = 1000*max(v_en1max-v_en1, v_en1-v_en1min)
+let enable_step = max(step_reset, step_running)
+
+* Idle against vctrl 33 ns into up held (follower sources) and dn held (sinks)
+meas tran vi_src find v(xpump.idle) at=235n
+meas tran vc_src find v(vctrl_f) at=235n
+meas tran vi_snk find v(xpump.idle) at=285n
+meas tran vc_snk find v(vctrl_f) at=285n
+let follow_source = 1000*(vi_src-vc_src)
+let follow_sink = 1000*(vi_snk-vc_snk)
+set step_reset = $&step_reset
+set step_running = $&step_running
+set enable_step = $&enable_step
+set follow_source = $&follow_source
+set follow_sink = $&follow_sink
+set vc_src = $&vc_src
+set vc_snk = $&vc_snk
+rusage time
+
+* -----------------------------------------------------------------------------
+* Preset levels on the filter from 0 V, pump off, no clocks
+* -----------------------------------------------------------------------------
+alterparam refon=0
+alterparam etest=0
+alterparam pumpon=0
+alterparam presets=1
+alterparam fstart=0
+reset
+tran 1n 860n
+meas tran vctrl_mid find v(vctrl_f) at=210n
+meas tran vc1_mid find v(vc1_f) at=210n
+meas tran vctrl_low find v(vctrl_f) at=420n
+meas tran vc1_low find v(vc1_f) at=420n
+meas tran vctrl_high find v(vctrl_f) at=630n
+meas tran vc1_high find v(vc1_f) at=630n
+meas tran vctrl_mid11 find v(vctrl_f) at=840n
+meas tran vc1_mid11 find v(vc1_f) at=840n
+let e_mid = 1000*(vctrl_mid-vsup/2)
+let e1_mid = 1000*(vc1_mid-vsup/2)
+let e_low = 1000*(vctrl_low-vsup/3)
+let e1_low = 1000*(vc1_low-vsup/3)
+let e_high = 1000*(vctrl_high-2*vsup/3)
+let e1_high = 1000*(vc1_high-2*vsup/3)
+let e_mid11 = 1000*(vctrl_mid11-vsup/2)
+let e1_mid11 = 1000*(vc1_mid11-vsup/2)
+let preset_mid = max(abs(e_mid), abs(e1_mid))
+let preset_low = max(abs(e_low), abs(e1_low))
+let preset_high = max(abs(e_high), abs(e1_high))
+let preset_mid11 = max(abs(e_mid11), abs(e1_mid11))
 
 * A pump that gives no current in either direction prints no figure
 if $valid = 1
@@ -321,11 +409,23 @@ echo "up and dn at 0.75 V: $iup1 $idn1"
 echo "up and dn at 0.9 V: $iup2 $idn2"
 echo "up and dn at 1.05 V: $iup3 $idn3"
 echo "up and dn at 1.2 V: $iup4 $idn4"
-echo "preset_error_mv = $preset"
-echo "preset error of vctrl and vc1 in mV: $vctrl_pre_mv $vc1_pre_mv"
-echo "power_uw = $&power"
-echo "power_bias_uw = $&power_bias"
-echo "power_pfd_uw = $&power_pfd"
-echo "power_pump_uw = $&power_pump"
+echo "preset_mid_mv = $&preset_mid"
+echo "preset_low_mv = $&preset_low"
+echo "preset_high_mv = $&preset_high"
+echo "preset_mid11_mv = $&preset_mid11"
+echo "preset error of vctrl and vc1 in mV, 00 from 0 V: $&e_mid $&e1_mid"
+echo "preset error of vctrl and vc1 in mV, 01 from 00: $&e_low $&e1_low"
+echo "preset error of vctrl and vc1 in mV, 10 from 01: $&e_high $&e1_high"
+echo "preset error of vctrl and vc1 in mV, 11 from 10: $&e_mid11 $&e1_mid11"
+echo "enable_step_mv = $enable_step"
+echo "enable step in mV, detector in reset and running: $step_reset $step_running"
+echo "follower_source_mv = $follow_source"
+echo "follower_sink_mv = $follow_sink"
+echo "vctrl at the held-follower readings: $vc_src $vc_snk"
+echo "power_uw = $power"
+echo "power_bias_uw = $power_bias"
+echo "power_pfd_uw = $power_pfd"
+echo "power_pump_uw = $power_pump"
+rusage time
 .endc
 .end

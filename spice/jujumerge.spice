@@ -4,7 +4,8 @@
 * Wire loads: every net between blocks carries an estimated 10 fF to vss,
 * 50 um of metal at 0.2 fF/um.  They go once a block is drawn and extracted.
 
-.subckt jujumerge vdd vss ref clk_out fb en preset pump_en pfd_rst div_start
+.subckt jujumerge vdd vss ref clk_out fb en preset plevel[1] plevel[0] pump_en pfd_rst
++ div_start
 + n[4] n[3] n[2] n[1] n[0] sel1[1] sel1[0] sel2[1] sel2[0]
 + k1[4] k1[3] k1[2] k1[1] k1[0] k2[4] k2[3] k2[2] k2[1] k2[0]
 + band[3] band[2] band[1] band[0] icp[4] icp[3] icp[2] icp[1] icp[0]
@@ -15,7 +16,7 @@ xbias vdd vss en ib_cp ib_vco ib_d2s0 ib_d2s1 ib_d2s2 ib_d2s3 ib_d2s4 ib_d2s5 bi
 * detector, pump and filter
 xpfd vdd vss pfd_rst ref fb up upb dn dnb pfd
 xcp  vdd vss pump_en up upb dn dnb icp[4] icp[3] icp[2] icp[1] icp[0] ib_cp vctrl vc1
-+ preset cpump
++ preset plevel[1] plevel[0] cpump
 xlpf vctrl vc1 vss lpf
 
 * oscillator with its converters
