@@ -9,7 +9,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 
-.PHONY: all netlists lock merge-mismatch test unit signoff pending tools clean
+.PHONY: all netlists lock settle-whole test unit signoff pending tools clean
 
 all: netlists
 
@@ -44,14 +44,18 @@ lock: netlists
 	cp build/signoff/jujumerge.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
 # -----------------------------------------------------------------------------
-# Longer sweep: 30 mismatch samples of five channels at the slow corner
+# Longer run: the whole transistor macro settling from the preset at tt
 # -----------------------------------------------------------------------------
-merge-mismatch: netlists
-	MERGE_MISMATCH_N=16,17,22,23,24 signoff sim signoff/jujumerge.toml merge --corner ss --samples 30
+settle-whole: netlists
+	signoff sim benches/long.toml loop --corner tt
+	@mkdir -p doc/plots
+	cp build/signoff/long.sim.loop/spec/loop/tt/lock.png doc/plots/lock_whole_tt.png
 
 # -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list
 # -----------------------------------------------------------------------------
+# The sign-off carries the whole mismatch run of the merge bench: 30 samples
+# at ss, each of N = 16, 17, 22, 23 and 24.
 test: netlists
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \

@@ -79,8 +79,8 @@ The two commands are:
 
 `make` alone netlists the xschem leaf cells into build/xschem. `bash .ci/run`
 installs the Python packages, builds from source and runs `make test`.
-`make merge-mismatch` is the longer sweep that CI does not carry: 30 mismatch
-samples at ss of N = 16, 17, 22, 23 and 24, where CI runs N = 16 alone.
+CI carries the whole mismatch run of the merge bench, 30 samples at ss that
+each run N = 16, 17, 22, 23 and 24.
 
 The loop bench can run any block as its behavioural stand-in from
 model/behave, for example `python3 benches/loop.py --stand-in vco,divider`
@@ -95,8 +95,9 @@ review record doc/design_review.rst, and the design notes doc/failures.rst.
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending. |
 | ngspice 45 | Every bench, with one thread a run. |
 | xschem | Netlists the leaf cells (with the kit's xschemrc). |
-| Icarus Verilog | The behavioural divider stand-in, through ngspice's d_cosim. |
-| Python 3.11 | Benches, measurement code and the loop model, with numpy, scipy, matplotlib and pytest pinned in .ci/run. |
+| Icarus Verilog | The controller's testbench and reset test. |
+| Yosys | Synthesis check of the controller (read_slang), from the unit tests. |
+| Python 3.11 | Benches, measurement code and the loop model, with numpy, scipy, matplotlib, pytest and cocotb pinned in .ci/run. |
 | SKY130 | The sky130A kit under $PDK_ROOT, devices of sky130_fd_pr. |
 
 ## 4. Repository
