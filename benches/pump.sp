@@ -90,7 +90,9 @@ ven   en 0 pwl(0 {vdd*pumpon*(1-etest)} 27n {vdd*pumpon*(1-etest)}
 + 27.1n {vdd*(pumpon*(1-etest)+etest)} 87n {vdd*(pumpon*(1-etest)+etest)}
 + 87.1n {vdd*pumpon*(1-etest)} 137n {vdd*pumpon*(1-etest)}
 + 137.1n {vdd*(pumpon*(1-etest)+etest)})
-vpre  preset 0 pwl(0 0 10n 0 10.1n {vdd*presets} 850n {vdd*presets} 850.1n 0)
+vpre  preset_s 0 pwl(0 0 10n 0 10.1n {vdd*presets} 850n {vdd*presets} 850.1n 0)
+rpre  preset_s preset 1k
+cpre  preset 0 10f
 vpl1  plevel1 0 pwl(0 0 430n 0 430.1n {vdd*presets})
 vpl0  plevel0 0 pwl(0 0 220n 0 220.1n {vdd*presets} 430n {vdd*presets} 430.1n 0
 + 640n 0 640.1n {vdd*presets})
@@ -112,7 +114,7 @@ rhold2 vc1_p vctrl {rhold}
 * and enabled again at 137 ns with the detector running in step since 95 ns.
 * Then fb stops from 200 ns (up held) and ref from 250 ns (dn held). With
 * presets = 1 the preset is high from 10 to 850 ns with plevel 00, 01, 10 and
-* 11 for 210 ns each, without clocks.
+* 11 for 210 ns each, without clocks, and is released through 1 kOhm.
 rfilt1  vctrl_p vctrl_f {rfilt}
 rfilt2  vc1_p vc1_f {rfilt}
 xlpf    vctrl_f vc1_f 0 lpf
@@ -372,7 +374,7 @@ alterparam pumpon=0
 alterparam presets=1
 alterparam fstart=0
 reset
-tran 1n 860n
+tran 1n 950n 0 0.1n
 meas tran vctrl_mid find v(vctrl_f) at=210n
 meas tran vc1_mid find v(vc1_f) at=210n
 meas tran vctrl_low find v(vctrl_f) at=420n
@@ -392,6 +394,16 @@ let e1_mid11 = 1000*(vc1_mid11-vsup/2)
 let preset_mid = max(abs(e_mid), abs(e1_mid))
 let preset_low = max(abs(e_low), abs(e1_low))
 let preset_high = max(abs(e_high), abs(e1_high))
+let edge_low = 1000*(vctrl_low-0.6)
+let edge_high = 1000*(vctrl_high-1.2)
+
+* Release from 11: largest move of vctrl in the 100 ns after preset falls
+meas tran v_rel find v(vctrl_f) at=849.9n
+meas tran v_relmax max v(vctrl_f) from=850n to=950n
+meas tran v_relmin min v(vctrl_f) from=850n to=950n
+meas tran v_relend find v(vctrl_f) at=950n
+let release = 1000*max(v_relmax-v_rel, v_rel-v_relmin)
+let release_end = 1000*(v_relend-v_rel)
 let preset_mid11 = max(abs(e_mid11), abs(e1_mid11))
 
 * A pump that gives no current in either direction prints no figure
@@ -413,6 +425,13 @@ echo "preset_mid_mv = $&preset_mid"
 echo "preset_low_mv = $&preset_low"
 echo "preset_high_mv = $&preset_high"
 echo "preset_mid11_mv = $&preset_mid11"
+echo "preset_low_v = $&vctrl_low"
+echo "preset_mid_v = $&vctrl_mid"
+echo "preset_high_v = $&vctrl_high"
+echo "preset_edge_low_mv = $&edge_low"
+echo "preset_edge_high_mv = $&edge_high"
+echo "preset_release_mv = $&release"
+echo "vctrl 100 ns after the release, mV from the level: $&release_end"
 echo "preset error of vctrl and vc1 in mV, 00 from 0 V: $&e_mid $&e1_mid"
 echo "preset error of vctrl and vc1 in mV, 01 from 00: $&e_low $&e1_low"
 echo "preset error of vctrl and vc1 in mV, 10 from 01: $&e_high $&e1_high"

@@ -355,3 +355,14 @@ Yosys's read_slang turns an incomplete combinational assignment into a
 combinational loop rather than a latch cell, so a count of latch cells alone
 read 0 on a module that holds a latch. The synthesis check counts loops
 (scc) with the latch cells, and a test case with a latch must count two.
+
+Pump preset release kick
+------------------------
+The preset's top switches (W = 500 um, L = 0.5 um) were driven by a 4 um
+inverter, so their gates rose over several nanoseconds after the bottom
+switches had opened. vctrl was pulled toward VDD through the top legs and
+jumped about +140 mV (+212 mV in the pump bench) on release. The switches are
+now 96 um and 28 um at L = 0.15 um for equal on-resistance. A pass gate drives
+the top gates and an inverter the bottom gates from one strong stage, so both
+sides open within a few picoseconds. The bench measures 2.9 mV at tt, which is
+the settling of vctrl onto vc1.
