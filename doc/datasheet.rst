@@ -43,8 +43,9 @@ bias       24       VDD/4 over 45.6 kOhm res_high_po, OTA,        0.42 mW with p
                     start-up, eight 10 uA PMOS outputs            cpump (0.6 mW)
 pfd        58       dynamic detector, OAI reset, 113 to 193 ps    in the line above
                     overlap over corners
-cpump      91       5-bit steering pump, 2.5 uA steps, lvt        in the line above
-                    follower on the idle node, 1 kOhm preset
+cpump      129      5-bit steering pump, 2.5 uA steps, lvt        in the line above
+                    follower on the idle node, preset to VDD/3,
+                    VDD/2 or 2 VDD/3 through 250 Ohm
 lpf        0        4 kOhm res_high_po, 61 + 5 MIM units of       none
                     30 x 30 um (111 pF and 9.1 pF)
 vcobias    39       complementary lvt V-to-I over res_high_po,    1.15 mW with vco_core
@@ -140,7 +141,8 @@ The whole transistor settling run at tt from the preset is the make target
 CI run took 2107 s of wall time on 8 cores. The CPU time of each bench in
 that run is given in the table below, as printed in its log (the command
 benches print their own CPU seconds, the decks print ngspice's analysis
-time). The pump bench prints neither yet.
+time). The pump bench of that commit printed neither, and the pump with
+preset levels that followed prints its analysis times.
 
 ==========================  =======  =======  =======
 Bench                       tt       ss       ff

@@ -227,12 +227,11 @@ cases were simulated. The table below gives each finding with what was done.
      - The preset reached only VDD/2, so the range-end recount could not put
        vctrl at the edge of W.
      - serious
-     - Not yet landed. The controller drives plevel[1:0] and its range-end
-       case runs in the logic bench around the model, but cpump still
-       presets to VDD/2 only. A cpump with the three levels is drafted and
-       has not run in the loop.
-     - Logic bench's range-end case (run, model plant), on signoff/pending
-       as preset-levels.
+     - cpump takes plevel[1:0] for VDD/3, VDD/2 and 2 VDD/3, ported through
+       the macro and driven by the controller. The levels follow the supply,
+       so at ss the high level is 1.14 V, 60 mV inside the edge of W.
+     - Pump bench at each level and corner (run), logic bench's range-end
+       case (run, model plant), preset-levels on signoff/pending.
    * - L7
      - CI took 88 of its 120 minutes for a quarter of the rows.
      - serious
@@ -259,8 +258,11 @@ cases were simulated. The table below gives each finding with what was done.
      - The pump's idle follower cannot source code 31's current, and
        enabling the pump pulls vctrl down by about 2 mV.
      - minor
-     - Not yet landed. The repair is drafted with the preset levels.
-     - On signoff/pending as pump-follower.
+     - The follower has 100 uA tails from its own reference and holds the
+       idle node within 74 mV at code 31. The preset switches open together,
+       and enabling the pump moves vctrl 0.36, 0.30 and 0.49 mV at tt, ss
+       and ff.
+     - Pump bench, enable step figure (run).
    * - L11
      - A simulator model-check file was committed, the results table came
        from a failing run, and the vco bench's start-up condition assumed
