@@ -237,8 +237,9 @@ cases were simulated. The table below gives each finding with what was done.
      - serious
      - KLU in every transient, a phase-domain stand-in for the settling run,
        cheaper merge channels, and every bench's CPU time printed. A
-       282-MOSFET engen is drafted and gave the planned slots at tt, but it
-       has not run at ss and ff and has not landed.
+       282-MOSFET ripple engen gave the planned slots at tt and ff but
+       dropped a feedback edge at ss and missed the divider margin at ff,
+       so the 512-MOSFET engen stays.
      - CPU time of each bench in the CI log, engen-size on signoff/pending.
    * - L8
      - Switched-off band capacitors float, so the tuning curve depends on

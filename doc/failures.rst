@@ -356,8 +356,8 @@ combinational loop rather than a latch cell, so a count of latch cells alone
 read 0 on a module that holds a latch. The synthesis check counts loops
 (scc) with the latch cells, and a test case with a latch must count two.
 
-Pump preset release kick
-------------------------
+8.5 Pump preset release kick
+----------------------------
 The preset's top switches (W = 500 um, L = 0.5 um) were driven by a 4 um
 inverter, so their gates rose over several nanoseconds after the bottom
 switches had opened. vctrl was pulled toward VDD through the top legs and
@@ -366,3 +366,14 @@ now 96 um and 28 um at L = 0.15 um for equal on-resistance. A pass gate drives
 the top gates and an inverter the bottom gates from one strong stage, so both
 sides open within a few picoseconds. The bench measures 2.9 mV at tt, which is
 the settling of vctrl onto vc1.
+
+8.6 Ripple engen too slow at the corners
+----------------------------------------
+An engen of 282 MOSFETs, a ripple counter on tap 2 with static code covers,
+gave the planned slots at tt (2.70 ps nominal spacing) and at ff (1.06 ps).
+At ss the merge bench stopped at N = 17 with two feedback edges after the
+start where three are needed, and at ff the divider bench failed above
+1.21 GHz (margin -7.5 % against the fastest ring), because the ripple carry
+does not settle inside one clock at the top count. The 512-MOSFET engen
+stays in place until a counter that loads its start state is sized for the
+carry at ff.
