@@ -46,9 +46,12 @@ lock: netlists
 # -----------------------------------------------------------------------------
 # Longer run: the whole transistor macro settling from the preset at tt
 # -----------------------------------------------------------------------------
+# The whole run prints only lock_ps and lock_time_us, so signoff sim exits 1 on
+# the loop rows it leaves unmeasured; the target judges row lock_tt itself.
 settle-whole: netlists
-	signoff sim benches/long.toml loop --corner tt
-	@mkdir -p doc/plots
+	@mkdir -p build doc/plots
+	-signoff sim benches/long.toml loop --corner tt | tee build/settle-whole.log
+	grep -q '^row lock_tt, met' build/settle-whole.log
 	cp build/signoff/long.sim.loop/spec/loop/tt/lock.png doc/plots/lock_whole_tt.png
 
 # -----------------------------------------------------------------------------

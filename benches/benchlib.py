@@ -115,7 +115,10 @@ def deck_text(title, env, levels, circuit, control):
              f'.include "{env.header}"',
              f'.include "{env.netlist}"']
     lines += [f'.include "{path}"' for path in levels]
-    lines += [".options method=trap klu", ""]
+    # Some mismatch samples of the ring and divider at ss fail the default
+    # 10 gmin and source steps of the operating point and then hang in the
+    # transient operating point, so the steps are finer.
+    lines += [".options method=trap klu gminsteps=100 srcsteps=100", ""]
     lines += list(circuit)
     lines += ["", ".control", "set num_threads=1"]
     lines += list(control)
@@ -226,6 +229,18 @@ def read_vectors(path, names):
         raise BenchError(f"no result: {error}") from None
 
 
+def sweep_periods(folder, prefix, bands, level):
+    """Period of tap0 in each band of a band sweep, from prefix<band>.txt."""
+    periods = {}
+    for band in bands:
+        t, vectors = read_vectors(folder / f"{prefix}{band}.txt", ["tap0"])
+        try:
+            periods[band] = measure.period(t, vectors["tap0"], level, skip=2)
+        except ValueError as error:
+            raise BenchError(f"ring sweep, band {band}: {error}") from None
+    return periods
+
+
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
@@ -261,3 +276,33 @@ def main(bench):
         report_cpu()
         sys.exit(1)
     report_cpu()
+
+
+# -----------------------------------------------------------------------------
+# Pump code table of the controller
+# -----------------------------------------------------------------------------
+PLAN_RTL = ROOT / "rtl" / "jm_plan.sv"
+
+ICP_ENTRY = re.compile(r"^\s*5'd(\d+)\s*:\s*icp\s*=\s*5'd(\d+)\s*;", re.MULTILINE)
+
+
+def pump_codes(path=PLAN_RTL, channels=range(16, 25)):
+    """icp code that the controller drives at each channel N, from jm_plan."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no pump table: {path} is not there")
+    codes = {}
+    for number, code in ICP_ENTRY.findall(path.read_text(errors="replace")):
+        n, code = int(number), int(code)
+        if n in codes:
+            raise BenchError(f"{path.name} gives N = {n} two pump codes")
+        codes[n] = code
+    missing = [n for n in channels if n not in codes]
+    if missing:
+        raise BenchError(f"{path.name} gives no pump code for N = "
+                         + ", ".join(str(n) for n in missing))
+    for n in channels:
+        if not 1 <= codes[n] <= 31:
+            raise BenchError(f"{path.name} gives N = {n} pump code {codes[n]}, "
+                             "outside 1 to 31")
+    return {n: codes[n] for n in channels}

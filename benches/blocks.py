@@ -218,10 +218,11 @@ def filter_values(env, bias=LOCK_POINT):
     control.append("rusage time")
     text = deck_text("* filter values for the loop model", env, [], lines, control)
     log, _ = run_ngspice(env.folder / "blocks_lpf.cir", text)
-    return read_filter(log)
+    return read_filter(log, same_device=not env.mismatch)
 
 
-def read_filter(log):
+def read_filter(log, same_device=True):
+    """(R, C1, C2); the two copies must agree on R unless mismatch sets them apart."""
     names = [f"{kind}{side}_{part}" for side in ("1", "2") for kind in ("drive", "held")
              for part in ("real", "imag")]
     readings = []
@@ -245,7 +246,7 @@ def read_filter(log):
         capacitance = [-reading[f"drive{side}_imag"] / omega for side in ("1", "2")]
         if not all(g > 0 for g in conductance) or not all(c > 0 for c in capacitance):
             raise BenchError(f"the filter admittances at {frequency:.0e} Hz have the wrong sign")
-        if abs(conductance[0] / conductance[1] - 1) > 1e-3:
+        if same_device and abs(conductance[0] / conductance[1] - 1) > 1e-3:
             raise BenchError("the two copies of the filter show different R")
         figures.append((1 / conductance[0], capacitance[0], capacitance[1]))
     for low_value, high_value in zip(*figures):

@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -14,6 +15,7 @@ import numpy as np
 
 import benchlib
 import blocks
+import divider
 from benchlib import ROOT, BenchError, figure, note
 from model import measure, plan, pll
 
@@ -58,9 +60,23 @@ SIGN_CYCLES     = 5
 
 POWER_CYCLES    = 10
 
+RESPONSE_AT     = 200e-9
+RESPONSE_STEP   = -0.01
+RESPONSE_AFTER  = 200e-9
+RESPONSE_TAIL   = 80e-9
+DRIFT_SPAN      = 8
+
 MODEL_N         = (16, 24)
 GAIN_SPAN       = 0.03
-MODEL_SETTLE    = 300
+
+TABLE_BANDS     = 16
+TABLE_SKIP      = 10e-9
+TABLE_PERIODS   = 6
+TABLE_SPREAD    = 1.5
+TABLE_FLOOR     = 250e6
+LATENCY_N       = (16, 24)
+LATENCY_START   = 12e-9
+LATENCY_CYCLES  = 24
 
 RING_PAIR = ("vco", "divider")
 STAND_INS = ("bias", "pfd", "cpump", "lpf", "ring", "clkbuf")
@@ -230,8 +246,24 @@ def kick(setup, instance):
     return f".ic v({instance}.s0p)={setup.vdd:.3f} v({instance}.s0n)={setup.vdd - 0.6:.3f}"
 
 
-def ring_frequencies(setup, points, tag, target_hz):
-    """Ring frequency for each (band, vctrl) point, one ngspice call."""
+def ring_and_loads(setup):
+    """Bias and ring with 20 fF on each tap, started in one mode, and the
+    opening of the control block."""
+    return [
+        "xbias vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5 bias",
+        "rcp ib_cp 0 20k",
+        "xvco vdd 0 en vctrl band[3] band[2] band[1] band[0] ib_vco ib0 ib1 ib2 ib3 ib4 ib5"
+        " tap0 tap1 tap2 clk vco",
+        "ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f",
+        kick(setup, "xvco"),
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+    ]
+
+
+def ring_alone(setup):
+    """Bias and ring with 20 fF tap loads, band_code and vtune as parameters."""
     body = [
         ".param band_code=0", ".param vtune=0.9",
         "vdd vdd 0 {vdd}",
@@ -245,17 +277,12 @@ def ring_frequencies(setup, points, tag, target_hz):
         body += [f"v_band{bit} d_band{bit} 0 {{vdd*floor(band_code/{2 ** bit})"
                  f"-2*vdd*floor(band_code/{2 ** (bit + 1)})}}",
                  f"r_band{bit} d_band{bit} band[{bit}] 1k"]
-    body += [
-        "xbias vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5 bias",
-        "rcp ib_cp 0 20k",
-        "xvco vdd 0 en vctrl band[3] band[2] band[1] band[0] ib_vco ib0 ib1 ib2 ib3 ib4 ib5"
-        " tap0 tap1 tap2 clk vco",
-        "ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f",
-        kick(setup, "xvco"),
-        ".options klu",
-        ".control",
-        "set num_threads=1",
-    ]
+    return body + ring_and_loads(setup)
+
+
+def ring_frequencies(setup, points, tag, target_hz):
+    """Ring frequency for each (band, vctrl) point, one ngspice call."""
+    body = ring_alone(setup)
     for number, (band, vtune) in enumerate(points):
         body += [
             f"alterparam band_code={band}",
@@ -312,6 +339,63 @@ def search_band(setup, target_hz, tag):
     note(f"search {tag}: band {band} runs {centre[band] / 1e6:.2f} MHz at VDD/2 and "
          f"{ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz over W, ring alone")
     return band, vtune
+
+
+def ring_response(setup, band, level, target_hz, until, name="response"):
+    """Drift of the ring alone held at level, and its gain and lag after a vctrl step.
+
+    The held run goes on until the phase step's run ends.  The drift is taken
+    relative to the ring's frequency in the window that the macro fit reads.
+    """
+    body = [
+        f".param vtune={level:.6f}", ".param vdrop=0",
+        "vdd vdd 0 {vdd}",
+        "v_en d_en 0 {vdd}",
+        "r_en d_en en 1k",
+        f"vtune d_tune 0 pwl(0 {{vtune}} {RESPONSE_AT:.4e} {{vtune}} "
+        f"{RESPONSE_AT + CONTROL_EDGE:.4e} {{vtune+vdrop}})",
+        "rtune d_tune vctrl 1k",
+    ]
+    bits = plan.to_bits(band, 4)
+    for bit in range(4):
+        level_text = "{vdd}" if bits[3 - bit] else "0"
+        body += [f"v_band{bit} d_band{bit} 0 {level_text}",
+                 f"r_band{bit} d_band{bit} band[{bit}] 1k"]
+    body += ring_and_loads(setup) + [
+        "save v(tap0)",
+        f"tran 5p {until:.4e} 0 {max_step(target_hz):.4e}",
+        f"wrdata {name}_held.txt v(tap0)",
+        "destroy all",
+        f"alterparam vdrop={RESPONSE_STEP}",
+        "reset",
+        "save v(tap0)",
+        f"tran 5p {RESPONSE_AT + RESPONSE_AFTER:.4e} 0 {max_step(target_hz):.4e}",
+        f"wrdata {name}_stepped.txt v(tap0)",
+        ".endc",
+    ]
+    began = time.monotonic()
+    run_deck(setup, name, "\n".join(body))
+    seconds = time.monotonic() - began
+    edges = {}
+    for run in ("held", "stepped"):
+        _, _, found = edges_of(setup.folder / f"{name}_{run}.txt", ["tap0"],
+                               setup.vdd / 2, ["tap0"])
+        edges[run] = found["tap0"][found["tap0"] > RING_SKIP]
+    try:
+        gain, lag = measure.control_lag(edges["held"], edges["stepped"], RESPONSE_AT,
+                                        RESPONSE_STEP, RESPONSE_TAIL)
+        fit_window = (FIT_SKIP, FIT_SKIP + (FIT_PERIODS + 1) / target_hz)
+        times, offsets = measure.frequency_drift(edges["held"], fit_window, DRIFT_SPAN)
+    except ValueError as error:
+        raise BenchError(f"ring response: {error}") from None
+    if not 0 <= lag < RESPONSE_TAIL:
+        raise BenchError(f"ring response: lag {lag * 1e9:.1f} ns is outside 0 to "
+                         f"{RESPONSE_TAIL * 1e9:.0f} ns")
+    note(f"ring alone at {level:.4f} V (band {band}, {until * 1e9:.0f} ns in {seconds:.0f} s): "
+         f"gain {gain / 1e6:.0f} MHz/V and lag {lag * 1e9:.1f} ns after a "
+         f"{RESPONSE_STEP * 1e3:+.0f} mV step, drift from the fit window "
+         f"{offsets[-1] * 100:+.3f} % by {times[-1] * 1e9:.0f} ns")
+    return gain, lag, (times, offsets)
 
 
 # -----------------------------------------------------------------------------
@@ -534,14 +618,14 @@ def phase_step(base, channel, band, level, start, edges, settled_error):
                 "pfd_rst": [(0, 1), (release, 0)]}
     body = macro(base, channel, band, controls, ref_edges, filter_level=level)
     body += [".options klu"]
-    body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)"], stop,
+    body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)", "v(xjm.vc1)"], stop,
                           max_step(channel.f_out_hz))
-    body += ["wrdata step.txt v(ref) v(fb) v(xjm.vctrl)", ".endc"]
+    body += ["wrdata step.txt v(ref) v(fb) v(xjm.vctrl) v(xjm.vc1)", ".endc"]
     began = time.monotonic()
     run_deck(base, "step", "\n".join(body))
     seconds = time.monotonic() - began
 
-    t, vectors, found = edges_of(base.folder / "step.txt", ["ref", "fb", "vctrl"],
+    t, vectors, found = edges_of(base.folder / "step.txt", ["ref", "fb", "vctrl", "vc1"],
                                   base.vdd / 2, ["ref", "fb"])
     ref = found["ref"][found["ref"] > release]
     fb = found["fb"]
@@ -573,26 +657,46 @@ def phase_step(base, channel, band, level, start, edges, settled_error):
     if not abs(after[-1] - static) < 0.8 * abs(after[0] - static):
         raise BenchError("the phase error did not shrink after the step")
     figure("phase_error_ps", static * 1e12)
-    return after - static
+    begin = ref[0] - REF_PERIOD / 2
+    start = pll.StepStart(vctrl=float(np.interp(begin, t, vctrl)),
+                          vc1=float(np.interp(begin, t, vectors["vc1"])), error=float(errors[0]))
+    return errors, ref[0], start
 
 
 def model_agreement(base, channel, band, fit_levels, fit_hz, latency, slots, measured,
-                    response):
-    """Largest difference of the edge model's and the transistors' step responses."""
+                    stepped, settled, response):
+    """Largest difference of the edge model's and the transistors' step responses.
+
+    The model starts from the transistor run's state at its first compared
+    reference edge and runs the same cycles.  Its ring carries the lag and the
+    start-up drift of the ring alone, and its pump the idle charge that gives
+    the settling run's static error.
+    """
     pump, lpf, _ = measured
-    ring = pll.Ring.from_points([(band, v, f) for v, f in zip(fit_levels, fit_hz)])
+    errors, compared, start = stepped
+    _, lag, (times, offsets) = response
+    ring = pll.Ring.from_points([(band, v, f) for v, f in zip(fit_levels, fit_hz)],
+                                lag=lag, lagged=1.0)
+    pump = dataclasses.replace(pump, idle=pump.idle_for(start.vctrl, settled))
     divider = pll.Divider(latency={channel.n: latency},
                           slots={channel.n: (0.0, slots[0], slots[1])})
-    errors = pll.step_response(ring, pump, lpf, divider, band, channel.n, PHASE_STEP,
-                               response.size + 1, settle=MODEL_SETTLE, vdd=base.vdd)
-    before = pll.step_response(ring, pump, lpf, divider, band, channel.n, 0.0, 3,
-                               settle=MODEL_SETTLE, vdd=base.vdd)
-    model = errors[:response.size] - np.mean(before)
-    worst = float(np.max(np.abs(model - response)))
-    note(f"edge model after the {PHASE_STEP * 1e9:.1f} ns step: {model[0] * 1e12:.0f} ps "
-         f"falling to {model[-1] * 1e12:.0f} ps from its static error "
-         f"{np.mean(before) * 1e12:.1f} ps; transistors {response[0] * 1e12:.0f} to "
-         f"{response[-1] * 1e12:.0f} ps; largest difference {worst * 1e12:.1f} ps")
+    model = pll.step_run(ring, pump, lpf, divider, band, channel.n, PHASE_STEP, start,
+                         LOCKED_CYCLES, errors.size - LOCKED_CYCLES, vdd=base.vdd,
+                         drift=(times - compared, offsets))
+    transistors = errors[LOCKED_CYCLES:] - measure.static_error(errors[:LOCKED_CYCLES],
+                                                                STATIC_CYCLES)
+    edge_model = model[LOCKED_CYCLES:] - measure.static_error(model[:LOCKED_CYCLES],
+                                                              STATIC_CYCLES)
+    worst = float(np.max(np.abs(edge_model - transistors)))
+    note(f"edge model from the transistors' start ({start.error * 1e12:.1f} ps, vctrl "
+         f"{start.vctrl:.4f} V, vc1 {start.vc1:.4f} V), pump idle {pump.idle * 1e9:+.1f} nA: "
+         f"{model[0] * 1e12:.1f} to {model[LOCKED_CYCLES - 1] * 1e12:.1f} ps in lock against "
+         f"{errors[0] * 1e12:.1f} to {errors[LOCKED_CYCLES - 1] * 1e12:.1f} ps, after the "
+         f"{PHASE_STEP * 1e9:.1f} ns step {edge_model[0] * 1e12:.0f} to "
+         f"{edge_model[-1] * 1e12:.0f} ps against {transistors[0] * 1e12:.0f} to "
+         f"{transistors[-1] * 1e12:.0f} ps; largest difference {worst * 1e12:.1f} ps")
+    np.savetxt(base.folder / "model_step.txt", np.column_stack([errors, model]),
+               header="phase error of the transistors and of the edge model (s)")
     figure("model_err_pct", 100 * worst / PHASE_STEP)
 
 
@@ -613,12 +717,15 @@ def closed_loop(base, whole=False):
     if whole:
         settle(base, channel, band, fit, latency, slots, whole=True)
         return
+    until = merged_edge(edges, 4) + (LOCKED_CYCLES + AFTER_STEP + 2) * REF_PERIOD
     with ThreadPoolExecutor(max_workers=1) as pool:
         measured = pool.submit(blocks.loop_blocks, base.env)
+        response = pool.submit(ring_response, base, band, level, channel.f_out_hz, until)
         settled = settle(base, channel, band, fit, latency, slots)
-        response = phase_step(base, channel, band, level, start, edges, settled)
-        measured = measured.result()
-    model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, response)
+        stepped = phase_step(base, channel, band, level, start, edges, settled)
+        measured, response = measured.result(), response.result()
+    model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, stepped,
+                    settled, response)
 
 
 # -----------------------------------------------------------------------------
@@ -684,21 +791,266 @@ def model_figures(base):
         for n in MODEL_N:
             channel = plan.channel(n)
             band, estimate = search_band(base, channel.f_out_hz, f"model_n{n}")
-            gains[n] = (band, *ring_gain(base, channel, band, estimate))
+            gain, level = ring_gain(base, channel, band, estimate)
+            _, lag, _ = ring_response(base, band, level, channel.f_out_hz,
+                                      RESPONSE_AT + RESPONSE_AFTER, f"response_n{n}")
+            gains[n] = (band, gain, level, lag)
         pump, lpf, overlaps = measured.result()
     note(f"filter at {base.corner}: R {lpf.r / 1e3:.3f} kOhm, C1 {lpf.c1 * 1e12:.1f} pF, "
          f"C2 {lpf.c2 * 1e12:.2f} pF; detector overlap {pump.overlap * 1e12:.1f} ps")
     for n in MODEL_N:
         channel = plan.channel(n)
-        band, gain, level = gains[n]
+        band, gain, level, lag = gains[n]
         up, down = pump.currents(level)
         bandwidth, margin = pll.loop_figures(n, up, down, gain, channel.f_out_hz,
-                                             lpf.r, lpf.c1, lpf.c2)
+                                             lpf.r, lpf.c1, lpf.c2, lag)
         note(f"linear loop at N {n}: band {band}, vctrl {level:.3f} V, Kvco "
-             f"{gain / 1e6:.0f} MHz/V ({gain / channel.f_out_hz:.3f} /V), pump code "
+             f"{gain / 1e6:.0f} MHz/V ({gain / channel.f_out_hz:.3f} /V), control lag "
+             f"{lag * 1e9:.1f} ns, pump code "
              f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
         figure(f"bw_n{n}_mhz", bandwidth)
         figure(f"pm_n{n}_deg", margin)
+    lock_figures(base, pump, lpf)
+
+
+# -----------------------------------------------------------------------------
+# Model mode: lock times with the controller RTL around the loop model
+# -----------------------------------------------------------------------------
+def band_table(setup):
+    """Ring frequency and stage swing of every band at both edges of W, one ngspice call.
+
+    Each edge of W runs from band 0 down, and every point takes its time step
+    from the point before, which is faster, so that the step rule holds
+    without knowing the ring.  A band may run no slower than the one before
+    divided by TABLE_SPREAD, or its periods fall past the stop.
+    """
+    body = ring_alone(setup)
+    points = [(band, level) for level in WINDOW for band in range(TABLE_BANDS)]
+    for number, (band, level) in enumerate(points):
+        if band == 0:
+            body += [f"let fprev = {benchlib.RING_TOP_HZ:.6e}",
+                     f"let fslow = {TABLE_FLOOR:.6e}"]
+        else:
+            body += [f"let fslow = fprev / {TABLE_SPREAD}"]
+        body += [
+            f"let step = 1 / ({STEPS_PER_CYCLE} * fprev)",
+            f"let stop = {TABLE_SKIP:.4e} + {TABLE_PERIODS + 1.5} / fslow",
+            f"alterparam band_code={band}",
+            f"alterparam vtune={level:.5f}",
+            "reset",
+            "tran 5p $&stop 0 $&step",
+            f"let first_{number} = 0",
+            f"let last_{number} = 0",
+            f"meas tran first_{number} when v(tap0)={{vdd/2}} rise=1 td={TABLE_SKIP:.3e}",
+            f"meas tran last_{number} when v(tap0)={{vdd/2}} rise={TABLE_PERIODS + 1} "
+            f"td={TABLE_SKIP:.3e}",
+            f"meas tran high_{number} max v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",
+            f"meas tran low_{number} min v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",
+            f"echo band point {number} $&first_{number} $&last_{number} $&high_{number} "
+            f"$&low_{number} $&fprev",
+            f"let fprev = {TABLE_PERIODS} / (last_{number} - first_{number})",
+            "destroy all",
+        ]
+    body += [".endc"]
+    began = time.monotonic()
+    text = run_deck(setup, "band_table", "\n".join(body))
+    seconds = time.monotonic() - began
+
+    table = {}
+    for number, (band, level) in enumerate(points):
+        match = re.search(rf"(?m)^band point {number} (\S+) (\S+) (\S+) (\S+) (\S+)$", text)
+        if not match:
+            raise BenchError(f"band table point {number} gave no period")
+        first, last, high, low, ceiling = (float(value) for value in match.groups())
+        # A crossing close after td can be interpolated a little before it.
+        if not (last > first > TABLE_SKIP / 2):
+            raise BenchError(f"band {band} at {level} V did not run {TABLE_PERIODS} periods")
+        hz = TABLE_PERIODS / (last - first)
+        if hz > ceiling * 1.0001:
+            raise BenchError(f"band {band} at {level} V runs {hz / 1e6:.1f} MHz, faster "
+                             f"than the {ceiling / 1e6:.1f} MHz that its step was set for")
+        table.setdefault(band, {})[level] = (hz, low, high)
+    note(f"band table ({len(points)} points, ring alone, in {seconds:.0f} s): " + ", ".join(
+        f"{band} {table[band][WINDOW[0]][0] / 1e6:.0f} to {table[band][WINDOW[1]][0] / 1e6:.0f}"
+        for band in sorted(table)) + " MHz")
+    return table
+
+
+def write_band_table(table, path, corner):
+    lines = [f"# Ring frequency per band at both edges of W, {corner}, schematic, ring alone.",
+             "band,vctrl_low_v,mhz_low,vctrl_high_v,mhz_high"]
+    low, high = WINDOW
+    for band in sorted(table):
+        lines.append(f"{band},{low},{table[band][low][0] / 1e6:.4f},{high},"
+                     f"{table[band][high][0] / 1e6:.4f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def divider_latency(setup, channel, swing):
+    """VCO cycles from div_start to the first merged edge, three-phase clock at the channel.
+
+    The clocks run from the start of the deck so that the d2s are biased when
+    the counters are released, as they are in the running macro.
+    """
+    period = 1 / channel.f_out_hz
+    low, high = swing
+    stop = LATENCY_START + (LATENCY_CYCLES + channel.n / 3 + 1.5) * period
+    body = divider.supply_and_bias() + [
+        f"vstart start_source 0 pulse(0 {{vdd}} {LATENCY_START:.4e} 80p 80p 1 2)",
+        "rstart start_source start 500",
+        benchlib.DIVIDER,
+        "cin_fb fb 0 3f"]
+    body += divider.clock_lines(period, low, high)
+    body += benchlib.code_sources(channel, setup.vdd)
+    body += [".options klu", ".control", "set num_threads=1",
+             f"tran 2p {stop:.5e} 0 {max_step(channel.f_out_hz):.4e}",
+             f"meas tran began when v(start)={{vdd/2}} rise=1",
+             f"meas tran first when v(fb)={{vdd/2}} rise=1 td={LATENCY_START:.4e}",
+             f"meas tran second when v(fb)={{vdd/2}} rise=2 td={LATENCY_START:.4e}",
+             "echo latency edges $&began $&first $&second",
+             ".endc"]
+    began = time.monotonic()
+    text = run_deck(setup, f"latency_n{channel.n}", "\n".join(body))
+    seconds = time.monotonic() - began
+    match = re.search(r"(?m)^latency edges (\S+) (\S+) (\S+)$", text)
+    if not match:
+        raise BenchError(f"the latency run at N {channel.n} gave no edges")
+    start, first, second = (float(value) for value in match.groups())
+    if not second > first > start > 0:
+        raise BenchError(f"the latency run at N {channel.n} gave edges out of order")
+    latency = (first - start) / period
+    spacing = (second - first) / period
+    if abs(spacing - channel.slot(1)) > 0.5:
+        raise BenchError(f"merged edges {spacing:.2f} VCO cycles apart at N {channel.n}, "
+                         f"not {channel.slot(1):.2f}")
+    note(f"divider latency at N {channel.n}: first merged edge {latency:.3f} VCO cycles "
+         f"after div_start, next {spacing:.3f} later, {seconds:.0f} s")
+    return latency
+
+
+def plant_latencies(setup, table):
+    """Plant latency at every N: measured latency less one reference period."""
+    measured = {}
+    for n in LATENCY_N:
+        channel = plan.channel(n)
+        nearest = min(((band, level) for band in table for level in WINDOW),
+                      key=lambda key: abs(table[key[0]][key[1]][0] - channel.f_out_hz))
+        _, low, high = table[nearest[0]][nearest[1]]
+        measured[n] = divider_latency(setup, channel, (low, high))
+    result = {}
+    for n in range(plan.N_MIN, plan.N_MAX + 1):
+        cycles = float(np.interp(n, list(measured), [measured[m] - m for m in measured])) + n
+        result[n] = cycles - n / pll.PHASES
+        if not result[n] > 0:
+            raise BenchError(f"divider latency at N {n} is under one reference period")
+    return result
+
+
+def run_lock_cases(folder, parameters):
+    """Controller RTL around the plant in cocotb on Icarus; traces in folder/traces."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic
+    from cocotb_tools.runner import get_runner
+
+    traces = folder / "traces"
+    traces.mkdir(exist_ok=True)
+    for old in traces.glob("*.json"):
+        old.unlink()
+    runner = get_runner("icarus")
+    build = folder / "lock_build"
+    runner.build(sources=logic.RTL, hdl_toplevel=logic.TOP, build_dir=build,
+                 timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+                 log_file=folder / "lock_build.log")
+    environment = {"PYTHONPATH": os.pathsep.join(
+        [str(ROOT / "tb"), str(ROOT), os.environ.get("PYTHONPATH", "")]),
+        "JM_PLANT": str(parameters), "JM_TRACES": str(traces)}
+    results = folder / "lock_results.xml"
+    results.unlink(missing_ok=True)
+    runner.test(test_module="lock_cases", hdl_toplevel=logic.TOP, build_dir=build,
+                test_dir=folder, results_xml=str(results), extra_env=environment,
+                seed=logic.SEED, log_file=folder / "lock_cases.log")
+    try:
+        failed = [name for name, passed in logic.case_results(results) if not passed]
+    except logic.LogicError as error:
+        raise BenchError(str(error)) from None
+    if failed:
+        raise BenchError("lock cases did not finish: " + ", ".join(failed))
+    return traces
+
+
+def lock_times(traces):
+    """{case: (kind, microseconds, record)} from the traces; unsettled cases raise at the end."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import json
+    import settling
+
+    names = [f"cold_{n}" for n in range(plan.N_MIN, plan.N_MAX + 1)]
+    names += [f"relock_{n}_{n + 1}" for n in range(plan.N_MIN, plan.N_MAX)]
+    names += [f"relock_{n + 1}_{n}" for n in range(plan.N_MIN, plan.N_MAX)]
+    results, unsettled = {}, []
+    for name in names:
+        path = traces / f"{name}.json"
+        if not path.is_file():
+            raise BenchError(f"the lock cases left no trace of {name}")
+        try:
+            record = json.loads(path.read_text())
+            if record["misses"]:
+                raise BenchError(f"{name}: the controller broke a rule: {record['misses'][0]}")
+            errors = [np.nan if value is None else value for value in record["errors_s"]]
+            seconds, final = settling.lock_time(record["times_s"], errors, record["written_s"])
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise BenchError(f"unreadable trace of {name}: {error}") from None
+        except settling.SettlingError as error:
+            note(f"{name}: N {record.get('n')}, band {record.get('band')}, no lock time: {error}")
+            unsettled.append(name)
+            continue
+        note(f"{name}: N {record['n']}, band {record['band']}, vctrl {record['vctrl']:.3f} V, "
+             f"settled in {seconds * 1e6:.2f} us to {final * 1e12:.1f} ps, lock flag after "
+             f"{record['lock_cycles']} cycles")
+        results[name] = seconds * 1e6
+    if unsettled:
+        raise BenchError("no lock time for " + ", ".join(unsettled))
+    return results
+
+
+def lock_figures(base, pump, lpf):
+    """cold_lock_us and relock_us from jm_ctrl around the edge model of this corner."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import plant
+
+    table = band_table(base)
+    bands = write_band_table(table, base.folder / "bands.csv", base.corner)
+    latency = plant_latencies(base, table)
+    parameters = base.folder / "plant.json"
+    plant.write_parameters(parameters, bands, pump, lpf, latency, base.vdd)
+    try:
+        plant.Plant.from_file(parameters)
+    except (plant.PlantError, ValueError) as error:
+        raise BenchError(f"the plant refuses the measured parameters: {error}") from None
+
+    began = time.monotonic()
+    times = lock_times(run_lock_cases(base.folder, parameters))
+    note(f"lock cases: {len(times)} runs of jm_ctrl around the edge model in "
+         f"{time.monotonic() - began:.0f} s; lock time is from the write of N to the "
+         "reference edge after which the mean phase error over three merged edges stays "
+         "within 10 ps of its final value, with 3 us or more of the run after it")
+    (worst_cold, cold), (worst_relock, relock) = worst_lock_times(times)
+    note(f"worst cold lock {worst_cold}, worst relock {worst_relock}")
+    figure("cold_lock_us", cold)
+    figure("relock_us", relock)
+
+
+def worst_lock_times(times):
+    """(case, us) of the longest cold lock and of the longest relock."""
+    worst = []
+    for kind in ("cold_", "relock_"):
+        cases = {name: value for name, value in times.items() if name.startswith(kind)}
+        if not cases:
+            raise BenchError(f"no {kind.rstrip('_')} case has a lock time")
+        name = max(cases, key=cases.get)
+        worst.append((name, cases[name]))
+    return worst
 
 
 def plot(setup, t, vctrl, ref_edges, errors, channel, form):

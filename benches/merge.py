@@ -6,15 +6,17 @@ import time
 
 import numpy as np
 
-from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
-                      bus_sources, code_alters, code_sources, deck_text,
-                      diode_load, figure, main, max_step, note, read_vectors,
-                      run_ngspice, spice_level)
-from model import measure, plan
+import blocks
+from benchlib import (sweep_periods, DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
+                      bus_sources, code_alters, code_sources, cpu_seconds,
+                      deck_text, diode_load, figure, main, max_step, note,
+                      pump_codes, read_vectors, run_ngspice, spice_level)
+from model import measure, plan, pll, sideband
 
 NOMINAL_N   = list(range(plan.N_MIN, plan.N_MAX + 1))
 MISMATCH_N  = [16, 17, 22, 23, 24]
 SWEEP_BANDS = [0, 5, 10, 15]
+SIDEBAND_N  = [22, 23, 24]
 
 T_SWEEP = 20e-9
 T_START = 8e-9
@@ -27,6 +29,15 @@ KICK    = 0.4
 # last of them.
 LATENCY = 18
 MARGIN  = 2.5
+
+# Ring gain from two points either side of the vctrl at which the band would
+# run the channel, placed by a first guess of the relative gain. The ring's
+# period still rings by about 1 % over its first 10 ns while the bias
+# settles, so only the later half of each run is used.
+GAIN_SPAN     = 0.06
+RELATIVE_GAIN = 0.6
+T_GAIN        = 20e-9
+GAIN_SETTLE   = 10e-9
 
 
 # -----------------------------------------------------------------------------
@@ -97,16 +108,7 @@ def sweep_bands(env, levels):
                      circuit(env, SWEEP_BANDS[0], None, divider=False),
                      control)
     _, seconds = run_ngspice(env.folder / "merge_sweep.sp", text)
-
-    periods = {}
-    for band in SWEEP_BANDS:
-        t, vectors = read_vectors(env.folder / f"sweep_band{band}.txt",
-                                  ["tap0"])
-        try:
-            periods[band] = measure.period(t, vectors["tap0"], env.vdd / 2,
-                                           skip=2)
-        except ValueError as error:
-            raise BenchError(f"ring sweep, band {band}: {error}") from None
+    periods = sweep_periods(env.folder, "sweep_band", SWEEP_BANDS, env.vdd / 2)
     return periods, seconds
 
 
@@ -186,6 +188,123 @@ def measure_channel(env, chan):
 
 
 # -----------------------------------------------------------------------------
+# Sideband: ring gain, pump current and filter at this corner
+# -----------------------------------------------------------------------------
+def gain_points(env, vco_period, target_hz):
+    """Two vctrl levels around the guessed lock point of a band.
+
+    vco_period is the band's period at VDD/2 from the sweep.
+    """
+    guess = env.vdd / 2 + (target_hz * vco_period - 1) / RELATIVE_GAIN
+    return (guess - GAIN_SPAN, guess + GAIN_SPAN)
+
+
+def ring_gains(env, levels, runs):
+    """Ring frequency at each channel's two gain points, ring alone.
+
+    runs maps N to its band, its period at VDD/2 and its two vctrl levels.
+    """
+    control = []
+    for n, (band, estimate, points) in runs.items():
+        step = max_step(1.1 / estimate)
+        control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
+        for index, level in enumerate(points):
+            control += [f"alter vvctrl dc = {level:.4f}",
+                        f"tran {step:.4g} {T_GAIN} 0 {step:.4g}",
+                        f"wrdata gain_n{n}_{index}.txt v(tap0)",
+                        "destroy all"]
+    first = next(iter(runs.values()))[0]
+    text = deck_text("merge bench of jujumerge, ring gain", env, levels[:1],
+                     circuit(env, first, None, divider=False), control)
+    _, seconds = run_ngspice(env.folder / "merge_gain.sp", text)
+
+    frequencies = {}
+    for n, (band, _, points) in runs.items():
+        found = []
+        for index, level in enumerate(points):
+            t, vectors = read_vectors(env.folder / f"gain_n{n}_{index}.txt",
+                                      ["tap0"])
+            settled = t >= GAIN_SETTLE
+            try:
+                found.append(1 / measure.period(t[settled], vectors["tap0"][settled],
+                                                env.vdd / 2))
+            except ValueError as error:
+                raise BenchError(f"ring gain, band {band} at {level:.3f} V: "
+                                 f"{error}") from None
+        frequencies[n] = found
+    return frequencies, seconds
+
+
+def operating_point(points, frequencies, target_hz):
+    """Kvco (Hz/V) of a band and the vctrl at which it runs target_hz."""
+    (low, high), (f_low, f_high) = points, frequencies
+    gain = (f_high - f_low) / (high - low)
+    if not gain > 0:
+        raise BenchError(f"the ring runs {f_low / 1e6:.2f} MHz at {low:.3f} V and "
+                         f"{f_high / 1e6:.2f} MHz at {high:.3f} V, no positive gain")
+    middle = (low + high) / 2
+    return gain, middle + (target_hz - (f_low + f_high) / 2) / gain
+
+
+def sidebands(env, levels, choices, spacing):
+    """Sideband at f_ref / 3 of each channel in SIDEBAND_N, from this run's blocks."""
+    began = cpu_seconds()
+    numbers = [n for n in SIDEBAND_N if n in spacing]
+    if numbers != SIDEBAND_N:
+        raise BenchError("the sideband needs channels " + ", ".join(
+            str(n) for n in SIDEBAND_N))
+    runs = {}
+    for n in numbers:
+        band, estimate = choices[n]
+        runs[n] = (band, estimate,
+                   gain_points(env, estimate, plan.channel(n).f_out_hz))
+    frequencies, gain_seconds = ring_gains(env, levels, runs)
+
+    # Pump at the lowest and highest gain point, linear between them
+    every = [level for *_, points in runs.values() for level in points]
+    span = (min(every), max(every))
+    codes = pump_codes()
+    pumps = {}
+    for code in sorted({codes[n] for n in numbers}):
+        vctrl, up, down = blocks.pump_currents(env, code, span)
+        pumps[code] = pll.Pump(up=up, down=down, overlap=0.0, code=code, vctrl=vctrl)
+    r, c1, c2 = blocks.filter_values(env)
+    note(f"filter at {env.corner}: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.1f} pF, "
+         f"C2 {c2 * 1e12:.2f} pF")
+
+    levels_dbc = {}
+    for n in numbers:
+        chan = plan.channel(n)
+        band, _, points = runs[n]
+        gain, vctrl = operating_point(points, frequencies[n], chan.f_out_hz)
+        up, down = pumps[codes[n]].currents(vctrl)
+        slots, vco_period = spacing[n]
+        errors = [(slots[j] - chan.slot(j)) * vco_period for j in range(3)]
+
+        # The larger current bounds the pattern's charge on whichever side of
+        # the reference each merged edge falls.
+        icp = max(up, down)
+        first = sideband.sideband(errors, icp, gain, r, c1, c2)
+        second = sideband.sideband(errors, icp, gain, r, c1, c2, harmonic=2)
+        levels_dbc[n] = first.dbc
+        outside = not points[0] <= vctrl <= points[1]
+        pattern = " ".join(f"{error * 1e12:+.2f}" for error in errors)
+        note(f"sideband N {n}: band {band}, Kvco {gain / 1e6:.0f} MHz/V at "
+             f"{vctrl:.3f} V{', outside the gain points' if outside else ''}, "
+             f"pump code {codes[n]} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA, "
+             f"slot errors {pattern} ps, {first.current_a * 1e9:.2f} nA "
+             f"through {first.impedance_ohm:.0f} Ohm gives "
+             f"{first.ripple_v * 1e6:.3f} uV and {first.dbc:.1f} dBc at "
+             f"{first.offset_hz / 1e6:.1f} MHz ({second.dbc:.1f} dBc at "
+             f"{second.offset_hz / 1e6:.1f} MHz)")
+
+    worst_n, worst_dbc = sideband.worst(levels_dbc)
+    figure("sideband_dbc", worst_dbc)
+    note(f"worst sideband at N {worst_n}, ring gain run {gain_seconds:.0f} s, "
+         f"sideband runs {cpu_seconds() - began:.0f} s CPU")
+
+
+# -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 def bench(env):
@@ -202,9 +321,11 @@ def bench(env):
     choices, run_seconds = run_channels(env, levels, periods, channel_list)
 
     errors = {}
+    spacing = {}
     for chan in channel_list:
         error, vco_period, slots, drift = measure_channel(env, chan)
         errors[chan.n] = error
+        spacing[chan.n] = (slots, vco_period)
         band = choices[chan.n][0]
         planned = " ".join(f"{chan.slot(j):.3f}" for j in range(3))
         found = " ".join(f"{slot:.3f}" for slot in slots)
@@ -221,6 +342,8 @@ def bench(env):
     note(f"worst channel N {worst_n}, sweep {sweep_seconds:.0f} s, "
          f"channels {run_seconds:.0f} s, "
          f"wall {time.monotonic() - started:.0f} s")
+
+    sidebands(env, levels, choices, spacing)
 
 
 if __name__ == "__main__":

@@ -41,17 +41,18 @@ Cell       MOSFETs  Form                                          Power at tt (b
 =========  =======  ============================================  =====================
 bias       24       VDD/4 over 45.6 kOhm res_high_po, OTA,        0.42 mW with pfd and
                     start-up, eight 10 uA PMOS outputs            cpump (0.6 mW)
-pfd        58       dynamic detector, OAI reset, 113 to 193 ps    in the line above
-                    overlap over corners
+pfd        60       dynamic detector, OAI reset with mirrored     in the line above
+                    pull-up stacks, 109 to 184 ps overlap
 cpump      129      5-bit steering pump, 2.5 uA steps, lvt        in the line above
                     follower on the idle node, preset to VDD/3,
                     VDD/2 or 2 VDD/3 through 250 Ohm
-lpf        0        4 kOhm res_high_po, 61 + 5 MIM units of       none
-                    30 x 30 um (111 pF and 9.1 pF)
+lpf        0        4 kOhm res_high_po, 61 + 2 MIM units of       none
+                    30 x 30 um (111 pF and 3.6 pF)
 vcobias    39       complementary lvt V-to-I over res_high_po,    1.15 mW with vco_core
                     replica half cell for vbp                     (1.4 mW)
-vco_core   51       three Maneatis stages, 4-bit MIM bank on      in the line above
-                    each of the six nodes
+vco_core   77       three Maneatis stages, 4-bit MIM bank on      in the line above
+                    each of the six nodes, idle plates held
+                    near VDD by biased PMOS
 d2s        13       AC-coupled self-biased inverter, dummy half   about 0.23 mW each
                                                                   (1.1 mW for six)
 clksel     32       three identical transmission-gate branches    0.39 mW for the
@@ -64,51 +65,87 @@ clkbuf     4        two inverters into 100 fF                     0.37 mW (0.5 m
 
 The power figures come from each block's own bench or test deck at tt
 (pump bench, vco scratch run at 803.7 MHz, divider deck at 800 MHz with
-N = 24, outbuf bench). The macro's own figure is the loop bench's power row.
+N = 24, outbuf bench), run before the detector, plate hold and engen of the
+table were drawn, so they are not rerun for those cells. The macro's own
+figure is the loop bench's power row.
 
 3. Oscillator
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench (``signoff sim signoff/jujumerge.toml vco``,
-schematic), and the gain from scratch runs of the same netlists at
-vctrl = VDD/2 in the band that the search picks.
+table below is from the vco bench in the CI run of commit ace0e84 on a clean
+clone (schematic), which was stopped in its mismatch samples after every
+corner run had ended. The gain is the loop bench's fit of the ring in the macro
+at its lock point for 766.7 MHz, in the same run. The last column is the
+largest change of a tuning point read after a power-up ramp and band steps
+against the same point from the operating point, which the idle-plate hold
+keeps small.
 
-======  ========  ========  ===========  =================  ==========
-Corner  fmin      fmax      Overlap      Gain at 766.7 MHz  Relative
-======  ========  ========  ===========  =================  ==========
-tt      342 MHz   1096 MHz  84.0 %       483 MHz/V          0.64 /V
-ss      259 MHz   884 MHz   81.9 %       458 MHz/V          0.60 /V
-ff      440 MHz   1308 MHz  86.6 %       515 MHz/V          0.67 /V
-======  ========  ========  ===========  =================  ==========
+======  ========  ========  =======  ========================  ==========
+Corner  fmin      fmax      Overlap  Gain at 766.7 MHz         Power-up
+======  ========  ========  =======  ========================  ==========
+tt      343 MHz   1131 MHz  83.9 %   504 MHz/V (0.66 /V)       0.03 %
+ss      260 MHz   923 MHz   81.9 %   472 MHz/V (0.62 /V)       0.17 %
+ff      440 MHz   1331 MHz  86.4 %   523 MHz/V (0.68 /V)       0.04 %
+======  ========  ========  =======  ========================  ==========
 
-At ss no band reaches 766.7 MHz at VDD/2, so band 0 is used at 0.96 V, the
-case that the search's end-of-range count covers. The tuning curves are in
-doc/plots/vco_tuning.png, made by benches/vco_plot.py from the bench logs.
+At ss no band reaches 766.7 MHz at VDD/2, so band 0 is used at 0.89 V. The
+tuning curves are in doc/plots/vco_tuning.png, made by benches/vco_plot.py
+from the vco bench logs of the same run.
 
 4. Loop
 =======
 
-The relative gain is close to 0.6 /V at every corner, so Kvco is nearly
+The relative gain is close to 0.65 /V at every corner, so Kvco is nearly
 proportional to f_out and the pump table is flat: icp = 14 (35 uA) for every
-N. The model bench (``benches/loop.py --mode model``) measures the blocks at
-its corner, fits the edge-by-edge model and gives the closed-loop -3 dB
-bandwidth and the phase margin. The table below is from the CI run of commit
-b3ae1e8 on a clean clone (model fitted to the schematic).
+N. The ring's frequency follows vctrl with a first-order lag of 14 to 26 ns,
+set by the vcobias mirrors, which costs about 10 degrees of phase at the
+crossover. C2 is therefore 2 MIM units (3.6 pF), which puts the filter's
+pole near 11 MHz, rather than the 8.5 pF of the first cut. The model bench
+(``benches/loop.py --mode model``) measures the blocks at its corner,
+including the ring's gain and lag at the lock point of N = 16 and 24, fits
+the edge-by-edge model and gives the closed-loop -3 dB bandwidth and the
+phase margin. The table below is from the CI run of commit ace0e84 on a
+clean clone (model fitted to the schematic).
 
 ======  ===========  ===========  ==========  ==========
 Corner  Bandwidth    Bandwidth    Margin      Margin
         N = 16       N = 24       N = 16      N = 24
 ======  ===========  ===========  ==========  ==========
-tt      2.26 MHz     2.23 MHz     56.7°       56.8°
-ss      2.15 MHz     1.91 MHz     56.0°       56.8°
-ff      2.58 MHz     2.44 MHz     56.2°       56.2°
+tt      2.59 MHz     2.57 MHz     55.9°       56.4°
+ss      2.45 MHz     2.20 MHz     55.1°       56.5°
+ff      2.85 MHz     2.61 MHz     55.9°       56.1°
 ======  ===========  ===========  ==========  ==========
 
-The lock times (cold_lock_us, relock_us) are not printed by the model bench
-yet. In development runs of the controller around the model, a relock between
-two channels in band 0 or band 15 runs the full search and misses the 6 us
-limit, so both rows stand on signoff/pending.
+The lock times come from the same bench, with jm_ctrl run in Icarus around
+the edge model of the corner. Its band table (all 16 bands at both edges of
+W, ring alone), pump, filter, detector overlap and divider latency are
+measured at that corner. A lock time runs from the release of reset, or from
+the write of N, to the reference edge after which the mean phase error over
+three merged edges stays within 10 ps of its final value, with at least
+3 us of run after it. The cold lock is the worst over N = 16 to 24 and the
+relock the worst of the sixteen one-step changes, each started in lock.
+
+======  ==========  ==========
+Corner  Cold lock   Relock
+======  ==========  ==========
+tt      7.09 us     3.46 us
+ss      9.59 us     5.30 us
+ff      7.77 us     3.99 us
+======  ==========  ==========
+
+The merged feedback edges do not fall exactly N/3 VCO cycles apart, so the
+detector sees phase errors that repeat every third reference cycle. Less
+their mean, which the loop removes, they put a current at 33.3 MHz into the
+filter, whose ripple on vctrl frequency-modulates the ring. The merge bench
+computes that sideband from its own slot errors, the pump current at the
+controller's code, the filter's R, C1 and C2 and the ring's gain, all
+simulated in the same run (model/sideband.py). A plain divide-by-N has no
+such pattern, so this sideband is the spur cost of merging. The worst of
+N = 22, 23 and 24 was -83.5 dBc at tt, -93.4 dBc at ss and -84.4 dBc at ff
+in the CI run of commit ace0e84 (schematic), against the -30 dBc limit.
+That run had the 251-MOSFET engen, since replaced by the 512-MOSFET cell,
+so the slot errors of the landed divider differ.
 
 5. Closed-loop runs
 ===================
@@ -124,38 +161,65 @@ gives the static phase error as the mean over the three merge phases and the
 response that the model is compared with. The power figure comes from ten
 cycles at N = 24 on transistors, started in lock, with 100 fF on clk_out.
 
-The table below is from the CI run of commit b3ae1e8 on a clean clone.
+The edge model that the step response is compared with starts from the
+transistor run's filter nodes and first phase error and runs the same 12
+cycles before the step. Its ring is the macro fit with the control lag and
+the start-up drift that the bench measures on the ring alone at the lock
+point, and its pump carries the idle current that gives the settling run's
+static error. The table below is from the CI run of commit ace0e84 on a
+clean clone (schematic), with the 251-MOSFET engen since replaced. In the
+CI run of commit 7409275, stopped early, the 512-MOSFET engen gave lock_ps
+of 13.9 ps at ss, over the 10 ps limit (on signoff/pending).
 
 ======  ==========  ============  ===========  ==========
 Corner  lock_ps     Phase error   Model error  Power
 ======  ==========  ============  ===========  ==========
-tt      0.83 ps     23.8 ps       15.7 %       3.64 mW
-ss      1.53 ps     -15.6 ps      27.3 %       3.22 mW
-ff      0.0001 ps   23.1 ps       13.0 %       4.44 mW
+tt      0.00001 ps  -7.9 ps       4.2 %        3.90 mW
+ss      6.44 ps     -38.3 ps      2.3 %        3.42 mW
+ff      2.28 ps     7.5 ps        3.0 %        4.94 mW
 ======  ==========  ============  ===========  ==========
 
-The power row is judged at tt only. The model error at ss misses the 20 %
-limit and stands on signoff/pending.
+The power row is judged at tt only.
 The whole transistor settling run at tt from the preset is the make target
-``settle-whole``; it has not been rerun since the two-run form landed. The
-CI run took 2107 s of wall time on 8 cores. The CPU time of each bench in
-that run is given in the table below, as printed in its log (the command
-benches print their own CPU seconds, the decks print ngspice's analysis
-time). The pump bench of that commit printed neither, and the pump with
-preset levels that followed prints its analysis times.
+``settle-whole``. Its run at commit 1c93314 (the 512-MOSFET engen, the band
+plates still floating and a 5-unit C2) started in band 3 with vctrl at VDD/2,
+752.1 MHz against the 766.7 MHz channel and -3253 ps of phase error. The loop
+slipped one cycle, settled in 1.10 us and gave lock_ps of 1.35 ps with a mean
+error of -37.3 ps over the last 30 cycles (301 reference cycles in 2647 s of
+ngspice time, 2908 s for the bench). doc/plots/lock_whole_tt.png shows it.
+The run prints only lock_ps and lock_time_us, so signoff sim ends with exit 1
+on the loop rows that it leaves unmeasured, and the make target judges row
+lock_tt from its log.
+
+The CPU time of each bench in the CI run of commit ace0e84 is given in the
+table below, as printed in its log (the command benches print their own CPU
+seconds, the decks ngspice's analysis time). That run had the 251-MOSFET
+engen, and the divider and merge benches take about a quarter more with the
+512-MOSFET cell now drawn. The benches add up to about 270 CPU-minutes, over
+the 240 that CI aims at, with no bench past 30 minutes. The d2s bench was
+added after that run and took 127 s at ss in a single run.
 
 ==========================  =======  =======  =======
 Bench                       tt       ss       ff
 ==========================  =======  =======  =======
-vco (analysis time)         220 s    215 s    246 s
-outbuf (analysis time)      3.5 s    3.6 s    3.5 s
-divider                     432 s    509 s    483 s
-merge, nominal              499 s    426 s    546 s
-merge, 30 mismatch samples           7470 s
-model                       108 s    98 s     163 s
-loop                        1118 s   1011 s   1936 s
-logic (no corner)           16 s
+vco (analysis time)         517 s    451 s    544 s
+pump (analysis time)        86 s     101 s    109 s
+outbuf (analysis time)      3.6 s    3.6 s    4.2 s
+divider                     374 s    322 s    341 s
+merge, nominal              376 s    415 s    433 s
+merge, 27 mismatch samples           5927 s
+model                       371 s    341 s    547 s
+loop                        1125 s   1078 s   1704 s
+logic (no corner)           22 s
 ==========================  =======  =======  =======
+
+Every transient runs with KLU, one thread and trapezoidal integration. Its
+maximum step is a fiftieth of the period of the fastest ring or clock in the
+run, and never more than 20 ps, so that the merge edges hold as well as the
+ring's frequency. The rule was checked by halving it at tt on the schematic.
+In the model bench's band table no band edge moved by more than 0.12 %, and
+in the merge bench's ring-gain run the frequencies moved by 0.05 % and the
+gain by 0.2 % (development runs of those benches before they landed).
 
 6. Controller
 =============
@@ -254,13 +318,18 @@ released and the pump enabled, and on the next edge the counters restart
 with the pfd released. The pfd is armed before the first feedback edge, so
 that edge is paired with the next reference edge. A write of N while
 calibrated stops the pump, clears the pfd, holds the counters for four
-cycles while the codes change, and presets vctrl to VDD/2. It then counts
-the present band over 32 cycles and moves one band at a time, at most twice,
-until two counts bracket the target, and takes the nearer. When two moves do
-not bracket the target, or the next move would pass band 0 or 15, the full
-search runs before the pump is enabled. A relock at a range end (a channel
-locked above or below W's middle in band 0 or 15) therefore takes the full
-search.
+cycles while the codes change, and presets vctrl to VDD/2. The controller
+keeps the count of the present band at VDD/2, scaled by the N it was taken
+at. When that count puts the new N within three counts of the window, the
+relock restarts after the preset with no count. Otherwise it counts the
+present band over 32 cycles and moves one band at a time, at most twice,
+until two counts bracket the target or a count lands within one of 32, and
+takes the nearer. A count that misses at band 0 or 15 is followed by the
+range-end count at the edge of W toward the target, not by the full search,
+and cal_fail is set when that count also misses. After a range-end count the
+loop restarts from whichever of VDD/2 and the edge of W gave the count nearer
+the window. When two moves do not bracket the target away from the range
+ends, the full search runs before the pump is enabled.
 
 Lock is declared on two consecutive 128-cycle windows that count exactly
 128, and lost on one window that differs by two or more or times out. A
@@ -287,30 +356,34 @@ Lock window                                 128
 
 The codes below follow from the frequency plan (section 1). The pump code is
 a table in the controller. The measured relative gain is nearly flat in
-f_out (section 4), so every entry is 14 today.
+f_out (section 4), so every entry is 14 today. The band and the locked vctrl
+at each corner are those of the model bench's cold-lock cases, with jm_ctrl
+around the edge model of that corner (CI run of commit ace0e84, model fitted
+to the schematic ring alone).
 
-=====  ====  ====  ==  ==  ===
-N      sel1  sel2  k1  k2  icp
-=====  ====  ====  ==  ==  ===
-16     1     2     5   10  14
-17     2     1     5   11  14
-18     0     0     6   12  14
-19     1     2     6   12  14
-20     2     1     6   13  14
-21     0     0     7   14  14
-22     1     2     7   14  14
-23     2     1     7   15  14
-24     0     0     8   16  14
-=====  ====  ====  ==  ==  ===
+=====  ====  ====  ==  ==  ===  ============  ============  ============
+N      sel1  sel2  k1  k2  icp  Band at tt    Band at ss    Band at ff
+=====  ====  ====  ==  ==  ===  ============  ============  ============
+16     1     2     5   10  14   10 (0.91 V)   5 (0.90 V)    15 (0.85 V)
+17     2     1     5   11  14   9 (0.93 V)    4 (0.89 V)    15 (0.93 V)
+18     0     0     6   12  14   7 (0.87 V)    3 (0.88 V)    13 (0.91 V)
+19     1     2     6   12  14   7 (0.95 V)    2 (0.85 V)    12 (0.93 V)
+20     2     1     6   13  14   5 (0.86 V)    1 (0.82 V)    11 (0.95 V)
+21     0     0     7   14  14   5 (0.93 V)    1 (0.89 V)    10 (0.97 V)
+22     1     2     7   14  14   4 (0.92 V)    0 (0.84 V)    9 (0.97 V)
+23     2     1     7   15  14   3 (0.89 V)    0 (0.91 V)    8 (0.97 V)
+24     0     0     8   16  14   2 (0.86 V)    0 (0.98 V)    7 (0.97 V)
+=====  ====  ====  ==  ==  ===  ============  ============  ============
 
 6.5 Verification
 ----------------
 
 The logic bench (tb/logic.py, ``signoff sim signoff/jujumerge.toml logic``)
-runs the reset test in Icarus and seventeen cocotb cases on Icarus. In each
+runs the reset test in Icarus and 22 cocotb cases on Icarus. In each
 case the controller drives the edge-by-edge loop model (model/pll.py) as its
 plant, with the ring's band table from the vco bench at tt on the schematic
-(tb/bands_tt.csv), the pump at code 14 with a 150 ps overlap, the filter as
+(tb/bands_tt.csv, taken at commit 0fb06d7 before the idle plates were held,
+so band 0 runs about 3 % slower than the drawn core), the pump at code 14 with a 150 ps overlap, the filter as
 drawn and an assumed divider latency of N + 3 VCO cycles. The figures are
 therefore from the model, not from transistors. A monitor checks in every
 cycle that sel, k and icp follow N, that the codes change only while the
@@ -319,39 +392,38 @@ that lock never stands with cal_fail or with the pump off. Every lock is
 checked for the target N, for a ring within 0.2 % of the channel and for a
 mean phase error under 150 ps over 32 cycles.
 
-The cases and their results in the run of commit 891333b are given in the
-table below. The cycles count reference cycles from the write of N, to the
-pump's enable and to the lock flag, which needs two windows after the loop
-settles.
+The cases are given in the table below, each with what it checks. In the
+run of tb/logic.py at commit af1eff2 every case passed. A scale names
+the ring as a fraction of the tt band table, so that a range end falls where
+the case needs it.
 
-==========================  ==================================================  ======
-Case                        What it checks and what it gave                     Result
-==========================  ==================================================  ======
-cold_lock_n16               band 10, lock flag after 904 cycles                 pass
-cold_lock_n20               band 5, lock flag after 767 cycles                  pass
-cold_lock_n24               band 2, lock flag after 769 cycles                  pass
-relock_start16_target17     bands 10 to 8 with no search, pump after 165,       pass
-                            lock after 438 cycles
-relock_start17_target16     bands 8 to 10 with no search, pump after 163,       pass
-                            lock after 574 cycles
-relock_start23_target24     band 3 to 2, pump after 114, lock after 388         pass
-relock_start24_target23     bands 2 and 3 counted, band 2 kept, pump after      pass
-                            115, lock after 390
-write_16_to_24              full search before the pump (612 cycles), lock      pass
-                            after 886
-ring_too_slow_fails         ring at 0.65 of tt: cal_fail, never lock or pump    pass
-range_end_locks             ring at 0.8 of tt: band 0 counted at 2 VDD/3, lock  pass
-                            at vctrl 1.04 V
-relock_at_range_end         ring at 0.8 of tt, 23 to 24 on band 0: full search  pass
-                            (pump after 619 cycles), lock after 1029
-fb_stopped_in_search        cal_fail with no hang, then lock once fb returns    pass
-fb_stopped_in_lock          loss of lock, then with AUTO_RELOCK a search that   pass
-                            ends in cal_fail
-invalid_n_refused           N = 0, 15, 25, 31 set ERROR and change nothing      pass
-write_in_search             a write of 24 during the search at 16 locks at 24   pass
-search_command              SEARCH clears lock and runs the search              pass
-reset_in_search             reset values in reset, idle after it, then lock     pass
-==========================  ==================================================  ======
+===================================  =====================================================
+Case                                 What it checks
+===================================  =====================================================
+cold_lock_n16, _n20, _n24            search, restart and lock, no cal_fail
+relock 16 to 17, 17 to 16            one-step relocks inside the band table's middle
+relock 23 to 24, 24 to 23            one-step relocks near the fast end
+write_16_to_24                       a write across the range runs the full search
+ring_too_slow_fails                  scale 0.65: cal_fail, never lock or pump
+range_end_locks                      scale 0.8: 800 MHz locks in band 0 above VDD/2
+range_end_restart_level (two)        scales 0.8 and 0.72 at N = 23: the loop restarts
+                                     from VDD/2 or from the edge of W, whichever count
+                                     was nearer the window
+relock_at_range_end                  scale 0.8, 23 to 24 in band 0: range-end count,
+                                     no full search
+relock_at_slow_end                   scale 1.35, 17 to 16 in band 15: range-end count,
+                                     no full search
+relock_past_range_end_fails          scale 0.72, 23 to 24: band 0 tops at 789 MHz, so
+                                     cal_fail, with no other band and no pump
+relock_skips_counts                  22 to 23 inside band 3: no count before the pump
+fb_stopped_in_search                 cal_fail with no hang, then lock once fb returns
+fb_stopped_in_lock                   loss of lock, then with AUTO_RELOCK a search that
+                                     ends in cal_fail
+invalid_n_refused                    N = 0, 15, 25, 31 set ERROR and change nothing
+write_in_search                      a write of 24 during the search at 16 locks at 24
+search_command                       SEARCH clears lock and runs the search
+reset_in_search                      reset values in reset, idle after it, then lock
+===================================  =====================================================
 
 The bench's figures in that run are given in the table below, with the
 synthesis of the same commit. Yosys (read_slang, ``synth``, flattened generic
@@ -362,24 +434,49 @@ warning, and the unit tests repeat that synthesis.
 Figure                      Value
 ==========================  =====
 failures                    0
-cases                       17
+cases                       22
 reset_unknown_bits          0
-CPU time of the bench       16 s
-Synthesised cells           899
-Flops                       122
+CPU time of the bench       22 s
+Synthesised cells           1496
+Flops                       137
 Latches and loops           0
 ==========================  =====
 
-A relock between channels that lie in band 0 above the middle of W (or in
-band 15 below it) runs the full search, because the relock count at VDD/2
-misses toward the range end. With the ring at 0.8 of tt this put the pump's
-enable 6.2 us after the write, against 1.1 to 1.7 us for the other one-step
-relocks. At ss the channels N = 23 and 24 lie there (section 3), so the
-model bench's relock row must be read at ss with this in mind.
-
 The planted logic fault (tests/faults/relock_wrong_way.patch) turns the
 relock's band move the wrong way. Applied to a copy and run through the logic
-bench (``signoff sim signoff/jujumerge.toml logic``), it gave 4 failures of
-17 cases, and sign-off lists it as a fault that row logic_failures must catch.
+bench (``signoff sim signoff/jujumerge.toml logic``), it gave 2 failures of
+22 cases, and sign-off lists it as a fault that row logic_failures must catch.
 The kit's OpenROAD flow and the timing at slow and fast corners are not run
 yet and stand on signoff/pending.
+
+7. Spacing under mismatch
+=========================
+
+The merged edges must fall N/3 VCO cycles apart within 25 ps at 3 sigma over
+mismatch at ss. The table below sets the measured lines beside the plan's
+budget (3-sigma parts added as the root of squares, systematic parts
+directly). The d2s line is the skew of two converters on one ring stage from
+the d2s bench at ss (30 samples, schematic), and the systematic line is the
+merge bench's worst nominal spacing over the nine N at the three corners, both
+from the CI run of commit ace0e84, with the 251-MOSFET engen. The ring's tap mismatch and the clock
+select and counter paths are not measured alone.
+
+=========================================  =======  ====================
+Source                                     Budget   Measured
+=========================================  =======  ====================
+Ring tap phase mismatch                    8 ps     not measured alone
+d2s mismatch                               8 ps     25.2 ps
+clksel and counter output mismatch         8 ps     not measured alone
+ormerge input mismatch                     4 ps     not measured alone
+Systematic, mismatch off                   6 ps     3.2 ps
+Total                                      20.4 ps  over 25 ps
+=========================================  =======  ====================
+
+The drawn d2s alone takes three times its budget, and the total misses the
+limit: the samples that ran in the CI run of commit ace0e84 gave worst
+spacings of 8.5 to 42.1 ps, and some samples placed a counter on the wrong
+cycle and gave none. A differential converter that took the d2s line to 14.7 ps in the
+same bench lost counter slots under mismatch at ss and did not land
+(jujumerge design notes, section 11). In those samples N = 24, where every counter
+runs from tap 0 through the same converter, still spread 13 to 41 ps, so the
+counter path carries a large share that has no line of its own yet.

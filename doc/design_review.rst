@@ -209,8 +209,12 @@ cases were simulated. The table below gives each finding with what was done.
      - The d2s compares one side of the ring with its own threshold, 20 ps
        of 3-sigma delay mismatch against 8 ps in the budget.
      - serious
-     - Not yet redesigned.
-     - Row spacing_error, on signoff/pending.
+     - Not yet landed. A differential candidate (self-biased NMOS pair,
+       two AC-coupled self-biased inverters) took the two-converter skew
+       from 25.2 to 14.7 ps at ss, but lost counter slots in 6 of 20 merge
+       samples at ss and drew 1.66 mW for six, so it did not land.
+     - d2s bench at every corner (run, 25.2 ps at ss on the drawn cell),
+       row spacing_error, both on signoff/pending.
    * - L4
      - Each mismatch sample ran N = 16 alone.
      - serious
@@ -236,25 +240,29 @@ cases were simulated. The table below gives each finding with what was done.
      - CI took 88 of its 120 minutes for a quarter of the rows.
      - serious
      - KLU in every transient, a phase-domain stand-in for the settling run,
-       cheaper merge channels, and every bench's CPU time printed. A
-       282-MOSFET ripple engen gave the planned slots at tt and ff but
-       dropped a feedback edge at ss and missed the divider margin at ff,
-       so the 512-MOSFET engen stays.
-     - CPU time of each bench in the CI log, engen-size on signoff/pending.
+       cheaper merge channels, and every bench's CPU time printed. Two
+       smaller engens failed: a 282-MOSFET ripple counter at ss and ff, and
+       a 251-MOSFET twisted ring that passed every corner without mismatch
+       but released a counter on the wrong cycle in one of 30 mismatch
+       samples at ss. The 512-MOSFET engen stays.
+     - CPU time of each bench in the CI log and the datasheet, engen-size
+       on signoff/pending.
    * - L8
      - Switched-off band capacitors float, so the tuning curve depends on
        history (3 % in band 0 at tt).
      - serious
-     - Not yet mended. The repair in view is a weak PMOS from each plate to
-       vdd, gated by the same band bit, of about 1 MOhm per unit so that a
-       switched-off capacitor still barely loads the ring.
-     - On signoff/pending as band-plates.
+     - Every plate is held near VDD by a minimum-length PMOS biased near
+       threshold from vbn, the same device on every unit. A gated 1 MOhm
+       PMOS was rejected, because the length it needs loads an idle unit
+       almost as much as a switched-on one at 800 MHz.
+     - The vco bench's power-up run against its operating-point run,
+       figure powerup_diff_pct with a project goal of 0.5 % (run).
    * - L9
      - The time step is not converged for ring frequency.
      - minor
-     - One step rule, 50 steps a cycle of the ring simulated, checked by
-       halving.
-     - Datasheet, simulation settings.
+     - One step rule, 50 steps a cycle of the fastest ring or clock
+       simulated (benchlib.max_step), checked by halving it.
+     - Datasheet, section 5 (run).
    * - L10
      - The pump's idle follower cannot source code 31's current, and
        enabling the pump pulls vctrl down by about 2 mV.
@@ -276,7 +284,7 @@ cases were simulated. The table below gives each finding with what was done.
      - At ff and N = 24 counter 1 sits at 8.010 cycles, half the spacing
        limit before mismatch.
      - minor
-     - Not yet traced. The hand-over select network, which clocks run 1 and
-       run 2 through a two-bit multiplexer and run 0 directly, is the first
-       suspect.
-     - Row spacing_corners at ff, counter-skew on signoff/pending.
+     - The 8.010 cycles did not recur. The merge bench at ff put counter 1
+       at 7.999 cycles (-1.0 ps) with the 512-MOSFET engen, in a development run of
+       the merge bench.
+     - Row spacing_corners at ff (run).

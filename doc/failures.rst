@@ -140,6 +140,17 @@ The preset first left vctrl 62 mV from VDD/2. The divider units are now
 ----------------------------
 The overlap reached 213 ps at ss and -40 C and was retuned to 189 ps.
 
+3.12 Overlap short at ff
+------------------------
+With the reference 1 ns ahead, the overlap fell to 95.6 ps at ff, below the
+100 ps floor. The reset pull-up was one series stack with hold_r at the
+supply end, so the overlap depended on which input came last (95.6 to
+108.4 ps at ff, 140.4 to 167.7 ps at ss). The pull-up is now two mirrored
+stacks of 2 um devices, and the later input always switches one inner and
+one outer device. The overlap is 108.6 to 114.4 ps at ff and 166.1 to
+171.9 ps at ss over the three offsets of the model bench, and 120.7 and
+183.6 ps in the pump bench at code 31.
+
 4. Counters, enable generator and merge
 =======================================
 
@@ -193,6 +204,42 @@ Every stage that the select reads is buffered.
 run2 came about 60 ps after the other runs, because the clock-enable load sat
 on its latch. The enable comes from a separate small inverter.
 
+4.9 Hand-over too slow for the twisted-ring engen at ff
+-------------------------------------------------------
+The first cut of the 251-MOSFET engen (a twisted ring of TSPC flops that
+counts tap-0 cycles, with transmission-gate clock selects for the retime and
+hand-over flops) released every run on the planned edge at tt and 800 MHz.
+At ff and 1.8 GHz, 1.375 times the fastest ring, run2 rose 11 ps before the
+counter's capture edge and missed it at N = 18, 21 and 24. The path ran
+through the gated-clock inverter, two select gates, the flop's output stage
+and a latch of two gates, 385 ps in all. The gated-clock inverters were
+enlarged, and the sticky run latch is now set straight from the flop's
+precharged stage, so the output stage and one gate leave the path. The
+release now comes 0.22 to 0.29 cycle ahead of the capture edge at ff and
+1.8 GHz and at ss and 1.22 GHz (scratch deck of engen alone with ideal
+three-phase clocks).
+
+4.10 Runs released at start by stale retime flops
+-------------------------------------------------
+With start rising less than one tap-0 cycle after the clocks began, run1 and
+run2 were set at start, because the retime flops carry no reset and the
+hand-over flops sampled their state from before the clocks ran. Each
+hand-over flop is now held until the run before it is set (hand-over 1 by
+run0, hand-over 2 by run1), by which time its retime flop has been clocked
+since start. The count itself still needs one tap-0 cycle with start low.
+
+4.11 Count select late at ss above 1.4 GHz
+-----------------------------------------
+The divider bench at ss passes at 1228 MHz and fails at 1396 MHz (1.5625
+times the fastest ring), where N = 24 lands one cycle late. The select of
+count stage 6 settles 0.21 cycle before the retime edge, and retime 2, whose
+first stage carries the reset cut, glitches and resolves to the old value.
+With wider select gates and stronger stage outputs retime 2 captured on
+time, but the stronger outputs dipped below mid-supply at every clock edge
+(the dip of 4.2), and with that fixed the miss moved to run1 in a scratch deck
+at the same clock, so the change was not kept.
+The margin at ss stays 37.5 %, above the 20 % of the specification.
+
 5. Ring oscillator
 ==================
 
@@ -242,6 +289,38 @@ bottom of W. Its lvt output PMOS is narrower.
 -----------------------
 With en low, 24 uA still flowed backwards through the PMOS pair of the
 V-to-I. A switch now opens its mirror.
+
+5.9 Band plates with no DC path
+-------------------------------
+With a band switch off, the MIM bottom plate had no DC path. After a power-up
+ramp the plates sat at 1.3 to 1.6 V, against about 0 V from the operating
+point, and band 0 at tt and 1.2 V ran 2.7 % faster after power-up (1131.9
+against 1101.9 MHz), so a band found by the search could move afterwards. A
+PMOS from each plate to vdd, gated by the band bit at about 1 MOhm, needs L of
+20 um or more, and its inverted channel then loads an idle unit like 6.6 fF at
+800 MHz against 0.7 fF with the plate open, which nearly switches the unit on.
+Each unit now has a minimum-length PMOS to vdd whose gate is held near
+threshold by a diode of four hold units, fed from vbn. It sources 0.24 to 1.1
+uA into a plate at vss, brings a released plate within 0.1 % of its settled
+tuning in 160 ns at ss, and adds 0.1 to 0.3 fF to an idle unit at 800 MHz.
+Against plates held through an ideal 1 GOhm, band 0 at 1.2 V loses 0.6 % at ss
+and 1.0 % at ff. The idle plates rest less than 0.1 V below vdd, where the
+ring's peaks turn the hold back on.
+
+5.10 Tuning read before the ring settled
+----------------------------------------
+The vco bench read six periods from 10 ns after the kick, while the
+converters' self-bias and the band plates were still moving. At ss band 0
+read 905.8 MHz at 1.2 V against 923.5 MHz settled, 2 % low. The bench now
+reads three periods from 30 ns, within 0.2 % of the settled frequency at ss.
+
+5.11 Start kick lost in the power-up ramp
+-----------------------------------------
+The initial condition that kicks the ring is spent while the supply is still
+at 0 V, so after a power-up ramp the ring starts by itself, 140 ns after the
+ramp at tt and 200 ns at ss, and its frequency settles some 60 ns later. The
+bench reads the power-up point 0.5 us after the ramp, the start-up time of
+the cold lock.
 
 6. Closed loop
 ==============
@@ -377,3 +456,185 @@ start where three are needed, and at ff the divider bench failed above
 does not settle inside one clock at the top count. The 512-MOSFET engen
 stays in place until a counter that loads its start state is sized for the
 carry at ff.
+
+8.7 Full search on a relock at a range end
+------------------------------------------
+A relock counted the present band at VDD/2 and moved one band at a time
+toward the target. Between two channels that lie in band 0 above the middle
+of W (or in band 15 below it) the count misses toward the range end with no
+band left to move to, so the full search ran. With the ring at 0.8 and 1.3
+of tt this took 8.3 to 8.8 us, over the 6 us relock limit. The controller now
+keeps the count of the present band at VDD/2, scaled by the N it was taken
+at. A relock whose new N lies within three counts of the window on that
+count presets vctrl and restarts with no count, and a relock count that
+misses at band 0 or 15 goes on to the range-end count at the edge of W
+toward the target, which sets cal_fail when it also misses.
+
+8.8 Restart from the edge of W after a range-end count
+------------------------------------------------------
+After a range-end count that found the target within band 0, the loop was
+restarted with vctrl preset at the edge of W, where band 0 runs up to 17 %
+above the channel at ss. The loop then pulled in over cycle slips for about
+2.5 us, and the model bench at ss gave a cold lock of 10.69 us (N = 22) and
+a relock of 6.87 us (21 to 22), over the 6 us limit. The controller now
+compares the range-end count with the count at VDD/2 and, when the latter
+lies nearer the window, presets vctrl back to VDD/2 for 32 cycles before the
+restart. The same run gave 9.45 us and 5.13 us after the change.
+
+
+9. Merge sideband
+=================
+
+9.1 Ring gain taken away from the lock point
+--------------------------------------------
+The first sideband run took the ring's gain from two runs at VDD/2 -/+ 60 mV,
+where the channel runs sit. At ss the channels N = 22 to 24 all fall in
+band 0, and N = 24 locks at 1.036 V, so its gain (456 MHz/V) was extrapolated
+120 mV past the upper point. The two points are now placed around each
+channel's own lock point, guessed from the band's frequency at VDD/2 and a
+relative gain of 0.6 /V. The gain at N = 24 is then 482 MHz/V, and the note
+flags a lock point that still falls outside its points.
+
+
+10. Model agreement
+===================
+
+10.1 Transistor step run not in lock at ss
+------------------------------------------
+In the CI run of commit b3ae1e8 the edge model and the transistor phase-step
+responses differed by 27.3 % of the step at ss. The rerun with the preset
+pump (loop bench at ss, schematic, commit 2d39adf) gave 27.6 %, so the pump's
+enable transient was not the cause. The transistor error moved from -47 to
+-129 ps over the 12 cycles before the step and was still 130 ps below its
+pre-step mean at the end of the window, while the model started in lock and
+ended 28 ps above its own.
+
+The ring alone, held at the lock point (0.9507 V in band 0), speeds up by
+0.24 % over its first 480 ns while its bias settles after start, and the
+macro fit reads the ring only from 44 to 61 ns. Its frequency also follows a
+10 mV vctrl step with a lag of about 25 ns. A held-vctrl deck of the bias,
+detector, pump and ring with 1 ns dn pulses every cycle ran within 0.004 %
+of the same deck with the detector in reset, so pump activity does not move
+the ring.
+
+The loop bench now runs the ring alone at the lock point for the length of
+the step run, once held and once with a -10 mV step, and gives the edge
+model that drift and lag. The model starts from the transistor run's own
+filter nodes and first phase error at its first compared reference edge and
+runs the same 12 cycles before the step. Its pump carries the idle current
+that gives the settling run's static error, because the pump run takes the
+zero-offset charge off its currents. The same transistor run then agrees
+within 1.4 % at ss, and the reruns at tt and ff agree within 3.6 % and 2.8 %.
+
+10.2 Phase margin without the ring's control lag
+------------------------------------------------
+The model bench took the phase margin from the filter, the pump and the
+ring's static gain alone. The ring's frequency follows a vctrl step with a
+first-order lag of 14 to 26 ns (ring alone at the lock point, after a -10 mV
+step), set by the vcobias mirrors. With that lag the 5-unit C2 (9.1 pF, a
+pole near 5 MHz) left 45 to 49 degrees of margin at the block values of the
+model bench at tt, ss and ff, against the 50-degree limit (arithmetic on the
+loop equations, not a bench run). The model bench now measures the lag at
+N = 16 and 24 and puts it in the loop gain, and C2 is 2 units (3.6 pF), so
+that the filter's pole moves near 11 MHz. The model bench then gave 55.9 and
+56.4 degrees at tt, 55.1 and 56.5 at ss and 55.9 and 56.1 at ff, with
+bandwidths of 2.20 to 2.85 MHz (model bench, schematic, at the commit that
+made the change).
+
+11. Differential to CMOS converter
+==================================
+
+The figures in this section are 3-sigma spreads of the d2s bench (two
+converters on stage 0 of the schematic ring at ss, 30 mismatch samples),
+run on candidate cells on a development branch. None of the candidates has
+landed, so the first converter (an AC-coupled self-biased inverter on inn)
+is still the drawn cell.
+
+11.1 A DC-coupled pair is bound by its gate area
+------------------------------------------------
+The ring's differential slope at the crossing is about 0.95 V/ns at
+533 MHz and ss, so 1 mV of offset moves the edge by about 1 ps. A pair of
+1 um2 gates has 4.75 mV of threshold spread between its two devices, which
+alone gives 21 ps for the difference of two converters. A 2 um2 pair took
+the top of band 0 at ss from 886 to 808 MHz in a ring run, so the gate area
+cannot grow. The candidates that followed AC couple the pair's gates and
+hold them at the level of their own drains, which removes the pair's offset
+from the edge.
+
+11.2 Five-transistor stage slewing through its mirror
+-----------------------------------------------------
+A resistor-loaded pair followed by a five-transistor amplifier and two
+inverters gave 79 ps, and 44 ps with the self-biased pair ahead of it. The
+output of the mirror side rose at the mirrored tail current, so the
+mirror's threshold spread set the edge time (about 0.5 ps/mV).
+
+11.3 A self-biased inverter followed by a plain one
+---------------------------------------------------
+The self-biased pair followed by one AC-coupled self-biased inverter and
+two plain inverters gave 25.1 ps, no better than the first cell's 24.5 ps.
+The second inverter compared the first one's output with its own threshold,
+and the first inverter's PMOS set the result (0.4 ps/mV). With the second
+inverter AC coupled and self-biased as well the spread was 14.7 ps, and
+18.2 ps without a dummy copy of that stage on the other pair drain. That
+candidate has 16 MOSFETs and draws about 0.28 mW at tt (1.66 mW for six,
+over the 1.1 mW budget).
+
+11.4 Lost counter slots at ss under mismatch
+--------------------------------------------
+With the 14.7 ps candidate the merge bench at ss drew 20 mismatch samples.
+In 6 of them counter 1 landed 4.7 to 5.7 VCO cycles from its slot at
+N = 22 (ring at 733 to 770 MHz in band 0 or 1) and N = 23 gave a single
+feedback edge after the start. The 14 good samples spread from 9.2 to
+50.3 ps, and N = 24, which clocks all three counters from tap 0, carried 13
+to 41 ps in the same samples. Sample 2 with the drawn converter placed every
+counter (N = 22 in band 1 at 718 MHz, where the candidate's lighter load ran
+the ring at 755 MHz), so the candidate or the faster band is involved. The
+cause is not traced, and the candidate did not land.
+
+12. Bench operation
+===================
+
+12.1 Operating point hung in two mismatch samples
+-------------------------------------------------
+In the CI run of commit ace0e84, samples 16 and 28 of the merge bench at ss
+failed the operating point of the channel deck: dynamic gmin stepping, true
+gmin stepping and source stepping all failed with ngspice's default 10
+steps, and the transient operating point that followed ran for more than
+17 and 24 minutes of CPU. The same deck of sample 16 found its operating
+point in 13 to 20 s with 100 gmin and source steps (.options gminsteps=100
+srcsteps=100), and in 15 to 24 s with itl1 and itl6 raised to 1000. Every
+deck that the bench library writes now sets the finer steps, which change
+nothing where the first Newton solve converges.
+
+12.2 Range-end count one count from the window
+----------------------------------------------
+In the CI run of commit ace0e84 the logic case relock_past_range_end_fails
+failed: with the ring at 0.72 of the tt table, band 0 reaches 789 MHz at the
+top of W, 1.4 % under the 800 MHz channel, and the range-end count read 64,
+which the controller took as a hit, so it enabled the pump instead of
+setting cal_fail. A 64-cycle count reads a ring up to one count short as the
+window itself, and which reading comes depends on the feedback phase, so the
+same case had passed with the 5-unit C2. The range-end count now needs the
+edge of W to beat the target by a whole count (65 at the top, 63 at the
+bottom), and all 22 cases pass.
+
+12.3 Twisted-ring engen wrong under mismatch
+--------------------------------------------
+The 251-MOSFET engen of section 4.9 to 4.11 gave the planned slots at all
+nine N at tt, ss and ff without mismatch, but in the CI runs of commits
+ace0e84 and af1eff2 mismatch sample 8 of the merge bench at ss placed
+counter 1 at 2.3 and 6.7 VCO cycles instead of 5.3 at N = 16 and gave only
+two feedback edges at N = 22 or 23. The state that its flops take before the
+clocks run differs with the operating point, and its retime flops carry no
+reset. The 512-MOSFET engen, whose mismatch samples all placed their
+counters in the CI run of commit b3ae1e8, is back in place. Second attempt.
+
+In the CI run of commit 7409275, stopped early, the 512-MOSFET engen
+misplaced the counters of sample 2 in the same way (counter 1 at 2.7 VCO
+cycles at N = 16, two feedback edges at N = 17). Since the run of b3ae1e8
+the ring runs 3 to 4 % faster with its plates held, and the operating point
+takes finer gmin and source steps, so the state of the flops before the
+clocks run can differ. The bench raises start 8 ns into the run, where the
+controller waits 48 reference cycles, so a slow-starting ring in a mismatch
+sample may still be short of full swing when start rises. The cause is not
+traced.

@@ -5,8 +5,10 @@
 
 G(s) = Icp * Kvco * 3 * Z(s) / (2 pi N s), Kvco in rad/s/V, with
 Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))) and the
-detector's half-period delay exp(-s T_ref / 2).  The bandwidth is the
-closed-loop -3 dB frequency of the reference-to-output phase transfer.
+detector's half-period delay exp(-s T_ref / 2).  The ring's frequency follows
+vctrl with a first-order lag 1 / (1 + s lag), which the vcobias mirrors set.
+The bandwidth is the closed-loop -3 dB frequency of the reference-to-output
+phase transfer.
 """
 
 import numpy as np
@@ -14,10 +16,10 @@ import numpy as np
 F_REF = 100e6
 MERGE_PHASES = 3
 
-# Filter as drawn: 4 kOhm, 61 and 5 MIM units of about 1.82 pF
+# Filter as drawn: 4 kOhm, 61 and 2 MIM units of about 1.82 pF
 LPF_R  = 4.0e3
 LPF_C1 = 61 * 1.82e-12
-LPF_C2 = 5 * 1.82e-12
+LPF_C2 = 2 * 1.82e-12
 ICP_STEP = 2.5e-6
 
 
@@ -25,17 +27,19 @@ def impedance(s, r, c1, c2):
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
 
 
-def open_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True):
+def open_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
+    if not lag >= 0:
+        raise ValueError(f"the ring's control lag {lag!r} is not a time")
     s = 2j * np.pi * np.asarray(f, dtype=float)
     kvco = 2 * np.pi * kvco_hz
     gain = icp * kvco * MERGE_PHASES * impedance(s, r, c1, c2) / (2 * np.pi * n * s)
     if delay:
         gain = gain * np.exp(-s / (2 * F_REF))
-    return gain
+    return gain / (1 + s * lag)
 
 
-def closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True):
-    gain = open_loop(f, icp, kvco_hz, n, r, c1, c2, delay)
+def closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
+    gain = open_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag)
     return gain / (1 + gain)
 
 
@@ -43,9 +47,9 @@ def _grid():
     return np.logspace(3, 8.5, 40001)
 
 
-def crossover(icp, kvco_hz, n, r, c1, c2, delay=True):
+def crossover(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
     f = _grid()
-    magnitude = np.abs(open_loop(f, icp, kvco_hz, n, r, c1, c2, delay))
+    magnitude = np.abs(open_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag))
     above = np.nonzero(magnitude >= 1)[0]
     if len(above) == 0 or above[-1] + 1 >= len(f):
         raise ValueError("open-loop gain never crosses unity in the grid")
@@ -53,14 +57,14 @@ def crossover(icp, kvco_hz, n, r, c1, c2, delay=True):
     return float(np.interp(0.0, [-np.log(magnitude[i]), -np.log(magnitude[i + 1])], [f[i], f[i + 1]]))
 
 
-def phase_margin(icp, kvco_hz, n, r, c1, c2, delay=True):
-    fc = crossover(icp, kvco_hz, n, r, c1, c2, delay)
-    return float(180 + np.degrees(np.angle(open_loop(fc, icp, kvco_hz, n, r, c1, c2, delay))))
+def phase_margin(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
+    fc = crossover(icp, kvco_hz, n, r, c1, c2, delay, lag)
+    return float(180 + np.degrees(np.angle(open_loop(fc, icp, kvco_hz, n, r, c1, c2, delay, lag))))
 
 
-def bandwidth(icp, kvco_hz, n, r, c1, c2, delay=True):
+def bandwidth(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
     f = _grid()
-    magnitude = np.abs(closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay))
+    magnitude = np.abs(closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag))
     below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
     if len(below) == 0 or below[0] == 0:
         raise ValueError("closed loop has no -3 dB point in the grid")
@@ -69,8 +73,8 @@ def bandwidth(icp, kvco_hz, n, r, c1, c2, delay=True):
     return float(np.interp(level, [magnitude[i], magnitude[i - 1]], [f[i], f[i - 1]]))
 
 
-def peaking_db(icp, kvco_hz, n, r, c1, c2, delay=True):
-    magnitude = np.abs(closed_loop(_grid(), icp, kvco_hz, n, r, c1, c2, delay))
+def peaking_db(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
+    magnitude = np.abs(closed_loop(_grid(), icp, kvco_hz, n, r, c1, c2, delay, lag))
     return float(20 * np.log10(magnitude.max()))
 
 

@@ -224,6 +224,58 @@ def settle_time(times, errors, band, cycles=30):
 
 
 # -----------------------------------------------------------------------------
+# Ring drift and control lag
+# -----------------------------------------------------------------------------
+def frequency_drift(edges, reference, span=8):
+    """Frequency over span-cycle windows relative to its mean inside reference.
+
+    Returns the window middles and the relative offsets.  reference is a
+    (start, stop) time pair that must hold whole windows.
+    """
+    edges = _increasing(edges, "edges")
+    span = _count(span, "span", 1)
+    if edges.size < span + 1:
+        raise ValueError(f"{edges.size} edges, {span + 1} needed")
+    start, stop = (_number(value, "reference time") for value in reference)
+    middles = (edges[span:] + edges[:-span]) / 2
+    frequencies = span / (edges[span:] - edges[:-span])
+    inside = (edges[:-span] >= start) & (edges[span:] <= stop)
+    if not np.any(inside):
+        raise ValueError("no whole window inside the reference times")
+    return middles, frequencies / np.mean(frequencies[inside]) - 1
+
+
+def control_lag(held, stepped, at, volts, tail):
+    """Gain (Hz/V) and lag (s) of a ring's frequency after a step of its control.
+
+    held and stepped are the rising edges of two runs that differ only by a
+    control step of volts at time at.  The cycles that the stepped ring gains
+    on the held one grow as gain volts (t - lag) once the lag has passed, so
+    a line is fitted to them from tail after the step on.
+    """
+    held = _increasing(held, "held edges")
+    stepped = _increasing(stepped, "stepped edges")
+    at, tail = _number(at, "step time"), _number(tail, "tail")
+    volts = _number(volts, "step")
+    if volts == 0:
+        raise ValueError("the step is zero")
+    if not held[0] < at < held[-1] or not stepped[0] < at:
+        raise ValueError("the edges do not cover the step")
+    stepped = stepped[stepped <= held[-1]]
+    late = stepped > at + tail
+    if np.count_nonzero(late) < 3:
+        raise ValueError("fewer than three stepped edges after the tail")
+    cycles = np.arange(stepped.size) - np.interp(stepped, held, np.arange(held.size))
+    cycles -= np.interp(at, stepped, cycles)
+    slope, intercept = np.polyfit(stepped[late] - at, cycles[late], 1)
+    gain = slope / volts
+    if not gain > 0:
+        raise ValueError(f"the ring gains {slope:.4g} Hz for a {volts:+.4g} V step")
+    lag = -intercept / slope
+    return float(gain), float(lag)
+
+
+# -----------------------------------------------------------------------------
 # Worst of several figures
 # -----------------------------------------------------------------------------
 def worst(values):

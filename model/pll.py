@@ -52,9 +52,13 @@ class Ring:
     Outside its measured points a band is extrapolated along its end segment.
     """
 
-    def __init__(self, table):
+    def __init__(self, table, lag=0.0, lagged=1.0):
         if not table:
             raise ValueError("the band table is empty")
+        self.lag = _finite(lag, "control lag")
+        self.lagged = _finite(lagged, "lagged share")
+        if self.lag < 0 or not 0 <= self.lagged <= 1:
+            raise ValueError("the control lag must not be negative and its share within 0 to 1")
         self.table = {}
         for band, (vctrl, hz) in table.items():
             band = _code(band, "band", 4)
@@ -71,14 +75,14 @@ class Ring:
             self.table[band] = (vctrl, hz)
 
     @classmethod
-    def from_points(cls, points):
+    def from_points(cls, points, **options):
         """Ring from (band, vctrl, hz) triples, as the ring runs measure them."""
         grouped = {}
         for band, vctrl, hz in points:
             grouped.setdefault(band, ([], []))
             grouped[band][0].append(vctrl)
             grouped[band][1].append(hz)
-        return cls(grouped)
+        return cls(grouped, **options)
 
     @classmethod
     def linear(cls, centres, relative_gain, middle=VDD / 2, window=(0.6, 1.2)):
@@ -144,6 +148,7 @@ class Pump:
     overlap: float
     code: int = 14
     vctrl: object = None
+    idle: float = 0.0
 
     def __post_init__(self):
         up = np.atleast_1d(np.array(self.up, dtype=float))
@@ -168,6 +173,7 @@ class Pump:
         code = _code(self.code, "pump code", ICP_BITS)
         if code == 0:
             raise ValueError("the pump was measured at code 0")
+        _finite(self.idle, "idle current")
         object.__setattr__(self, "_table", (points, up, down))
 
     def currents(self, vctrl, code=None):
@@ -188,9 +194,19 @@ class Pump:
         return up * (clear - ref) - down * (clear - fb)
 
     def static_error(self, vctrl, code=None):
-        """fb minus ref (s) at which each edge pair gives no net charge."""
+        """fb minus ref (s) at which each reference period gives no net charge."""
         up, down = self.currents(vctrl, code)
-        return self.overlap * (down - up) / min(up, down)
+        charge = self.overlap * (down - up) - self.idle * REF_PERIOD
+        return charge / (up if charge > 0 else down)
+
+    def idle_for(self, vctrl, error, code=None):
+        """Idle current (A) that puts the static error at error (s)."""
+        up, down = self.currents(vctrl, code)
+        error = _finite(error, "static error")
+        if abs(error) >= REF_PERIOD / 2:
+            raise ValueError(f"static error {error} s is over half a period")
+        charge = error * (up if error > 0 else down)
+        return (self.overlap * (down - up) - charge) / REF_PERIOD
 
 
 # -----------------------------------------------------------------------------
@@ -240,6 +256,11 @@ class _ChargeSegment:
         self.final = current * lpf.r * lpf.c1 / (lpf.c1 + lpf.c2)
         self.start = vctrl - vc1 - self.final
 
+    def terms(self):
+        total = self.c1 + self.c2
+        constant = (self.charge + self.c1 * self.final) / total
+        return constant, self.current / total, [(self.c1 * self.start / total, -1 / self.tau)]
+
     def at(self, t):
         """(vc1, vctrl, mean vctrl over the first t seconds)."""
         total = self.c1 + self.c2
@@ -267,6 +288,11 @@ class _PresetSegment:
         self.rates, self.vectors = np.linalg.eig(matrix)
         self.weights = np.linalg.solve(self.vectors, np.array([vc1, vctrl]) - self.final)
 
+    def terms(self):
+        return (float(self.final[1]), 0.0,
+                [(float((self.vectors[1, i] * self.weights[i]).real), float(self.rates[i].real))
+                 for i in range(2)])
+
     def at(self, t):
         modes = np.exp(self.rates * t)
         if t > 0:
@@ -276,6 +302,41 @@ class _PresetSegment:
         state = (self.final + self.vectors @ (modes * self.weights)).real
         mean = (self.final + self.vectors @ (means * self.weights)).real
         return float(state[0]), float(state[1]), float(mean[1])
+
+
+class _LaggedSegment:
+    # The ring follows vctrl partly at once and partly through a first-order
+    # lag, x' = (vctrl - x) / lag.  vctrl is a + b t + sum c exp(r t) over a
+    # segment, so x has the same form plus its own decay.
+    def __init__(self, inner, ring, lagged_state):
+        self.inner = inner
+        self.lag, self.share = ring.lag, ring.lagged
+        self.constant, self.slope, terms = inner.terms()
+        self.terms = []
+        for weight, rate in terms:
+            if abs(1 + rate * self.lag) < 1e-6:
+                rate *= 1 + 1e-5
+            self.terms.append((weight / (1 + rate * self.lag), rate))
+        self.decay = lagged_state - self._forced(0.0)
+
+    def _forced(self, t):
+        return (self.constant + self.slope * (t - self.lag)
+                + sum(weight * math.exp(rate * t) for weight, rate in self.terms))
+
+    def lagged(self, t):
+        return self._forced(t) + self.decay * math.exp(-t / self.lag)
+
+    def at(self, t):
+        """(vc1, vctrl, mean of the ring's control over the first t seconds)."""
+        vc1, vctrl, mean = self.inner.at(t)
+        if t > 0:
+            lagged = (self.constant + self.slope * (t / 2 - self.lag)
+                      + sum(weight * math.expm1(rate * t) / (rate * t)
+                            for weight, rate in self.terms)
+                      - self.decay * self.lag * math.expm1(-t / self.lag) / t)
+        else:
+            lagged = self.lagged(0.0)
+        return vc1, vctrl, (1 - self.share) * mean + self.share * lagged
 
 
 # -----------------------------------------------------------------------------
@@ -376,14 +437,17 @@ class EdgeLoop:
     edge k in its middle.  Each step returns the feedback edges of its cycle.
     """
 
-    def __init__(self, ring, pump, lpf, divider, vdd=VDD, state=None, preset_r=PRESET_R):
+    def __init__(self, ring, pump, lpf, divider, vdd=VDD, state=None, preset_r=PRESET_R,
+                 drift=None):
         self.ring, self.pump, self.filter, self.divider = ring, pump, lpf, divider
         self.vdd = _positive(vdd, "vdd")
         self.preset_r = _positive(preset_r, "preset resistance")
         state = LoopState(0.0, 0.0, 0.0) if state is None else state
         self.vc1 = _finite(state.vc1, "vc1")
         self.vctrl = _finite(state.vctrl, "vctrl")
+        self.lagged = self.vctrl
         self.phase = _finite(state.phase, "VCO phase")
+        self.drift = _drift_table(drift)
         self.cycle = 0
         self.time = -REF_PERIOD / 2
         self.next_ref = 0.0
@@ -435,14 +499,23 @@ class EdgeLoop:
             _code(controls.icp, "pump code", ICP_BITS)
 
     def _current(self, controls):
-        if not controls.pump or self.detector == IDLE:
+        if not controls.pump:
             return 0.0
+        if self.detector == IDLE:
+            return self.pump.idle
         up, down = self.pump.currents(self.vctrl, controls.icp)
         if self.vctrl >= self.vdd:
             up = 0.0
         if self.vctrl <= 0:
             down = 0.0
-        return {UP: up, DOWN: -down, BOTH: up - down}[self.detector]
+        return self.pump.idle + {UP: up, DOWN: -down, BOTH: up - down}[self.detector]
+
+    def _speed(self, t):
+        """Ring frequency over its band table at loop time t."""
+        if self.drift is None:
+            return 1.0
+        times, offsets = self.drift
+        return 1.0 + float(np.interp(t, times, offsets))
 
     def _time_to_edge(self, segment, band, need, limit):
         """Time at which the ring gains need cycles, or None past limit.
@@ -451,14 +524,14 @@ class EdgeLoop:
         two measured points, so its phase gain over t is t f(mean vctrl over t).
         """
         def gained(t):
-            return t * self.ring.frequency(band, segment.at(t)[2])
+            return t * self.ring.frequency(band, segment.at(t)[2]) * self._speed(self.time + t / 2)
 
         if need <= 0:
             return 0.0
         if gained(limit) < need:
             return None
         low, high = 0.0, limit
-        t = min(limit, need / self.ring.frequency(band, self.vctrl))
+        t = min(limit, need / (self.ring.frequency(band, self.vctrl) * self._speed(self.time)))
         for _ in range(60):
             error = gained(t) - need
             if abs(error) < 1e-9:
@@ -505,6 +578,8 @@ class EdgeLoop:
         while self.time < end:
             current = self._current(controls)
             segment = self.filter.segment(self.vc1, self.vctrl, current, preset, self.preset_r)
+            if self.ring.lag > 0:
+                segment = _LaggedSegment(segment, self.ring, self.lagged)
             stop = min(self.next_ref, self.clear_at, end)
             dt = stop - self.time
             event = "ref" if stop == self.next_ref else "clear" if stop == self.clear_at else "end"
@@ -514,7 +589,9 @@ class EdgeLoop:
                     dt, event = found, "fb"
 
             self.vc1, self.vctrl, mean = segment.at(dt)
-            self.phase += dt * self.ring.frequency(controls.band, mean)
+            self.lagged = segment.lagged(dt) if self.ring.lag > 0 else self.vctrl
+            self.phase += (dt * self.ring.frequency(controls.band, mean)
+                           * self._speed(self.time + dt / 2))
             self.time = self.time + dt if event == "fb" else stop
 
             if event == "fb":
@@ -536,9 +613,68 @@ class EdgeLoop:
         return int(math.floor((t - self.ref_shift) / REF_PERIOD + 0.5))
 
 
+def _drift_table(drift):
+    if drift is None:
+        return None
+    try:
+        times, offsets = (np.array(values, dtype=float) for values in drift)
+    except (TypeError, ValueError):
+        raise ValueError("the drift must be (times, relative offsets)") from None
+    if times.ndim != 1 or times.shape != offsets.shape or times.size < 1:
+        raise ValueError("the drift needs one offset for each time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(offsets))):
+        raise ValueError("a drift value is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("drift times must rise")
+    if np.any(np.abs(offsets) >= 0.1):
+        raise ValueError("a drift offset reaches 10 %")
+    return times, offsets
+
+
 # -----------------------------------------------------------------------------
 # Phase step on the edge model
 # -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class StepStart:
+    """Filter nodes (V) and the first phase error (s) of a run started near lock."""
+
+    vctrl: float
+    vc1: float
+    error: float
+
+
+def step_run(ring, pump, lpf, divider, band, n, step, start, before, after, vdd=VDD,
+             drift=None):
+    """fb minus ref (s) at each reference edge of a run from start, stepped after before cycles.
+
+    Reference edge 0 meets its feedback edge start.error later, with the
+    filter nodes at start.  Loop time 0 is that reference edge, which is the
+    time axis of drift.
+    """
+    for value, name in ((before, "cycles before the step"), (after, "cycles after it")):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+            raise ValueError(f"{name} must be a positive integer")
+    if not isinstance(start, StepStart):
+        raise ValueError("start takes a StepStart record")
+    error = _finite(start.error, "start error")
+    if abs(error) >= REF_PERIOD / 2:
+        raise ValueError("the start error must stay within half a period")
+    loop = EdgeLoop.in_lock(ring, pump, lpf, divider, band, n, vdd, drift=drift)
+    loop.vc1 = _finite(start.vc1, "start vc1")
+    loop.vctrl = loop.lagged = _finite(start.vctrl, "start vctrl")
+    speed = ring.frequency(band, loop.vctrl) * loop._speed(0.0)
+    loop.phase = loop.next_edge - speed * (REF_PERIOD / 2 + error)
+    controls = Controls(band=band, n=n)
+
+    references, feedback = [], []
+    for cycle in range(before + after + 1):
+        if cycle == before:
+            loop.shift_reference(step)
+        feedback.extend(loop.step(controls))
+        references.extend(loop.reference_edges)
+    return measure.phase_errors(np.array(references[:before + after]), np.array(feedback))
+
+
 def step_response(ring, pump, lpf, divider, band, n, step, cycles, settle=300, vdd=VDD):
     """fb minus ref (s) at each reference edge from the step on, in lock before it.
 
@@ -563,7 +699,7 @@ def step_response(ring, pump, lpf, divider, band, n, step, cycles, settle=300, v
 # -----------------------------------------------------------------------------
 # Linear form and pump table
 # -----------------------------------------------------------------------------
-def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2):
+def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2, lag=0.0):
     """(bandwidth in MHz, phase margin in deg) of the linear loop at N.
 
     The pump gain is the mean of up and dn, since a phase error larger
@@ -575,7 +711,7 @@ def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2):
     if abs(_positive(f_out, "f_out") / channel.f_out_hz - 1) > 0.01:
         raise ValueError(f"f_out {f_out / 1e6:.1f} MHz is not channel N = {n}")
     values = dict(icp=(up + down) / 2, kvco_hz=kvco, n=n, r=_positive(r, "R"),
-                  c1=_positive(c1, "C1"), c2=_positive(c2, "C2"))
+                  c1=_positive(c1, "C1"), c2=_positive(c2, "C2"), lag=_finite(lag, "control lag"))
     return (loopfilter.bandwidth(**values) / 1e6, loopfilter.phase_margin(**values))
 
 

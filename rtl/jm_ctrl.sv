@@ -48,6 +48,11 @@ module jm_ctrl (
     localparam logic [7:0] LOCK_WINDOW    = 8'd128;
     localparam logic [8:0] LOCK_TOLERANCE = 9'd2;
 
+    // A relock skips its counts when the stored count of the present band,
+    // scaled to the new N, lies within INSIDE_MARGIN of the search window,
+    // and stops on the first 32-cycle count within half of it.
+    localparam logic [7:0] INSIDE_MARGIN  = 8'd3;
+
     localparam logic [1:0] LEVEL_MID      = 2'b00;
     localparam logic [1:0] LEVEL_LOW      = 2'b01;
     localparam logic [1:0] LEVEL_HIGH     = 2'b10;
@@ -66,7 +71,7 @@ module jm_ctrl (
     } state_t;
 
     typedef enum logic [2:0] {
-        M_SEARCH, M_FINAL, M_EDGE, M_RELOCK, M_LOCK
+        M_SEARCH, M_FINAL, M_EDGE, M_RELOCK, M_LOCK, M_PRESET
     } mode_t;
 
     // -------------------------------------------------------------------------
@@ -169,6 +174,7 @@ module jm_ctrl (
     logic       good_window;
     logic [8:0] last_result;
     logic [4:0] n_div;
+    logic [14:0] band_rate;
 
     logic [7:0] target;
     logic       too_fast;
@@ -182,6 +188,13 @@ module jm_ctrl (
     logic       at_end;
     logic       edge_miss;
     logic       in_tolerance;
+    logic [9:0]  rate_count;
+    logic [14:0] count_rate;
+    logic [14:0] window_rate;
+    logic [14:0] rate_offset;
+    logic [7:0]  margin_rate;
+    logic        target_inside;
+    logic        count_inside;
 
     assign target       = (mode == M_RELOCK) ? RELOCK_WINDOW :
                           (mode == M_LOCK)   ? LOCK_WINDOW   : SEARCH_WINDOW;
@@ -204,12 +217,26 @@ module jm_ctrl (
     assign crossed   = (moves != 2'd0) && (too_fast != slower);
     assign at_end    = too_fast ? (band == 4'd15) : (band == 4'd0);
 
+    // A 64-cycle count reads a ring up to one count short as the window
+    // itself, so the edge of W must beat the target by a whole count.
     assign edge_miss = measure_missing ||
-                       ((plevel == LEVEL_HIGH) ? (measure_result < {1'b0, SEARCH_WINDOW})
-                                               : (measure_result > {1'b0, SEARCH_WINDOW}));
+                       ((plevel == LEVEL_HIGH) ? (measure_result <= {1'b0, SEARCH_WINDOW})
+                                               : (measure_result >= {1'b0, SEARCH_WINDOW}));
 
     assign in_tolerance = !measure_missing &&
                           distance(measure_result, LOCK_WINDOW) < LOCK_TOLERANCE;
+
+    // Present band at VDD/2 as a 64-cycle count times the N it was taken at,
+    // which is in proportion to its ring frequency whatever N is applied
+    assign rate_count    = (mode == M_FINAL) ? {1'b0, nearer_count} :
+                           crossed           ? {nearer_count, 1'b0} : {measure_result, 1'b0};
+    assign count_rate    = {5'd0, rate_count} * {10'd0, n_div};
+    assign window_rate   = {4'd0, n_target, 6'd0};
+    assign margin_rate   = INSIDE_MARGIN * {3'd0, n_target};
+    assign rate_offset   = (band_rate > window_rate) ? band_rate - window_rate
+                                                     : window_rate - band_rate;
+    assign target_inside = rate_offset <= {7'd0, margin_rate};
+    assign count_inside  = distance(measure_result, RELOCK_WINDOW) <= {2'b00, INSIDE_MARGIN[7:1]};
 
     // -------------------------------------------------------------------------
     // Sequencer
@@ -230,6 +257,7 @@ module jm_ctrl (
             good_window    <= 1'b0;
             last_result    <= '0;
             n_div          <= N_RESET;
+            band_rate      <= '0;
             measure_start  <= 1'b0;
             measure_window <= SEARCH_WINDOW;
             en             <= 1'b0;
@@ -287,7 +315,10 @@ module jm_ctrl (
                             n_div <= n_target;
                         if (timer == 8'd3) begin
                             div_start     <= 1'b1;
-                            mode          <= M_RELOCK;
+                            if (target_inside)
+                                mode <= M_PRESET;
+                            else
+                                mode <= M_RELOCK;
                             moves         <= 2'd0;
                             settle_cycles <= PRESET_CYCLES;
                             timer         <= '0;
@@ -311,7 +342,10 @@ module jm_ctrl (
                     S_SETTLE: begin
                         if (timer < settle_cycles)
                             timer <= timer + 8'd1;
-                        else if (measure_ready) begin
+                        else if (mode == M_PRESET) begin
+                            timer <= '0;
+                            state <= S_RESTART;
+                        end else if (measure_ready) begin
                             measure_start  <= 1'b1;
                             measure_window <= target;
                             state          <= S_MEASURE;
@@ -339,11 +373,13 @@ module jm_ctrl (
 
                                 // Nearer of the last trial and its neighbour
                                 M_FINAL: begin
-                                    band <= nearer_band;
+                                    band      <= nearer_band;
+                                    band_rate <= count_rate;
                                     if (nearer_band == 4'd0 || nearer_band == 4'd15) begin
                                         mode          <= M_EDGE;
                                         plevel        <= (nearer_count > {1'b0, SEARCH_WINDOW})
                                                          ? LEVEL_LOW : LEVEL_HIGH;
+                                        last_count    <= nearer_count;
                                         settle_cycles <= EDGE_CYCLES;
                                     end else begin
                                         state <= S_RESTART;
@@ -356,17 +392,36 @@ module jm_ctrl (
                                         cal_fail <= 1'b1;
                                         plevel   <= LEVEL_MID;
                                         state    <= S_FAIL;
+                                    end else if (distance(last_count, SEARCH_WINDOW) <=
+                                                 distance(measure_result, SEARCH_WINDOW)) begin
+                                        // The target lies nearer VDD/2 than the edge of W,
+                                        // so the loop starts from VDD/2 to avoid pulling
+                                        // in over cycle slips.
+                                        plevel        <= LEVEL_MID;
+                                        mode          <= M_PRESET;
+                                        settle_cycles <= EDGE_CYCLES;
                                     end else begin
                                         state <= S_RESTART;
                                     end
                                 end
 
                                 M_RELOCK: begin
-                                    if (!measure_missing && measure_result == {1'b0, RELOCK_WINDOW}) begin
-                                        state <= S_RESTART;
+                                    if (!measure_missing && count_inside) begin
+                                        band_rate <= count_rate;
+                                        state     <= S_RESTART;
                                     end else if (crossed) begin
-                                        band  <= nearer_band;
-                                        state <= S_RESTART;
+                                        band      <= nearer_band;
+                                        band_rate <= count_rate;
+                                        state     <= S_RESTART;
+                                    end else if (at_end && !measure_missing) begin
+                                        // No band lies beyond, so only the range-end
+                                        // count of the search can tell, and it is
+                                        // taken without searching again.
+                                        band_rate     <= count_rate;
+                                        mode          <= M_EDGE;
+                                        plevel        <= too_fast ? LEVEL_LOW : LEVEL_HIGH;
+                                        last_count    <= rate_count[8:0];
+                                        settle_cycles <= EDGE_CYCLES;
                                     end else if (moves == 2'd2 || at_end) begin
                                         state <= S_SEARCH;
                                     end else begin

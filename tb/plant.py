@@ -3,6 +3,7 @@
 # =============================================================================
 
 import csv
+import json
 import math
 import sys
 from collections import deque
@@ -27,6 +28,8 @@ OVERLAP      = 150e-12
 # Start to first merged edge, assumed N + 3 VCO cycles.  The model starts
 # its counters on the first reference edge after it sees div_start, one
 # period after the edge that raised it, so it takes the latency less N.
+# A measured latency is given less one reference period instead, which
+# keeps the first edge at its own time on the channel's frequency.
 DIVIDER_LATENCY = 3
 
 # plevel code to preset level as a fraction of VDD
@@ -75,6 +78,46 @@ def read_bands(path=BAND_TABLE, scale=1.0):
 
 
 # -----------------------------------------------------------------------------
+# Measured parameters
+# -----------------------------------------------------------------------------
+def write_parameters(path, bands, pump, lpf, latency, vdd):
+    """Parameter file of a plant: band table path, pump, filter, latency by N."""
+    points, up, down = pump._table
+    record = {
+        "bands": str(bands),
+        "pump": {"vctrl": [float(v) for v in points], "up": [float(i) for i in up],
+                 "down": [float(i) for i in down], "overlap": float(pump.overlap),
+                 "code": int(pump.code)},
+        "filter": {"r": float(lpf.r), "c1": float(lpf.c1), "c2": float(lpf.c2)},
+        "latency": {str(n): float(cycles) for n, cycles in latency.items()},
+        "vdd": float(vdd),
+    }
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_parameters(path):
+    """Keyword arguments of Plant from a parameter file."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlantError(f"no plant parameters at {path}")
+    try:
+        record = json.loads(path.read_text())
+        pump = record["pump"]
+        lpf = record["filter"]
+        latency = {int(n): float(cycles) for n, cycles in record["latency"].items()}
+        return {
+            "path": Path(record["bands"]),
+            "pump": pll.Pump(up=pump["up"], down=pump["down"], overlap=pump["overlap"],
+                             code=pump["code"], vctrl=pump["vctrl"]),
+            "lpf": pll.Filter(r=lpf["r"], c1=lpf["c1"], c2=lpf["c2"]),
+            "divider": pll.Divider(latency=latency),
+            "vdd": float(record["vdd"]),
+        }
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise PlantError(f"{path}: unreadable plant parameters ({error})") from None
+
+
+# -----------------------------------------------------------------------------
 # Macro around the loop model
 # -----------------------------------------------------------------------------
 @dataclass
@@ -93,16 +136,29 @@ class Outputs:
 
 
 class Plant:
-    """Turns the controller's outputs into the feedback edges of each cycle."""
+    """Turns the controller's outputs into the feedback edges of each cycle.
 
-    def __init__(self, scale=1.0, path=BAND_TABLE):
+    Without pump, lpf or divider the plant takes the fixed tt values above.
+    """
+
+    def __init__(self, scale=1.0, path=BAND_TABLE, pump=None, lpf=None, divider=None,
+                 vdd=pll.VDD):
         self.ring = pll.Ring(read_bands(path, scale))
-        pump = pll.Pump(up=PUMP_CURRENT, down=PUMP_CURRENT, overlap=OVERLAP, code=PUMP_CODE)
-        lpf = pll.Filter(r=loopfilter.LPF_R, c1=loopfilter.LPF_C1, c2=loopfilter.LPF_C2)
-        divider = pll.Divider(latency=DIVIDER_LATENCY)
-        self.loop = pll.EdgeLoop(self.ring, pump, lpf, divider)
+        if pump is None:
+            pump = pll.Pump(up=PUMP_CURRENT, down=PUMP_CURRENT, overlap=OVERLAP,
+                            code=PUMP_CODE)
+        if lpf is None:
+            lpf = pll.Filter(r=loopfilter.LPF_R, c1=loopfilter.LPF_C1, c2=loopfilter.LPF_C2)
+        if divider is None:
+            divider = pll.Divider(latency=DIVIDER_LATENCY)
+        self.loop = pll.EdgeLoop(self.ring, pump, lpf, divider, vdd=vdd)
         self.stopped = False
         self.errors = deque(maxlen=64)
+
+    @classmethod
+    def from_file(cls, path):
+        """Plant from a parameter file that a bench wrote (see write_parameters)."""
+        return cls(**read_parameters(path))
 
     def controls(self, outputs):
         if outputs.plevel not in LEVELS:

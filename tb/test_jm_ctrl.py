@@ -42,11 +42,12 @@ RESET_VALUES = {"en": 0, "preset": 1, "plevel": 0, "pump_en": 0, "pfd_rst": 1,
 # Bench around the controller
 # -----------------------------------------------------------------------------
 class Bench:
-    def __init__(self, dut, scale=1.0):
+    def __init__(self, dut, scale=1.0, plant=None):
         self.dut = dut
-        self.plant = Plant(scale)
+        self.plant = Plant(scale) if plant is None else plant
         self.misses = []
         self.history = []
+        self.trace = []
         self.cycle = 0
         self.previous = None
 
@@ -93,7 +94,9 @@ class Bench:
             # the half period up to the next rising edge and the one after.
             origin = now + PERIOD_PS // 2 - self.plant.loop.cycle * PERIOD_PS
             outputs = self.outputs()
-            for edge in self.plant.step(outputs):
+            edges = self.plant.step(outputs)
+            self.trace.append((now + PERIOD_PS // 2, self.plant.errors[-1]))
+            for edge in edges:
                 rise = origin + round(edge * 1e12)
                 cocotb.start_soon(self._pulse(max(rise - now, 1)))
 
@@ -285,8 +288,8 @@ class Bench:
             await self.hold_lock(300, target)
 
 
-async def begin(dut, scale=1.0):
-    bench = Bench(dut, scale)
+async def begin(dut, scale=1.0, plant=None):
+    bench = Bench(dut, scale, plant)
     await bench.start()
     return bench
 
@@ -367,6 +370,26 @@ async def range_end_locks(dut):
 
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
+@cocotb.parametrize((("scale", "level"), [(0.8, 0b00), (0.72, 0b10)]))
+async def range_end_restart_level(dut, scale, level):
+    # Band 0 counts 61 at VDD/2 and 73 at the top of W for 766.7 MHz at 0.8 of
+    # the tt ring, and 55 and 66 at 0.72: the loop starts from the nearer.
+    bench = await begin(dut, scale=scale)
+    written = await bench.write(ADDR_N, 23)
+    taken = await bench.until(lambda s: s["lock"], COLD_LOCK_CYCLES)
+    bench.check(taken is not None, f"no lock at N = 23 with the ring at {scale} of tt")
+    samples = bench.since(written)
+    bench.check(any(s["band"] == 0 and s["plevel"] == 0b10 and s["preset"] for s in samples),
+                "no range-end count of band 0 at the top of W")
+    pumped = next((s for s in samples if s["pump_en"]), None)
+    bench.check(pumped is not None and pumped["plevel"] == level,
+                f"the loop started from preset level {pumped and pumped['plevel']:02b}, "
+                f"not {level:02b}")
+    await bench.hold_lock(300, 23)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
 async def relock_at_range_end(dut):
     # At 0.8 of the tt ring, 766.7 and 800 MHz both lie in band 0 above VDD/2,
     # so the relock count finds band 0 slow with no faster band to move to.
@@ -374,13 +397,77 @@ async def relock_at_range_end(dut):
     await bench.cold_lock(23)
     await bench.hold_lock(300, 23)
     written = await bench.write(ADDR_N, 24)
-    taken = await bench.until(lambda s: s["lock"], COLD_LOCK_CYCLES)
+    taken = await bench.until(lambda s: s["lock"], RELOCK_CYCLES)
     bench.check(taken is not None, "no lock after the relock at the range end")
     before_pump = bench.search_log(written, taken, "relock 23 to 24 at the range end")
-    bench.check((8, 0b00) in before_pump, "no full search after the last band was reached")
-    bench.check((0, 0b10) in before_pump, "no range-end count in the search after the relock")
+    bench.check((0, 0b10) in before_pump, "no range-end count of band 0 at the top of W")
+    bench.check(all(band == 0 for band, _ in before_pump),
+                f"the relock left band 0: {sorted(set(before_pump))}")
     bench.check_band(24)
     await bench.hold_lock(300, 24)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def relock_at_slow_end(dut):
+    # At 1.35 of the tt ring, 533.3 and 566.7 MHz both lie in band 15, and
+    # 533.3 MHz below VDD/2
+    bench = await begin(dut, scale=1.35)
+    await bench.cold_lock(17)
+    bench.check(bench.history[-1][1]["band"] == 15, "channel 17 is not on band 15")
+    await bench.hold_lock(300, 17)
+    written = await bench.write(ADDR_N, 16)
+    taken = await bench.until(lambda s: s["lock"], RELOCK_CYCLES)
+    bench.check(taken is not None, "no lock after the relock at the slow end")
+    before_pump = bench.search_log(written, taken, "relock 17 to 16 at the slow end")
+    bench.check((15, 0b01) in before_pump, "no range-end count of band 15 at the bottom of W")
+    bench.check(all(band == 15 for band, _ in before_pump),
+                f"the relock left band 15: {sorted(set(before_pump))}")
+    bench.check_band(16)
+    await bench.hold_lock(300, 16)
+    bench.check(bench.plant.vctrl < 0.9, f"vctrl {bench.plant.vctrl:.3f} V, not below VDD/2")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def relock_past_range_end_fails(dut):
+    # At 0.72 of the tt ring, band 0 reaches 789 MHz at the top of W: 766.7 MHz
+    # locks and 800 MHz cannot.
+    bench = await begin(dut, scale=0.72)
+    await bench.cold_lock(23)
+    await bench.hold_lock(300, 23)
+    mark = await bench.write(ADDR_N, 24)
+    taken = await bench.until(lambda s: s["cal_fail"], RELOCK_CYCLES)
+    bench.check(taken is not None, "no cal_fail when the new channel lies past band 0")
+    samples = bench.since(mark)
+    bench.check(any(s["band"] == 0 and s["plevel"] == 0b10 and s["preset"] for s in samples),
+                "no range-end count of band 0 at the top of W")
+    bench.check(all(s["band"] == 0 for s in samples), "the relock searched other bands")
+    bench.check(not any(s["lock"] or s["pump_en"] for s in samples[1:]),
+                "lock or pump on after the relock failed")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def relock_skips_counts(dut):
+    # Band 3 at VDD/2 counts 66 at N = 22, which puts 23 within three counts
+    # of the window: the relock presets vctrl and restarts without counting.
+    bench = await begin(dut)
+    await bench.cold_lock(22)
+    await bench.hold_lock(300, 22)
+    band = bench.history[-1][1]["band"]
+    written = await bench.write(ADDR_N, 23)
+    taken = await bench.until(lambda s: s["lock"], RELOCK_CYCLES)
+    bench.check(taken is not None, "no lock after a relock well inside the band")
+    samples = bench.since(written)
+    before_pump = bench.search_log(written, taken, "relock 22 to 23 inside the band")
+    bench.check(all(step == (band, 0b00) for step in before_pump),
+                f"the relock moved off band {band} at VDD/2: {sorted(set(before_pump))}")
+    pumped = next((index for index, s in enumerate(samples) if s["pump_en"]), None)
+    bench.check(pumped is not None and pumped <= HOLD_LIMIT_CYCLES + 30,
+                f"pump enabled {pumped} cycles after the write, no count expected")
+    bench.check_band(23)
+    await bench.hold_lock(300, 23)
     bench.finish()
 
 

@@ -163,3 +163,27 @@ def test_run_ngspice_fails_on_a_missing_subcircuit(tmp_path):
 def test_read_vectors_fails_on_a_missing_file(tmp_path):
     with pytest.raises(benchlib.BenchError):
         benchlib.read_vectors(tmp_path / "none.txt", ["a"])
+
+
+# -----------------------------------------------------------------------------
+# Pump code table
+# -----------------------------------------------------------------------------
+CASES = benchlib.ROOT / "tests" / "cases"
+
+
+def test_pump_codes_of_the_controller():
+    codes = benchlib.pump_codes()
+    assert sorted(codes) == list(range(16, 25))
+    assert all(1 <= code <= 31 for code in codes.values())
+
+
+def test_pump_codes_follow_each_channel():
+    codes = benchlib.pump_codes(CASES / "plan_icp_shaped.sv")
+    assert codes == {16: 9, 17: 10, 18: 11, 19: 12, 20: 13, 21: 14, 22: 15, 23: 17, 24: 20}
+
+
+@pytest.mark.parametrize("name", ["plan_icp_short.sv", "plan_icp_garbled.sv",
+                                  "plan_icp_zero.sv", "plan_icp_twice.sv", "no_such_plan.sv"])
+def test_pump_codes_refuse_a_bad_table(name):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.pump_codes(CASES / name)

@@ -96,3 +96,15 @@ def test_filter_refuses_values_that_move_with_frequency():
     moved = lines[1].replace("-6.911503838e-04", "-7.2e-04")
     with pytest.raises(BenchError):
         blocks.read_filter("\n".join([lines[0], moved]))
+
+
+def test_filter_copies_apart_only_under_mismatch():
+    # The second copy's R is 1 % lower, as a mismatch sample can draw it
+    text = case("blocks_lpf_good.log").replace(
+        "-5.340707511e-06 2.500000000e-04", "-5.340707511e-06 2.525000000e-04").replace(
+        "-5.340707511e-05 2.500000000e-04", "-5.340707511e-05 2.525000000e-04")
+    with pytest.raises(BenchError):
+        blocks.read_filter(text)
+    r, c1, c2 = blocks.read_filter(text, same_device=False)
+    assert r == pytest.approx(4.0e3, rel=1e-6)
+    assert c2 == pytest.approx(8.5e-12, rel=1e-6)

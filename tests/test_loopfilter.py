@@ -21,6 +21,21 @@ def test_bandwidth_scales_with_pump_current():
     assert loopfilter.bandwidth(**double) > 1.5 * loopfilter.bandwidth(**PLAN)
 
 
+def test_control_lag_takes_its_phase_at_crossover():
+    lag = 25e-9
+    fc = loopfilter.crossover(**PLAN, lag=lag)
+    lost = loopfilter.phase_margin(**PLAN) - loopfilter.phase_margin(**PLAN, lag=lag)
+    # The crossover moves a little, so the loss is the lag's phase within a degree
+    assert lost == pytest.approx(np.degrees(np.arctan(2 * np.pi * fc * lag)), abs=1.0)
+    assert 9 < lost < 13
+
+
+def test_control_lag_must_be_a_time():
+    for lag in (-1e-9, float("nan")):
+        with pytest.raises(ValueError):
+            loopfilter.phase_margin(**PLAN, lag=lag)
+
+
 def test_no_gain_fails():
     with pytest.raises(ValueError):
         loopfilter.crossover(**dict(PLAN, icp=1e-15))

@@ -391,3 +391,59 @@ def test_settle_time_refuses_bad_input(change):
         errors = None
     with pytest.raises(ValueError):
         measure.settle_time(times, errors, band)
+
+
+# -----------------------------------------------------------------------------
+# Ring drift and control lag
+# -----------------------------------------------------------------------------
+def ring_edges(frequency, stop, start=0.0, points=400000):
+    """Rising edges of a ring whose frequency follows frequency(t)."""
+    t = np.linspace(start, stop, points)
+    cycles = np.concatenate([[0.0], np.cumsum(np.diff(t) * frequency((t[1:] + t[:-1]) / 2))])
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+
+
+def test_frequency_drift_of_a_ramp():
+    rate = 2e4
+    edges = ring_edges(lambda t: 700e6 * (1 + rate * t), 400e-9)
+    middles, offsets = measure.frequency_drift(edges, (40e-9, 60e-9), span=8)
+    later = middles > 200e-9
+    expected = rate * (middles[later] - 50e-9) / (1 + rate * 50e-9)
+    assert offsets[later] == pytest.approx(expected, abs=2e-5)
+    assert offsets[np.argmin(abs(middles - 50e-9))] == pytest.approx(0, abs=2e-5)
+
+
+@pytest.mark.parametrize("edges, reference", [
+    ([], (0, 1)), ([1e-9, 2e-9, np.nan], (0, 1)), (np.arange(1, 20) * 1e-9, (40e-9, 41e-9)),
+    (np.arange(1, 5) * 1e-9, (0, 1)), (np.arange(20, 1, -1) * 1e-9, (0, 1)),
+])
+def test_frequency_drift_refuses_bad_input(edges, reference):
+    with pytest.raises(ValueError):
+        measure.frequency_drift(edges, reference)
+
+
+def stepped_ring(gain, lag, volts, at=100e-9, stop=300e-9):
+    def frequency(t):
+        moved = np.where(t > at, 1 - np.exp(-np.clip(t - at, 0, None) / lag), 0.0)
+        return 750e6 + gain * volts * moved
+    return ring_edges(lambda t: np.full_like(t, 750e6), stop), ring_edges(frequency, stop)
+
+
+@pytest.mark.parametrize("volts", [-0.01, 0.02])
+def test_control_lag_of_a_first_order_ring(volts):
+    held, stepped = stepped_ring(460e6, 20e-9, volts)
+    gain, lag = measure.control_lag(held, stepped, 100e-9, volts, 80e-9)
+    assert gain == pytest.approx(460e6, rel=5e-3)
+    assert lag == pytest.approx(20e-9, abs=0.5e-9)
+
+
+def test_control_lag_refuses_swapped_runs_and_short_records():
+    held, stepped = stepped_ring(460e6, 20e-9, -0.01)
+    with pytest.raises(ValueError):
+        measure.control_lag(stepped, held, 100e-9, -0.01, 80e-9)
+    with pytest.raises(ValueError):
+        measure.control_lag(held, stepped, 100e-9, 0.0, 80e-9)
+    with pytest.raises(ValueError):
+        measure.control_lag(held, stepped[stepped < 150e-9], 100e-9, -0.01, 80e-9)
+    with pytest.raises(ValueError):
+        measure.control_lag(held, stepped, 400e-9, -0.01, 80e-9)

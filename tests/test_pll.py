@@ -2,6 +2,7 @@
 # test_pll.py -- edge-by-edge loop model against known answers
 # =============================================================================
 
+import dataclasses
 import math
 
 import numpy as np
@@ -328,3 +329,119 @@ def test_step_response_follows_the_averaged_loop():
     times = np.arange(300) * pll.REF_PERIOD
     averaged = pll.loopfilter.step_response(35e-6, kvco, 23, R, C1, C2, [-1e-9, 0, 0], times)
     assert np.max(np.abs(edges - averaged)) < 0.05e-9
+
+
+# -----------------------------------------------------------------------------
+# Idle charge, control lag and drift
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("target", [-48e-12, 31e-12])
+def test_idle_current_sets_the_static_error(target):
+    base = pump(36e-6, 35e-6)
+    shifted = dataclasses.replace(base, idle=base.idle_for(0.9, target))
+    assert shifted.static_error(0.9) == pytest.approx(target, rel=1e-9)
+    loop = pll.EdgeLoop.in_lock(RING, shifted, LPF, DIVIDER, band=4, n=23)
+    controls = pll.Controls(band=4, n=23)
+    for _ in range(1500):
+        fb = loop.step(controls)
+    assert fb[0] - loop.reference_edges[0] == pytest.approx(target, abs=0.3e-12)
+
+
+def test_idle_for_refuses_an_error_over_half_a_period():
+    with pytest.raises(ValueError):
+        pump().idle_for(0.9, 6e-9)
+
+
+def lagged_by_steps(segment, lag, x0, t, steps=200000):
+    dt = t / steps
+    x, total = x0, 0.0
+    for k in range(steps):
+        vctrl = segment.at((k + 0.5) * dt)[1]
+        total += (x + 0.5 * dt * (vctrl - x) / lag) * dt
+        x += dt * (vctrl - x) / lag
+    return x, total / t
+
+
+@pytest.mark.parametrize("preset", [None, 0.6])
+def test_lagged_control_against_small_steps(preset):
+    ring = pll.Ring.linear(CENTRES, 0.64)
+    ring.lag, ring.lagged = 23e-9, 1.0
+    inner = LPF.segment(0.85, 0.95, -30e-6, preset)
+    segment = pll._LaggedSegment(inner, ring, 0.97)
+    x, mean = lagged_by_steps(inner, 23e-9, 0.97, 12e-9)
+    assert segment.lagged(12e-9) == pytest.approx(x, abs=2e-7)
+    assert segment.at(12e-9)[2] == pytest.approx(mean, abs=2e-7)
+    assert segment.at(12e-9)[1] == pytest.approx(inner.at(12e-9)[1])
+
+
+def test_lag_slows_the_step_response():
+    plain = pll.step_response(RING, pump(), LPF, DIVIDER, band=4, n=23, step=1e-9,
+                              cycles=40, settle=50)
+    slow = pll.Ring.linear(CENTRES, 0.64)
+    slow.lag = 30e-9
+    lagged = pll.step_response(slow, pump(), LPF, DIVIDER, band=4, n=23, step=1e-9,
+                               cycles=40, settle=50)
+    assert lagged[0] == pytest.approx(plain[0], abs=1e-12)
+    assert lagged[8] < plain[8] - 20e-12
+
+
+def test_ring_refuses_a_bad_lag():
+    for options in ({"lag": -1e-9}, {"lagged": 1.5}, {"lag": float("nan")}):
+        with pytest.raises(ValueError):
+            pll.Ring({3: ((0.6, 1.2), (600e6, 800e6))}, **options)
+
+
+def test_drift_speeds_the_free_ring():
+    channel_hz = 23 * 100e6 / 3
+    intervals = {}
+    for offset in (0.0, 2e-3):
+        loop = pll.EdgeLoop.in_lock(RING, pump(), LPF, DIVIDER, band=4, n=23,
+                                    drift=((0.0, 1e-6), (offset, offset)))
+        controls = pll.Controls(band=4, n=23, pump=False)
+        edges = np.concatenate([loop.step(controls) for _ in range(12)])
+        intervals[offset] = (edges[9] - edges[0]) / 3
+    assert intervals[0.0] == pytest.approx(23 / channel_hz, rel=1e-6)
+    assert intervals[0.0] / intervals[2e-3] == pytest.approx(1.002, rel=1e-6)
+
+
+@pytest.mark.parametrize("drift", [((0.0,), (0.2,)), ((1.0, 0.0), (0.0, 0.0)), ((0.0, 1.0), (0.0,)),
+                                   ((0.0, float("nan")), (0.0, 0.0)), "garbled"])
+def test_drift_refuses_garbled_tables(drift):
+    with pytest.raises(ValueError):
+        pll.EdgeLoop(RING, pump(), LPF, DIVIDER, drift=drift)
+
+
+# -----------------------------------------------------------------------------
+# Step run from a given start
+# -----------------------------------------------------------------------------
+def test_step_run_from_lock_matches_the_settled_response():
+    settled = pll.step_response(RING, pump(), LPF, DIVIDER, band=4, n=23, step=1e-9,
+                                cycles=30, settle=300)
+    vctrl = RING.tune(4, 23 * 100e6 / 3)
+    start = pll.StepStart(vctrl=vctrl, vc1=vctrl, error=0.0)
+    errors = pll.step_run(RING, pump(), LPF, DIVIDER, 4, 23, 1e-9, start, 12, 30)
+    assert errors[:12] == pytest.approx(np.zeros(12), abs=0.2e-12)
+    assert errors[12:] == pytest.approx(settled, abs=0.5e-12)
+
+
+def test_step_run_keeps_its_start_error_and_drifts_with_the_ring():
+    vctrl = RING.tune(4, 23 * 100e6 / 3)
+    start = pll.StepStart(vctrl=vctrl, vc1=vctrl, error=-40e-12)
+    plain = pll.step_run(RING, pump(), LPF, DIVIDER, 4, 23, 1e-9, start, 12, 5)
+    fast = pll.step_run(RING, pump(), LPF, DIVIDER, 4, 23, 1e-9, start, 12, 5,
+                        drift=((0.0, 120e-9), (0.0, 1e-3)))
+    assert plain[0] == pytest.approx(-40e-12, abs=0.5e-12)
+    assert fast[0] == pytest.approx(-40e-12, abs=0.5e-12)
+    assert fast[11] < plain[11] - 10e-12
+    assert plain[12] == pytest.approx(plain[11] - 1e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("values", [
+    dict(start=(0.9, 0.9, 0.0)), dict(before=0), dict(after=2.5),
+    dict(start=pll.StepStart(0.9, 0.9, 6e-9)), dict(start=pll.StepStart(0.9, None, 0.0)),
+])
+def test_step_run_refuses_garbled_inputs(values):
+    vctrl = RING.tune(4, 23 * 100e6 / 3)
+    arguments = dict(start=pll.StepStart(vctrl, vctrl, 0.0), before=12, after=5)
+    arguments.update(values)
+    with pytest.raises(ValueError):
+        pll.step_run(RING, pump(), LPF, DIVIDER, 4, 23, 1e-9, **arguments)

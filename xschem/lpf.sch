@@ -21,7 +21,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -160 0 0 {name=C1 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 300 -190 0 1 {name=l4 lab=vc1}
 C {lab_pin.sym} 300 -130 0 1 {name=l5 lab=vss}
 T {C1 = 110p, 61 kit units of 30 x 30} 330 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -320 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -320 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 300 -350 0 1 {name=l6 lab=vctrl}
 C {lab_pin.sym} 300 -290 0 1 {name=l7 lab=vss}
-T {C2 = 8.5p, 5 units} 330 -340 0 0 0.2 0.2 {}
+T {C2 = 3.6p, 2 units, pole near 11 MHz to leave phase for the ring lag} 330 -340 0 0 0.2 0.2 {}

@@ -513,7 +513,7 @@ C {lab_pin.sym} 2660 -450 0 1 {name=l198 lab=vss}
 C {lab_pin.sym} 2620 -480 0 0 {name=l199 lab=dn_i}
 C {lab_pin.sym} 2660 -480 0 1 {name=l200 lab=vss}
 T {logic, near minimum} 2690 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 0 0 0 {name=M51 L=0.15 W=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2900 0 0 0 {name=M51 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -522,8 +522,8 @@ C {lab_pin.sym} 2920 -30 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 2920 30 0 1 {name=l202 lab=rs_m}
 C {lab_pin.sym} 2880 0 0 0 {name=l203 lab=hold_r}
 C {lab_pin.sym} 2920 0 0 1 {name=l204 lab=vdd}
-T {series pull-up, the edge that sets the overlap} 2950 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -160 0 0 {name=M52 L=0.15 W=5 nf=1 mult=1
+T {series pull-up that sets the overlap, W centres it in 100 to 200 ps} 2950 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -160 0 0 {name=M52 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -593,3 +593,23 @@ C {lab_pin.sym} 2920 -1090 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} 2880 -1120 0 0 {name=l231 lab=rst}
 C {lab_pin.sym} 2920 -1120 0 1 {name=l232 lab=vss}
 T {logic, near minimum} 2950 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3160 0 0 0 {name=M59 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 -30 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 3180 30 0 1 {name=l234 lab=rs_m2}
+C {lab_pin.sym} 3140 0 0 0 {name=l235 lab=hold_f}
+C {lab_pin.sym} 3180 0 0 1 {name=l236 lab=vdd}
+T {mirrored stack, so either input order meets the same pull-up} 3210 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3160 -160 0 0 {name=M60 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 -190 0 1 {name=l237 lab=rs_m2}
+C {lab_pin.sym} 3180 -130 0 1 {name=l238 lab=reset}
+C {lab_pin.sym} 3140 -160 0 0 {name=l239 lab=hold_r}
+C {lab_pin.sym} 3180 -160 0 1 {name=l240 lab=vdd}
+T {as the device above} 3210 -180 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@
 
 .param bhv_r = 4k
 .param bhv_c1 = 110p
-.param bhv_c2 = 8.5p
+.param bhv_c2 = 3.64p
 
 .subckt lpf vctrl vc1 vss
 r1 vc1 vctrl {bhv_r}

@@ -1,0 +1,266 @@
+# =============================================================================
+# d2s.py -- delay spread of two converters on one ring stage
+# =============================================================================
+
+import dataclasses
+import re
+import time
+
+import numpy as np
+
+from benchlib import (sweep_periods, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
+                      bus_sources, deck_text, diode_load, figure, main,
+                      max_step, note, read_vectors, run_ngspice, spice_level)
+from model import measure, plan
+
+SAMPLES     = 30
+TARGET_HZ   = 533.3e6
+SWEEP_BANDS = [0, 5, 10, 15]
+
+T_SWEEP  = 20e-9
+T_SETTLE = 8e-9
+CYCLES   = 10
+KICK     = 0.4
+
+MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$",
+                             re.IGNORECASE | re.MULTILINE)
+SEED_OPTION     = re.compile(r"^\s*\.option\s+seed\s*=\s*\S+\s*$",
+                             re.IGNORECASE | re.MULTILINE)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch samples
+# -----------------------------------------------------------------------------
+def sample_header(text, seed):
+    """The corner's header turned into mismatch sample seed.
+
+    The sign-off draws sample k from the same header with the mismatch
+    switch on and the simulator seed set to k, so the samples here are the
+    ones a sampled run of this corner would draw.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise BenchError(f"a sample seed must be a positive integer, "
+                         f"not {seed!r}")
+    for pattern, what in ((MISMATCH_SWITCH, "MC_MM_SWITCH parameter"),
+                          (SEED_OPTION, "seed option")):
+        count = len(pattern.findall(text))
+        if count != 1:
+            raise BenchError(f"the header holds {count} lines with the "
+                             f"{what}, exactly one is needed")
+    text = MISMATCH_SWITCH.sub(".param MC_MM_SWITCH=1", text)
+    return SEED_OPTION.sub(f".option seed={seed}", text)
+
+
+# -----------------------------------------------------------------------------
+# Measures
+# -----------------------------------------------------------------------------
+def edge_skew(t, first, second, level, settle, least=CYCLES):
+    """Mean time of first's rising edges less second's, after settle.
+
+    Each rising edge of first is paired with the nearest rising edge of
+    second, and every pair must lie within a quarter period.
+    """
+    window = t >= settle
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"no waveform after {settle:.3g} s")
+    t = t[window]
+    try:
+        ours = measure.crossings(t, first[window], level, "rise")
+        theirs = measure.crossings(t, second[window], level, "rise")
+    except ValueError as error:
+        raise ValueError(f"converter output: {error}") from None
+    if ours.size < least + 2 or theirs.size < 2:
+        raise ValueError(f"{ours.size} rising edges after settling, "
+                         f"{least + 2} needed")
+
+    # The first and last edges may lack a partner inside the window.
+    ours = ours[1:-1]
+    nearest = np.clip(np.searchsorted(theirs, ours), 1, theirs.size - 1)
+    left, right = theirs[nearest - 1], theirs[nearest]
+    partner = np.where(ours - left < right - ours, left, right)
+    skews = ours - partner
+    cycle = np.mean(np.diff(ours))
+    if np.max(np.abs(skews)) > cycle / 4:
+        raise ValueError("the two outputs are not on the same edge")
+    return float(np.mean(skews))
+
+
+def edge_delay(t, output, stage, level, settle):
+    """Mean time from each rising stage crossing to the next output rise."""
+    window = t >= settle
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"no waveform after {settle:.3g} s")
+    t = t[window]
+    try:
+        inputs = measure.crossings(t, stage[window], 0.0, "rise")
+        outputs = measure.crossings(t, output[window], level, "rise")
+    except ValueError as error:
+        raise ValueError(f"converter delay: {error}") from None
+    outputs = outputs[outputs > inputs[0]]
+    if outputs.size < 2:
+        raise ValueError("converter delay: too few output edges")
+    before = inputs[np.searchsorted(inputs, outputs) - 1]
+    return float(np.mean(outputs - before))
+
+
+def spread(skews):
+    """Three standard deviations of the sample skews (unbiased)."""
+    values = np.asarray(skews, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise ValueError(f"{values.size} samples, at least 3 needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a sample skew is not finite")
+    return 3.0 * float(np.std(values, ddof=1))
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def circuit(env, band):
+    """Ring at VDD/2 with its six converters and equal output loads.
+
+    tap0 and clk both sense stage 0, so their edge skew is the converters'
+    own mismatch, the bias outputs that feed them included.
+    """
+    vdd = env.vdd
+    lines = [
+        "* supply, enable and control voltage",
+        "vdd vdd 0 {vdd}",
+        "ven en 0 dc {vdd}",
+        f"vvctrl vctrl_source 0 dc {vdd / 2}",
+        "rvctrl vctrl_source vctrl 1k",
+        "",
+        "* bias and its consumer outside this bench",
+        "xbias vdd 0 en ib_cp ib_vco ib_d2s0 ib_d2s1 ib_d2s2 ib_d2s3 "
+        "ib_d2s4 ib_d2s5 bias",
+        diode_load("mcp", "ib_cp"),
+        "",
+        "* ring with its six converters",
+        "xvco vdd 0 en vctrl band_3 band_2 band_1 band_0 ib_vco ib_d2s0 "
+        "ib_d2s1 ib_d2s2 ib_d2s3 ib_d2s4 ib_d2s5 tap0 tap1 tap2 clk vco",
+        "",
+        "* one kit inverter and the wire on every output",
+        ".subckt d2s_load vdd in",
+        "xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1",
+        "xn out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1",
+        f"cw in 0 {WIRE_CAP}",
+        ".ends d2s_load",
+    ]
+    lines += [f"xload_{net} vdd {net} d2s_load"
+              for net in ("tap0", "tap1", "tap2", "clk")]
+    lines += ["", "* codes"]
+    lines += bus_sources("band", plan.to_bits(band, 4), vdd)
+    lines += [
+        "",
+        "* The ring starts from this split of stage 0 rather than from",
+        "* numerical noise, which takes long and differs from corner to corner.",
+        f".ic v(xvco.s0p)={vdd} v(xvco.s0n)={vdd - KICK}",
+        ".save v(tap0) v(clk) v(xvco.s0p) v(xvco.s0n) i(vdd)"]
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Band
+# -----------------------------------------------------------------------------
+def sweep_bands(env, levels):
+    step = max_step(RING_TOP_HZ)
+    control = []
+    for band in SWEEP_BANDS:
+        control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
+        control += [f"tran {step:.4g} {T_SWEEP} 0 {step:.4g}",
+                    f"wrdata d2s_band{band}.txt v(tap0)", "destroy all"]
+    text = deck_text("d2s bench of jujumerge, band sweep", env, levels,
+                     circuit(env, SWEEP_BANDS[0]), control)
+    run_ngspice(env.folder / "d2s_sweep.sp", text)
+    periods = sweep_periods(env.folder, "d2s_band", SWEEP_BANDS, env.vdd / 2)
+    return periods
+
+
+def pick_band(periods, target_hz):
+    """Band whose interpolated frequency at VDD/2 is nearest the target."""
+    bands = sorted(periods)
+    every = np.arange(bands[0], bands[-1] + 1)
+    estimate = np.interp(every, bands, [1 / periods[band] for band in bands])
+    index = int(np.argmin(np.abs(estimate - target_hz)))
+    return int(every[index]), float(estimate[index])
+
+
+# -----------------------------------------------------------------------------
+# One sample
+# -----------------------------------------------------------------------------
+def run_sample(env, levels, band, frequency, name, header):
+    """Skew of tap0 against clk, converter delay and supply current."""
+    folder = env.folder
+    header_path = folder / f"{name}_header.spice"
+    header_path.write_text(header)
+    step = max_step(frequency)
+    # The margin covers a sample whose ring runs slower than the sweep.
+    stop = T_SETTLE + (CYCLES + 3) / (0.85 * frequency)
+    control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+               f"wrdata {name}.txt v(tap0) v(clk) v(xvco.s0p) v(xvco.s0n) "
+               "i(vdd)"]
+    sample_env = dataclasses.replace(env, header=header_path)
+    text = deck_text(f"d2s bench of jujumerge, {name}", sample_env, levels,
+                     circuit(env, band), control)
+    run_ngspice(folder / f"{name}.sp", text)
+
+    t, vectors = read_vectors(folder / f"{name}.txt",
+                              ["tap0", "clk", "s0p", "s0n", "supply"])
+    level = env.vdd / 2
+    try:
+        skew = edge_skew(t, vectors["tap0"], vectors["clk"], level, T_SETTLE)
+        stage = vectors["s0p"] - vectors["s0n"]
+        delay = edge_delay(t, vectors["tap0"], stage, level, T_SETTLE)
+        cycle = measure.period(t[t >= T_SETTLE],
+                               vectors["tap0"][t >= T_SETTLE], level)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+    window = t >= T_SETTLE
+    current = -np.trapezoid(vectors["supply"][window], t[window]) \
+        / (t[window][-1] - t[window][0])
+    return skew, delay, 1 / cycle, current
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def bench(env):
+    started = time.monotonic()
+    levels = [spice_level("vco.spice")]
+    header = env.header.read_text()
+
+    periods = sweep_bands(env, levels)
+    band, estimate = pick_band(periods, TARGET_HZ)
+    note("ring sweep at VDD/2: " + ", ".join(
+        f"band {number} {1e-6 / period:.1f} MHz"
+        for number, period in sorted(periods.items()))
+        + f"; band {band} picked, about {estimate * 1e-6:.1f} MHz")
+
+    # A sampled run of the sign-off is measured as the one sample it is.
+    if env.mismatch:
+        skew, delay, frequency, current = run_sample(
+            env, levels, band, estimate, "d2s_given", header)
+        note(f"ring {frequency * 1e-6:.1f} MHz, converter delay "
+             f"{delay * 1e12:.1f} ps")
+        figure("skew_ps", skew * 1e12)
+        return
+
+    skews = []
+    for seed in range(1, SAMPLES + 1):
+        skew, delay, frequency, current = run_sample(
+            env, levels, band, estimate, f"d2s_sample{seed}",
+            sample_header(header, seed))
+        skews.append(skew)
+        note(f"sample {seed}: skew {skew * 1e12:+.2f} ps, delay "
+             f"{delay * 1e12:.1f} ps, ring {frequency * 1e-6:.1f} MHz, "
+             f"ring and converters {current * 1e3:.3f} mA")
+
+    result = spread(skews)
+    note(f"{SAMPLES} samples at band {band}, skew mean "
+         f"{np.mean(skews) * 1e12:+.2f} ps, wall "
+         f"{time.monotonic() - started:.0f} s")
+    figure("spread_ps", result * 1e12)
+
+
+if __name__ == "__main__":
+    main(bench)
