@@ -17,7 +17,7 @@ SAMPLES     = 30
 TARGET_HZ   = 533.3e6
 SWEEP_BANDS = [0, 5, 10, 15]
 
-T_SWEEP  = 20e-9
+T_SWEEP  = 30e-9
 T_SETTLE = 8e-9
 CYCLES   = 10
 KICK     = 0.4

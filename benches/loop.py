@@ -47,7 +47,7 @@ SETTLE_ERROR    = 1.5e-9
 WHOLE_ERROR     = 3e-9
 SETTLE_CYCLES   = 600
 WHOLE_CYCLES    = 300
-SETTLE_STEP     = 250e-12
+SETTLE_STEP     = 100e-12
 MERGE_EDGE      = 60e-12
 LOCK_CYCLES     = 30
 LOCK_BAND       = 20e-12
@@ -531,11 +531,12 @@ def merged_edge(edges, index):
 # -----------------------------------------------------------------------------
 # Settling run: ring and dividers behavioural, fitted at this corner
 # -----------------------------------------------------------------------------
-def settle(base, channel, band, fit, latency, slots, whole=False):
+def settle(base, channel, band, fit, latency, slots, lag=None, whole=False):
     """Settling from the VDD/2 preset at N = 23: lock spread and time to lock.
 
     In the two-run form the ring and dividers are the phase-domain stand-ins
-    fitted to the macro; whole runs the transistor macro instead.
+    fitted to the macro, the ring with the control lag of the transistor
+    ring alone; whole runs the transistor macro instead.
     """
     preset_hz = fit.frequency(base.vdd / 2)
     if whole:
@@ -543,10 +544,11 @@ def settle(base, channel, band, fit, latency, slots, whole=False):
     else:
         values = fit.stand_in(channel.f_out_hz)
         values.update({"bhv_n": channel.n, "bhv_first": preset_hz * SETTLE_START + latency,
-                       "bhv_slot1": slots[0], "bhv_slot2": slots[1],
+                       "bhv_slot1": slots[0], "bhv_slot2": slots[1], "bhv_lag": lag,
                        "bhv_sharp": 2.197 * channel.n / (np.pi * channel.f_out_hz * MERGE_EDGE)})
         run = Setup(base.env, base.stand_ins | {"ring"}, "settle", ring_values=values)
-        form = f"two-run form, ring and dividers behavioural, fitted to the macro at {base.corner}"
+        form = (f"two-run form, ring and dividers behavioural, fitted to the macro at "
+                f"{base.corner}, control lag {lag * 1e9:.1f} ns")
 
     # The ring holds about the preset frequency until the pump is enabled, so
     # the merged edges ahead of that are known: the fourth is compared first.
@@ -720,10 +722,10 @@ def closed_loop(base, whole=False):
     until = merged_edge(edges, 4) + (LOCKED_CYCLES + AFTER_STEP + 2) * REF_PERIOD
     with ThreadPoolExecutor(max_workers=1) as pool:
         measured = pool.submit(blocks.loop_blocks, base.env)
-        response = pool.submit(ring_response, base, band, level, channel.f_out_hz, until)
-        settled = settle(base, channel, band, fit, latency, slots)
+        response = ring_response(base, band, level, channel.f_out_hz, until)
+        settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
         stepped = phase_step(base, channel, band, level, start, edges, settled)
-        measured, response = measured.result(), response.result()
+        measured = measured.result()
     model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, stepped,
                     settled, response)
 

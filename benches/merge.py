@@ -18,10 +18,17 @@ MISMATCH_N  = [16, 17, 22, 23, 24]
 SWEEP_BANDS = [0, 5, 10, 15]
 SIDEBAND_N  = [22, 23, 24]
 
-T_SWEEP = 20e-9
-T_START = 8e-9
-EDGE    = 80e-12
-KICK    = 0.4
+# The controller raises div_start 48 reference cycles after the ring is
+# enabled, and engen needs start low for at least three tap-0 cycles of a
+# running ring (jujumerge design notes, section 4.4). A mismatch sample at ss
+# whose operating point comes from the transient op can take 8 ns to reach
+# full swing from the kick, so start rises at 16 ns, and a channel whose ring
+# made fewer than START_CYCLES full tap-0 cycles before start fails.
+T_SWEEP      = 30e-9
+T_START      = 16e-9
+EDGE         = 80e-12
+KICK         = 0.4
+START_CYCLES = 3
 
 # Counter 0's first edge comes about 18 VCO cycles after start at every N
 # (synchroniser, release and the counter's first count), counter j's k_j and
@@ -164,6 +171,15 @@ def measure_channel(env, chan):
         fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
     except ValueError:
         raise BenchError(f"N = {chan.n}: fb never rises") from None
+
+    try:
+        before = measure.crossings(t, vectors["tap0"], level, "rise")
+    except ValueError:
+        before = np.array([])
+    before = before[before < T_START]
+    if before.size < START_CYCLES + 1:
+        raise BenchError(f"N = {chan.n}: the ring made {max(before.size - 1, 0)} tap-0 "
+                         f"cycles before start, {START_CYCLES} needed")
 
     # The first three after start are counters 0, 1 and 2 in turn.
     first = fb_edges[fb_edges > T_START][:3]

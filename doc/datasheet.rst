@@ -155,7 +155,16 @@ the ring and the dividers behavioural (model/behave), fitted by the same
 script to the transistor ring as it runs in the macro and to the transistor
 divider at that corner. It starts from the pump's preset at VDD/2 on both
 filter nodes, with the band that the plan's search picks and at least 1 ns of
-phase error, and gives lock_ps. The whole macro then runs on transistors at
+phase error, and gives lock_ps. Its ring stand-in follows vctrl through the
+first-order control lag that the ring alone shows at the lock point, and it
+steps at most 100 ps. Its sequence (preset release at 30 ns, divider start at
+40 ns, detector release 3 ns before the first compared merged edge and pump
+enable 4 ns after it) is set by the bench and not taken from jm_ctrl through
+d_cosim. The stand-in ring is fitted in the searched band alone, so it cannot
+answer the counts that jm_ctrl makes in the other bands on its way there, and
+jm_ctrl has no entry that starts after the search. The search and the whole
+sequence run in the model bench instead, with jm_ctrl in Icarus around the
+edge model and the measured table of all 16 bands. The whole macro then runs on transistors at
 N = 23 (taps 0, 2, 1), started in lock, takes a 1 ns reference phase step and
 gives the static phase error as the mean over the three merge phases and the
 response that the model is compared with. The power figure comes from ten

@@ -190,8 +190,11 @@ cases were simulated. The table below gives each finding with what was done.
      - serious
      - The settling run starts from the pump's preset at VDD/2 on both filter
        nodes, with the band of the plan's search and at least 1 ns of phase
-       error, and runs 600 reference cycles. No filter node has an initial
-       condition in it.
+       error, and runs 600 reference cycles at a maximum step of 100 ps
+       (250 ps left 11 to 14 ps of numerical spread at ss). Its ring
+       stand-in follows vctrl through the control lag that the ring alone
+       shows at the same corner. No filter node has an initial condition in
+       it.
      - Loop bench at every corner, rows lock_tt and lock_corners (run).
    * - L2
      - Off the typical corner the merge never ran on transistors in a closed
@@ -219,7 +222,9 @@ cases were simulated. The table below gives each finding with what was done.
      - Each mismatch sample ran N = 16 alone.
      - serious
      - Every sample runs N = 16, 17, 22, 23 and 24 from the first edge of
-       each counter, in one ngspice call.
+       each counter, in one ngspice call. Start rises at 16 ns, after the
+       ring has run at least three tap-0 cycles, as it does behind the
+       controller's 48-cycle wait, and a channel whose ring has not fails.
      - Row spacing_error.
    * - L5
      - The divider margin was checked at N = 16 and 24 only.
@@ -244,7 +249,10 @@ cases were simulated. The table below gives each finding with what was done.
        smaller engens failed: a 282-MOSFET ripple counter at ss and ff, and
        a 251-MOSFET twisted ring that passed every corner without mismatch
        but released a counter on the wrong cycle in one of 30 mismatch
-       samples at ss. The 512-MOSFET engen stays.
+       samples at ss. The 512-MOSFET engen stays. That sample, like the
+       512-MOSFET engen's own misplaced samples, ran with start raised
+       before its ring had made three cycles (jujumerge design notes,
+       section 12.4), so the twisted ring may not have been at fault.
      - CPU time of each bench in the CI log and the datasheet, engen-size
        on signoff/pending.
    * - L8

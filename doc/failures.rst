@@ -638,3 +638,39 @@ clocks run can differ. The bench raises start 8 ns into the run, where the
 controller waits 48 reference cycles, so a slow-starting ring in a mismatch
 sample may still be short of full swing when start rises. The cause is not
 traced.
+
+12.4 Start raised before the ring ran
+-------------------------------------
+In the CI run of commit 049478f, mismatch sample 2 of the merge bench at ss
+placed counter 1 eight VCO cycles early at N = 16 (slots 0, 2.66 and 13.32
+against 0, 5.33 and 10.67, read as counters 1, 0 and 2) and gave two
+feedback edges at N = 17. The sample's channel deck found its operating
+point only through the transient op, and its ring took until 7.85 ns to make
+its first full tap-0 edge from the kick; the bench raised start at 8 ns.
+run1 rose 0.36 ns after start, 3.4 ns ahead of run0, because the retime and
+hand-over flops of counter 1 had not been clocked before start (section
+4.4: start must stay low for at least three tap-0 cycles). The controller
+waits 48 reference cycles before it raises div_start, so the bench did not
+run the macro as it is used. Start now rises at 16 ns, and a channel whose
+ring made fewer than three tap-0 cycles before start fails instead of
+printing a spacing. The same deck with start at 16 ns placed the counters at
+5.338 and 10.653 VCO cycles (scratch run of the sample's own header). The
+band sweep of the merge and d2s benches runs 30 ns instead of 20 ns, so
+that the slowest band still gives two periods after a slow start (sample 21
+of an earlier run gave one rising edge at band 15). The lost slots of the
+differential d2s candidate (section 11.4) were met with start at 8 ns as
+well, so they may have had this cause; that candidate was not run again.
+
+12.5 Settling run's spread from its time step
+---------------------------------------------
+In the CI runs of commits 7409275 and 049478f, the settling run at ss gave
+lock_ps 13.9 ps: after it settled, its per-cycle phase errors jumped between
+-47 and -72 ps around a mean of -55 ps, and the three-edge means wandered by
+8 to 14 ps in every 30-cycle window from cycle 330 on. The same deck with a
+100 ps maximum step instead of 250 ps gave 0.01 ps over the last 30 cycles
+(and -52.4 ps mean), and with the ring's 24.2 ns control lag added at 250 ps
+it still gave 11.5 ps (scratch runs of that deck). At ss the reference leads
+by about 55 ps in lock, so the up pulse outlasts the down pulse, and a step
+of 250 ps sampled the pump's charge coarsely. The settling run now steps at
+most 100 ps, and its ring stand-in follows vctrl through the control lag
+that the ring alone shows at the same corner.

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,3 +46,41 @@ def test_gain_points_sit_around_the_guessed_lock_point():
     assert (low + high) / 2 < 0.9
     low, high = merge.gain_points(env, 1 / 800e6, 800e6)
     assert (low + high) / 2 == pytest.approx(0.9)
+
+
+# -----------------------------------------------------------------------------
+# A channel's run: ring cycles before start, then the counters' first edges
+# -----------------------------------------------------------------------------
+PERIOD = 1.5e-9
+
+
+def channel_run(monkeypatch, ring_from, n=16):
+    """tap0 a 1.8 V sine from ring_from on, fb rising at the planned slots
+    through 30 ps ramps that cross mid-supply on the slot."""
+    chan = merge.plan.channel(n)
+    t = np.arange(0, merge.T_START + 60 * PERIOD, PERIOD / 200)
+    running = t >= ring_from
+    tap0 = np.where(running, 0.9 - 0.9 * np.cos(2 * np.pi * (t - ring_from) / PERIOD), 0.0)
+    first = merge.T_START + 18 * PERIOD
+    fb = np.zeros_like(t)
+    for j in range(3):
+        rise = first + chan.slot(j) * PERIOD
+        ramp = np.clip((t - rise) / 30e-12 + 0.5, 0, 1) * (t < rise + PERIOD)
+        fb = np.maximum(fb, 1.8 * ramp)
+    monkeypatch.setattr(merge, "read_vectors",
+                        lambda path, names: (t, {"tap0": tap0, "fb": fb}))
+    return SimpleNamespace(vdd=1.8, folder=Path(".")), chan
+
+
+def test_channel_with_a_running_ring_gives_the_planned_slots(monkeypatch):
+    env, chan = channel_run(monkeypatch, ring_from=0.0)
+    error, period, slots, _ = merge.measure_channel(env, chan)
+    assert period == pytest.approx(PERIOD, rel=1e-3)
+    assert list(slots) == pytest.approx([chan.slot(j) for j in range(3)], abs=0.01)
+    assert error < 0.5e-12
+
+
+def test_channel_whose_ring_started_late_fails(monkeypatch):
+    env, chan = channel_run(monkeypatch, ring_from=merge.T_START - 2.5 * PERIOD)
+    with pytest.raises(BenchError, match="tap-0 cycles before start"):
+        merge.measure_channel(env, chan)
