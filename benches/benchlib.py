@@ -116,9 +116,10 @@ def deck_text(title, env, levels, circuit, control):
              f'.include "{env.netlist}"']
     lines += [f'.include "{path}"' for path in levels]
     # Some mismatch samples of the ring and divider at ss fail the default
-    # 10 gmin and source steps of the operating point and then hang in the
-    # transient operating point, so the steps are finer.
-    lines += [".options method=trap klu gminsteps=100 srcsteps=100", ""]
+    # 10 gmin and source steps of the operating point and then hang in, or
+    # fail, the transient operating point. Newton gets 1000 iterations before
+    # any stepping, and the steps are finer.
+    lines += [".options method=trap klu itl1=1000 gminsteps=100 srcsteps=100", ""]
     lines += list(circuit)
     lines += ["", ".control", "set num_threads=1"]
     lines += list(control)

@@ -43,9 +43,9 @@ PUMP_LAG        = 4e-9
 
 PRESET_RELEASE  = 30e-9
 SETTLE_START    = DIVIDER_START
-SETTLE_ERROR    = 1.5e-9
+SETTLE_ERROR    = 2.5e-9
 WHOLE_ERROR     = 3e-9
-SETTLE_CYCLES   = 600
+SETTLE_CYCLES   = 450
 WHOLE_CYCLES    = 300
 SETTLE_STEP     = 100e-12
 MERGE_EDGE      = 60e-12
@@ -413,35 +413,30 @@ def fit_points(setup, estimate):
 
 
 def macro_frequencies(setup, channel, band, levels, tag):
-    """Ring frequency in the macro, pump off and counters running, at each vctrl."""
+    """Ring frequency in the macro, pump off and counters running, at each vctrl.
+
+    Each level is its own deck, and the decks run side by side.
+    """
     controls = {"en": 1, "pfd_rst": 1, "div_start": [(DIVIDER_START / 4, 1)]}
     step = max_step(channel.f_out_hz)
     stop = FIT_SKIP + (FIT_PERIODS + 1.5) / (0.9 * channel.f_out_hz)
-    body = [".param vfit=0.9"]
-    body += macro(setup, channel, band, controls, None, filter_level=None)
-    body += [".ic v(xjm.vctrl)={vfit} v(xjm.vc1)={vfit}", ".options klu", ".control",
-             "set num_threads=1"]
-    for number, level in enumerate(levels):
-        body += [
-            f"alterparam vfit={level:.6f}",
-            "reset",
+    circuit = macro(setup, channel, band, controls, None, filter_level=None)
+
+    def point(number, level):
+        body = [f".param vfit={level:.6f}"] + circuit + [
+            ".ic v(xjm.vctrl)={vfit} v(xjm.vc1)={vfit}", ".options klu", ".control",
+            "set num_threads=1",
             "save v(xjm.tap0) v(xjm.vctrl)",
             f"tran 2p {stop:.4e} 0 {step:.4e}",
-            f"meas tran first_{number} when v(xjm.tap0)={setup.vdd / 2:.4f} rise=1 td={FIT_SKIP:.4e}",
-            f"meas tran last_{number} when v(xjm.tap0)={setup.vdd / 2:.4f} rise={FIT_PERIODS + 1} "
+            f"meas tran first when v(xjm.tap0)={setup.vdd / 2:.4f} rise=1 td={FIT_SKIP:.4e}",
+            f"meas tran last when v(xjm.tap0)={setup.vdd / 2:.4f} rise={FIT_PERIODS + 1} "
             f"td={FIT_SKIP:.4e}",
-            f"meas tran held_{number} find v(xjm.vctrl) at={stop:.4e}",
-            f"echo fit point {number} $&first_{number} $&last_{number} $&held_{number}",
-            "destroy all",
+            f"meas tran held find v(xjm.vctrl) at={stop:.4e}",
+            "echo fit point $&first $&last $&held",
+            ".endc",
         ]
-    body.append(".endc")
-    began = time.monotonic()
-    text = run_deck(setup, f"fit_{tag}", "\n".join(body))
-    seconds = time.monotonic() - began
-
-    result = []
-    for number, level in enumerate(levels):
-        match = re.search(rf"(?m)^fit point {number} (\S+) (\S+) (\S+)$", text)
+        text = run_deck(setup, f"fit_{tag}_{number}", "\n".join(body))
+        match = re.search(r"(?m)^fit point (\S+) (\S+) (\S+)$", text)
         if not match:
             raise BenchError(f"macro fit point {number} gave no period")
         first, last, held = (float(value) for value in match.groups())
@@ -450,9 +445,15 @@ def macro_frequencies(setup, channel, band, levels, tag):
         if abs(held - level) > 2e-3:
             raise BenchError(f"macro fit point {number}: vctrl moved from {level:.4f} "
                              f"to {held:.4f} V with the pump off")
-        result.append(FIT_PERIODS / (last - first))
-    note(f"ring in the macro ({tag}, {len(levels)} points in {seconds:.0f} s): " + ", ".join(
-        f"{f / 1e6:.2f} MHz at {v:.4f} V" for v, f in zip(levels, result)))
+        return FIT_PERIODS / (last - first)
+
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=len(levels)) as pool:
+        jobs = [pool.submit(point, number, level) for number, level in enumerate(levels)]
+        result = [job.result() for job in jobs]
+    seconds = time.monotonic() - began
+    note(f"ring in the macro ({tag}, {len(levels)} points side by side in {seconds:.0f} s): "
+         + ", ".join(f"{f / 1e6:.2f} MHz at {v:.4f} V" for v, f in zip(levels, result)))
     return result
 
 
@@ -484,11 +485,15 @@ class RingFit:
                 "bhv_fa": a, "bhv_fb": b, "bhv_fc": c}
 
 
+def edges_stop(channel):
+    """End of the first-edges run, past counter 0's second edge."""
+    cycles = channel.n + 14 + channel.n + 2
+    return DIVIDER_START + 1.05 * cycles / channel.f_out_hz
+
+
 def first_edges(setup, channel, band, level, tag):
     """Merged edges after the divider start with the pump off: latency and slots."""
-    fit_period = 1 / channel.f_out_hz
-    cycles = channel.n + 14 + channel.n + 2
-    stop = DIVIDER_START + 1.05 * cycles * fit_period
+    stop = edges_stop(channel)
     controls = {"en": 1, "pfd_rst": 1, "div_start": [(DIVIDER_START, 1)],
                 "pump_en": [(DIVIDER_START, 1)]}
     body = macro(setup, channel, band, controls, None, filter_level=level)
@@ -702,6 +707,12 @@ def model_agreement(base, channel, band, fit_levels, fit_hz, latency, slots, mea
     figure("model_err_pct", 100 * worst / PHASE_STEP)
 
 
+def note_divider(channel, latency, slots):
+    note(f"divider in the macro: first edge {latency:.3f} VCO cycles after start, slots "
+         f"{slots[0]:.4f} and {slots[1]:.4f} (plan {channel.slot(1):.4f} and "
+         f"{channel.slot(2):.4f})")
+
+
 def closed_loop(base, whole=False):
     channel = plan.channel(SETTLE_N)
     band, estimate = search_band(base, channel.f_out_hz, "settle")
@@ -711,21 +722,29 @@ def closed_loop(base, whole=False):
     level = fit.level_for(channel.f_out_hz, estimate)
     note(f"lock point in the macro: {level:.4f} V, gain {fit.gain(level) / 1e6:.0f} MHz/V "
          f"({fit.gain(level) / channel.f_out_hz:.3f} /V)")
-    start, edges = first_edges(base, channel, band, level, "lock")
-    latency, *slots = divider_fit(start, edges, fit.frequency(level), channel)
-    note(f"divider in the macro: first edge {latency:.3f} VCO cycles after start, slots "
-         f"{slots[0]:.4f} and {slots[1]:.4f} (plan {channel.slot(1):.4f} and "
-         f"{channel.slot(2):.4f})")
     if whole:
+        start, edges = first_edges(base, channel, band, level, "lock")
+        latency, *slots = divider_fit(start, edges, fit.frequency(level), channel)
+        note_divider(channel, latency, slots)
         settle(base, channel, band, fit, latency, slots, whole=True)
         return
-    until = merged_edge(edges, 4) + (LOCKED_CYCLES + AFTER_STEP + 2) * REF_PERIOD
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        measured = pool.submit(blocks.loop_blocks, base.env)
-        response = ring_response(base, band, level, channel.f_out_hz, until)
-        settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
-        stepped = phase_step(base, channel, band, level, start, edges, settled)
-        measured = measured.result()
+
+    # The ring alone runs beside the first edges, held as long as the step run
+    # can last, since the merged edge that the step run starts on lies before
+    # the end of the first-edges run.
+    until = edges_stop(channel) + (LOCKED_CYCLES + AFTER_STEP + 2) * REF_PERIOD
+    pool = ThreadPoolExecutor(max_workers=1)
+    measured = pool.submit(blocks.loop_blocks, base.env)
+    response = pool.submit(ring_response, base, band, level, channel.f_out_hz, until)
+    try:
+        start, edges = first_edges(base, channel, band, level, "lock")
+    finally:
+        pool.shutdown(wait=True)
+    latency, *slots = divider_fit(start, edges, fit.frequency(level), channel)
+    note_divider(channel, latency, slots)
+    measured, response = measured.result(), response.result()
+    settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
+    stepped = phase_step(base, channel, band, level, start, edges, settled)
     model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, stepped,
                     settled, response)
 

@@ -674,3 +674,14 @@ by about 55 ps in lock, so the up pulse outlasts the down pulse, and a step
 of 250 ps sampled the pump's charge coarsely. The settling run now steps at
 most 100 ps, and its ring stand-in follows vctrl through the control lag
 that the ring alone shows at the same corner.
+
+12.6 Operating point failed in one mismatch sample
+--------------------------------------------------
+With the longer band sweep, mismatch sample 21 of the merge bench at ss
+reached its channels, and the operating point of N = 22 failed: gmin and
+source stepping failed with 100 steps each, and the transient operating
+point stopped with "timestep too small" (scratch run of the bench with the
+sample's own header). N = 16 and 17 had found theirs through the transient
+operating point. With 1000 Newton iterations before any stepping (itl1), all
+three operating points converged at once in the same deck. Every deck that
+the bench library writes now sets itl1=1000 as well.
