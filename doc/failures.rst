@@ -685,3 +685,12 @@ sample's own header). N = 16 and 17 had found theirs through the transient
 operating point. With 1000 Newton iterations before any stepping (itl1), all
 three operating points converged at once in the same deck. Every deck that
 the bench library writes now sets itl1=1000 as well.
+
+The transient operating point also dropped the kick on stage 0: in the CI
+run of commit 049478f the nominal merge bench at ss printed every stage
+node of the ring at 1.461 V in its initial solution, so the ring grew from
+its balanced point and made its first tap-0 edge 6.5 to 14.8 ns into the
+band sweep, and band 10 gave one edge after the skip in 20 ns. The same
+sweep deck with itl1=1000 converged at once, kept the kick, and made its
+first edge at 2.8 to 4.2 ns in all four bands (scratch run of that deck).
+This is also why the mismatch samples of section 12.4 started late.
