@@ -264,7 +264,8 @@ cases were simulated. The table below gives each finding with what was done.
        PMOS was rejected, because the length it needs loads an idle unit
        almost as much as a switched-on one at 800 MHz.
      - The vco bench's power-up run against its operating-point run,
-       figure powerup_diff_pct with a project goal of 0.5 % (run).
+       figure powerup_diff_pct, held to 0.5 % by the project's own row
+       powerup_tuning at every corner (run).
    * - L9
      - The time step is not converged for ring frequency.
      - minor
