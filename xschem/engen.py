@@ -159,6 +159,8 @@ for run, hold in ((1, "run0"), (2, "run1")):
     first_stage(name, f"count{run}", "retime_clock",
                 "retime stage one, wide pull-up for the falling count", 1.26)
     pmos(f"{name}_second", "retime_clock", "vdd", 0.84, "precharge, minimum size")
+    pmos(f"{name}_second", hold, "vdd", 0.42,
+         "reset pull-up, small, the cut stops the fight")
     nmos(f"{name}_second", f"{name}_first", f"{name}_cut", 0.84,
          "evaluation, two in series")
     nmos(f"{name}_cut", hold, "retime_foot", 0.84,
