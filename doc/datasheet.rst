@@ -57,8 +57,8 @@ d2s        13       AC-coupled self-biased inverter, dummy half   about 0.23 mW 
                                                                   (1.1 mW for six)
 clksel     32       three identical transmission-gate branches    0.39 mW for the
 tspcdiv    131      four TSPC 2/3 cells                           divider level
-engen      512      synchroniser, 17-stage chain, launch,         (1.2 mW)
-                    retime and hand-over flops per run
+engen      256      twisted ring of nine TSPC flops on tap 2,     (1.2 mW)
+                    count selects, retime and hand-over flops
 ormerge    20       three NOR3 slices, stack order rotated
 clkbuf     4        two inverters into 100 fF                     0.37 mW (0.5 mW)
 =========  =======  ============================================  =====================
@@ -68,6 +68,26 @@ The power figures come from each block's own bench or test deck at tt
 N = 24, outbuf bench), run before the detector, plate hold and engen of the
 table were drawn, so they are not rerun for those cells. The macro's own
 figure is the loop bench's power row.
+
+engen is the schematic of commit b33cfd0, written by its generator next to
+it. Its figures below are from runs on the schematic. The divider bench
+(signoff sim) gave margin_pct 37.5 at tt and at ss at commit 9026047
+(1554.6 MHz against a 1130.6 MHz ring at tt and 1270.1 MHz against
+923.7 MHz at ss, in 285 s and 284 s of CPU against 374 s and 322 s in the
+CI run of commit ace0e84), and 37.5 at ss at commit b33cfd0 (372 s of CPU on a machine
+shared with other runs). At ff the bench finds no operating point, with the
+512-MOSFET engen as well (jujumerge design notes, section 12.7), so there is
+no ff figure. The merge bench at ss without mismatch at commit 9026047
+placed the counters of all nine N on their planned slots with spacing errors
+of 0.03 to 3.00 ps, read from its channel files because the bench stopped on
+the late ring start of N = 17 (design notes, section 12.6). The same bench
+at tt placed those of N = 16 to 22 before it passed its time limit (design
+notes, section 12.8), and it was not completed at ff. The merge bench run by
+hand at ss with mismatch on the netlist of commit b33cfd0 (seeds 1 to 9 of
+the signoff header) placed every counter of N = 16, 17, 22, 23 and 24 in
+samples 1, 3, 4, 6, 7, 8 and 9, with spacing_ps of 24.98, 21.04, 12.29,
+21.48, 15.94, 30.72 and 29.79 ps. The channel decks of samples 2 and 5 found no operating
+point and were stopped (design notes, section 12.8).
 
 3. Oscillator
 =============
@@ -203,8 +223,8 @@ lock_tt from its log.
 The CPU time of each bench in the CI run of commit ace0e84 is given in the
 table below, as printed in its log (the command benches print their own CPU
 seconds, the decks ngspice's analysis time). That run had the 251-MOSFET
-engen, and the divider and merge benches take about a quarter more with the
-512-MOSFET cell now drawn. The benches add up to about 270 CPU-minutes, over
+engen, and the divider and merge benches took about a quarter more with the
+512-MOSFET cell that followed it. The benches add up to about 270 CPU-minutes, over
 the 240 that CI aims at, with no bench past 30 minutes. The d2s bench was
 added after that run and took 127 s at ss in a single run.
 

@@ -240,6 +240,50 @@ time, but the stronger outputs dipped below mid-supply at every clock edge
 at the same clock, so the change was not kept.
 The margin at ss stays 37.5 %, above the 20 % of the specification.
 
+4.12 Count select late at 1.375 times the ring
+----------------------------------------------
+The first cut of the new engen (249 MOSFETs, a twisted ring of
+nine TSPC flops on tap 2 with output stages of two 0.52 um NMOS in series and
+stage two of every flop discharging through one of two shared clock feet)
+divided right at every corner at the ring's own clock, but the divider bench
+gave a margin of 18.75 % at tt (N = 17 missed at 1554.6 MHz) and 0 % at ss
+(N = 16 missed at 1270.1 MHz and N = 24 at 1096.9 MHz). In a scratch run of
+the ss deck at 1270.1 MHz the falling ring stage reached the retime flop of
+run2 through three select levels 437 ps after its tap-2 edge, 52 ps ahead of
+the tap-1 edge, and the flop missed it. The weak output stage charged the
+select chain, and the shared feet slowed every stage two. With its own clock
+foot for each ring flop and an output stage of 1.26 um PMOS and two 0.84 um
+NMOS, ss still missed N = 17 at 1270.1 MHz. count1 fell 87 ps before the
+tap-1 edge, and stage one of retime 1, two 0.84 um PMOS in series, did not
+rise in time. The retime and hand-over flops now have 1.26 um PMOS in stage
+one, and tap 1 reaches the retime flops and hand-over 0 through a closed
+transmission gate, as the hand-over clocks pass their selects, so that every
+count select gets the same time.
+
+4.13 Two-finger devices refused at ff
+-------------------------------------
+The 5.04 um nfet of the tap-2 clock inverter, drawn as two fingers, selected
+a model bin whose u0 and Pclm go negative at ff and -40 C, and ngspice stopped
+before the operating point. Every engen device is one finger.
+
+4.14 Operating point of mismatch samples
+----------------------------------------
+With the 254-MOSFET cell of commit 9026047, the channel deck of mismatch
+samples 1 and 2 of the merge bench at ss found no operating point. gmin and
+source stepping failed, and the transient op was still running on the first
+channel after 16 and 8 minutes of CPU. The precharged stage of each retime
+flop was held only by its clock and its cut, so it floated whenever gated
+tap 1 sat high. An op-only copy of the first channel of sample 2, without
+the ring's start split, found its operating point in under 100 s with a
+0.42 um reset pull-up on the retime flops' precharged stage, and also with
+such pull-ups on the five even ring flops instead, while the same copy with
+the 512-MOSFET engen was still in its transient op after 5 minutes and was
+stopped. The retime flops carry the pull-up from commit b33cfd0, and engen
+has 256 MOSFETs. With it, sample 1 found every operating point and placed
+every counter, but the transient deck of sample 2 still did not converge
+(section 12.8). The even ring flops' precharged stages still float at DC
+while tap 2 is high, because the count has no room for their pull-ups.
+
 5. Ring oscillator
 ==================
 
@@ -674,3 +718,42 @@ by about 55 ps in lock, so the up pulse outlasts the down pulse, and a step
 of 250 ps sampled the pump's charge coarsely. The settling run now steps at
 most 100 ps, and its ring stand-in follows vctrl through the control lag
 that the ring alone shows at the same corner.
+
+12.6 Ring short of three cycles at ss without mismatch
+------------------------------------------------------
+In the merge bench at ss without mismatch (signoff sim at commit 9026047),
+the ring of the N = 17 channel made its first full tap-0 edge 11.8 ns after
+the kick, so only two whole tap-0 cycles came before start at 16 ns, and the
+bench stopped there with no spacing figure. The other eight channels' rings
+started between 6.5 and 10.5 ns. The late start is the ring's own. In the CI
+run of commit 049478f, with the 512-MOSFET engen, the first tap-0 edge of
+the mismatch samples read at ss came anywhere from 3.9 to 24.3 ns after the
+kick. The
+nine channel files of the run at commit 9026047, read with the bench's own
+measurement, place every counter on its planned slot, with spacing errors of
+0.03 to 3.00 ps.
+
+12.7 No operating point in the divider bench at ff
+--------------------------------------------------
+At ff the divider bench's channel deck for N = 16 at the fastest ring's
+1330.7 MHz finds no operating point with the new engen. gmin and source
+stepping fail, and the transient op ran for more than 12 minutes before it
+was stopped. The same deck with the 512-MOSFET engen in its place fails as
+well, with the transient op stopping on a time step too small at a node of
+the third tspcdiv (scratch runs of that deck), so the bench gives no margin
+at ff for either cell.
+
+12.8 Channel decks of the merge bench slow to their operating point
+-------------------------------------------------------------------
+The merge bench runs each channel from its own operating point, and most
+channels at ss reach it only through the transient op. With the new engen
+of commit b33cfd0, the first channels of mismatch samples 2 and 5 at ss were
+still in their transient op after 9.5 and 8.5 minutes of CPU, and the first
+channel at ff without mismatch after 10.5 minutes, and all three were
+stopped. At tt without mismatch the bench at commit 9026047 passed its
+30-minute limit on a loaded machine while the N = 23 channel was in its
+transient op, after N = 16 to 22 had placed their counters on the planned
+slots. In the CI run of commit 049478f, with the 512-MOSFET engen, sample 1
+at ss was in the transient op of its second channel when the run ended. The
+even ring flops' precharged stages float at DC while tap 2 is high (section
+4.14) and may be the cause in the new cell. It is not traced.
