@@ -279,9 +279,9 @@ the ring's start split, found its operating point in under 100 s with a
 such pull-ups on the five even ring flops instead, while the same copy with
 the 512-MOSFET engen was still in its transient op after 5 minutes and was
 stopped. The retime flops carry the pull-up from commit b33cfd0, and engen
-has 256 MOSFETs. With it, sample 1 found every operating point and placed
-every counter, but the transient deck of sample 2 still did not converge
-(section 12.8). The even ring flops' precharged stages still float at DC
+has 256 MOSFETs. With it, samples 1, 3, 4 and 6 to 9 found every operating
+point and placed every counter, but the transient decks of samples 2 and 5
+still did not converge (section 12.8). The even ring flops' precharged stages still float at DC
 while tap 2 is high, because the count has no room for their pull-ups.
 
 5. Ring oscillator
@@ -731,7 +731,8 @@ the mismatch samples read at ss came anywhere from 3.9 to 24.3 ns after the
 kick. The
 nine channel files of the run at commit 9026047, read with the bench's own
 measurement, place every counter on its planned slot, with spacing errors of
-0.03 to 3.00 ps.
+0.03 to 3.00 ps. The same bench at commit b33cfd0 saw every ring start in
+time and completed with spacing_ps 2.81.
 
 12.7 No operating point in the divider bench at ff
 --------------------------------------------------
