@@ -74,21 +74,22 @@ it. Its figures below are from runs on the schematic. The divider bench
 (signoff sim) gave margin_pct 37.5 at tt and at ss at commit 9026047 (1554.6
 MHz against a 1130.6 MHz ring at tt and 1270.1 MHz against 923.7 MHz at ss,
 in 285 s and 284 s of CPU against 374 s and 322 s in the CI run of commit
-ace0e84), and 37.5 at tt and at ss at commit b33cfd0 (283 s and 372 s of CPU
-on a machine shared with other runs). At ff the bench finds no operating
-point, with the 512-MOSFET engen as well (jujumerge design notes, section
-12.7), so there is no ff figure. The merge bench at ss without mismatch at
-commit b33cfd0 placed the counters of all nine N on their planned slots and
-gave spacing_ps 2.81 (N = 22 worst) and sideband_dbc -87.1 in 456 s of CPU.
-At commit 9026047 it had stopped on the late ring start of N = 17 (design
-notes, section 12.6). The same bench at tt at commit 9026047 placed those of
-N = 16 to 22 before it passed its time limit (design notes, section 12.8),
-and it was not completed at ff. The merge bench run by hand at ss with
-mismatch on the netlist of commit b33cfd0 (seeds 1 to 9 of the signoff
-header) placed every counter of N = 16, 17, 22, 23 and 24 in samples 1, 3,
-4, 6, 7, 8 and 9, with spacing_ps of 24.98, 21.04, 12.29, 21.48, 15.94,
-30.72 and 29.79 ps. The channel decks of samples 2 and 5 found no operating
-point and were stopped (design notes, section 12.8).
+ace0e84), and at commit b33cfd0 37.5 at tt and at ss and 75 at ff (2328.6
+MHz against a 1330.7 MHz ring), in 283 s, 372 s and 310 s of CPU against 374
+s, 322 s and 341 s, the ss run on a machine shared with other runs. At
+commit 9026047 the ff deck found no operating point (jujumerge design notes,
+section 12.7). The merge bench at ss without mismatch at commit b33cfd0
+placed the counters of all nine N on their planned slots and gave spacing_ps
+2.81 (N = 22 worst) and sideband_dbc -87.1 in 456 s of CPU. At commit
+9026047 it had stopped on the late ring start of N = 17 (design notes,
+section 12.6). The same bench at tt at commit 9026047 placed those of N = 16
+to 22 before it passed its time limit (design notes, section 12.8), and it
+was not completed at ff. The merge bench run by hand at ss with mismatch on
+the netlist of commit b33cfd0 (seeds 1 to 9 of the signoff header) placed
+every counter of N = 16, 17, 22, 23 and 24 in samples 1, 3, 4, 6, 7, 8 and
+9, with spacing_ps of 24.98, 21.04, 12.29, 21.48, 15.94, 30.72 and 29.79 ps.
+The channel decks of samples 2 and 5 found no operating point and were
+stopped (design notes, section 12.8).
 
 3. Oscillator
 =============

@@ -737,12 +737,13 @@ time and completed with spacing_ps 2.81.
 12.7 No operating point in the divider bench at ff
 --------------------------------------------------
 At ff the divider bench's channel deck for N = 16 at the fastest ring's
-1330.7 MHz finds no operating point with the new engen. gmin and source
-stepping fail, and the transient op ran for more than 12 minutes before it
-was stopped. The same deck with the 512-MOSFET engen in its place fails as
-well, with the transient op stopping on a time step too small at a node of
-the third tspcdiv (scratch runs of that deck), so the bench gives no margin
-at ff for either cell.
+1330.7 MHz found no operating point with the engen of commit 9026047. gmin
+and source stepping failed, and the transient op ran for more than 12
+minutes before it was stopped. The same deck with the 512-MOSFET engen in
+its place failed as well, with the transient op stopping on a time step too
+small at a node of the third tspcdiv (scratch runs of that deck). With the
+retime pull-ups of section 4.14 (commit b33cfd0) every deck of the bench
+found its operating point, and the bench gave margin_pct 75 at ff.
 
 12.8 Channel decks of the merge bench slow to their operating point
 -------------------------------------------------------------------
