@@ -82,14 +82,16 @@ section 12.7). The merge bench at ss without mismatch at commit b33cfd0
 placed the counters of all nine N on their planned slots and gave spacing_ps
 2.81 (N = 22 worst) and sideband_dbc -87.1 in 456 s of CPU. At commit
 9026047 it had stopped on the late ring start of N = 17 (design notes,
-section 12.6). The same bench at tt at commit 9026047 placed those of N = 16
-to 22 before it passed its time limit (design notes, section 12.8), and it
-was not completed at ff. The merge bench run by hand at ss with mismatch on
-the netlist of commit b33cfd0 (seeds 1 to 9 of the signoff header) placed
-every counter of N = 16, 17, 22, 23 and 24 in samples 1, 3, 4, 6, 7, 8 and
-9, with spacing_ps of 24.98, 21.04, 12.29, 21.48, 15.94, 30.72 and 29.79 ps.
-The channel decks of samples 2 and 5 found no operating point and were
-stopped (design notes, section 12.8).
+section 12.6). At tt at commit b33cfd0 it placed all nine and gave
+spacing_ps 2.54 (N = 23 worst) and sideband_dbc -86.3 in 423 s of CPU
+against 376 s. At ff the first channel found no operating point within 10.5
+minutes of CPU and the run was stopped (design notes, section 12.8). The
+merge bench run by hand at ss with mismatch on the netlist of commit b33cfd0
+(seeds 1 to 9 of the signoff header) placed every counter of N = 16, 17, 22,
+23 and 24 in samples 1, 3, 4, 6, 7, 8 and 9, with spacing_ps of 24.98,
+21.04, 12.29, 21.48, 15.94, 30.72 and 29.79 ps. The channel decks of samples
+2 and 5 found no operating point and were stopped (design notes, section
+12.8).
 
 3. Oscillator
 =============

@@ -755,7 +755,8 @@ channel at ff without mismatch after 10.5 minutes, and all three were
 stopped. At tt without mismatch the bench at commit 9026047 passed its
 30-minute limit on a loaded machine while the N = 23 channel was in its
 transient op, after N = 16 to 22 had placed their counters on the planned
-slots. In the CI run of commit 049478f, with the 512-MOSFET engen, sample 1
+slots, and at commit b33cfd0 the same bench completed at tt. In the CI run
+of commit 049478f, with the 512-MOSFET engen, sample 1
 at ss was in the transient op of its second channel when the run ended. The
 even ring flops' precharged stages float at DC while tap 2 is high (section
 4.14) and may be the cause in the new cell. It is not traced.
