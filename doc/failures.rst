@@ -748,15 +748,15 @@ found its operating point, and the bench gave margin_pct 75 at ff.
 12.8 Channel decks of the merge bench slow to their operating point
 -------------------------------------------------------------------
 The merge bench runs each channel from its own operating point, and most
-channels at ss reach it only through the transient op. With the new engen
-of commit b33cfd0, the first channels of mismatch samples 2 and 5 at ss were
+channels at ss reach it only through the transient op. With the new engen of
+commit b33cfd0, the first channels of mismatch samples 2 and 5 at ss were
 still in their transient op after 9.5 and 8.5 minutes of CPU, and the first
 channel at ff without mismatch after 10.5 minutes, and all three were
 stopped. At tt without mismatch the bench at commit 9026047 passed its
 30-minute limit on a loaded machine while the N = 23 channel was in its
 transient op, after N = 16 to 22 had placed their counters on the planned
 slots, and at commit b33cfd0 the same bench completed at tt. In the CI run
-of commit 049478f, with the 512-MOSFET engen, sample 1
-at ss was in the transient op of its second channel when the run ended. The
-even ring flops' precharged stages float at DC while tap 2 is high (section
-4.14) and may be the cause in the new cell. It is not traced.
+of commit 049478f, with the 512-MOSFET engen, sample 1 at ss was in the
+transient op of its second channel when the run ended. The even ring flops'
+precharged stages float at DC while tap 2 is high (section 4.14) and may be
+the cause in the new cell. It is not traced.
