@@ -115,11 +115,10 @@ def deck_text(title, env, levels, circuit, control):
              f'.include "{env.header}"',
              f'.include "{env.netlist}"']
     lines += [f'.include "{path}"' for path in levels]
-    # Some mismatch samples of the ring and divider at ss fail the default
-    # 10 gmin and source steps of the operating point and then hang in, or
-    # fail, the transient operating point. Newton gets 1000 iterations before
-    # any stepping, and the steps are finer.
-    lines += [".options method=trap klu itl1=1000 gminsteps=100 srcsteps=100", ""]
+    # Some channel decks of the ring and divider miss their operating point in
+    # the default 100 Newton iterations, and the transient operating point that
+    # follows can hang or drop the ring's start split. Newton gets 1000.
+    lines += [".options method=trap klu itl1=1000", ""]
     lines += list(circuit)
     lines += ["", ".control", "set num_threads=1"]
     lines += list(control)

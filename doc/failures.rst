@@ -779,3 +779,15 @@ of commit 049478f, with the 512-MOSFET engen, sample 1 at ss was in the
 transient op of its second channel when the run ended. The even ring flops'
 precharged stages float at DC while tap 2 is high (section 4.14) and may be
 the cause in the new cell. It is not traced.
+
+12.10 Spice3 gmin stepping at ff
+--------------------------------
+With gminsteps=100, ngspice leaves its dynamic gmin stepping for the older
+spice3 stepping. The channel deck of the merge bench at ff without mismatch
+failed that stepping and source stepping and hung in the transient
+operating point, with the 512-MOSFET engen in the CI run of commit 049478f
+and with the 256-MOSFET engen. The same deck with the default steps and
+itl1=1000 failed dynamic gmin stepping and completed true gmin stepping,
+and the N = 17 deck of mismatch sample 5 at ss completed dynamic gmin
+stepping, where both had hung with 100 steps (scratch runs of those decks).
+The bench library now sets itl1=1000 alone and keeps the default steps.
