@@ -246,15 +246,16 @@ cases were simulated. The table below gives each finding with what was done.
      - serious
      - KLU in every transient, a phase-domain stand-in for the settling run,
        cheaper merge channels, and every bench's CPU time printed. Two
-       smaller engens failed: a 282-MOSFET ripple counter at ss and ff, and
-       a 251-MOSFET twisted ring that passed every corner without mismatch
-       but released a counter on the wrong cycle in one of 30 mismatch
-       samples at ss. The 512-MOSFET engen stays. That sample, like the
-       512-MOSFET engen's own misplaced samples, ran with start raised
-       before its ring had made three cycles (jujumerge design notes,
-       section 12.4), so the twisted ring may not have been at fault.
-     - CPU time of each bench in the CI log and the datasheet, engen-size
-       on signoff/pending.
+       smaller engens failed first: a 282-MOSFET ripple counter at ss and
+       ff, and a 251-MOSFET twisted ring that released a counter on the
+       wrong cycle in a mismatch sample at ss whose start rose before its
+       ring had run three cycles (jujumerge design notes, section 12.4).
+       engen is now a 256-MOSFET twisted ring of nine TSPC flops on tap 2
+       with every retime and hand-over flop reset, written by
+       xschem/engen.py.
+     - CPU time of each bench in the CI log and the datasheet; divider
+       margin and merge slots at every corner and under mismatch at ss
+       (run).
    * - L8
      - Switched-off band capacitors float, so the tuning curve depends on
        history (3 % in band 0 at tt).
