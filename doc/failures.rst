@@ -791,3 +791,16 @@ itl1=1000 failed dynamic gmin stepping and completed true gmin stepping,
 and the N = 17 deck of mismatch sample 5 at ss completed dynamic gmin
 stepping, where both had hung with 100 steps (scratch runs of those decks).
 The bench library now sets itl1=1000 alone and keeps the default steps.
+
+12.11 Floating dynamic nodes in the operating point at ff
+---------------------------------------------------------
+With the 256-MOSFET engen, the N = 18 channel deck of the merge bench at ff
+without mismatch still failed dynamic and true gmin stepping and source
+stepping with itl1=1000, as did the same deck with gmin raised to 1e-10 and
+with itl1=5000. The precharged stages of the TSPC flops in engen and the
+counters float at DC while their clock is high, so their voltage is set by
+leakage alone, which is least at -40 C. With 100 GOhm from every node to
+ground (rshunt=1e11) the deck completed dynamic gmin stepping (scratch runs
+of that deck). The shunt draws 19 pA a node at 1.89 V, which moves a
+dynamic node held for 1 ns by about 10 uV and the filter by less than 0.1 %
+of the pump's idle current. Every bench deck now carries it.
