@@ -97,20 +97,19 @@ merge bench run by hand at ss with mismatch on the netlist of commit b33cfd0
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench in the CI run of commit ace0e84 on a clean
-clone (schematic), which was stopped in its mismatch samples after every
-corner run had ended. The gain is the loop bench's fit of the ring in the macro
+table below is from the vco bench in the CI run of commit ebcd3ec on a clean
+clone (schematic). The gain is the loop bench's fit of the ring in the macro
 at its lock point for 766.7 MHz, in the same run. The last column is the
 largest change of a tuning point read after a power-up ramp and band steps
 against the same point from the operating point, which the idle-plate hold
-keeps small.
+keeps small. It is held to 0.5 % by the project's own row powerup_tuning.
 
 ======  ========  ========  =======  ========================  ==========
 Corner  fmin      fmax      Overlap  Gain at 766.7 MHz         Power-up
 ======  ========  ========  =======  ========================  ==========
 tt      343 MHz   1131 MHz  83.9 %   504 MHz/V (0.66 /V)       0.03 %
 ss      260 MHz   923 MHz   81.9 %   472 MHz/V (0.62 /V)       0.17 %
-ff      440 MHz   1331 MHz  86.4 %   523 MHz/V (0.68 /V)       0.04 %
+ff      440 MHz   1331 MHz  86.4 %   522 MHz/V (0.68 /V)       0.04 %
 ======  ========  ========  =======  ========================  ==========
 
 At ss no band reaches 766.7 MHz at VDD/2, so band 0 is used at 0.89 V. The
@@ -199,18 +198,21 @@ transistor run's filter nodes and first phase error and runs the same 12
 cycles before the step. Its ring is the macro fit with the control lag and
 the start-up drift that the bench measures on the ring alone at the lock
 point, and its pump carries the idle current that gives the settling run's
-static error. The table below is from the CI run of commit ace0e84 on a
-clean clone (schematic), with the 251-MOSFET engen since replaced. In the
-CI run of commit 7409275, stopped early, the 512-MOSFET engen gave lock_ps
-of 13.9 ps at ss, over the 10 ps limit (on signoff/pending).
+static error. The table below is from the CI run of commit ebcd3ec on a
+clean clone (schematic). The settling run runs 450 reference cycles, and the
+lock time is the release of the detector to the edge after which the
+three-edge mean stays within 20 ps of its final value. At ss the reference
+leads by about 50 ps in lock and the per-cycle errors carry a few ps of
+numerical spread from the time step (jujumerge design notes, section 12.5),
+which is most of the lock_ps figure there.
 
-======  ==========  ============  ===========  ==========
-Corner  lock_ps     Phase error   Model error  Power
-======  ==========  ============  ===========  ==========
-tt      0.00001 ps  -7.9 ps       4.2 %        3.90 mW
-ss      6.44 ps     -38.3 ps      2.3 %        3.42 mW
-ff      2.28 ps     7.5 ps        3.0 %        4.94 mW
-======  ==========  ============  ===========  ==========
+======  ===========  =========  ===========  ===========  ==========
+Corner  lock_ps      Lock time  Phase error  Model error  Power
+======  ===========  =========  ===========  ===========  ==========
+tt      1.57 ps      1.28 us    -9.95 ps     3.80 %       3.91 mW
+ss      6.56 ps      2.56 us    -37.1 ps     2.45 %       3.41 mW
+ff      0.000001 ps  0.56 us    2.31 ps      3.04 %       4.93 mW
+======  ===========  =========  ===========  ===========  ==========
 
 The power row is judged at tt only.
 The whole transistor settling run at tt from the preset is the make target

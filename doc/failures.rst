@@ -801,6 +801,11 @@ with itl1=5000. The precharged stages of the TSPC flops in engen and the
 counters float at DC while their clock is high, so their voltage is set by
 leakage alone, which is least at -40 C. With 100 GOhm from every node to
 ground (rshunt=1e11) the deck completed dynamic gmin stepping (scratch runs
-of that deck). The shunt draws 19 pA a node at 1.89 V, which moves a
-dynamic node held for 1 ns by about 10 uV and the filter by less than 0.1 %
-of the pump's idle current. Every bench deck now carries it.
+of that deck). In the CI run of commit ebcd3ec, stopped for this, the N = 23
+deck of mismatch sample 16 at ss failed every stepping with that shunt and
+hung in the transient operating point. The same deck completed source
+stepping with 10 GOhm (rshunt=1e10) and dynamic gmin stepping with 1 GOhm
+(scratch runs of that deck). The bench library's decks carry 10 GOhm, which
+draws 0.19 nA a node at 1.89 V and moves a dynamic node held for 1 ns by
+about 0.1 mV, and the loop bench's decks, which hold the filter, carry
+100 GOhm, less than 0.1 % of the pump's idle current.
