@@ -17,10 +17,11 @@ SAMPLES     = 30
 TARGET_HZ   = 533.3e6
 SWEEP_BANDS = [0, 5, 10, 15]
 
-T_SWEEP  = 30e-9
-T_SETTLE = 8e-9
-CYCLES   = 10
-KICK     = 0.4
+T_SWEEP      = 30e-9
+T_SETTLE     = 8e-9
+CYCLES       = 10
+KICK         = 0.4
+KICK_CURRENT = 200e-6
 
 MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$",
                              re.IGNORECASE | re.MULTILINE)
@@ -155,6 +156,7 @@ def circuit(env, band):
         "* The ring starts from this split of stage 0 rather than from",
         "* numerical noise, which takes long and differs from corner to corner.",
         f".ic v(xvco.s0p)={vdd} v(xvco.s0n)={vdd - KICK}",
+        f"ikick xvco.s0n 0 pulse(0 {KICK_CURRENT} 50p 20p 20p 300p 1)",
         ".save v(tap0) v(clk) v(xvco.s0p) v(xvco.s0n) i(vdd)"]
     return lines
 

@@ -28,6 +28,7 @@ T_SWEEP      = 30e-9
 T_START      = 16e-9
 EDGE         = 80e-12
 KICK         = 0.4
+KICK_CURRENT = 200e-6
 START_CYCLES = 3
 
 # Counter 0's first edge comes about 18 VCO cycles after start at every N
@@ -92,6 +93,9 @@ def circuit(env, band, chan, divider=True):
         "* The ring starts from this split of stage 0 rather than from",
         "* numerical noise, which takes long and differs from corner to corner.",
         f".ic v(xvco.s0p)={vdd} v(xvco.s0n)={vdd - KICK}",
+        "* An operating point found by stepping or by the transient op drops",
+        "* the split, so a 0.3 ns current pulse splits stage 0 as well.",
+        f"ikick xvco.s0n 0 pulse(0 {KICK_CURRENT} 50p 20p 20p 300p 1)",
         ".save v(tap0) v(fb)" if divider else ".save v(tap0)"]
     return lines
 

@@ -809,3 +809,15 @@ stepping with 10 GOhm (rshunt=1e10) and dynamic gmin stepping with 1 GOhm
 draws 0.19 nA a node at 1.89 V and moves a dynamic node held for 1 ns by
 about 0.1 mV, and the loop bench's decks, which hold the filter, carry
 100 GOhm, less than 0.1 % of the pump's idle current.
+
+12.12 Kick dropped after stepping
+---------------------------------
+With 10 GOhm on every node, the channel decks of mismatch samples 3 and 6 of
+the merge bench at ss found their operating point by stepping, which does
+not keep the initial condition that splits stage 0, and their N = 17 rings
+made only two and one tap-0 cycles before start (CI run of commit 39a358d).
+Stage 0 is now also split by a 200 uA current pulse of 0.3 ns on s0n at the
+start of every transient of the merge and d2s benches. The nominal band
+sweep at ss, run through the transient operating point that had dropped the
+split, then made its first tap-0 edge at 1.6 to 2.6 ns in all four bands
+(scratch run of that deck).

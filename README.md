@@ -60,13 +60,7 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | flow_derate | at least 5 | not measured | % |  | pending |  |
 <!-- results end -->
 
-In that run the rows lock_tt, lock_corners and static_phase_error were not
-yet on signoff/pending, and the merge bench at ff reached its 60-minute limit
-during N = 24, so spacing_corners got no value there (tt 9.8 ps, ss 7.8 ps,
-ff 0.7 to 7.2 ps for N = 16 to 22 from the files that run left, and 0.5 and
-12.9 ps for N = 23 and 24 from a separate run of the same bench code). The pending
-list and the merge bench's limit of 90 minutes were set from this run. CI
-took 88 minutes on 8 cores, against an aim of 30.
+@@RUNTEXT@@
 
 ## 2. Building and signing off
 
@@ -74,7 +68,8 @@ The two commands are:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Netlists the cells and runs the whole transistor loop at the typical corner, printing its lock figures and writing doc/plots/lock_tt.png. |
+| `make lock` | Netlists the cells and runs the loop bench at the typical corner (the settling run of the two-run form, the transistor phase-step run and the power run), printing its figures and writing doc/plots/lock_tt.png. |
+| `make settle-whole` | The longer run: the whole transistor macro settling from the preset at the typical corner, judged on row lock_tt, writing doc/plots/lock_whole_tt.png. |
 | `make test` | The test command: unit tests of the project's measurement code, `signoff run` on every configuration in signoff/, then the pending list. |
 
 `make` alone netlists the xschem leaf cells into build/xschem. `bash .ci/run`
@@ -104,12 +99,11 @@ review record doc/design_review.rst, and the design notes doc/failures.rst.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | The twelve leaf cells, one schematic each |
+| xschem/ | The twelve leaf cells, one schematic each, and engen.py, which writes engen.sch |
 | spice/ | Hand-written levels above the leaves: vco, divider and the macro jujumerge |
 | benches/ | ngspice decks and Python command benches |
 | model/ | Measurement code, frequency plan, loop equations and behavioural stand-ins (model/behave) |
 | rtl/, tb/ | Controller and its bench |
-| layout/, flow/ | Layout of the VCO core and the controller's flow |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | Design review record, design notes and plots |
