@@ -91,14 +91,19 @@ merge bench run by hand at ss with mismatch on the netlist of commit b33cfd0
 23 and 24 in samples 1, 3, 4, 6, 7, 8 and 9, with spacing_ps of 24.98,
 21.04, 12.29, 21.48, 15.94, 30.72 and 29.79 ps. The channel decks of samples
 2 and 5 found no operating point and were stopped (design notes, section
-12.9).
+12.9). With 1000 Newton iterations before any stepping (design notes,
+sections 12.6 and 12.10), samples 2 and 5 placed every counter with
+spacing_ps 37.8 and 34.3 ps, and with the 100 GOhm shunt of section 12.11 as
+well the merge bench at ff without mismatch placed all nine N with
+spacing_ps 1.45 ps (runs of the bench by hand on the same netlist).
 
 3. Oscillator
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench in the CI run of commit ebcd3ec on a clean
-clone (schematic). The gain is the loop bench's fit of the ring in the macro
+table below is from the vco bench in the CI run of commit 39a358d on a clean
+clone (schematic), a run that failed on two merge mismatch samples (jujumerge
+design notes, section 12.12). The gain is the loop bench's fit of the ring in the macro
 at its lock point for 766.7 MHz, in the same run. The last column is the
 largest change of a tuning point read after a power-up ramp and band steps
 against the same point from the operating point, which the idle-plate hold
@@ -198,8 +203,9 @@ transistor run's filter nodes and first phase error and runs the same 12
 cycles before the step. Its ring is the macro fit with the control lag and
 the start-up drift that the bench measures on the ring alone at the lock
 point, and its pump carries the idle current that gives the settling run's
-static error. The table below is from the CI run of commit ebcd3ec on a
-clean clone (schematic). The settling run runs 450 reference cycles, and the
+static error. The table below is from the CI run of commit 39a358d on a
+clean clone (schematic). The loop bench of the CI run of commit ebcd3ec
+printed the same figures. The settling run runs 450 reference cycles, and the
 lock time is the release of the detector to the edge after which the
 three-edge mean stays within 20 ps of its final value. At ss the reference
 leads by about 50 ps in lock and the per-cycle errors carry a few ps of
