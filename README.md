@@ -60,7 +60,14 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | flow_derate | at least 5 | not measured | % |  | pending |  |
 <!-- results end -->
 
-@@RUNTEXT@@
+No CI run since that one has ended OPEN or PASS, so the table stays as that
+run gave it. The CI run of commit ebcd3ec was stopped in its merge mismatch
+samples after sample 16 hung in an operating point, and in the CI run of
+commit 39a358d several merge mismatch samples at ss stopped on the bench's
+check that the ring runs three cycles before start. The figures of their
+completed benches, all from the schematic, are in the datasheet with those
+runs named, and the design notes (section 12) give the causes and the fixes
+that followed.
 
 ## 2. Building and signing off
 
