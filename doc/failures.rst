@@ -812,12 +812,15 @@ about 0.1 mV, and the loop bench's decks, which hold the filter, carry
 
 12.12 Kick dropped after stepping
 ---------------------------------
-With 10 GOhm on every node, the channel decks of mismatch samples 3 and 6 of
-the merge bench at ss found their operating point by stepping, which does
-not keep the initial condition that splits stage 0, and their N = 17 rings
-made only two and one tap-0 cycles before start (CI run of commit 39a358d).
+With 10 GOhm on every node, the channel decks of mismatch samples 3, 6, 8,
+12 and 19 of the merge bench at ss found their operating point by stepping,
+which does not keep the initial condition that splits stage 0, and their
+rings made zero to two tap-0 cycles before start (CI run of commit 39a358d,
+read while it ran).
 Stage 0 is now also split by a 200 uA current pulse of 0.3 ns on s0n at the
 start of every transient of the merge and d2s benches. The nominal band
 sweep at ss, run through the transient operating point that had dropped the
 split, then made its first tap-0 edge at 1.6 to 2.6 ns in all four bands
-(scratch run of that deck).
+(scratch run of that deck), and samples 3, 6 and 12 placed every counter,
+with spacing_ps of 20.9, 21.2 and 15.7 ps (the bench run by hand on the
+netlist of that CI run).
