@@ -824,3 +824,9 @@ split, then made its first tap-0 edge at 1.6 to 2.6 ns in all four bands
 (scratch run of that deck), and samples 3, 6 and 12 placed every counter,
 with spacing_ps of 20.9, 21.2 and 15.7 ps (the bench run by hand on the
 netlist of that CI run).
+
+With the current pulse and 10 GOhm, the N = 17 deck of mismatch sample 16 at
+ss failed every stepping and hung in the transient operating point for more
+than 20 minutes, so that sample still gives no figure (run of the bench by
+hand on the netlist of commit 39a358d). Rows spacing_error and
+sideband_mismatch stand on signoff/pending for it.
