@@ -118,9 +118,9 @@ def deck_text(title, env, levels, circuit, control):
     # Some channel decks of the ring and divider miss their operating point in
     # the default 100 Newton iterations, and the transient operating point that
     # follows can hang or drop the ring's start split. Newton gets 1000, and
-    # 10 GOhm from every node to ground defines the dynamic nodes of the
-    # TSPC flops that float at DC (0.19 nA at 1.89 V).
-    lines += [".options method=trap klu itl1=1000 rshunt=1e10", ""]
+    # 100 GOhm from every node to ground defines the dynamic nodes of the
+    # TSPC flops that float at DC (19 pA at 1.89 V).
+    lines += [".options method=trap klu itl1=1000 rshunt=1e11", ""]
     lines += list(circuit)
     lines += ["", ".control", "set num_threads=1"]
     lines += list(control)

@@ -830,3 +830,13 @@ ss failed every stepping and hung in the transient operating point for more
 than 20 minutes, so that sample still gives no figure (run of the bench by
 hand on the netlist of commit 39a358d). Rows spacing_error and
 sideband_mismatch stand on signoff/pending for it.
+
+12.13 Divider bench broken by the 10 GOhm shunt
+-----------------------------------------------
+In the CI run of commit 39a358d the divider bench at tt and ff placed the
+first edge of N = 16 eight clock cycles off at every clock down to 0.4 of
+the ring, the first-period fault of section 4.1. The 10 GOhm shunt drains a
+node that the counters hold only dynamically during reset, and the bench
+holds reset with its clocks running. The bench library's decks are back to
+100 GOhm (rshunt=1e11), with which the merge bench at ff without mismatch
+had placed all nine N.
