@@ -110,17 +110,32 @@ def spice_level(name):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
+# Some channel decks of the ring and divider miss their operating point in
+# the default 100 Newton iterations, and the transient operating point that
+# follows can hang. Newton gets 1000, and 100 GOhm from every node to ground
+# defines the dynamic nodes of the TSPC flops that float at DC (19 pA at
+# 1.89 V).
+OPERATING_POINT = "itl1=1000 rshunt=1e11"
+
+# Stage 0 of the ring starts split. An operating point found by stepping or by
+# the transient op drops the initial condition, so a 0.3 ns current pulse
+# splits it as well.
+KICK_VOLTS = 0.4
+KICK_AMPS  = 200e-6
+
+
+def ring_kick(vdd, instance="xvco"):
+    """Lines that start the ring in one mode rather than from numerical noise."""
+    return [f".ic v({instance}.s0p)={vdd} v({instance}.s0n)={vdd - KICK_VOLTS}",
+            f"ikick {instance}.s0n 0 pulse(0 {KICK_AMPS} 50p 20p 20p 300p 1)"]
+
+
 def deck_text(title, env, levels, circuit, control):
     lines = [title,
              f'.include "{env.header}"',
              f'.include "{env.netlist}"']
     lines += [f'.include "{path}"' for path in levels]
-    # Some channel decks of the ring and divider miss their operating point in
-    # the default 100 Newton iterations, and the transient operating point that
-    # follows can hang or drop the ring's start split. Newton gets 1000, and
-    # 100 GOhm from every node to ground defines the dynamic nodes of the
-    # TSPC flops that float at DC (19 pA at 1.89 V).
-    lines += [".options method=trap klu itl1=1000 rshunt=1e11", ""]
+    lines += [f".options method=trap klu {OPERATING_POINT}", ""]
     lines += list(circuit)
     lines += ["", ".control", "set num_threads=1"]
     lines += list(control)

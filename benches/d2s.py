@@ -8,9 +8,10 @@ import time
 
 import numpy as np
 
-from benchlib import (sweep_periods, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
+from benchlib import (RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
                       bus_sources, deck_text, diode_load, figure, main,
-                      max_step, note, read_vectors, run_ngspice, spice_level)
+                      max_step, note, read_vectors, ring_kick, run_ngspice,
+                      spice_level, sweep_periods)
 from model import measure, plan
 
 SAMPLES     = 30
@@ -20,8 +21,6 @@ SWEEP_BANDS = [0, 5, 10, 15]
 T_SWEEP      = 30e-9
 T_SETTLE     = 8e-9
 CYCLES       = 10
-KICK         = 0.4
-KICK_CURRENT = 200e-6
 
 MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$",
                              re.IGNORECASE | re.MULTILINE)
@@ -153,10 +152,7 @@ def circuit(env, band):
     lines += bus_sources("band", plan.to_bits(band, 4), vdd)
     lines += [
         "",
-        "* The ring starts from this split of stage 0 rather than from",
-        "* numerical noise, which takes long and differs from corner to corner.",
-        f".ic v(xvco.s0p)={vdd} v(xvco.s0n)={vdd - KICK}",
-        f"ikick xvco.s0n 0 pulse(0 {KICK_CURRENT} 50p 20p 20p 300p 1)",
+        *ring_kick(vdd),
         ".save v(tap0) v(clk) v(xvco.s0p) v(xvco.s0n) i(vdd)"]
     return lines
 

@@ -8,8 +8,8 @@ import numpy as np
 
 from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError,
                       bus_sources, code_sources, deck_text, diode_load, figure,
-                      main, max_step, note, read_vectors, run_ngspice,
-                      spice_level)
+                      main, max_step, note, read_vectors, ring_kick,
+                      run_ngspice, spice_level)
 from model import measure, plan
 
 # Every select pattern, (0, 1, 2), (0, 2, 1) and (0, 0, 0), and both parities
@@ -23,7 +23,6 @@ LOW_RATIO  = 0.4
 T_RING     = 20e-9
 T_START    = 4e-9
 EDGE       = 80e-12
-KICK       = 0.4
 SOURCE_RES = "1k"
 USED_EDGES = 6
 SLIP       = 0.25
@@ -69,8 +68,7 @@ def fastest_ring(env, levels):
     lines += bus_sources("band", plan.to_bits(FASTEST["band"], 4), env.vdd)
     lines += [
         "",
-        "* The ring starts from this split of stage 0 rather than from noise.",
-        f".ic v(xvco.s0p)={env.vdd} v(xvco.s0n)={env.vdd - KICK}",
+        *ring_kick(env.vdd),
         ".save v(tap0) v(xvco.s0p) v(xvco.s0n)"]
 
     step = max_step(RING_TOP_HZ)

@@ -142,9 +142,8 @@ class Setup:
 
 def run_deck(setup, name, body):
     """Write a deck, run ngspice in the run folder and return its log."""
-    # Operating-point aids as in the bench library.
     text = (f"* {name}\n.include {setup.header}\n.include {setup.cells}\n"
-            f".param vdd={setup.vdd}\n.options itl1=1000 rshunt=1e11\n{body}\n.end\n")
+            f".param vdd={setup.vdd}\n.options {benchlib.OPERATING_POINT}\n{body}\n.end\n")
     output, _ = benchlib.run_ngspice(setup.folder / f"{name}.cir", text)
     return output
 

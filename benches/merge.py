@@ -7,10 +7,11 @@ import time
 import numpy as np
 
 import blocks
-from benchlib import (sweep_periods, DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
+from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
                       bus_sources, code_alters, code_sources, cpu_seconds,
                       deck_text, diode_load, figure, main, max_step, note,
-                      pump_codes, read_vectors, run_ngspice, spice_level)
+                      pump_codes, read_vectors, ring_kick, run_ngspice,
+                      spice_level, sweep_periods)
 from model import measure, plan, pll, sideband
 
 NOMINAL_N   = list(range(plan.N_MIN, plan.N_MAX + 1))
@@ -27,8 +28,6 @@ SIDEBAND_N  = [22, 23, 24]
 T_SWEEP      = 30e-9
 T_START      = 16e-9
 EDGE         = 80e-12
-KICK         = 0.4
-KICK_CURRENT = 200e-6
 START_CYCLES = 3
 
 # Counter 0's first edge comes about 18 VCO cycles after start at every N
@@ -90,12 +89,7 @@ def circuit(env, band, chan, divider=True):
         lines += code_sources(chan, vdd)
     lines += [
         "",
-        "* The ring starts from this split of stage 0 rather than from",
-        "* numerical noise, which takes long and differs from corner to corner.",
-        f".ic v(xvco.s0p)={vdd} v(xvco.s0n)={vdd - KICK}",
-        "* An operating point found by stepping or by the transient op drops",
-        "* the split, so a 0.3 ns current pulse splits stage 0 as well.",
-        f"ikick xvco.s0n 0 pulse(0 {KICK_CURRENT} 50p 20p 20p 300p 1)",
+        *ring_kick(vdd),
         ".save v(tap0) v(fb)" if divider else ".save v(tap0)"]
     return lines
 

@@ -818,7 +818,8 @@ which does not keep the initial condition that splits stage 0, and their
 rings made zero to two tap-0 cycles before start (CI run of commit 39a358d,
 read while it ran).
 Stage 0 is now also split by a 200 uA current pulse of 0.3 ns on s0n at the
-start of every transient of the merge and d2s benches. The nominal band
+start of every transient of the merge, d2s and divider benches, from one
+helper of the bench library that the three share. The nominal band
 sweep at ss, run through the transient operating point that had dropped the
 split, then made its first tap-0 edge at 1.6 to 2.6 ns in all four bands
 (scratch run of that deck), and samples 3, 6 and 12 placed every counter,

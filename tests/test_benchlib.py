@@ -3,6 +3,7 @@
 # =============================================================================
 
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -187,3 +188,18 @@ def test_pump_codes_follow_each_channel():
 def test_pump_codes_refuse_a_bad_table(name):
     with pytest.raises(benchlib.BenchError):
         benchlib.pump_codes(CASES / name)
+
+
+def test_ring_kick_splits_stage_zero_by_condition_and_by_current():
+    ic, pulse = benchlib.ring_kick(1.8)
+    assert ic == ".ic v(xvco.s0p)=1.8 v(xvco.s0n)=1.4"
+    assert pulse.startswith("ikick xvco.s0n 0 pulse(0 0.0002 ")
+    assert benchlib.ring_kick(1.71, "xring")[0].startswith(".ic v(xring.s0p)=1.71")
+
+
+def test_every_deck_carries_the_operating_point_aids():
+    env = benchlib.Signoff(header=Path("h.spice"), netlist=Path("n.spice"), folder=Path("."),
+                           corner="tt", vdd=1.8, temp=27.0, seed="")
+    text = benchlib.deck_text("title", env, [], [], [])
+    assert f".options method=trap klu {benchlib.OPERATING_POINT}" in text
+    assert "itl1=1000" in benchlib.OPERATING_POINT and "rshunt=1e11" in benchlib.OPERATING_POINT
