@@ -130,17 +130,89 @@ def ring_kick(vdd, instance="xvco"):
             f"ikick {instance}.s0n 0 pulse(0 {KICK_AMPS} 50p 20p 20p 300p 1)"]
 
 
-def deck_text(title, env, levels, circuit, control):
+def kick_nodes(instance="xvco"):
+    """Nodes whose initial condition the ring kick sets."""
+    return [f"{instance}.s0p", f"{instance}.s0n"]
+
+
+def circuit_lines(title, env, levels, circuit):
+    """Title, corner, cells and options of a deck, then its circuit."""
     lines = [title,
              f'.include "{env.header}"',
              f'.include "{env.netlist}"']
     lines += [f'.include "{path}"' for path in levels]
     lines += [f".options method=trap klu {OPERATING_POINT}", ""]
-    lines += list(circuit)
+    return lines + list(circuit)
+
+
+def circuit_text(title, env, levels, circuit):
+    """A circuit with no control section, for a deck that sources it."""
+    return "\n".join(circuit_lines(title, env, levels, circuit) + [".end", ""])
+
+
+def deck_text(title, env, levels, circuit, control):
+    lines = circuit_lines(title, env, levels, circuit)
     lines += ["", ".control", "set num_threads=1"]
     lines += list(control)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def control_text(title, control):
+    """A deck of control lines alone, which sources its circuits."""
+    return "\n".join([title, ".control", "set num_threads=1", *control,
+                      ".endc", ".end", ""])
+
+
+# Operating points carried into a transient. A deck whose own operating
+# point fails can start from the DC state of the same circuit without the
+# blocks that upset Newton, given node by node as initial conditions of a
+# transient with uic. ngspice's 'print all' after an op gives one
+# 'name = value' line a node; device-internal nodes and branch currents,
+# whose names hold '#', cannot take an initial condition and are left out.
+POINT_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_operating_point(path, required=()):
+    """Node voltages of a 'print all' listing after an op.
+
+    required names nodes that the listing must hold, so that a listing of
+    the saved vectors alone fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no operating point: {path} is not there")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = POINT_LINE.match(line)
+        if not match:
+            raise BenchError(f"{path}, line {number}: not 'name = value': "
+                             f"{line.strip()[:60]}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: {text} is no number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}, line {number}: {name} is {text}")
+        if "#" not in name:
+            values[name.lower()] = value
+    if not values:
+        raise BenchError(f"no operating point: {path} lists no node")
+    missing = [name for name in required if name.lower() not in values]
+    if missing:
+        raise BenchError(f"no operating point: {path} lacks "
+                         + ", ".join(missing))
+    return values
+
+
+def initial_conditions(values, keep_out=()):
+    """.ic lines for every node of an operating point but those kept out."""
+    kept = {name.lower() for name in keep_out}
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(values.items())
+            if name not in kept]
 
 
 def bus_sources(name, bits, vdd):
@@ -170,13 +242,6 @@ def code_sources(chan, vdd):
     lines = []
     for name in chan.bits:
         lines += bus_sources(name, chan.bits[name], vdd)
-    return lines
-
-
-def code_alters(chan, vdd):
-    lines = []
-    for name in chan.bits:
-        lines += bus_alters(name, chan.bits[name], vdd)
     return lines
 
 

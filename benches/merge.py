@@ -8,10 +8,11 @@ import numpy as np
 
 import blocks
 from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
-                      bus_sources, code_alters, code_sources, cpu_seconds,
-                      deck_text, diode_load, figure, main, max_step, note,
-                      pump_codes, read_vectors, ring_kick, run_ngspice,
-                      spice_level, sweep_periods)
+                      bus_sources, circuit_text, code_sources, control_text,
+                      cpu_seconds, deck_text, diode_load, figure,
+                      initial_conditions, kick_nodes, main, max_step, note,
+                      pump_codes, read_operating_point, read_vectors,
+                      ring_kick, run_ngspice, spice_level, sweep_periods)
 from model import measure, plan, pll, sideband
 
 NOMINAL_N   = list(range(plan.N_MIN, plan.N_MAX + 1))
@@ -139,25 +140,63 @@ def stop_time(chan, vco_period):
     return T_START + 1.02 * cycles * vco_period
 
 
+def channel_points(env, levels, choices):
+    """DC state of bias and ring alone in each channel's band.
+
+    The operating point of a whole channel deck can fail every stepping at
+    a mismatch sample, with the ring balanced at VDD/2 and every TSPC node of
+    the divider half on, and ngspice's transient op then runs until the time
+    limit (jujumerge design notes, section 12.14). The ring alone always
+    converges. The divider loads the taps with gates only, so this is also
+    the DC state of the ring and bias in the channel deck.
+    """
+    control = []
+    for n, (band, _) in choices.items():
+        control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
+        control += ["op", f"print all > point_n{n}.txt", "destroy all"]
+    first = next(iter(choices.values()))[0]
+    # Every node is saved, or 'print all' lists the saved vector alone.
+    lines = [line for line in circuit(env, first, None, divider=False)
+             if not line.startswith(".save")]
+    text = deck_text("merge bench of jujumerge, operating points", env,
+                     levels[:1], lines, control)
+    _, seconds = run_ngspice(env.folder / "merge_points.sp", text)
+    points = {n: read_operating_point(env.folder / f"point_n{n}.txt",
+                                      required=kick_nodes() + ["tap0", "vctrl"])
+              for n in choices}
+    return points, seconds
+
+
 def run_channels(env, levels, periods, channel_list):
-    """Every channel in one ngspice call, each from its own ring start."""
+    """Every channel in one ngspice call, each from its own ring start.
+
+    Each channel is a circuit of its own that the call sources in turn, so
+    that each starts (uic) from the DC state of its band; the divider's
+    nodes start at 0 V and settle long before start rises.
+    """
     choices = {}
+    for chan in channel_list:
+        choices[chan.n] = pick_band(periods, 3.0 / (plan.F_REF_HZ * chan.n))
+    points, point_seconds = channel_points(env, levels, choices)
+
     control = []
     for chan in channel_list:
-        band, estimate = pick_band(periods, 3.0 / (plan.F_REF_HZ * chan.n))
-        choices[chan.n] = (band, estimate)
+        band, estimate = choices[chan.n]
+        lines = circuit(env, band, chan)
+        lines += initial_conditions(points[chan.n], keep_out=kick_nodes())
+        name = f"channel_n{chan.n}.cir"
+        (env.folder / name).write_text(circuit_text(
+            f"merge bench of jujumerge, channel N = {chan.n}", env, levels,
+            lines))
         step = max_step(1.0 / estimate)
-        control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
-        control += code_alters(chan, env.vdd)
-        control += [f"tran {step:.4g} {stop_time(chan, estimate):.6g} 0 "
-                    f"{step:.4g}",
+        control += [f"source {name}",
+                    f"tran {step:.4g} {stop_time(chan, estimate):.6g} 0 "
+                    f"{step:.4g} uic",
                     f"wrdata channel_n{chan.n}.txt v(tap0) v(fb)",
-                    "destroy all"]
-    first = channel_list[0]
-    text = deck_text("merge bench of jujumerge, channels", env, levels,
-                     circuit(env, choices[first.n][0], first), control)
+                    "destroy all", "remcirc"]
+    text = control_text("merge bench of jujumerge, channels", control)
     _, seconds = run_ngspice(env.folder / "merge_channels.sp", text)
-    return choices, seconds
+    return choices, point_seconds + seconds
 
 
 def measure_channel(env, chan):

@@ -841,3 +841,28 @@ node that the counters hold only dynamically during reset, and the bench
 holds reset with its clocks running. The bench library's decks are back to
 100 GOhm (rshunt=1e11), with which the merge bench at ff without mismatch
 had placed all nine N.
+
+12.14 Channel operating point of mismatch sample 16
+---------------------------------------------------
+Mismatch sample 16 of the merge bench at ss still gave no figure after the
+changes of sections 12.6 to 12.12: the operating point of one channel deck
+failed every stepping, and ngspice's transient operating point, a transient
+of 10 us by default, ran with the ring oscillating until the bench's time
+limit (N = 23 in the CI run of commit ebcd3ec, N = 17 in a run by hand on
+the netlist of 39a358d). With the ring balanced at its DC point the taps sit
+near mid-rail, so every TSPC node of the divider is half on, and Newton
+finds no footing. The ring and bias alone always converged.
+
+Each channel now starts from the DC state of the ring and bias alone in its
+own band: one deck runs an op for each channel's band with the divider left
+out and lists every node, and each channel is a circuit of its own, sourced
+in turn by one ngspice call, whose transient starts with uic from those
+values as initial conditions (the ring's kick as before, the divider's
+nodes at 0 V, settled within the first nanoseconds, long before start
+rises at 16 ns). The divider loads the taps with gates only, so the state
+is the channel deck's own. A listing that lacks the ring's nodes fails.
+With this, sample 16 gave all five channels at ss (spacing 28.55 ps at
+N = 16, sideband -69.2 dBc, 366 s CPU; run of the merge bench by hand on
+the netlist of commit f3c0e16 with the sample's header). A first try with
+uic from all nodes at 0 V failed: the ring bias then takes over 20 ns to
+start, and the ring made its first cycle at 21 ns.

@@ -81,7 +81,6 @@ def test_divider_codes_follow_the_plan():
     assert "v_sel1_0 sel1_0 0 dc 0" in sources
     assert "v_k2_0 k2_0 0 dc 1.8" in sources
     assert len(sources) == 19
-    assert benchlib.code_alters(chan, 1.8)[0] == "alter v_n_4 dc = 1.8"
 
 
 # -----------------------------------------------------------------------------
@@ -203,3 +202,87 @@ def test_every_deck_carries_the_operating_point_aids():
     text = benchlib.deck_text("title", env, [], [], [])
     assert f".options method=trap klu {benchlib.OPERATING_POINT}" in text
     assert "itl1=1000" in benchlib.OPERATING_POINT and "rshunt=1e11" in benchlib.OPERATING_POINT
+
+
+# -----------------------------------------------------------------------------
+# Operating points carried into a transient
+# -----------------------------------------------------------------------------
+POINT = """band_0 = 1.7100000000e+00
+xvco.s0p = 1.4302019941e+00
+xvco.xcore.tail0 = 2.5000000000e-01
+
+xvco.xcore.xmt0#dbody = 1.0000000000e-03
+vdd#branch = -1.3604700000e-03
+"""
+
+
+def test_operating_point_keeps_nodes_and_leaves_out_internal_names(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(POINT)
+    values = benchlib.read_operating_point(path)
+    assert values == {"band_0": 1.71, "xvco.s0p": 1.4302019941,
+                      "xvco.xcore.tail0": 0.25}
+
+
+@pytest.mark.parametrize("text", [
+    "", "xvco.s0p 1.43\n", "xvco.s0p = high\n", "xvco.s0p = nan\n",
+    "vdd#branch = 1e-3\n"])
+def test_operating_point_fails_on_a_garbled_or_empty_listing(tmp_path, text):
+    path = tmp_path / "point.txt"
+    path.write_text(text)
+    with pytest.raises(benchlib.BenchError):
+        benchlib.read_operating_point(path)
+
+
+def test_operating_point_fails_without_a_required_node(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("all = 1.6995348198e+00\n")
+    assert benchlib.read_operating_point(path) == {"all": 1.6995348198}
+    with pytest.raises(benchlib.BenchError, match="xvco.s0p"):
+        benchlib.read_operating_point(path, required=benchlib.kick_nodes())
+    path.write_text(POINT)
+    assert "xvco.s0p" in benchlib.read_operating_point(path, required=["xvco.s0p"])
+
+
+def test_operating_point_fails_on_a_missing_listing(tmp_path):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.read_operating_point(tmp_path / "point.txt")
+
+
+def test_initial_conditions_leave_the_kick_to_the_kick():
+    values = {"xvco.s0p": 1.43, "xvco.s0n": 1.42, "xvco.xcore.tail0": 0.25}
+    lines = benchlib.initial_conditions(values, keep_out=benchlib.kick_nodes())
+    assert lines == [".ic v(xvco.xcore.tail0)=0.25"]
+    kick = benchlib.ring_kick(1.8)[0]
+    assert all(f"v({node})" in kick for node in benchlib.kick_nodes())
+
+
+def test_sourced_circuit_has_no_control_and_control_deck_no_circuit(tmp_path):
+    env = benchlib.signoff_environment(environment(tmp_path))
+    text = benchlib.circuit_text("title", env, [], ["r1 a 0 1k"])
+    assert text.splitlines()[0] == "title"
+    assert ".control" not in text and text.rstrip().endswith(".end")
+    deck = benchlib.control_text("calls", ["source a.cir", "tran 1p 1n uic"])
+    assert deck.splitlines()[:3] == ["calls", ".control", "set num_threads=1"]
+    assert "source a.cir" in deck and ".include" not in deck
+
+
+def test_sourced_circuits_run_from_their_initial_conditions(tmp_path):
+    """Two circuits in one call, each from its own .ic under uic."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    for name, volts in (("a", 1.0), ("b", 2.0)):
+        (tmp_path / f"{name}.cir").write_text(
+            f"rc {name}\nr1 n 0 1k\nc1 n 0 1n\n.ic v(n)={volts}\n.end\n")
+    control = []
+    for name in ("a", "b"):
+        control += [f"source {name}.cir", "tran 1n 1u 0 1n uic",
+                    f"wrdata out_{name}.txt v(n)", "destroy all", "remcirc"]
+    benchlib.run_ngspice(tmp_path / "calls.sp",
+                         benchlib.control_text("calls", control))
+    for name, volts in (("a", 1.0), ("b", 2.0)):
+        t, vectors = benchlib.read_vectors(tmp_path / f"out_{name}.txt", ["n"])
+        assert vectors["n"][0] == pytest.approx(volts, rel=1e-3)
+        # one time constant later
+        index = np.searchsorted(t, 1e-6)
+        assert vectors["n"][index] == pytest.approx(volts / np.e, rel=0.02)
