@@ -20,9 +20,16 @@ STEPS      = 3
 TOP_RATIO  = 2.5
 LOW_RATIO  = 0.4
 
-T_RING     = 20e-9
-T_START    = 4e-9
-EDGE       = 80e-12
+# engen needs start low for at least three tap-0 cycles of running clocks
+# (jujumerge design notes, section 4.4), as the controller gives it. The
+# clock sources begin at T_CLOCK, the d2s toggle a few nanoseconds later,
+# and start rises at T_START; a run whose tap 0 made fewer than START_CYCLES
+# full cycles before start fails (design notes, section 12.15).
+T_RING       = 20e-9
+T_CLOCK      = 1e-9
+T_START      = 16e-9
+START_CYCLES = 3
+EDGE         = 80e-12
 SOURCE_RES = "1k"
 USED_EDGES = 6
 SLIP       = 0.25
@@ -106,7 +113,7 @@ def clock_lines(clock_period, low, high):
     middle, amplitude = (low + high) / 2, (high - low) / 2
     lines = ["", "* three-phase clock through a source impedance into d2s"]
     for tap in range(3):
-        delay = T_START / 2 + tap * clock_period / 3
+        delay = T_CLOCK + tap * clock_period / 3
         for side, phase in (("p", 0), ("n", 180)):
             lines += [f"vclk{tap}{side} clk{tap}{side}_source 0 sin({middle:.6g} "
                       f"{amplitude:.6g} {1 / clock_period:.6g} {delay:.6g} 0 "
@@ -186,6 +193,15 @@ def check_channel(env, chan, clock_period, name, stop):
                               ["tap0", "tap1", "tap2", "fb"])
     level = env.vdd / 2
     after = t > T_START
+
+    try:
+        before = measure.crossings(t, vectors["tap0"], level, "rise")
+    except ValueError:
+        before = np.array([])
+    before = before[before < T_START]
+    if before.size < START_CYCLES + 1:
+        raise BenchError(f"N {chan.n}: tap 0 made {max(before.size - 1, 0)} "
+                         f"cycles before start, {START_CYCLES} needed")
 
     # A d2s that stops toggling is told apart from a counter that miscounts.
     for tap in ("tap0", "tap1", "tap2"):

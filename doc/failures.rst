@@ -866,3 +866,17 @@ N = 16, sideband -69.2 dBc, 366 s CPU; run of the merge bench by hand on
 the netlist of commit f3c0e16 with the sample's header). A first try with
 uic from all nodes at 0 V failed: the ring bias then takes over 20 ns to
 start, and the ring made its first cycle at 21 ns.
+
+12.15 Divider bench started before its clocks ran
+-------------------------------------------------
+In the CI run of commit 5e9facf the divider bench at ff failed at every
+clock down to 0.4 of the ring: at the ring's own 1330.7 MHz the three merged
+edges of N = 16 came 1.33 clock cycles apart where 5.33 were due, while
+every counter divided by 16, so engen had released counters 1 and 2 on the
+wrong slots. Start rose at 4 ns, and the d2s had made their first tap-0 edge
+at 2.98 ns, so engen saw one clock cycle in reset where it needs three
+(section 4.4), the fault of section 12.4 in this bench. The state that it
+released from was then the operating point's, which the node shunt of
+section 12.11 moves, so tt and ss passed and ff did not. The clock sources
+now begin at 1 ns, start rises at 16 ns, and a run whose tap 0 made fewer
+than three full cycles before start fails.
