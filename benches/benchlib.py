@@ -215,6 +215,18 @@ def initial_conditions(values, keep_out=()):
             if name not in kept]
 
 
+def check_start_cycles(t, tap0, level, t_start, needed, label):
+    """Fails unless tap 0 made needed full cycles before start rose."""
+    try:
+        rises = measure.crossings(t, tap0, level, "rise")
+    except ValueError:
+        rises = []
+    made = max(sum(1 for rise in rises if rise < t_start) - 1, 0)
+    if made < needed:
+        raise BenchError(f"{label}: tap 0 made {made} full cycles before "
+                         f"start, {needed} needed")
+
+
 def bus_sources(name, bits, vdd):
     """DC sources on bus nets name_<bit>, MSB first as bits is ordered."""
     width = len(bits)

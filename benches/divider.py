@@ -7,7 +7,8 @@ import time
 import numpy as np
 
 from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError,
-                      bus_sources, code_sources, deck_text, diode_load, figure,
+                      bus_sources, check_start_cycles, code_sources,
+                      deck_text, diode_load, figure,
                       main, max_step, note, read_vectors, ring_kick,
                       run_ngspice, spice_level)
 from model import measure, plan
@@ -194,14 +195,8 @@ def check_channel(env, chan, clock_period, name, stop):
     level = env.vdd / 2
     after = t > T_START
 
-    try:
-        before = measure.crossings(t, vectors["tap0"], level, "rise")
-    except ValueError:
-        before = np.array([])
-    before = before[before < T_START]
-    if before.size < START_CYCLES + 1:
-        raise BenchError(f"N {chan.n}: tap 0 made {max(before.size - 1, 0)} "
-                         f"cycles before start, {START_CYCLES} needed")
+    check_start_cycles(t, vectors["tap0"], level, T_START, START_CYCLES,
+                       f"N {chan.n}")
 
     # A d2s that stops toggling is told apart from a counter that miscounts.
     for tap in ("tap0", "tap1", "tap2"):

@@ -8,9 +8,10 @@ import numpy as np
 
 import blocks
 from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
-                      bus_sources, circuit_text, code_sources, control_text,
-                      cpu_seconds, deck_text, diode_load, figure,
-                      initial_conditions, kick_nodes, main, max_step, note,
+                      bus_sources, check_start_cycles, circuit_text,
+                      code_sources, control_text, cpu_seconds, deck_text,
+                      diode_load, figure, initial_conditions, kick_nodes,
+                      main, max_step, note,
                       pump_codes, read_operating_point, read_vectors,
                       ring_kick, run_ngspice, spice_level, sweep_periods)
 from model import measure, plan, pll, sideband
@@ -209,14 +210,8 @@ def measure_channel(env, chan):
     except ValueError:
         raise BenchError(f"N = {chan.n}: fb never rises") from None
 
-    try:
-        before = measure.crossings(t, vectors["tap0"], level, "rise")
-    except ValueError:
-        before = np.array([])
-    before = before[before < T_START]
-    if before.size < START_CYCLES + 1:
-        raise BenchError(f"N = {chan.n}: the ring made {max(before.size - 1, 0)} tap-0 "
-                         f"cycles before start, {START_CYCLES} needed")
+    check_start_cycles(t, vectors["tap0"], level, T_START, START_CYCLES,
+                       f"N = {chan.n}")
 
     # The first three after start are counters 0, 1 and 2 in turn.
     first = fb_edges[fb_edges > T_START][:3]

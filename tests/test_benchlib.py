@@ -286,3 +286,26 @@ def test_sourced_circuits_run_from_their_initial_conditions(tmp_path):
         # one time constant later
         index = np.searchsorted(t, 1e-6)
         assert vectors["n"][index] == pytest.approx(volts / np.e, rel=0.02)
+
+
+# -----------------------------------------------------------------------------
+# Clock cycles before start
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("cycles, passes", [(3.4, True), (3.1, False), (0.0, False)])
+def test_start_needs_full_tap_cycles_before_it(cycles, passes):
+    """A 1 ns sine from 10 ns - cycles ns, rising through 0.9 V a quarter
+    cycle after each cycle begins; start at 10 ns, three cycles needed."""
+    t = np.arange(0, 20e-9, 1e-12)
+    begin = 10e-9 - cycles * 1e-9
+    tap0 = np.where(t >= begin, 0.9 - 0.9 * np.cos(2 * np.pi * (t - begin) / 1e-9), 0.0)
+    if passes:
+        benchlib.check_start_cycles(t, tap0, 0.9, 10e-9, 3, "N 16")
+    else:
+        with pytest.raises(benchlib.BenchError, match="N 16: tap 0 made"):
+            benchlib.check_start_cycles(t, tap0, 0.9, 10e-9, 3, "N 16")
+
+
+def test_start_check_fails_on_a_flat_tap():
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(benchlib.BenchError, match="made 0 full cycles"):
+        benchlib.check_start_cycles(t, np.zeros_like(t), 0.9, 10e-9, 3, "N 16")

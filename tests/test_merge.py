@@ -82,5 +82,5 @@ def test_channel_with_a_running_ring_gives_the_planned_slots(monkeypatch):
 
 def test_channel_whose_ring_started_late_fails(monkeypatch):
     env, chan = channel_run(monkeypatch, ring_from=merge.T_START - 2.5 * PERIOD)
-    with pytest.raises(BenchError, match="tap-0 cycles before start"):
+    with pytest.raises(BenchError, match="full cycles before start"):
         merge.measure_channel(env, chan)
