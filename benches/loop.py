@@ -805,18 +805,25 @@ def ring_gain(base, channel, band, estimate):
     return gain, level
 
 
+def ring_at_lock(base, channel):
+    """Band, Kvco, lock-point vctrl and control lag of the ring alone at a channel."""
+    band, estimate = search_band(base, channel.f_out_hz, f"model_n{channel.n}")
+    gain, level = ring_gain(base, channel, band, estimate)
+    _, lag, _ = ring_response(base, band, level, channel.f_out_hz,
+                              RESPONSE_AT + RESPONSE_AFTER, f"response_n{channel.n}")
+    return band, gain, level, lag
+
+
 def model_figures(base):
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # The block decks, the band table and each channel's ring runs share no
+    # file and no result, so they run side by side, one ngspice thread each.
+    with ThreadPoolExecutor(max_workers=2 + len(MODEL_N)) as pool:
         measured = pool.submit(blocks.loop_blocks, base.env)
-        gains = {}
-        for n in MODEL_N:
-            channel = plan.channel(n)
-            band, estimate = search_band(base, channel.f_out_hz, f"model_n{n}")
-            gain, level = ring_gain(base, channel, band, estimate)
-            _, lag, _ = ring_response(base, band, level, channel.f_out_hz,
-                                      RESPONSE_AT + RESPONSE_AFTER, f"response_n{n}")
-            gains[n] = (band, gain, level, lag)
+        table = pool.submit(band_table, base)
+        rings = {n: pool.submit(ring_at_lock, base, plan.channel(n)) for n in MODEL_N}
+        gains = {n: job.result() for n, job in rings.items()}
         pump, lpf, overlaps = measured.result()
+        table = table.result()
     note(f"filter at {base.corner}: R {lpf.r / 1e3:.3f} kOhm, C1 {lpf.c1 * 1e12:.1f} pF, "
          f"C2 {lpf.c2 * 1e12:.2f} pF; detector overlap {pump.overlap * 1e12:.1f} ps")
     for n in MODEL_N:
@@ -831,7 +838,7 @@ def model_figures(base):
              f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
         figure(f"bw_n{n}_mhz", bandwidth)
         figure(f"pm_n{n}_deg", margin)
-    lock_figures(base, pump, lpf)
+    lock_figures(base, pump, lpf, table)
 
 
 # -----------------------------------------------------------------------------
@@ -952,13 +959,15 @@ def divider_latency(setup, channel, swing):
 
 def plant_latencies(setup, table):
     """Plant latency at every N: measured latency less one reference period."""
-    measured = {}
-    for n in LATENCY_N:
-        channel = plan.channel(n)
-        nearest = min(((band, level) for band in table for level in WINDOW),
-                      key=lambda key: abs(table[key[0]][key[1]][0] - channel.f_out_hz))
-        _, low, high = table[nearest[0]][nearest[1]]
-        measured[n] = divider_latency(setup, channel, (low, high))
+    runs = {}
+    with ThreadPoolExecutor(max_workers=len(LATENCY_N)) as pool:
+        for n in LATENCY_N:
+            channel = plan.channel(n)
+            nearest = min(((band, level) for band in table for level in WINDOW),
+                          key=lambda key: abs(table[key[0]][key[1]][0] - channel.f_out_hz))
+            _, low, high = table[nearest[0]][nearest[1]]
+            runs[n] = pool.submit(divider_latency, setup, channel, (low, high))
+        measured = {n: job.result() for n, job in runs.items()}
     result = {}
     for n in range(plan.N_MIN, plan.N_MAX + 1):
         cycles = float(np.interp(n, list(measured), [measured[m] - m for m in measured])) + n
@@ -1035,12 +1044,11 @@ def lock_times(traces):
     return results
 
 
-def lock_figures(base, pump, lpf):
+def lock_figures(base, pump, lpf, table):
     """cold_lock_us and relock_us from jm_ctrl around the edge model of this corner."""
     sys.path.insert(0, str(ROOT / "tb"))
     import plant
 
-    table = band_table(base)
     bands = write_band_table(table, base.folder / "bands.csv", base.corner)
     latency = plant_latencies(base, table)
     parameters = base.folder / "plant.json"
