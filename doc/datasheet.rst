@@ -69,41 +69,27 @@ N = 24, outbuf bench), run before the detector, plate hold and engen of the
 table were drawn, so they are not rerun for those cells. The macro's own
 figure is the loop bench's power row.
 
-engen is the schematic of commit b33cfd0, written by its generator next to
-it. Its figures below are from runs on the schematic. The divider bench
-(signoff sim) gave margin_pct 37.5 at tt and at ss at commit 9026047 (1554.6
-MHz against a 1130.6 MHz ring at tt and 1270.1 MHz against 923.7 MHz at ss,
-in 285 s and 284 s of CPU against 374 s and 322 s in the CI run of commit
-ace0e84), and at commit b33cfd0 37.5 at tt and at ss and 75 at ff (2328.6
-MHz against a 1330.7 MHz ring), in 283 s, 372 s and 310 s of CPU against 374
-s, 322 s and 341 s, the ss run on a machine shared with other runs. At
-commit 9026047 the ff deck found no operating point (jujumerge design notes,
-section 12.8). The merge bench at ss without mismatch at commit b33cfd0
-placed the counters of all nine N on their planned slots and gave spacing_ps
-2.81 (N = 22 worst) and sideband_dbc -87.1 in 456 s of CPU. At commit
-9026047 it had stopped on the late ring start of N = 17 (design notes,
-section 12.7). At tt at commit b33cfd0 it placed all nine and gave
-spacing_ps 2.54 (N = 23 worst) and sideband_dbc -86.3 in 423 s of CPU
-against 376 s. At ff the first channel found no operating point within 10.5
-minutes of CPU and the run was stopped (design notes, section 12.9). The
-merge bench run by hand at ss with mismatch on the netlist of commit b33cfd0
-(seeds 1 to 9 of the signoff header) placed every counter of N = 16, 17, 22,
-23 and 24 in samples 1, 3, 4, 6, 7, 8 and 9, with spacing_ps of 24.98,
-21.04, 12.29, 21.48, 15.94, 30.72 and 29.79 ps. The channel decks of samples
-2 and 5 found no operating point and were stopped (design notes, section
-12.9). With 1000 Newton iterations before any stepping (design notes,
-sections 12.6 and 12.10), samples 2 and 5 placed every counter with
-spacing_ps 37.8 and 34.3 ps, and with the 100 GOhm shunt of section 12.11 as
-well the merge bench at ff without mismatch placed all nine N with
-spacing_ps 1.45 ps (runs of the bench by hand on the same netlist).
+engen is written by its generator, xschem/engen.py, next to it. The
+figures below are from the CI run of commit 5e9facf on a clean clone
+(schematic). The divider bench gave margin_pct 37.5 at tt (1554.6 MHz
+against a 1130.6 MHz ring) and at ss (1270.2 MHz against 923.8 MHz). At ff
+it failed at every clock, because the bench raised start before engen had
+seen three clock cycles in reset (jujumerge design notes, section 12.15).
+With the bench mended, a run by hand on the netlist of that CI run gave
+75 at ff (2328.7 MHz against 1330.7 MHz) in 371 s of CPU. The merge bench
+without mismatch placed the counters of all nine N on their planned slots
+at every corner and gave spacing_ps 2.85 at tt (N = 23 worst), 2.92 at ss
+(N = 22) and 3.04 at ff (N = 23). Its mismatch run at ss is in section 7.
+The design notes (section 12) keep the bench failures met on the way:
+operating points that hung or failed, a ring kick lost after stepping,
+starts raised before the ring ran, and the node shunt.
 
 3. Oscillator
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench in the CI run of commit 39a358d on a clean
-clone (schematic), a run that failed on two merge mismatch samples (jujumerge
-design notes, section 12.12). The gain is the loop bench's fit of the ring in the macro
+table below is from the vco bench in the CI run of commit 5e9facf on a clean
+clone (schematic). The gain is the loop bench's fit of the ring in the macro
 at its lock point for 766.7 MHz, in the same run. The last column is the
 largest change of a tuning point read after a power-up ramp and band steps
 against the same point from the operating point, which the idle-plate hold
@@ -133,16 +119,16 @@ pole near 11 MHz, rather than the 8.5 pF of the first cut. The model bench
 (``benches/loop.py --mode model``) measures the blocks at its corner,
 including the ring's gain and lag at the lock point of N = 16 and 24, fits
 the edge-by-edge model and gives the closed-loop -3 dB bandwidth and the
-phase margin. The table below is from the CI run of commit ace0e84 on a
-clean clone (model fitted to the schematic).
+phase margin. The table below is from the CI run of commit 5e9facf on a clean clone
+(model fitted to the schematic).
 
 ======  ===========  ===========  ==========  ==========
 Corner  Bandwidth    Bandwidth    Margin      Margin
         N = 16       N = 24       N = 16      N = 24
 ======  ===========  ===========  ==========  ==========
-tt      2.59 MHz     2.57 MHz     55.9°       56.4°
+tt      2.59 MHz     2.57 MHz     56.0°       56.4°
 ss      2.45 MHz     2.20 MHz     55.1°       56.5°
-ff      2.85 MHz     2.61 MHz     55.9°       56.1°
+ff      2.85 MHz     2.59 MHz     55.9°       56.5°
 ======  ===========  ===========  ==========  ==========
 
 The lock times come from the same bench, with jm_ctrl run in Icarus around
@@ -152,15 +138,23 @@ measured at that corner. A lock time runs from the release of reset, or from
 the write of N, to the reference edge after which the mean phase error over
 three merged edges stays within 10 ps of its final value, with at least
 3 us of run after it. The cold lock is the worst over N = 16 to 24 and the
-relock the worst of the sixteen one-step changes, each started in lock.
+relock the worst of the sixteen one-step changes, each started in lock. The
+table below is from the same run.
 
 ======  ==========  ==========
 Corner  Cold lock   Relock
 ======  ==========  ==========
-tt      7.09 us     3.46 us
-ss      9.59 us     5.30 us
-ff      7.77 us     3.99 us
+tt      7.14 us     3.46 us
+ss      9.57 us     5.28 us
+ff      7.77 us     3.55 us
 ======  ==========  ==========
+
+After that run the divider's clock sources begin at 1 ns rather than 2 ns
+(jujumerge design notes, section 12.15), which moves the clocks' phase at
+the start edge of the latency runs. The model bench at tt, run by hand on
+the netlist of that run with the later bench, measured 16.574 and 16.860
+VCO cycles of latency at N = 16 and 24 against 16.107 and 16.660, and gave
+7.15 us and 3.48 us, with the same bandwidths and margins.
 
 The merged feedback edges do not fall exactly N/3 VCO cycles apart, so the
 detector sees phase errors that repeat every third reference cycle. Less
@@ -170,10 +164,9 @@ computes that sideband from its own slot errors, the pump current at the
 controller's code, the filter's R, C1 and C2 and the ring's gain, all
 simulated in the same run (model/sideband.py). A plain divide-by-N has no
 such pattern, so this sideband is the spur cost of merging. The worst of
-N = 22, 23 and 24 was -83.5 dBc at tt, -93.4 dBc at ss and -84.4 dBc at ff
-in the CI run of commit ace0e84 (schematic), against the -30 dBc limit.
-That run had the 251-MOSFET engen, since replaced by the 512-MOSFET cell,
-so the slot errors of the landed divider differ.
+N = 22, 23 and 24 was -84.6 dBc at tt, -87.9 dBc at ss and -81.9 dBc at ff
+in the CI run of commit 5e9facf on a clean clone (schematic), against the
+-30 dBc limit. Its 30 mismatch samples at ss gave -64.2 to -79.3 dBc.
 
 5. Closed-loop runs
 ===================
@@ -203,10 +196,10 @@ transistor run's filter nodes and first phase error and runs the same 12
 cycles before the step. Its ring is the macro fit with the control lag and
 the start-up drift that the bench measures on the ring alone at the lock
 point, and its pump carries the idle current that gives the settling run's
-static error. The table below is from the CI run of commit 39a358d on a
-clean clone (schematic). The loop bench of the CI run of commit ebcd3ec
-printed the same figures. The settling run runs 450 reference cycles, and the
-lock time is the release of the detector to the edge after which the
+static error. The table below is from the CI run of commit 5e9facf on a
+clean clone (schematic). The loop benches of the CI runs of commits ebcd3ec
+and 39a358d printed the same figures. The settling run runs 450 reference
+cycles, and the lock time is the release of the detector to the edge after which the
 three-edge mean stays within 20 ps of its final value. At ss the reference
 leads by about 50 ps in lock and the per-cycle errors carry a few ps of
 numerical spread from the time step (jujumerge design notes, section 12.5),
@@ -232,26 +225,32 @@ The run prints only lock_ps and lock_time_us, so signoff sim ends with exit 1
 on the loop rows that it leaves unmeasured, and the make target judges row
 lock_tt from its log.
 
-The CPU time of each bench in the CI run of commit ace0e84 is given in the
-table below, as printed in its log (the command benches print their own CPU
-seconds, the decks ngspice's analysis time). That run had the 251-MOSFET
-engen, and the divider and merge benches took about a quarter more with the
-512-MOSFET cell that followed it. The benches add up to about 270 CPU-minutes, over
-the 240 that CI aims at, with no bench past 30 minutes. The d2s bench was
-added after that run and took 127 s at ss in a single run.
+The CPU time of each bench in the CI run of commit 5e9facf on a clean clone
+is given in the table below, as printed in its log (the command benches
+print their own CPU seconds, the decks ngspice's analysis time). The spec
+benches add up to about 350 CPU-minutes, over the 240 that CI aims at, and
+the planted faults about 25 more; no bench came near its 30-minute limit.
+That run took 61.4 minutes on 8 cores, over the 60-minute ceiling: its
+sign-off spent 47.6 minutes on the benches and 13.5 on the faults, where
+the model bench of the bandwidth fault ran two corners and then the third
+at two jobs. The model bench has since run its block decks, band table,
+channel ring runs and latency runs side by side, which took its tt run from
+about 6.4 to 2.6 minutes of wall time with the same CPU (runs by hand), and
+the divider bench's later start adds about a tenth to its own time.
 
 ==========================  =======  =======  =======
 Bench                       tt       ss       ff
 ==========================  =======  =======  =======
-vco (analysis time)         517 s    451 s    544 s
-pump (analysis time)        86 s     101 s    109 s
-outbuf (analysis time)      3.6 s    3.6 s    4.2 s
-divider                     374 s    322 s    341 s
-merge, nominal              376 s    415 s    433 s
-merge, 27 mismatch samples           5927 s
-model                       371 s    341 s    547 s
-loop                        1125 s   1078 s   1704 s
-logic (no corner)           22 s
+vco (analysis time)         624 s    581 s    675 s
+pump (analysis time)        84 s     80 s     91 s
+outbuf (analysis time)      4.8 s    3.7 s    4.0 s
+divider                     339 s    399 s    174 s (failed)
+merge, nominal              466 s    465 s    560 s
+merge, 30 mismatch samples           9690 s
+d2s, 30 samples                      153 s
+model                       404 s    419 s    602 s
+loop                        1607 s   1689 s   2050 s
+logic (no corner)           21 s
 ==========================  =======  =======  =======
 
 Every transient runs with KLU, one thread and trapezoidal integration. Its
@@ -499,25 +498,28 @@ budget (3-sigma parts added as the root of squares, systematic parts
 directly). The d2s line is the skew of two converters on one ring stage from
 the d2s bench at ss (30 samples, schematic), and the systematic line is the
 merge bench's worst nominal spacing over the nine N at the three corners, both
-from the CI run of commit ace0e84, with the 251-MOSFET engen. The ring's tap mismatch and the clock
-select and counter paths are not measured alone.
+from the CI run of commit 5e9facf on a clean clone, with the 256-MOSFET
+engen. The ring's tap mismatch and the clock select and counter paths are
+not measured alone.
 
 =========================================  =======  ====================
 Source                                     Budget   Measured
 =========================================  =======  ====================
 Ring tap phase mismatch                    8 ps     not measured alone
-d2s mismatch                               8 ps     25.2 ps
+d2s mismatch                               8 ps     25.1 ps
 clksel and counter output mismatch         8 ps     not measured alone
 ormerge input mismatch                     4 ps     not measured alone
-Systematic, mismatch off                   6 ps     3.2 ps
+Systematic, mismatch off                   6 ps     3.0 ps
 Total                                      20.4 ps  over 25 ps
 =========================================  =======  ====================
 
 The drawn d2s alone takes three times its budget, and the total misses the
-limit: the samples that ran in the CI run of commit ace0e84 gave worst
-spacings of 8.5 to 42.1 ps, and some samples placed a counter on the wrong
-cycle and gave none. A differential converter that took the d2s line to 14.7 ps in the
-same bench lost counter slots under mismatch at ss and did not land
-(jujumerge design notes, section 11). In those samples N = 24, where every counter
-runs from tap 0 through the same converter, still spread 13 to 41 ps, so the
-counter path carries a large share that has no line of its own yet.
+limit. In the same run every one of the 30 merge samples placed all
+counters of N = 16, 17, 22, 23 and 24, and their worst spacings spread from
+7.6 to 45.9 ps, mean 22.7 ps and sigma 9.3 ps, so the mean plus 3 sigma
+that row spacing_error judges is 50.8 ps. A differential converter that
+took the d2s line to 14.7 ps in the d2s bench lost counter slots under
+mismatch at ss and did not land (jujumerge design notes, section 11). In
+those samples N = 24, where every counter runs from tap 0 through the same
+converter, still spread 6.2 to 34.6 ps, so the counter path carries a large
+share that has no line of its own yet.
