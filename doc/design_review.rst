@@ -222,16 +222,24 @@ cases were simulated. The table below gives each finding with what was done.
      - Each mismatch sample ran N = 16 alone.
      - serious
      - Every sample runs N = 16, 17, 22, 23 and 24 from the first edge of
-       each counter, in one ngspice call. Start rises at 16 ns, after the
-       ring has run at least three tap-0 cycles, as it does behind the
-       controller's 48-cycle wait, and a channel whose ring has not fails.
-     - Row spacing_error.
+       each counter, in one ngspice call that sources each channel's
+       circuit in turn and starts it (uic) from the operating point of the
+       ring and bias alone in its band, so that no channel deck needs an
+       operating point of its own (jujumerge design notes, section 12.14).
+       Start rises at 16 ns, after the ring has run at least three tap-0
+       cycles, as it does behind the controller's 48-cycle wait, and a
+       channel whose ring has not fails.
+     - Row spacing_error: all 30 samples gave figures in the CI run of
+       commit 5e9facf (run).
    * - L5
      - The divider margin was checked at N = 16 and 24 only.
      - serious
      - N = 16, 17 and 24 are checked, so every select pattern and both
-       parities of k2 run.
-     - Row divider_margin.
+       parities of k2 run. The clocks run three cycles before start, as
+       engen needs, and a run with fewer fails (design notes, section
+       12.15).
+     - Row divider_margin: 37.5 % at tt and ss in the CI run of commit
+       5e9facf, 75 % at ff in a run by hand with the mended bench (run).
    * - L6
      - The preset reached only VDD/2, so the range-end recount could not put
        vctrl at the edge of W.
@@ -255,7 +263,9 @@ cases were simulated. The table below gives each finding with what was done.
        xschem/engen.py.
      - CPU time of each bench in the CI log and the datasheet; divider
        margin and merge slots at every corner and under mismatch at ss
-       (run).
+       (run). The CI run of commit 5e9facf took 61.4 minutes on 8 cores,
+       over the 60-minute ceiling, 13.5 of them in the model bench of the
+       bandwidth fault; the model bench now runs its decks side by side.
    * - L8
      - Switched-off band capacitors float, so the tuning curve depends on
        history (3 % in band 0 at tt).
