@@ -70,13 +70,13 @@ table were drawn, so they are not rerun for those cells. The macro's own
 figure is the loop bench's power row.
 
 engen is written by its generator, xschem/engen.py, next to it. The
-figures below are from the CI run of commit 5e9facf on a clean clone
-(schematic). The divider bench gave margin_pct 37.5 at tt (1554.6 MHz
-against a 1130.6 MHz ring) and at ss (1270.2 MHz against 923.8 MHz). At ff
-it failed at every clock, because the bench raised start before engen had
-seen three clock cycles in reset (jujumerge design notes, section 12.15).
-With the bench mended, a run by hand on the netlist of that CI run gave
-75 at ff (2328.7 MHz against 1330.7 MHz) in 371 s of CPU. The merge bench
+figures below are from the CI run of commit 2412761 on a clean clone
+(schematic), which ended SIGNOFF OPEN. The divider bench gave margin_pct
+56.25 at tt (1766.6 MHz against a 1130.6 MHz ring), 37.5 at ss (1270.2 MHz
+against 923.8 MHz) and 75 at ff (2328.7 MHz against 1330.7 MHz). In the CI
+run of commit 5e9facf before it, the bench raised start before engen had
+seen three clock cycles in reset, and it failed at every clock at ff and
+gave 37.5 at tt (jujumerge design notes, section 12.15). The merge bench
 without mismatch placed the counters of all nine N on their planned slots
 at every corner and gave spacing_ps 2.85 at tt (N = 23 worst), 2.92 at ss
 (N = 22) and 3.04 at ff (N = 23). Its mismatch run at ss is in section 7.
@@ -88,7 +88,7 @@ starts raised before the ring ran, and the node shunt.
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench in the CI run of commit 5e9facf on a clean
+table below is from the vco bench in the CI run of commit 2412761 on a clean
 clone (schematic). The gain is the loop bench's fit of the ring in the macro
 at its lock point for 766.7 MHz, in the same run. The last column is the
 largest change of a tuning point read after a power-up ramp and band steps
@@ -119,8 +119,8 @@ pole near 11 MHz, rather than the 8.5 pF of the first cut. The model bench
 (``benches/loop.py --mode model``) measures the blocks at its corner,
 including the ring's gain and lag at the lock point of N = 16 and 24, fits
 the edge-by-edge model and gives the closed-loop -3 dB bandwidth and the
-phase margin. The table below is from the CI run of commit 5e9facf on a clean clone
-(model fitted to the schematic).
+phase margin. The table below is from the CI run of commit 2412761 on a
+clean clone (model fitted to the schematic).
 
 ======  ===========  ===========  ==========  ==========
 Corner  Bandwidth    Bandwidth    Margin      Margin
@@ -144,17 +144,17 @@ table below is from the same run.
 ======  ==========  ==========
 Corner  Cold lock   Relock
 ======  ==========  ==========
-tt      7.14 us     3.46 us
+tt      7.15 us     3.48 us
 ss      9.57 us     5.28 us
-ff      7.77 us     3.55 us
+ff      7.76 us     4.00 us
 ======  ==========  ==========
 
-After that run the divider's clock sources begin at 1 ns rather than 2 ns
-(jujumerge design notes, section 12.15), which moves the clocks' phase at
-the start edge of the latency runs. The model bench at tt, run by hand on
-the netlist of that run with the later bench, measured 16.574 and 16.860
-VCO cycles of latency at N = 16 and 24 against 16.107 and 16.660, and gave
-7.15 us and 3.48 us, with the same bandwidths and margins.
+These figures follow the divider bench's later start (jujumerge design
+notes, section 12.15), whose clock sources begin at 1 ns rather than 2 ns.
+That moves the clocks' phase at the start edge of the latency runs, so the
+CI run of commit 5e9facf, before it, measured 16.107 and 16.660 VCO cycles
+of latency at N = 16 and 24 at tt against 16.588 and 16.860 here, and gave
+7.14 us and 3.46 us at tt and 3.55 us of relock at ff.
 
 The merged feedback edges do not fall exactly N/3 VCO cycles apart, so the
 detector sees phase errors that repeat every third reference cycle. Less
@@ -163,10 +163,10 @@ filter, whose ripple on vctrl frequency-modulates the ring. The merge bench
 computes that sideband from its own slot errors, the pump current at the
 controller's code, the filter's R, C1 and C2 and the ring's gain, all
 simulated in the same run (model/sideband.py). A plain divide-by-N has no
-such pattern, so this sideband is the spur cost of merging. The worst of
-N = 22, 23 and 24 was -84.6 dBc at tt, -87.9 dBc at ss and -81.9 dBc at ff
-in the CI run of commit 5e9facf on a clean clone (schematic), against the
--30 dBc limit. Its 30 mismatch samples at ss gave -64.2 to -79.3 dBc.
+such pattern, so this sideband is the spur cost of merging. The worst of N =
+22, 23 and 24 was -84.6 dBc at tt, -87.9 dBc at ss and -81.9 dBc at ff in
+the CI run of commit 2412761 on a clean clone (schematic), against the -30
+dBc limit. Its 30 mismatch samples at ss gave -64.2 to -79.3 dBc.
 
 5. Closed-loop runs
 ===================
@@ -196,14 +196,14 @@ transistor run's filter nodes and first phase error and runs the same 12
 cycles before the step. Its ring is the macro fit with the control lag and
 the start-up drift that the bench measures on the ring alone at the lock
 point, and its pump carries the idle current that gives the settling run's
-static error. The table below is from the CI run of commit 5e9facf on a
-clean clone (schematic). The loop benches of the CI runs of commits ebcd3ec
-and 39a358d printed the same figures. The settling run runs 450 reference
-cycles, and the lock time is the release of the detector to the edge after which the
-three-edge mean stays within 20 ps of its final value. At ss the reference
-leads by about 50 ps in lock and the per-cycle errors carry a few ps of
-numerical spread from the time step (jujumerge design notes, section 12.5),
-which is most of the lock_ps figure there.
+static error. The table below is from the CI run of commit 2412761 on a
+clean clone (schematic). The loop benches of the CI runs of commits ebcd3ec,
+39a358d and 5e9facf printed the same figures. The settling run runs 450
+reference cycles, and the lock time is the release of the detector to the
+edge after which the three-edge mean stays within 20 ps of its final value.
+At ss the reference leads by about 50 ps in lock and the per-cycle errors
+carry a few ps of numerical spread from the time step (jujumerge design
+notes, section 12.5), which is most of the lock_ps figure there.
 
 ======  ===========  =========  ===========  ===========  ==========
 Corner  lock_ps      Lock time  Phase error  Model error  Power
@@ -225,32 +225,32 @@ The run prints only lock_ps and lock_time_us, so signoff sim ends with exit 1
 on the loop rows that it leaves unmeasured, and the make target judges row
 lock_tt from its log.
 
-The CPU time of each bench in the CI run of commit 5e9facf on a clean clone
+The CPU time of each bench in the CI run of commit 2412761 on a clean clone
 is given in the table below, as printed in its log (the command benches
 print their own CPU seconds, the decks ngspice's analysis time). The spec
-benches add up to about 350 CPU-minutes, over the 240 that CI aims at, and
-the planted faults about 25 more; no bench came near its 30-minute limit.
-That run took 61.4 minutes on 8 cores, over the 60-minute ceiling: its
-sign-off spent 47.6 minutes on the benches and 13.5 on the faults, where
-the model bench of the bandwidth fault ran two corners and then the third
-at two jobs. The model bench has since run its block decks, band table,
-channel ring runs and latency runs side by side, which took its tt run from
-about 6.4 to 2.6 minutes of wall time with the same CPU (runs by hand), and
-the divider bench's later start adds about a tenth to its own time.
+benches add up to about 250 CPU-minutes, near the 240 that CI aims at, and
+no bench came near its 30-minute limit. That run took 37.7 minutes on 8
+cores: 31.7 for the benches and 5.9 for the planted faults. The CI run of
+commit 5e9facf, on the same machine, took 61.4 minutes, over the 60-minute
+ceiling. Its benches printed about 40 % more CPU (9690 s for the mismatch
+samples against 6198 s), and its model bench ran its decks one after the
+other, 13.5 minutes of them in the bandwidth fault, which signoff runs at
+two jobs. The model bench now runs its block decks, band table, channel ring
+runs and latency runs side by side.
 
 ==========================  =======  =======  =======
 Bench                       tt       ss       ff
 ==========================  =======  =======  =======
-vco (analysis time)         624 s    581 s    675 s
-pump (analysis time)        84 s     80 s     91 s
-outbuf (analysis time)      4.8 s    3.7 s    4.0 s
-divider                     339 s    399 s    174 s (failed)
-merge, nominal              466 s    465 s    560 s
-merge, 30 mismatch samples           9690 s
-d2s, 30 samples                      153 s
-model                       404 s    419 s    602 s
-loop                        1607 s   1689 s   2050 s
-logic (no corner)           21 s
+vco (analysis time)         510 s    504 s    550 s
+pump (analysis time)        71 s     71 s     94 s
+outbuf (analysis time)      3.6 s    3.6 s    3.5 s
+divider                     368 s    353 s    325 s
+merge, nominal              329 s    316 s    378 s
+merge, 30 mismatch samples           6198 s
+d2s, 30 samples                      127 s
+model                       353 s    340 s    512 s
+loop                        1116 s   1161 s   1436 s
+logic (no corner)           19 s
 ==========================  =======  =======  =======
 
 Every transient runs with KLU, one thread and trapezoidal integration. Its
@@ -498,7 +498,7 @@ budget (3-sigma parts added as the root of squares, systematic parts
 directly). The d2s line is the skew of two converters on one ring stage from
 the d2s bench at ss (30 samples, schematic), and the systematic line is the
 merge bench's worst nominal spacing over the nine N at the three corners, both
-from the CI run of commit 5e9facf on a clean clone, with the 256-MOSFET
+from the CI run of commit 2412761 on a clean clone, with the 256-MOSFET
 engen. The ring's tap mismatch and the clock select and counter paths are
 not measured alone.
 

@@ -21,38 +21,38 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI run of commit b3ae1e8 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit 2412761 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
-| band_low | at most 533.3 | 440.2 | MHz | ff | met | schematic |
-| band_high | at least 800 | 884 | MHz | ss | met | schematic |
-| band_overlap | at least 15 | 81.94 | % | ss | met | schematic |
-| lock_tt | at most 10 | 0.8323 | ps | tt | met | schematic |
-| lock_corners | at most 10 | 1.533 | ps | ss | met | schematic |
-| static_phase_error | at least -150, at most 150 | 23.78 | ps | tt | met | schematic |
-| power | at most 8 | 3.636 | mW | tt | met | schematic |
-| power_stretch | at most 5 | 3.636 | mW | tt | stretch, gates nothing | schematic |
-| model_agreement | at most 20 | 27.32 | % | ss | pending | schematic |
-| spacing_error | at most 25 | not measured | ps |  | pending |  |
-| spacing_corners | at most 25 | 6.206 | ps | ss | met | schematic |
-| sideband | at most -30 | not measured | dBc |  | pending |  |
-| sideband_mismatch | at most -30 | not measured | dBc |  | pending |  |
-| divider_margin | at least 20 | 93.75 | % | ss | met | schematic |
-| pump_mismatch | at most 10 | 2.003 | % | ff | met | schematic |
+| band_low | at most 533.3 | 440 | MHz | ff | met | schematic |
+| band_high | at least 800 | 923.5 | MHz | ss | met | schematic |
+| band_overlap | at least 15 | 81.92 | % | ss | met | schematic |
+| lock_tt | at most 10 | 1.568 | ps | tt | met | schematic |
+| lock_corners | at most 10 | 6.556 | ps | ss | met | schematic |
+| static_phase_error | at least -150, at most 150 | -37.07 | ps | ss | met | schematic |
+| power | at most 8 | 3.907 | mW | tt | met | schematic |
+| power_stretch | at most 5 | 3.907 | mW | tt | stretch, gates nothing | schematic |
+| model_agreement | at most 20 | 3.801 | % | tt | met | schematic |
+| spacing_error | at most 25 | 50.77 | ps | ss, 3sigma of 30 samples | pending | schematic |
+| spacing_corners | at most 25 | 3.043 | ps | ff | met | schematic |
+| sideband | at most -30 | -81.87 | dBc | ff | met | schematic |
+| sideband_mismatch | at most -30 | -64.24 | dBc | ss sample 26 | met | schematic |
+| divider_margin | at least 20 | 37.5 | % | ss | met | schematic |
+| pump_mismatch | at most 10 | 3.116 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
 | duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
-| bandwidth_n16 | at least 1.5, at most 3 | 2.577 | MHz | ff | met | schematic |
-| bandwidth_n24 | at least 1.5, at most 3 | 1.913 | MHz | ss | met | schematic |
-| phase_margin_n16 | at least 50 | 55.98 | deg | ss | met | schematic |
-| phase_margin_n24 | at least 50 | 56.17 | deg | ff | met | schematic |
-| cold_lock | at most 15 | not measured | us |  | pending |  |
-| relock | at most 6 | not measured | us |  | pending |  |
+| bandwidth_n16 | at least 1.5, at most 3 | 2.851 | MHz | ff | met | schematic |
+| bandwidth_n24 | at least 1.5, at most 3 | 2.589 | MHz | ff | met | schematic |
+| phase_margin_n16 | at least 50 | 55.08 | deg | ss | met | schematic |
+| phase_margin_n24 | at least 50 | 56.41 | deg | tt | met | schematic |
+| cold_lock | at most 15 | 9.57 | us | ss | met | schematic |
+| relock | at most 6 | 5.28 | us | ss | met | schematic |
 | jitter | at most 12 | not measured | ps |  | pending |  |
 | jitter_stretch | at most 8 | not measured | ps |  | stretch, gates nothing |  |
 | area | reported | not measured | um2 |  | stretch, gates nothing |  |
 | logic_failures | at most 0 | 0 |  | tt | met | configured |
-| logic_cases | at least 8 | 17 |  | tt | met | configured |
+| logic_cases | at least 8 | 22 |  | tt | met | configured |
 | logic_reset | at most 0 | 0 |  | tt | met | configured |
 | slack_slow | at least 0 | not measured | ns |  | pending |  |
 | slack_fast | at least 0 | not measured | ns |  | pending |  |
@@ -60,14 +60,12 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | flow_derate | at least 5 | not measured | % |  | pending |  |
 <!-- results end -->
 
-No CI run since that one has ended OPEN or PASS, so the table stays as that
-run gave it. The CI run of commit ebcd3ec was stopped in its merge mismatch
-samples after sample 16 hung in an operating point, and in the CI run of
-commit 39a358d several merge mismatch samples at ss stopped on the bench's
-check that the ring runs three cycles before start. The figures of their
-completed benches, all from the schematic, are in the datasheet with those
-runs named, and the design notes (section 12) give the causes and the fixes
-that followed.
+The rows jitter, slack_slow, slack_fast, route_violations and flow_derate
+are not built yet, and spacing_error and d2s_spread miss their limits; all
+seven stand on signoff/pending with their reasons. That CI run took 37.7
+minutes on 8 cores. The datasheet (doc/datasheet.rst) gives each figure at
+every corner with the run that made it, and the design notes
+(doc/failures.rst) the failures met on the way with their causes and fixes.
 
 ## 2. Building and signing off
 
