@@ -151,21 +151,22 @@ def channel_points(env, levels, choices):
     converges. The divider loads the taps with gates only, so this is also
     the DC state of the ring and bias in the channel deck.
     """
+    # Channels that share a band share its operating point.
+    bands = sorted({band for band, _ in choices.values()})
     control = []
-    for n, (band, _) in choices.items():
+    for band in bands:
         control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
-        control += ["op", f"print all > point_n{n}.txt", "destroy all"]
-    first = next(iter(choices.values()))[0]
+        control += ["op", f"print all > point_band{band}.txt", "destroy all"]
     # Every node is saved, or 'print all' lists the saved vector alone.
-    lines = [line for line in circuit(env, first, None, divider=False)
+    lines = [line for line in circuit(env, bands[0], None, divider=False)
              if not line.startswith(".save")]
     text = deck_text("merge bench of jujumerge, operating points", env,
                      levels[:1], lines, control)
     _, seconds = run_ngspice(env.folder / "merge_points.sp", text)
-    points = {n: read_operating_point(env.folder / f"point_n{n}.txt",
-                                      required=kick_nodes() + ["tap0", "vctrl"])
-              for n in choices}
-    return points, seconds
+    points = {band: read_operating_point(env.folder / f"point_band{band}.txt",
+                                         required=kick_nodes() + ["tap0", "vctrl"])
+              for band in bands}
+    return {n: points[band] for n, (band, _) in choices.items()}, seconds
 
 
 def run_channels(env, levels, periods, channel_list):
