@@ -8,8 +8,9 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
+CROSSINGS_JOBS ?= 4
 
-.PHONY: all netlists lock settle-whole test unit signoff pending tools clean
+.PHONY: all netlists lock settle-whole crossings test unit signoff pending tools clean
 
 all: netlists
 
@@ -53,6 +54,14 @@ settle-whole: netlists
 	-signoff sim benches/long.toml loop --corner tt | tee build/settle-whole.log
 	grep -q '^row lock_tt, met' build/settle-whole.log
 	cp build/signoff/long.sim.loop/spec/loop/tt/lock.png doc/plots/lock_whole_tt.png
+
+# -----------------------------------------------------------------------------
+# Short benches at the corner crossings, outside CI
+# -----------------------------------------------------------------------------
+# Writes the table of section Crossings in doc/datasheet.rst and
+# build/crossings/crossings.csv, and exits 1 when a run crashed or a row missed.
+crossings: netlists
+	$(PYTHON) benches/crossings.py -j $(CROSSINGS_JOBS)
 
 # -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list

@@ -523,3 +523,44 @@ mismatch at ss and did not land (jujumerge design notes, section 11). In
 those samples N = 24, where every counter runs from tap 0 through the same
 converter, still spread 6.2 to 34.6 ps, so the counter path carries a large
 share that has no line of its own yet.
+
+8. Crossings
+============
+
+Each block's shortest bench runs once at the crossings of process, supply
+and temperature that the specification's ranges allow, and at slow
+transistors with low passives and fast transistors with high passives. The
+crossings are given in the table below.
+
+===========  =======  ======  ===========  =============
+Crossing     Process  Supply  Temperature  Res and cap
+===========  =======  ======  ===========  =============
+ss_cold      ss       1.71 V  -40 C        high
+ss_hot_high  ss       1.89 V  125 C        high
+ff_hot_low   ff       1.71 V  125 C        low
+ff_cold_low  ff       1.71 V  -40 C        low
+ss_low_rc    ss       1.71 V  125 C        low
+ff_high_rc   ff       1.89 V  -40 C        high
+===========  =======  ======  ===========  =============
+
+The benches are vco (bias, vcobias, vco_core, d2s loads), pump (bias, pfd,
+cpump, and lpf for the enable step and preset levels), outbuf (clkbuf, d2s),
+divider (clksel, tspcdiv, engen, ormerge on the ring) and d2s. The pump
+bench covers bias and lpf, so the model bench does not run here, and the
+loop rows (bandwidth, phase margin, lock times) are not judged at the
+crossings. The d2s bench runs without sampled rows and draws its own 30
+mismatch samples, about two CPU-minutes. Every row is judged at each
+crossing, also those that the sign-off judges at fewer corners.
+
+The results are given in the table below, with every figure that a row
+judges, each crashed run and the CPU seconds that each run printed (a
+command bench's own count, a deck's ngspice analysis time).
+build/crossings/crossings.csv holds the same table with every other printed
+figure as well.
+
+.. crossings begin: written by benches/crossings.py, do not edit
+.. crossings end
+
+The table is written by ``make crossings`` (benches/crossings.py, which runs
+``signoff sim benches/crossings.toml BENCH --corner CROSSING``) and names the
+commit and netlists of its run in its first line. These runs are outside CI.

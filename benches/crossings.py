@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+# =============================================================================
+# crossings.py -- short benches at the corner crossings
+# =============================================================================
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CROSSINGS = ("ss_cold", "ss_hot_high", "ff_hot_low", "ff_cold_low", "ss_low_rc", "ff_high_rc")
+BENCHES   = ("vco", "pump", "outbuf", "divider", "d2s")
+COLUMNS   = ("crossing", "bench", "figure", "value", "verdict")
+
+BEGIN = ".. crossings begin: written by benches/crossings.py, do not edit"
+END   = ".. crossings end"
+
+ROW_LINE  = re.compile(r"^row (\w+), ([^:]+?)(?:: (.*))?$")
+PAIR      = re.compile(r"^(\w+)=(\S+)$")
+CPU_LINES = {"command.log": re.compile(r"^CPU time of the bench: ([0-9.]+) s$", re.M),
+             "run.log":     re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)$", re.M)}
+
+
+@dataclass
+class Run:
+    figures: dict = field(default_factory=dict)
+    rows:    dict = field(default_factory=dict)
+    failure: str = ""
+
+
+# -----------------------------------------------------------------------------
+# Rows of the configuration
+# -----------------------------------------------------------------------------
+def read_rows(config, root=ROOT):
+    """Row names of each figure BENCH.NAME, the included files' rows too."""
+    data = tomllib.loads(Path(config).read_text())
+    includes = data.get("include", [])
+    rows = {}
+    for path in [includes] if isinstance(includes, str) else includes:
+        for figure, names in read_rows(root / path, root).items():
+            rows.setdefault(figure, []).extend(names)
+    for row in data.get("spec", []):
+        rows.setdefault(row["figure"], []).append(row["name"])
+    return rows
+
+
+# -----------------------------------------------------------------------------
+# Printed output of one signoff sim run
+# -----------------------------------------------------------------------------
+def parse_output(text, bench, crossing):
+    """Figures, row verdicts and any run failure that signoff sim printed.
+
+    Output that cannot be read as one result line of NAME=VALUE figures and
+    well-formed row lines is a run failure, so it never reads as a pass.
+    """
+    run = Run()
+    heading = f"{bench} {crossing}: "
+    results = [line[len(heading):] for line in text.splitlines() if line.startswith(heading)]
+    for line in text.splitlines():
+        match = ROW_LINE.match(line) if line.startswith("row ") else None
+        if line.startswith("row ") and (not match or match.group(1) in run.rows):
+            run.failure = f"unreadable row line {line!r}"
+            return run
+        if match:
+            run.rows[match.group(1)] = match.group(2).split(" on the ")[0]
+    if len(results) != 1:
+        run.failure = f"printed {len(results)} result lines where one is due"
+        return run
+
+    # A result is either every figure as NAME=VALUE or one failure message.
+    pairs = [PAIR.match(item) for item in results[0].split(", ")]
+    if all(pairs):
+        run.figures = {pair.group(1): pair.group(2) for pair in pairs}
+    else:
+        run.failure = results[0].split("; see ")[0]
+    return run
+
+
+def read_cpu(folder):
+    """CPU seconds that the run printed, a command's or ngspice's analysis time."""
+    for name, pattern in CPU_LINES.items():
+        path = Path(folder) / name
+        if path.is_file():
+            found = pattern.findall(path.read_text(errors="replace"))
+            return found[-1] if found else "none"
+    return "none"
+
+
+# -----------------------------------------------------------------------------
+# Table
+# -----------------------------------------------------------------------------
+def table_lines(crossing, bench, run, rows, cpu):
+    lines = []
+    if run.failure:
+        lines.append((crossing, bench, "run", run.failure, "crashed"))
+    judged = set()
+    for name, value in run.figures.items():
+        names = [row for row in rows.get(f"{bench}.{name}", []) if row in run.rows]
+        judged.update(names)
+        lines += [(crossing, bench, name, value, f"{row} {run.rows[row]}") for row in names]
+        if not names:
+            lines.append((crossing, bench, name, value, "no row"))
+    for row, verdict in run.rows.items():
+        if row not in judged:
+            figure = next((key.split(".", 1)[1] for key, names in rows.items()
+                           if row in names), "unknown")
+            lines.append((crossing, bench, figure, "none", f"{row} {verdict}"))
+    lines.append((crossing, bench, "cpu_s", cpu, "no row"))
+    return lines
+
+
+def failed(line):
+    verdict = line[4]
+    return verdict == "crashed" or (verdict != "no row" and not verdict.endswith(" met"))
+
+
+def rst_table(lines):
+    """Simple reStructuredText table of the lines that bear a row, a crash or the CPU."""
+    shown = [line for line in lines if line[4] != "no row" or line[2] == "cpu_s"]
+    heads = ("Crossing", "Bench", "Figure", "Value", "Verdict")
+    widths = [max(len(text) for text in column) for column in zip(heads, *shown)]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(h.ljust(w) for h, w in zip(heads, widths)).rstrip(), rule]
+    text += ["  ".join(t.ljust(w) for t, w in zip(line, widths)).rstrip() for line in shown]
+    return text + [rule]
+
+
+def rewrite(datasheet, body):
+    text = Path(datasheet).read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ValueError(f"{datasheet} needs one pair of crossings markers in order")
+    head, rest = text.split(BEGIN)
+    tail = rest.split(END)[1]
+    Path(datasheet).write_text(f"{head}{BEGIN}\n\n{body}\n\n{END}{tail}")
+
+
+def source_text(netlists):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    state = " with uncommitted changes" if dirty.strip() else ""
+    kinds = " and ".join(sorted(netlists)) or "no netlist"
+    return f"commit {commit}{state}, netlists {kinds}"
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def run_one(config, bench, crossing, out):
+    folder = out / f"{crossing}.{bench}"
+    log = out / "logs" / f"{crossing}.{bench}.log"
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing, "-j", "1",
+               "--samples", "0", "--out", str(folder)]
+    with log.open("w") as handle:
+        subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    return folder, log
+
+
+def netlists_of(folder):
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        return set()
+    with values.open(newline="") as handle:
+        return {line["netlist"] for line in csv.DictReader(handle)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the short benches at the crossings")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="signoff sim runs at once")
+    parser.add_argument("--config", default="benches/crossings.toml")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    out = ROOT / args.out
+    (out / "logs").mkdir(parents=True, exist_ok=True)
+
+    pairs = [(bench, crossing) for crossing in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = list(pool.map(lambda pair: run_one(args.config, *pair, out), pairs))
+
+    rows = read_rows(ROOT / args.config)
+    lines, netlists = [], set()
+    for (bench, crossing), (folder, log) in zip(pairs, runs):
+        run = parse_output(log.read_text(), bench, crossing)
+        lines += table_lines(crossing, bench, run, rows,
+                             read_cpu(folder / "spec" / bench / crossing))
+        netlists |= netlists_of(folder)
+
+    with (out / "crossings.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        writer.writerows(lines)
+    body = [f"Run of {source_text(netlists)}.", ""] + rst_table(lines)
+    rewrite(ROOT / args.datasheet, "\n".join(body))
+
+    failures = [line for line in lines if failed(line)]
+    for line in failures:
+        print("failed: " + ", ".join(line))
+    print(f"{len(pairs)} runs, {len(failures)} failed lines; table in {out / 'crossings.csv'}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
