@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -24,6 +25,8 @@ END   = ".. crossings end"
 
 ROW_LINE  = re.compile(r"^row (\w+), ([^:]+?)(?:: (.*))?$")
 PAIR      = re.compile(r"^(\w+)=(\S+)$")
+MORE      = re.compile(r" and (\d+) more$")
+FIGURE    = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
 CPU_LINES = {"command.log": re.compile(r"^CPU time of the bench: ([0-9.]+) s$", re.M),
              "run.log":     re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)$", re.M)}
 
@@ -33,6 +36,7 @@ class Run:
     figures: dict = field(default_factory=dict)
     rows:    dict = field(default_factory=dict)
     failure: str = ""
+    printed: int = 0
 
 
 # -----------------------------------------------------------------------------
@@ -75,22 +79,61 @@ def parse_output(text, bench, crossing):
         return run
 
     # A result is either every figure as NAME=VALUE or one failure message.
-    pairs = [PAIR.match(item) for item in results[0].split(", ")]
+    # signoff sim prints the first figures and counts the rest as "and N more".
+    line = results[0]
+    more = MORE.search(line)
+    items = line[:more.start()].split(", ") if more else line.split(", ")
+    pairs = [PAIR.match(item) for item in items]
     if all(pairs):
         run.figures = {pair.group(1): pair.group(2) for pair in pairs}
+        run.printed = len(pairs) + (int(more.group(1)) if more else 0)
     else:
-        run.failure = results[0].split("; see ")[0]
+        run.failure = line.split("; see ")[0]
     return run
 
 
-def read_cpu(folder):
-    """CPU seconds that the run printed, a command's or ngspice's analysis time."""
+def value_text(values):
+    """One value, or the least and greatest as signoff sim prints them."""
+    low, high = min(values), max(values)
+    return f"{low:.5g}" if low == high else f"{low:.5g}..{high:.5g}"
+
+
+def agrees(printed, values):
+    """Whether a printed value or range is that of the logged values."""
+    try:
+        ends = [float(text) for text in printed.split("..")]
+    except ValueError:
+        return False
+    ends = ends * 2 if len(ends) == 1 else ends
+    return len(ends) == 2 and all(math.isclose(end, value, rel_tol=1e-4, abs_tol=1e-30)
+                                  for end, value in zip(ends, (min(values), max(values))))
+
+
+def read_figures(run, text):
+    """Every figure of the run log, which must agree with the printed line."""
+    if run.failure:
+        return run
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name, []).append(float(value))
+    if len(found) != run.printed or not all(
+            name in found and agrees(value, found[name]) for name, value in run.figures.items()):
+        run.failure = (f"the run log holds {len(found)} figures, which do not agree with "
+                       f"the {run.printed} printed")
+        return run
+    run.figures = {name: value_text(values) for name, values in found.items()}
+    return run
+
+
+def read_log(folder):
+    """Text of the run's log (a command's or ngspice's) and its CPU seconds."""
     for name, pattern in CPU_LINES.items():
         path = Path(folder) / name
         if path.is_file():
-            found = pattern.findall(path.read_text(errors="replace"))
-            return found[-1] if found else "none"
-    return "none"
+            text = path.read_text(errors="replace")
+            found = pattern.findall(text)
+            return text, found[-1] if found else "none"
+    return "", "none"
 
 
 # -----------------------------------------------------------------------------
@@ -191,9 +234,9 @@ def main():
     rows = read_rows(ROOT / args.config)
     lines, netlists = [], set()
     for (bench, crossing), (folder, log) in zip(pairs, runs):
-        run = parse_output(log.read_text(), bench, crossing)
-        lines += table_lines(crossing, bench, run, rows,
-                             read_cpu(folder / "spec" / bench / crossing))
+        text, cpu = read_log(folder / "spec" / bench / crossing)
+        run = read_figures(parse_output(log.read_text(), bench, crossing), text)
+        lines += table_lines(crossing, bench, run, rows, cpu)
         netlists |= netlists_of(folder)
 
     with (out / "crossings.csv").open("w", newline="") as handle:

@@ -78,18 +78,59 @@ def test_missing_config_fails():
         crossings.read_rows(CASES / "crossings_none.toml")
 
 
+def test_more_figures_than_printed():
+    run = parse("crossings_pump_more.log", "pump")
+    assert run.figures == {"q_zero0": "-3.0481e-17", "deadzone_ps": "1..3"}
+    assert run.printed == 4
+
+
+def test_figures_of_the_run_log():
+    run = parse("crossings_pump_more.log", "pump")
+    run = crossings.read_figures(run, (CASES / "crossings_pump_run.log").read_text())
+    assert run.failure == ""
+    assert run.figures == {"q_zero0": "-3.0481e-17", "deadzone_ps": "1..3",
+                           "mismatch_pct": "4.5", "icp_ua": "35"}
+
+
+@pytest.mark.parametrize("change", [
+    ("icp_ua = 35\n", ""),
+    ("deadzone_ps = 1\n", ""),
+    ("deadzone_ps = 3\n", "deadzone_ps = 2\n"),
+    ("q_zero0             =  -3.04813e-17", "q_zero0 = 3.04813e-17"),
+    ("icp_ua = 35\n", "icp_ua = 35\nextra_mv = 2\n")])
+def test_run_log_that_disagrees_is_a_failure(change):
+    text = (CASES / "crossings_pump_run.log").read_text()
+    assert change[0] in text
+    run = crossings.read_figures(parse("crossings_pump_more.log", "pump"),
+                                 text.replace(*change))
+    assert run.failure.startswith("the run log holds")
+
+
+@pytest.mark.parametrize("values, text", [
+    ([3.0, 1.0], "1..3"), ([1.0, 3.0], "1..3"), ([52.2395], "52.239"), ([-100.0, -100.0], "-100")])
+def test_value_text_in_both_orders(values, text):
+    assert crossings.value_text(values) == text
+
+
+@pytest.mark.parametrize("printed, values, answer", [
+    ("1..3", [3.0, 2.0, 1.0], True), ("1..3", [1.0, 2.5], False), ("3..1", [1.0, 3.0], False),
+    ("52.239", [52.2395], True), ("52.3", [52.2395], False), ("nan", [1.0], False)])
+def test_agrees(printed, values, answer):
+    assert crossings.agrees(printed, values) is answer
+
+
 @pytest.mark.parametrize("name, text, cpu", [
     ("command.log", "note\nCPU time of the bench: 17 s\n", "17"),
     ("run.log", "Total analysis time (seconds) = 3.70101\n"
                 "Total analysis time (seconds) = 3.70101\n", "3.70101"),
     ("run.log", "Error: no such vector\n", "none")])
-def test_cpu_known_answers(tmp_path, name, text, cpu):
+def test_log_and_cpu_known_answers(tmp_path, name, text, cpu):
     (tmp_path / name).write_text(text)
-    assert crossings.read_cpu(tmp_path) == cpu
+    assert crossings.read_log(tmp_path) == (text, cpu)
 
 
-def test_cpu_of_a_missing_folder():
-    assert crossings.read_cpu(CASES / "no_such_run") == "none"
+def test_log_of_a_missing_folder():
+    assert crossings.read_log(CASES / "no_such_run") == ("", "none")
 
 
 def test_table_of_missed_run():
