@@ -25,6 +25,7 @@ END   = ".. crossings end"
 
 ROW_LINE  = re.compile(r"^row (\w+), ([^:]+?)(?:: (.*))?$")
 PAIR      = re.compile(r"^(\w+)=(\S+)$")
+EXITED    = re.compile(r"^the command of bench \w+ exited with (\d+): (?:error: )?")
 MORE      = re.compile(r" and (\d+) more$")
 FIGURE    = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
 CPU_LINES = {"command.log": re.compile(r"^CPU time of the bench: ([0-9.]+) s$", re.M),
@@ -88,7 +89,7 @@ def parse_output(text, bench, crossing):
         run.figures = {pair.group(1): pair.group(2) for pair in pairs}
         run.printed = len(pairs) + (int(more.group(1)) if more else 0)
     else:
-        run.failure = line.split("; see ")[0]
+        run.failure = EXITED.sub(r"exit \1, ", line.split("; see ")[0])
     return run
 
 
@@ -142,7 +143,7 @@ def read_log(folder):
 def table_lines(crossing, bench, run, rows, cpu):
     lines = []
     if run.failure:
-        lines.append((crossing, bench, "run", run.failure, "crashed"))
+        lines.append((crossing, bench, "run", "none", f"crashed, {run.failure}"))
     judged = set()
     for name, value in run.figures.items():
         names = [row for row in rows.get(f"{bench}.{name}", []) if row in run.rows]
@@ -161,14 +162,18 @@ def table_lines(crossing, bench, run, rows, cpu):
 
 def failed(line):
     verdict = line[4]
-    return verdict == "crashed" or (verdict != "no row" and not verdict.endswith(" met"))
+    return verdict.startswith("crashed") or (verdict != "no row" and not verdict.endswith(" met"))
 
 
 def rst_table(lines):
-    """Simple reStructuredText table of the lines that bear a row, a crash or the CPU."""
+    """Simple reStructuredText table of the lines that bear a row, a crash or the CPU.
+
+    A crash's message runs past the last column's rule, as the format allows.
+    """
     shown = [line for line in lines if line[4] != "no row" or line[2] == "cpu_s"]
     heads = ("Crossing", "Bench", "Figure", "Value", "Verdict")
-    widths = [max(len(text) for text in column) for column in zip(heads, *shown)]
+    ruled = [line for line in shown if not line[4].startswith("crashed")]
+    widths = [max(len(text) for text in column) for column in zip(heads, *ruled)]
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(h.ljust(w) for h, w in zip(heads, widths)).rstrip(), rule]
     text += ["  ".join(t.ljust(w) for t, w in zip(line, widths)).rstrip() for line in shown]
@@ -191,7 +196,7 @@ def source_text(netlists):
                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
     state = " with uncommitted changes" if dirty.strip() else ""
     kinds = " and ".join(sorted(netlists)) or "no netlist"
-    return f"commit {commit}{state}, netlists {kinds}"
+    return f"commit {commit}{state}, {kinds} netlists"
 
 
 # -----------------------------------------------------------------------------
@@ -243,7 +248,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         writer.writerows(lines)
-    body = [f"Run of {source_text(netlists)}.", ""] + rst_table(lines)
+    body = [f"Runs of {source_text(netlists)}.", ""] + rst_table(lines)
     rewrite(ROOT / args.datasheet, "\n".join(body))
 
     failures = [line for line in lines if failed(line)]

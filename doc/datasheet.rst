@@ -564,3 +564,5 @@ figure as well.
 The table is written by ``make crossings`` (benches/crossings.py, which runs
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``) and names the
 commit and netlists of its run in its first line. These runs are outside CI.
+The failures met at the crossings and their reading are kept in the
+jujumerge design notes, section 13.

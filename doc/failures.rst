@@ -880,3 +880,53 @@ released from was then the operating point's, which the node shunt of
 section 12.11 moves, so tt and ss passed and ff did not. The clock sources
 now begin at 1 ns, start rises at 16 ns, and a run whose tap 0 made fewer
 than three full cycles before start fails.
+
+13. Corner crossings
+====================
+
+The figures in this section are from the crossing run of commit af95e18
+(``make crossings``, schematic). None of these failures is mended yet.
+
+13.1 Converters late to follow at ss_cold
+-----------------------------------------
+At ss_cold (ss, 1.71 V, -40 C, high passives) three benches fail on the d2s
+converters. In the d2s bench the converters of sample 1 in band 12 missed
+ring edges until about 21 ns, so 11 rising edges fell after the 8 ns of
+settling where 12 are needed, and the band sweep before it read band 0 at
+262 MHz. The vco bench read bands 0 and 1 at 1.2 V at 494 and 715 MHz from
+the operating point, below their 0.6 V figures, while its power-up run read
+band 0 at 1.2 V at 1336 MHz after 0.5 us, so band_overlap gave -100 % and
+powerup_tuning 170.7 %. In the divider bench the ring ran at 1.34 GHz with
+its stage swinging 0.18 V either way, and tap 0 rose only three times in
+30 ns. The reading is that the converters' AC-coupled input, self-biased
+through two 80 um res_high_po and a MIM capacitor, takes tens of
+nanoseconds to settle after the start at ss and cold, where the ring's
+swing is smallest, and the converters drop edges until it has. The fix lies
+in the converter (a faster self-bias, or gain ahead of the inverter
+threshold as in the differential candidate of section 11).
+
+13.2 Divider margin with low passives at ss
+-------------------------------------------
+At ss_low_rc (ss, 1.71 V, 125 C, low passives) the divider bench gave
+margin_pct 0 against the 20 % of row divider_margin. The low res_high_po
+raise the bias currents, so the fastest ring ran at 1159.5 MHz against
+923.8 MHz at ss, while the counters are transistors alone and do not
+follow. The divider passed at the ring's own clock and failed at 1376.9 MHz
+(N = 17 one clock cycle off), and at ss it passed at 1270.2 MHz. The fix is
+a faster counter or a ring whose top rises less with low passives.
+
+13.3 Divider bench step rule at ff_cold_low
+-------------------------------------------
+At ff_cold_low (ff, 1.71 V, -40 C, low passives) the divider bench stopped
+because its ring ran at 1427 MHz, above the 1.4 GHz for which the benches
+set their time step (RING_TOP_HZ, which assumed 1308 MHz at ff as the
+fastest ring). The vco bench gave fmax_mhz 1426.6 there. The fix is a
+higher RING_TOP_HZ, which shortens every step set from it.
+
+13.4 Power-up tuning at ff_high_rc
+----------------------------------
+At ff_high_rc (ff, 1.89 V, -40 C, high passives) the vco bench gave
+powerup_diff_pct 0.544 against the 0.5 % of row powerup_tuning. The point
+that misses is band 0 at 0.6 V read 160 ns after the band steps, 667.6 MHz
+against 664.0 MHz from the operating point. The reading is that with high
+capacitors the idle plates have not settled within the controller's wait.

@@ -34,8 +34,7 @@ def test_deck_run_known_answer():
 def test_crashed_run_is_a_failure():
     run = parse("crossings_d2s_crash.log", "d2s")
     assert run.figures == {}
-    assert run.failure == ("the command of bench d2s exited with 1: error: d2s_sample1: "
-                           "11 rising edges after settling, 12 needed")
+    assert run.failure == "exit 1, d2s_sample1: 11 rising edges after settling, 12 needed"
     assert run.rows == {"d2s_spread": "not measured"}
 
 
@@ -148,24 +147,24 @@ def test_table_of_missed_run():
 def test_table_of_crashed_run():
     run = parse("crossings_d2s_crash.log", "d2s")
     lines = crossings.table_lines("ss_cold", "d2s", run, {"d2s.spread_ps": ["d2s_spread"]}, "17")
-    assert lines[0][2:] == ("run", run.failure, "crashed")
+    assert lines[0][2:] == ("run", "none", f"crashed, {run.failure}")
     assert lines[1] == ("ss_cold", "d2s", "spread_ps", "none", "d2s_spread not measured")
     assert all(crossings.failed(line) for line in lines[:2])
 
 
 def test_rst_table_keeps_rows_crashes_and_cpu():
-    lines = [("ss_cold", "d2s", "run", "exited with 1", "crashed"),
+    lines = [("ss_cold", "d2s", "run", "none", "crashed, exit 1, no edges after settling"),
              ("ss_cold", "outbuf", "vsup", "1.71", "no row"),
              ("ss_cold", "outbuf", "duty_pct", "52.239", "duty_cycle met"),
              ("ss_cold", "outbuf", "cpu_s", "3.7", "no row")]
     assert crossings.rst_table(lines) == [
-        "========  ======  ========  =============  ==============",
-        "Crossing  Bench   Figure    Value          Verdict",
-        "========  ======  ========  =============  ==============",
-        "ss_cold   d2s     run       exited with 1  crashed",
-        "ss_cold   outbuf  duty_pct  52.239         duty_cycle met",
-        "ss_cold   outbuf  cpu_s     3.7            no row",
-        "========  ======  ========  =============  =============="]
+        "========  ======  ========  ======  ==============",
+        "Crossing  Bench   Figure    Value   Verdict",
+        "========  ======  ========  ======  ==============",
+        "ss_cold   d2s     run       none    crashed, exit 1, no edges after settling",
+        "ss_cold   outbuf  duty_pct  52.239  duty_cycle met",
+        "ss_cold   outbuf  cpu_s     3.7     no row",
+        "========  ======  ========  ======  =============="]
 
 
 # -----------------------------------------------------------------------------
