@@ -559,6 +559,101 @@ build/crossings/crossings.csv holds the same table with every other printed
 figure as well.
 
 .. crossings begin: written by benches/crossings.py, do not edit
+
+Runs of commit e7fb7d3, schematic netlists.
+
+===========  =======  ================  ========  ===========================
+Crossing     Bench    Figure            Value     Verdict
+===========  =======  ================  ========  ===========================
+ss_cold      vco      fmin_mhz          426.92    band_low met
+ss_cold      vco      fmax_mhz          971.12    band_high met
+ss_cold      vco      overlap_pct       -100      band_overlap missed
+ss_cold      vco      powerup_diff_pct  170.68    powerup_tuning missed
+ss_cold      vco      cpu_s             280.356   no row
+ss_cold      pump     mismatch_pct      4.8287    pump_mismatch met
+ss_cold      pump     deadzone_ps       0         dead_zone met
+ss_cold      pump     cpu_s             13.8264   no row
+ss_cold      outbuf   duty_pct          52.239    duty_cycle met
+ss_cold      outbuf   cpu_s             5.53731   no row
+ss_cold      divider  run               none      crashed, exit 1, 1 rising edges after skipping 1, 2 needed
+ss_cold      divider  margin_pct        none      divider_margin not measured
+ss_cold      divider  cpu_s             4         no row
+ss_cold      d2s      run               none      crashed, exit 1, d2s_sample1: 11 rising edges after settling, 12 needed
+ss_cold      d2s      spread_ps         none      d2s_spread not measured
+ss_cold      d2s      cpu_s             20        no row
+ss_hot_high  vco      fmin_mhz          260.4     band_low met
+ss_hot_high  vco      fmax_mhz          880.04    band_high met
+ss_hot_high  vco      overlap_pct       78.303    band_overlap met
+ss_hot_high  vco      powerup_diff_pct  0.23855   powerup_tuning met
+ss_hot_high  vco      cpu_s             278.93    no row
+ss_hot_high  pump     mismatch_pct      1.128     pump_mismatch met
+ss_hot_high  pump     deadzone_ps       0         dead_zone met
+ss_hot_high  pump     cpu_s             13.9549   no row
+ss_hot_high  outbuf   duty_pct          51.785    duty_cycle met
+ss_hot_high  outbuf   cpu_s             3.43951   no row
+ss_hot_high  divider  margin_pct        75        divider_margin met
+ss_hot_high  divider  cpu_s             506       no row
+ss_hot_high  d2s      spread_ps         18.291    d2s_spread missed
+ss_hot_high  d2s      cpu_s             148       no row
+ff_hot_low   vco      fmin_mhz          472.02    band_low met
+ff_hot_low   vco      fmax_mhz          1196.5    band_high met
+ff_hot_low   vco      overlap_pct       82.736    band_overlap met
+ff_hot_low   vco      powerup_diff_pct  0.039867  powerup_tuning met
+ff_hot_low   vco      cpu_s             284.576   no row
+ff_hot_low   pump     mismatch_pct      3.4235    pump_mismatch met
+ff_hot_low   pump     deadzone_ps       0         dead_zone met
+ff_hot_low   pump     cpu_s             13.748    no row
+ff_hot_low   outbuf   duty_pct          52.862    duty_cycle met
+ff_hot_low   outbuf   cpu_s             3.79765   no row
+ff_hot_low   divider  margin_pct        75        divider_margin met
+ff_hot_low   divider  cpu_s             494       no row
+ff_hot_low   d2s      spread_ps         18.931    d2s_spread missed
+ff_hot_low   d2s      cpu_s             134       no row
+ff_cold_low  vco      fmin_mhz          476.62    band_low met
+ff_cold_low  vco      fmax_mhz          1426.6    band_high met
+ff_cold_low  vco      overlap_pct       86.892    band_overlap met
+ff_cold_low  vco      powerup_diff_pct  0.066436  powerup_tuning met
+ff_cold_low  vco      cpu_s             307.918   no row
+ff_cold_low  pump     mismatch_pct      4.2443    pump_mismatch met
+ff_cold_low  pump     deadzone_ps       0         dead_zone met
+ff_cold_low  pump     cpu_s             14.0254   no row
+ff_cold_low  outbuf   duty_pct          51.466    duty_cycle met
+ff_cold_low  outbuf   cpu_s             4.14886   no row
+ff_cold_low  divider  run               none      crashed, exit 1, the ring runs at 1427 MHz, above the 1400 MHz that its time step was set for
+ff_cold_low  divider  margin_pct        none      divider_margin not measured
+ff_cold_low  divider  cpu_s             5         no row
+ff_cold_low  d2s      spread_ps         28.821    d2s_spread missed
+ff_cold_low  d2s      cpu_s             151       no row
+ss_low_rc    vco      fmin_mhz          442.17    band_low met
+ss_low_rc    vco      fmax_mhz          1159.3    band_high met
+ss_low_rc    vco      overlap_pct       86.14     band_overlap met
+ss_low_rc    vco      powerup_diff_pct  0.040559  powerup_tuning met
+ss_low_rc    vco      cpu_s             282.35    no row
+ss_low_rc    pump     mismatch_pct      2.7782    pump_mismatch met
+ss_low_rc    pump     deadzone_ps       0         dead_zone met
+ss_low_rc    pump     cpu_s             13.9281   no row
+ss_low_rc    outbuf   duty_pct          51.618    duty_cycle met
+ss_low_rc    outbuf   cpu_s             3.73654   no row
+ss_low_rc    divider  margin_pct        0         divider_margin missed
+ss_low_rc    divider  cpu_s             447       no row
+ss_low_rc    d2s      spread_ps         24.962    d2s_spread missed
+ss_low_rc    d2s      cpu_s             148       no row
+ff_high_rc   vco      fmin_mhz          255.11    band_low met
+ff_high_rc   vco      fmax_mhz          963.9     band_high met
+ff_high_rc   vco      overlap_pct       77.91     band_overlap met
+ff_high_rc   vco      powerup_diff_pct  0.54429   powerup_tuning missed
+ff_high_rc   vco      cpu_s             329.117   no row
+ff_high_rc   pump     mismatch_pct      3.3797    pump_mismatch met
+ff_high_rc   pump     deadzone_ps       0         dead_zone met
+ff_high_rc   pump     cpu_s             19.3385   no row
+ff_high_rc   outbuf   duty_pct          51.478    duty_cycle met
+ff_high_rc   outbuf   cpu_s             3.52185   no row
+ff_high_rc   divider  margin_pct        131.25    divider_margin met
+ff_high_rc   divider  cpu_s             543       no row
+ff_high_rc   d2s      spread_ps         17.379    d2s_spread missed
+ff_high_rc   d2s      cpu_s             179       no row
+===========  =======  ================  ========  ===========================
+
 .. crossings end
 
 The table is written by ``make crossings`` (benches/crossings.py, which runs

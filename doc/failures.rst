@@ -884,8 +884,9 @@ than three full cycles before start fails.
 13. Corner crossings
 ====================
 
-The figures in this section are from the crossing run of commit af95e18
-(``make crossings``, schematic). None of these failures is mended yet.
+The figures in this section are from the crossing runs of commits af95e18
+and e7fb7d3 (``make crossings``, schematic), which printed the same figures.
+None of these failures is mended yet.
 
 13.1 Converters late to follow at ss_cold
 -----------------------------------------
