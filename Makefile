@@ -9,9 +9,9 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 
-.PHONY: all netlists lock settle-whole test unit signoff pending tools clean
+.PHONY: all netlists layout lock settle-whole test unit signoff pending tools clean
 
-all: netlists
+all: netlists layout
 
 # -----------------------------------------------------------------------------
 # Tool checks
@@ -19,7 +19,7 @@ all: netlists
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the sky130A kit is needed)"; exit 2; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc at $(XSCHEMRC) (is PDK_ROOT right?)"; exit 2; }
-	@for tool in xschem ngspice signoff $(PYTHON); do \
+	@for tool in xschem magic ngspice signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 2; }; \
 	done
 	@mkdir -p $(HOME)/.xschem
@@ -36,9 +36,21 @@ build/xschem/%.spice: xschem/%.sch | tools
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Drawn ring core
+# -----------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl | tools
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep -q '^vco_core: 0 kinds of Magic DRC error' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Transistor loop at the typical corner
 # -----------------------------------------------------------------------------
-lock: netlists
+lock: netlists layout
 	signoff sim signoff/jujumerge.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp build/signoff/jujumerge.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
@@ -48,7 +60,7 @@ lock: netlists
 # -----------------------------------------------------------------------------
 # The whole run prints only lock_ps and lock_time_us, so signoff sim exits 1 on
 # the loop rows it leaves unmeasured; the target judges row lock_tt itself.
-settle-whole: netlists
+settle-whole: netlists layout
 	@mkdir -p build doc/plots
 	-signoff sim benches/long.toml loop --corner tt | tee build/settle-whole.log
 	grep -q '^row lock_tt, met' build/settle-whole.log
@@ -59,7 +71,7 @@ settle-whole: netlists
 # -----------------------------------------------------------------------------
 # The sign-off carries the whole mismatch run of the merge bench: 30 samples
 # at ss, each of N = 16, 17, 22, 23 and 24.
-test: netlists
+test: netlists layout
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
@@ -69,7 +81,7 @@ test: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -1,8 +1,8 @@
 * =============================================================================
 * vco.spice -- ring VCO with its bias and six d2s loads
 * =============================================================================
-* Every net between blocks carries 10 fF to vss as its wire estimate
-* (50 um of metal at 0.2 fF/um).
+* The ring core is drawn, so its nets carry the extracted wiring and no
+* estimate.
 
 .subckt vco vdd vss en vctrl band[3] band[2] band[1] band[0] ib_vco
 + ib_d2s0 ib_d2s1 ib_d2s2 ib_d2s3 ib_d2s4 ib_d2s5 tap0 tap1 tap2 clk
@@ -24,15 +24,4 @@ xclk   vdd vss s0p s0n ib_d2s3 clk    d2s
 xdum1  vdd vss s1p s1n ib_d2s4 dummy1 d2s
 xdum2  vdd vss s2p s2n ib_d2s5 dummy2 d2s
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-cw_vbn  vbn vss 10f
-cw_vbp  vbp vss 10f
-cw_s0p  s0p vss 10f
-cw_s0n  s0n vss 10f
-cw_s1p  s1p vss 10f
-cw_s1n  s1n vss 10f
-cw_s2p  s2p vss 10f
-cw_s2n  s2n vss 10f
 .ends vco

@@ -100,12 +100,12 @@ def test_unusable_results_fail(name):
 def test_band_table_is_read():
     table = plant.read_bands()
     assert sorted(table) == list(range(16))
-    assert table[0] == ((0.6, 1.2), (742.713e6, 1096.26e6))
-    assert table[15][1][0] == pytest.approx(342.129e6)
+    assert table[0] == ((0.6, 1.2), (681.86e6, 1039.25e6))
+    assert table[15][1][0] == pytest.approx(318.132e6)
 
 
 def test_band_table_scales():
-    assert plant.read_bands(scale=0.5)[0][1][1] == pytest.approx(548.13e6)
+    assert plant.read_bands(scale=0.5)[0][1][1] == pytest.approx(519.625e6)
 
 
 @pytest.mark.parametrize("name", ["bands_short.csv", "bands_reversed.csv", "no_such_file.csv",
