@@ -13,7 +13,7 @@ from benchlib import WIRE_CAP, BenchError, deck_text, diode_load, figure, note, 
 from model import plan, pll
 
 WINDOW_POINTS   = (0.6, 0.75, 0.9, 1.05, 1.2)
-ICP_CODE        = 14
+ICP_CODE        = 13
 LOCK_POINT      = 0.9
 REF_PERIOD      = pll.REF_PERIOD
 REF_AT          = 3e-9

@@ -28,7 +28,7 @@ WINDOW          = (0.6, 1.2)
 REF_PERIOD      = 10e-9
 REF_EDGE        = 100e-12
 CONTROL_EDGE    = 100e-12
-ICP_CODE        = 14
+ICP_CODE        = 13
 STEPS_PER_CYCLE = 50
 
 RING_RUN        = 80e-9

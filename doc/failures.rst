@@ -880,3 +880,27 @@ released from was then the operating point's, which the node shunt of
 section 12.11 moves, so tt and ss passed and ff did not. The clock sources
 now begin at 1 ns, start rises at 16 ns, and a run whose tap 0 made fewer
 than three full cycles before start fails.
+
+13. Ring core layout
+====================
+
+13.1 Stage-node tracks that slowed the extracted ring by a third
+----------------------------------------------------------------
+The first layout of vco_core (three 34 um columns, each a delay cell over
+its two banks side by side, and a bus of 0.5 um tracks at 1 um pitch over
+the full 102 um width) passed DRC and LVS, but row core_fmax gave
+634.2 MHz at ss against 800, with 914.6 MHz at tt (core bench, extracted,
+before the column change). The extraction put 51 to 55 fF of wiring on each
+stage node, against the 10 fF that the schematic had assumed. About 11 fF
+of it lay between neighbouring tracks, and between s0p and s0n that
+coupling swings in opposite phase, so it counts twice.
+
+The columns were narrowed to 16.4 um by stacking the p bank over the n
+bank, with the n bank's top plate brought up on metal4 in the gap between
+p banks. The tracks are now 0.3 um wide at 1.2 um pitch over 49.5 um, and
+the p and n tracks of one stage are no longer neighbours. The fixed gate
+load on every stage node (W = 2 um, L = 0.5 um), which had set band 0 at
+ss while the wiring was an estimate, was removed, since the drawn wiring
+now does that job. The node wiring fell to 34 to 37 fF, and core_fmax is
+845.6 MHz at ss, 1039.2 MHz at tt and 1226.8 MHz at ff (core bench on the
+extracted core of the commit that adds the layout).

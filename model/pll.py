@@ -146,7 +146,7 @@ class Pump:
     up: object
     down: object
     overlap: float
-    code: int = 14
+    code: int = 13
     vctrl: object = None
     idle: float = 0.0
 

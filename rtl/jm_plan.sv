@@ -28,20 +28,20 @@ module jm_plan (
     end
 
     // Pump code per channel.  The measured relative gain is nearly flat in
-    // f_out, so every channel takes 14 (35 uA); the table stays so that a
+    // f_out, so every channel takes 13 (32.5 uA); the table stays so that a
     // corner or a later ring can shape it.
     always_comb begin
         case (n)
-            5'd16:   icp = 5'd14;
-            5'd17:   icp = 5'd14;
-            5'd18:   icp = 5'd14;
-            5'd19:   icp = 5'd14;
-            5'd20:   icp = 5'd14;
-            5'd21:   icp = 5'd14;
-            5'd22:   icp = 5'd14;
-            5'd23:   icp = 5'd14;
-            5'd24:   icp = 5'd14;
-            default: icp = 5'd14;
+            5'd16:   icp = 5'd13;
+            5'd17:   icp = 5'd13;
+            5'd18:   icp = 5'd13;
+            5'd19:   icp = 5'd13;
+            5'd20:   icp = 5'd13;
+            5'd21:   icp = 5'd13;
+            5'd22:   icp = 5'd13;
+            5'd23:   icp = 5'd13;
+            5'd24:   icp = 5'd13;
+            default: icp = 5'd13;
         endcase
     end
 

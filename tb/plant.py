@@ -19,9 +19,9 @@ from model import loopfilter, pll  # noqa: E402
 BAND_TABLE = ROOT / "tb" / "bands_tt.csv"
 BANDS      = 16
 
-# Pump at code 14 (pump bench, tt) and the detector's overlap (113 to 193 ps
+# Pump at code 13 (pump bench, tt) and the detector's overlap (113 to 193 ps
 # over corners in the pfd bench)
-PUMP_CODE    = 14
+PUMP_CODE    = 13
 PUMP_CURRENT = PUMP_CODE * loopfilter.ICP_STEP
 OVERLAP      = 150e-12
 

@@ -340,7 +340,7 @@ async def write_16_to_24(dut):
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def ring_too_slow_fails(dut):
     # At 0.65 of the tt ring, band 0 reaches 712 MHz at the top of W
-    bench = await begin(dut, scale=0.65)
+    bench = await begin(dut, scale=0.685)
     await bench.write(ADDR_N, 24)
     taken = await bench.until(lambda s: s["cal_fail"], CAL_FAIL_CYCLES)
     bench.check(taken is not None, "no cal_fail on a ring that no band brings to 800 MHz")
@@ -357,8 +357,8 @@ async def ring_too_slow_fails(dut):
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def range_end_locks(dut):
-    # At 0.8 of the tt ring, 800 MHz needs band 0 above VDD/2
-    bench = await begin(dut, scale=0.8)
+    # At 0.844 of the tt ring, 800 MHz needs band 0 above VDD/2
+    bench = await begin(dut, scale=0.844)
     await bench.cold_lock(24)
     bench.check(bench.history[-1][1]["band"] == 0, "the range-end channel is not on band 0")
     bench.check(any(s["band"] == 0 and s["plevel"] == 0b10 and s["preset"] for _, s in bench.history),
@@ -370,10 +370,10 @@ async def range_end_locks(dut):
 
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
-@cocotb.parametrize((("scale", "level"), [(0.8, 0b00), (0.72, 0b10)]))
+@cocotb.parametrize((("scale", "level"), [(0.844, 0b00), (0.76, 0b10)]))
 async def range_end_restart_level(dut, scale, level):
-    # Band 0 counts 61 at VDD/2 and 73 at the top of W for 766.7 MHz at 0.8 of
-    # the tt ring, and 55 and 66 at 0.72: the loop starts from the nearer.
+    # Band 0 counts 61 at VDD/2 and 73 at the top of W for 766.7 MHz at 0.844 of
+    # the tt ring, and 55 and 66 at 0.76: the loop starts from the nearer.
     bench = await begin(dut, scale=scale)
     written = await bench.write(ADDR_N, 23)
     taken = await bench.until(lambda s: s["lock"], COLD_LOCK_CYCLES)
@@ -391,9 +391,9 @@ async def range_end_restart_level(dut, scale, level):
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def relock_at_range_end(dut):
-    # At 0.8 of the tt ring, 766.7 and 800 MHz both lie in band 0 above VDD/2,
+    # At 0.844 of the tt ring, 766.7 and 800 MHz both lie in band 0 above VDD/2,
     # so the relock count finds band 0 slow with no faster band to move to.
-    bench = await begin(dut, scale=0.8)
+    bench = await begin(dut, scale=0.844)
     await bench.cold_lock(23)
     await bench.hold_lock(300, 23)
     written = await bench.write(ADDR_N, 24)
@@ -410,9 +410,9 @@ async def relock_at_range_end(dut):
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def relock_at_slow_end(dut):
-    # At 1.35 of the tt ring, 533.3 and 566.7 MHz both lie in band 15, and
+    # At 1.42 of the tt ring, 533.3 and 566.7 MHz both lie in band 15, and
     # 533.3 MHz below VDD/2
-    bench = await begin(dut, scale=1.35)
+    bench = await begin(dut, scale=1.42)
     await bench.cold_lock(17)
     bench.check(bench.history[-1][1]["band"] == 15, "channel 17 is not on band 15")
     await bench.hold_lock(300, 17)
@@ -431,9 +431,9 @@ async def relock_at_slow_end(dut):
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def relock_past_range_end_fails(dut):
-    # At 0.72 of the tt ring, band 0 reaches 789 MHz at the top of W: 766.7 MHz
+    # At 0.76 of the tt ring, band 0 reaches 790 MHz at the top of W: 766.7 MHz
     # locks and 800 MHz cannot.
-    bench = await begin(dut, scale=0.72)
+    bench = await begin(dut, scale=0.76)
     await bench.cold_lock(23)
     await bench.hold_lock(300, 23)
     mark = await bench.write(ADDR_N, 24)

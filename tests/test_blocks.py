@@ -108,3 +108,10 @@ def test_filter_copies_apart_only_under_mismatch():
     r, c1, c2 = blocks.read_filter(text, same_device=False)
     assert r == pytest.approx(4.0e3, rel=1e-6)
     assert c2 == pytest.approx(8.5e-12, rel=1e-6)
+
+
+def test_pump_code_is_the_controllers():
+    # The model and loop benches run one pump code, so the table must be flat
+    import loop
+    codes = set(blocks.benchlib.pump_codes().values())
+    assert codes == {blocks.ICP_CODE} == {loop.ICP_CODE}
