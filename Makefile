@@ -9,7 +9,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 
-.PHONY: all netlists layout lock settle-whole test unit signoff pending tools clean
+.PHONY: all netlists layout layout-plot lock settle-whole test unit signoff pending tools clean
 
 all: netlists layout
 
@@ -46,6 +46,10 @@ build/layout/vco_core.gds: layout/vco_core.tcl | tools
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@grep -q '^vco_core: 0 kinds of Magic DRC error' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+layout-plot: build/layout/vco_core.gds
+	@mkdir -p doc/plots
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/plots/vco_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Transistor loop at the typical corner

@@ -308,3 +308,38 @@ cases were simulated. The table below gives each finding with what was done.
        at 7.999 cycles (-1.0 ps) with the 512-MOSFET engen, in a development run of
        the merge bench.
      - Row spacing_corners at ff (run).
+
+5. Findings on the drawn ring core
+==================================
+
+The drawn core changes the plan in two places: the stage nodes carry their
+extracted wiring instead of the 10 fF estimate, and the fixed gate load on
+every stage node is gone. The table below gives the case that the first
+layout failed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With stage-node tracks over the full 102 um width at 1 um pitch, the
+       extracted ring reached 634 MHz in band 0 at the top of W at ss,
+       against 800 MHz. Neighbouring tracks coupled about 11 fF, twice over
+       where p and n of one stage were neighbours.
+     - critical
+     - Columns of 16.4 um with the p bank over the n bank, tracks of 0.3 um
+       at 1.2 um pitch with no p and n pair side by side, and no fixed gate
+       load (design notes, section 13.1).
+     - Row core_fmax of the vco_core sign-off and row band_high on the
+       extracted core (run).
+   * - D2
+     - The extracted ring's relative gain rose to 0.66 to 0.74 /V, which put
+       the loop at 2.99 MHz at ff and N = 16 with code 14.
+     - serious
+     - The pump table takes code 13 at every channel.
+     - Rows bandwidth_n16 and bandwidth_n24 (run).
