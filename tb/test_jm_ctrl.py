@@ -16,7 +16,7 @@ FB_WIDTH_PS = 1_500
 ADDR_N, ADDR_CONTROL, ADDR_STATUS, ADDR_BAND = 0x00, 0x01, 0x02, 0x03
 ERROR_BIT = 0x08
 
-PUMP_TABLE = {n: 14 for n in range(16, 25)}
+PUMP_TABLE = {n: 13 for n in range(16, 25)}
 
 OUTPUTS = ["rdata", "en", "preset", "plevel", "pump_en", "pfd_rst", "div_start", "n",
            "sel1", "sel2", "k1", "k2", "band", "icp", "lock", "cal_done", "cal_fail"]
