@@ -523,3 +523,38 @@ mismatch at ss and did not land (jujumerge design notes, section 11). In
 those samples N = 24, where every counter runs from tap 0 through the same
 converter, still spread 6.2 to 34.6 ps, so the counter path carries a large
 share that has no line of its own yet.
+
+8. Ring core layout
+===================
+
+vco_core is the one drawn block. layout/vco_core.tcl draws it in Magic and
+the build writes build/layout/vco_core.gds. Three identical columns of
+16.4 um hold one delay cell each. Under every cell lies the bank of its p
+node (row A) and, below that, the bank of its n node (row B), each bank with
+its binary switches and plate-hold devices in a row of its own. The stage
+nodes and the two bias lines run on a bus of eight metal3 tracks between
+row A and the cells, every track over the full width between grounded
+shields, so that every node sees the same track length and the same
+neighbours. The n bank's top plate is brought up on metal4
+in the gap between p banks. Ties run along every switch row and both edges
+of the cells. Every bench of the macro simulates the extracted core
+(capacitance only) with the schematic of every other block.
+
+.. image:: plots/vco_core_layout.png
+
+The table below gives the drawn core's figures from ``signoff run
+signoff/vco_core.toml`` (extracted).
+
+======================================  ===========================
+Figure                                  Value
+======================================  ===========================
+Area                                    4377 um2 (60.3 x 72.6 um)
+DRC (KLayout deck and Magic, full)      0 errors
+LVS (Magic extraction, Netgen)          match
+Stage-node wiring                       38.7 to 40.9 fF a node
+core_fmax at tt, ss, ff                 1012.5, 825.2, 1192.8 MHz
+======================================  ===========================
+
+The first layout ran band 0 at 634 MHz at ss, because its stage tracks
+coupled about 11 fF each to their neighbours (jujumerge design notes,
+section 13.1).

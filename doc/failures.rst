@@ -901,6 +901,18 @@ p banks. The tracks are now 0.3 um wide at 1.2 um pitch over 49.5 um, and
 the p and n tracks of one stage are no longer neighbours. The fixed gate
 load on every stage node (W = 2 um, L = 0.5 um), which had set band 0 at
 ss while the wiring was an estimate, was removed, since the drawn wiring
-now does that job. The node wiring fell to 34 to 37 fF, and core_fmax is
+now does that job. The node wiring fell to 34 to 37 fF, and core_fmax was
 845.6 MHz at ss, 1039.2 MHz at tt and 1226.8 MHz at ff (core bench on the
 extracted core of the commit that adds the layout).
+
+13.2 Taps 1 and 2 late by 7 ps
+------------------------------
+With that bus, the merge bench without mismatch at ss put counters 1 and 2
+about 7 ps late at every N that is not a multiple of 3 (8.09 ps worst, at
+N = 20), and within 1.3 ps at N = 18, 21 and 24, where all three counters
+run from tap 0. The schematic had given 2.92 ps. Each track's neighbours
+differed, s0p lay at the edge of the bus, and the coupling to a neighbour
+counts by its phase, so stage 0 carried less load than stages 1 and 2.
+Every track now runs between two grounded shields at 0.45 um, which gives
+each node the same surroundings at a cost of about 4 fF and 20 MHz of
+core_fmax at ss (825.2 MHz).

@@ -95,6 +95,8 @@ review record doc/design_review.rst, and the design notes doc/failures.rst.
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending. |
 | ngspice 45 | Every bench, with one thread a run. |
 | xschem | Netlists the leaf cells (with the kit's xschemrc). |
+| Magic | Draws the ring core from layout/vco_core.tcl, and, inside signoff, DRC, extraction and LVS with Netgen. |
+| KLayout | The kit's DRC deck inside signoff, and the layout picture (layout/plot.py, `make layout-plot`). |
 | Icarus Verilog | The controller's testbench and reset test. |
 | Yosys | Synthesis check of the controller (read_slang), from the unit tests. |
 | Python 3.11 | Benches, measurement code and the loop model, with numpy, scipy, matplotlib, pytest and cocotb pinned in .ci/run. |
@@ -106,6 +108,7 @@ review record doc/design_review.rst, and the design notes doc/failures.rst.
 |---|---|
 | xschem/ | The twelve leaf cells, one schematic each, and engen.py, which writes engen.sch |
 | spice/ | Hand-written levels above the leaves: vco, divider and the macro jujumerge |
+| layout/ | Magic Tcl of the drawn ring core and the script of its picture |
 | benches/ | ngspice decks and Python command benches |
 | model/ | Measurement code, frequency plan, loop equations and behavioural stand-ins (model/behave) |
 | rtl/, tb/ | Controller and its bench |
