@@ -10,9 +10,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 CROSSINGS_JOBS ?= 4
 
-.PHONY: all netlists lock settle-whole crossings test unit signoff pending tools clean
+.PHONY: all netlists layout layout-plot lock settle-whole crossings test unit signoff pending tools clean
 
-all: netlists
+all: netlists layout
 
 # -----------------------------------------------------------------------------
 # Tool checks
@@ -20,7 +20,7 @@ all: netlists
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the sky130A kit is needed)"; exit 2; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc at $(XSCHEMRC) (is PDK_ROOT right?)"; exit 2; }
-	@for tool in xschem ngspice signoff $(PYTHON); do \
+	@for tool in xschem magic ngspice signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 2; }; \
 	done
 	@mkdir -p $(HOME)/.xschem
@@ -37,9 +37,25 @@ build/xschem/%.spice: xschem/%.sch | tools
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Drawn ring core
+# -----------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl | tools
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep -q '^vco_core: 0 kinds of Magic DRC error' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+layout-plot: build/layout/vco_core.gds
+	@mkdir -p doc/plots
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/plots/vco_core_layout.png
+
+# -----------------------------------------------------------------------------
 # Transistor loop at the typical corner
 # -----------------------------------------------------------------------------
-lock: netlists
+lock: netlists layout
 	signoff sim signoff/jujumerge.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp build/signoff/jujumerge.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
@@ -49,7 +65,7 @@ lock: netlists
 # -----------------------------------------------------------------------------
 # The whole run prints only lock_ps and lock_time_us, so signoff sim exits 1 on
 # the loop rows it leaves unmeasured; the target judges row lock_tt itself.
-settle-whole: netlists
+settle-whole: netlists layout
 	@mkdir -p build doc/plots
 	-signoff sim benches/long.toml loop --corner tt | tee build/settle-whole.log
 	grep -q '^row lock_tt, met' build/settle-whole.log
@@ -60,7 +76,7 @@ settle-whole: netlists
 # -----------------------------------------------------------------------------
 # Writes the table of section Crossings in doc/datasheet.rst and
 # build/crossings/crossings.csv, and exits 1 when a run crashed or a row missed.
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) benches/crossings.py -j $(CROSSINGS_JOBS)
 
 # -----------------------------------------------------------------------------
@@ -68,7 +84,7 @@ crossings: netlists
 # -----------------------------------------------------------------------------
 # The sign-off carries the whole mismatch run of the merge bench: 30 samples
 # at ss, each of N = 16, 17, 22, 23 and 24.
-test: netlists
+test: netlists layout
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
@@ -78,7 +94,7 @@ test: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -189,14 +189,18 @@ def rewrite(datasheet, body):
     Path(datasheet).write_text(f"{head}{BEGIN}\n\n{body}\n\n{END}{tail}")
 
 
-def source_text(netlists):
+def commit_text():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    state = " with uncommitted changes" if dirty.strip() else ""
-    kinds = " and ".join(sorted(netlists)) or "no netlist"
-    return f"commit {commit}{state}, {kinds} netlists"
+    return f"commit {commit}" + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def netlist_text(extracted):
+    if not extracted:
+        return "on the schematic of every cell"
+    return f"on the extracted {', '.join(sorted(extracted))} and the schematic of every other cell"
 
 
 # -----------------------------------------------------------------------------
@@ -212,12 +216,14 @@ def run_one(config, bench, crossing, out):
     return folder, log
 
 
-def netlists_of(folder):
-    values = folder / "spec" / "values.csv"
-    if not values.is_file():
-        return set()
-    with values.open(newline="") as handle:
-        return {line["netlist"] for line in csv.DictReader(handle)}
+def extracted_cells(folder):
+    """Cells that a run simulated from their layout rather than their schematic.
+
+    values.csv names a run with one schematic cell a schematic run, so the
+    run's netlist files are read instead.
+    """
+    return {path.name.split(".")[0] for path in (Path(folder) / "netlists").glob("*.spice")
+            if not path.name.endswith(".schematic.spice")}
 
 
 def main():
@@ -237,18 +243,18 @@ def main():
         runs = list(pool.map(lambda pair: run_one(args.config, *pair, out), pairs))
 
     rows = read_rows(ROOT / args.config)
-    lines, netlists = [], set()
+    lines, extracted = [], set()
     for (bench, crossing), (folder, log) in zip(pairs, runs):
         text, cpu = read_log(folder / "spec" / bench / crossing)
         run = read_figures(parse_output(log.read_text(), bench, crossing), text)
         lines += table_lines(crossing, bench, run, rows, cpu)
-        netlists |= netlists_of(folder)
+        extracted |= extracted_cells(folder)
 
     with (out / "crossings.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         writer.writerows(lines)
-    body = [f"Runs of {source_text(netlists)}.", ""] + rst_table(lines)
+    body = [f"Runs of {commit_text()} {netlist_text(extracted)}.", ""] + rst_table(lines)
     rewrite(ROOT / args.datasheet, "\n".join(body))
 
     failures = [line for line in lines if failed(line)]

@@ -881,14 +881,50 @@ section 12.11 moves, so tt and ss passed and ff did not. The clock sources
 now begin at 1 ns, start rises at 16 ns, and a run whose tap 0 made fewer
 than three full cycles before start fails.
 
-13. Corner crossings
+13. Ring core layout
+====================
+
+13.1 Stage-node tracks that slowed the extracted ring by a third
+----------------------------------------------------------------
+The first layout of vco_core (three 34 um columns, each a delay cell over
+its two banks side by side, and a bus of 0.5 um tracks at 1 um pitch over
+the full 102 um width) passed DRC and LVS, but row core_fmax gave
+634.2 MHz at ss against 800, with 914.6 MHz at tt (core bench, extracted,
+before the column change). The extraction put 51 to 55 fF of wiring on each
+stage node, against the 10 fF that the schematic had assumed. About 11 fF
+of it lay between neighbouring tracks, and between s0p and s0n that
+coupling swings in opposite phase, so it counts twice.
+
+The columns were narrowed to 16.4 um by stacking the p bank over the n
+bank, with the n bank's top plate brought up on metal4 in the gap between
+p banks. The tracks are now 0.3 um wide at 1.2 um pitch over 49.5 um, and
+the p and n tracks of one stage are no longer neighbours. The fixed gate
+load on every stage node (W = 2 um, L = 0.5 um), which had set band 0 at
+ss while the wiring was an estimate, was removed, since the drawn wiring
+now does that job. The node wiring fell to 34 to 37 fF, and core_fmax was
+845.6 MHz at ss, 1039.2 MHz at tt and 1226.8 MHz at ff (core bench on the
+extracted core of the commit that adds the layout).
+
+13.2 Taps 1 and 2 late by 7 ps
+------------------------------
+With that bus, the merge bench without mismatch at ss put counters 1 and 2
+about 7 ps late at every N that is not a multiple of 3 (8.09 ps worst, at
+N = 20), and within 1.3 ps at N = 18, 21 and 24, where all three counters
+run from tap 0. The schematic had given 2.92 ps. Each track's neighbours
+differed, s0p lay at the edge of the bus, and the coupling to a neighbour
+counts by its phase, so stage 0 carried less load than stages 1 and 2.
+Every track now runs between two grounded shields at 0.45 um, which gives
+each node the same surroundings at a cost of about 4 fF and 20 MHz of
+core_fmax at ss (825.2 MHz).
+
+14. Corner crossings
 ====================
 
 The figures in this section are from the crossing runs of commits af95e18
 and e7fb7d3 (``make crossings``, schematic), which printed the same figures.
 None of these failures is mended yet.
 
-13.1 Converters late to follow at ss_cold
+14.1 Converters late to follow at ss_cold
 -----------------------------------------
 At ss_cold (ss, 1.71 V, -40 C, high passives) three benches fail on the d2s
 converters. In the d2s bench the converters of sample 1 in band 12 missed
@@ -906,7 +942,16 @@ swing is smallest, and the converters drop edges until it has. The fix lies
 in the converter (a faster self-bias, or gain ahead of the inverter
 threshold as in the differential candidate of section 11).
 
-13.2 Divider margin with low passives at ss
+The same benches at ss_cold on the drawn core (extracted vco_core, the tree
+of commit fa56b33, run by hand with ``signoff sim benches/crossings.toml
+BENCH --corner ss_cold``) fail the same way. The d2s bench's sweep read band
+0 at 274 MHz and sample 2 had 11 edges. The divider bench read its fastest
+ring at 135.8 MHz from tap 0 and stopped because tap 0 made one cycle before
+start. The vco bench met band_overlap (79.5 %) but gave powerup_tuning
+4.81 %, with band 0 at 1.2 V at 1218.5 MHz after power-up against
+1162.5 MHz from the operating point.
+
+14.2 Divider margin with low passives at ss
 -------------------------------------------
 At ss_low_rc (ss, 1.71 V, 125 C, low passives) the divider bench gave
 margin_pct 0 against the 20 % of row divider_margin. The low res_high_po
@@ -916,7 +961,7 @@ follow. The divider passed at the ring's own clock and failed at 1376.9 MHz
 (N = 17 one clock cycle off), and at ss it passed at 1270.2 MHz. The fix is
 a faster counter or a ring whose top rises less with low passives.
 
-13.3 Divider bench step rule at ff_cold_low
+14.3 Divider bench step rule at ff_cold_low
 -------------------------------------------
 At ff_cold_low (ff, 1.71 V, -40 C, low passives) the divider bench stopped
 because its ring ran at 1427 MHz, above the 1.4 GHz for which the benches
@@ -924,7 +969,7 @@ set their time step (RING_TOP_HZ, which assumed 1308 MHz at ff as the
 fastest ring). The vco bench gave fmax_mhz 1426.6 there. The fix is a
 higher RING_TOP_HZ, which shortens every step set from it.
 
-13.4 Power-up tuning at ff_high_rc
+14.4 Power-up tuning at ff_high_rc
 ----------------------------------
 At ff_high_rc (ff, 1.89 V, -40 C, high passives) the vco bench gave
 powerup_diff_pct 0.544 against the 0.5 % of row powerup_tuning. The point

@@ -167,6 +167,22 @@ def test_rst_table_keeps_rows_crashes_and_cpu():
         "========  ======  ========  ======  =============="]
 
 
+def test_extracted_cells(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for name in ("bias.schematic.spice", "vco_core.spice", "d2s.schematic.spice"):
+        (netlists / name).write_text("")
+    assert crossings.extracted_cells(tmp_path) == {"vco_core"}
+    assert crossings.extracted_cells(tmp_path / "none") == set()
+
+
+@pytest.mark.parametrize("extracted, text", [
+    (set(), "on the schematic of every cell"),
+    ({"vco_core"}, "on the extracted vco_core and the schematic of every other cell")])
+def test_netlist_text(extracted, text):
+    assert crossings.netlist_text(extracted) == text
+
+
 # -----------------------------------------------------------------------------
 # Datasheet markers
 # -----------------------------------------------------------------------------
