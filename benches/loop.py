@@ -402,12 +402,18 @@ def ring_response(setup, band, level, target_hz, until, name="response"):
 # Ring in the macro: frequency against vctrl, latency and merge slots
 # -----------------------------------------------------------------------------
 def fit_points(setup, estimate):
-    """VDD/2, where the settling run starts, and a point just past the lock estimate."""
+    """VDD/2, where the settling run starts, the lock estimate and a point past it.
+
+    The quadratic through three points holds at the lock point where the
+    tuning curve bends. A chord from VDD/2 missed it by 0.35 % at ss with the
+    lock point 0.23 V above VDD/2, and the transistor run then slipped 35 ps
+    a cycle from its start in lock.
+    """
     middle = setup.vdd / 2
     if abs(estimate - middle) < 0.05:
-        values = [middle - 0.05, middle + 0.05]
+        values = [middle - 0.05, middle, middle + 0.05]
     else:
-        values = [middle, estimate + (estimate - middle) / 4]
+        values = [middle, estimate, estimate + (estimate - middle) / 4]
     low, high = WINDOW
     return sorted(float(np.clip(value, low - 0.05, high + 0.05)) for value in values)
 

@@ -160,3 +160,34 @@ def test_unusable_plant_parameters_fail(tmp_path, text):
 def test_missing_plant_parameters_fail(tmp_path):
     with pytest.raises(plant.PlantError):
         plant.Plant.from_file(tmp_path / "none.json")
+
+
+# -----------------------------------------------------------------------------
+# Ring fit of the macro points
+# -----------------------------------------------------------------------------
+class Supply:
+    vdd = 1.71
+
+
+def test_fit_points_bracket_the_lock_estimate():
+    assert loop.fit_points(Supply, 1.08) == pytest.approx([0.855, 1.08, 1.13625])
+    assert loop.fit_points(Supply, 0.87) == pytest.approx([0.805, 0.855, 0.905])
+
+
+def test_ring_fit_solves_a_bent_curve():
+    def curve(v):
+        return 600e6 + 450e6 * (v - 0.9) + 200e6 * (v - 0.9) ** 2
+
+    levels = [0.855, 1.08, 1.136]
+    fit = loop.RingFit(levels, [curve(v) for v in levels])
+    level = fit.level_for(curve(1.05), 1.08)
+    assert level == pytest.approx(1.05, abs=1e-6)
+    assert fit.gain(1.05) == pytest.approx(450e6 + 400e6 * 0.15)
+
+
+def test_ring_fit_without_the_target_fails():
+    fit = loop.RingFit([0.8, 1.0], [500e6, 600e6])
+    assert fit.level_for(550e6, 0.9) == pytest.approx(0.9)
+    flat = loop.RingFit([0.8, 0.9, 1.0], [500e6, 510e6, 500e6])
+    with pytest.raises(BenchError, match="never reaches"):
+        flat.level_for(700e6, 0.9)
