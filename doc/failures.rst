@@ -881,6 +881,18 @@ section 12.11 moves, so tt and ss passed and ff did not. The clock sources
 now begin at 1 ns, start rises at 16 ns, and a run whose tap 0 made fewer
 than three full cycles before start fails.
 
+12.16 Chord fit of the ring far from VDD/2
+-----------------------------------------
+With the extracted core the loop bench at ss placed N = 23 in band 0 at
+1.086 V, 0.23 V above VDD/2, where it had run at 0.89 V on the schematic.
+The ring in the macro was fitted by a line through VDD/2 and a point past
+the estimate, and the tuning curve bends over that span, so the transistor
+run started 0.35 % off frequency and slipped 35 ps a cycle from its start in
+lock. It gave static_phase_error 205.5 ps, lock_ps 11.0 and model_err_pct
+16.9. The fit now takes the lock estimate as a third point and is
+quadratic, and the same bench at ss gave 3.7 ps, 8.47 ps and 5.6 % (loop
+bench at ss by hand on commit 5cbab77, extracted core).
+
 13. Ring core layout
 ====================
 
