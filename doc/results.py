@@ -91,6 +91,25 @@ def read_pending(path):
     return keys
 
 
+EXTRACTED = re.compile(r"(?m)^\*\s*(\S+), extracted by Magic\s*$")
+
+
+def extracted_cells(folder, row, corner):
+    """Cells that the row's bench simulated from their layout at that corner.
+
+    signoff labels a models run schematic even where a cell comes from its
+    layout, so the cells are read from the run's own cells.spice. A figure
+    with no bench folder (such as an area) has none.
+    """
+    bench = row["figure"].split(".")[0]
+    if not (Path(folder) / "spec" / bench).is_dir():
+        return []
+    cells = Path(folder) / "spec" / bench / corner / "cells.spice"
+    if not cells.is_file():
+        raise ValueError(f"{cells} is missing")
+    return sorted(set(EXTRACTED.findall(cells.read_text(errors="replace"))))
+
+
 def read_report(path):
     report = json.loads(Path(path).read_text())
     items = report.get("checks", {}).get("spec", {}).get("items")
@@ -115,7 +134,7 @@ def status_text(row, item, pending):
     return "missed" if state == "fail" else state
 
 
-def table(rows, values, items, pending):
+def table(rows, values, items, pending, folder=None):
     lines = ["| Row | Limit | Worst | Unit | Corner | Status | Source |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -125,13 +144,16 @@ def table(rows, values, items, pending):
         else:
             corner, value, source = entry
             figure = f"{value:.4g}"
+            drawn = extracted_cells(folder, row, corner) if folder else []
+            if drawn:
+                source = f"{source}, {' and '.join(drawn)} extracted"
         status = status_text(row, items.get(row["name"]), pending)
         lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {row.get('unit', '')} "
                      f"| {corner} | {status} | {source} |")
     return lines
 
 
-def section(report, run_name, rows, values, items, pending):
+def section(report, run_name, rows, values, items, pending, folder=None):
     verdict = report.get("verdict", "unknown")
     version = report.get("version", "unknown")
     text = [f"The table below is written by doc/results.py from the run `{run_name}` "
@@ -139,7 +161,7 @@ def section(report, run_name, rows, values, items, pending):
             "the corners run, and its source says whether it comes from the schematic, an "
             "extracted layout or the model. A row marked pending stands on signoff/pending "
             "with its reason.", ""]
-    text += table(rows, values, items, pending)
+    text += table(rows, values, items, pending, folder)
     return "\n".join(text)
 
 
@@ -163,7 +185,8 @@ def main():
         rows = read_rows(ROOT / "signoff/jujumerge.limits.toml")
         values = read_values(folder / "spec/values.csv")
         pending = read_pending(ROOT / "signoff/pending")
-        rewrite(args.readme, section(report, args.name, rows, values, items, pending))
+        rewrite(args.readme, section(report, args.name, rows, values, items, pending,
+                                     folder))
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -65,3 +65,22 @@ def test_table_marks_pending_and_met():
     lines = results.table(rows, values, items, {"jujumerge:spec:band_overlap"})
     assert "| lock_tt | at most 10 | 4 |" in lines[2] and "| met |" in lines[2]
     assert "| pending |" in lines[3]
+
+
+def test_extracted_cells_named_from_the_run(tmp_path):
+    row = {"name": "band_high", "figure": "vco.fmax_mhz", "min": 800}
+    run = tmp_path / "spec" / "vco" / "ss"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* bias, schematic\n* vco_core, extracted by Magic\n")
+    assert results.extracted_cells(tmp_path, row, "ss") == ["vco_core"]
+    lines = results.table([row], {"band_high": [("ss", 825.0, "schematic")]}, {}, set(), tmp_path)
+    assert lines[-1].endswith("| schematic, vco_core extracted |")
+
+
+def test_extracted_cells_need_the_run_listing(tmp_path):
+    row = {"name": "band_high", "figure": "vco.fmax_mhz", "min": 800}
+    (tmp_path / "spec" / "vco").mkdir(parents=True)
+    with pytest.raises(ValueError, match="missing"):
+        results.extracted_cells(tmp_path, row, "tt")
+    area = {"name": "area", "figure": "vco_core.area_um2"}
+    assert results.extracted_cells(tmp_path, area, "tt") == []
