@@ -50,7 +50,7 @@ lpf        0        4 kOhm res_high_po, 61 + 2 MIM units of       none
                     30 x 30 um (111 pF and 3.6 pF)
 vcobias    39       complementary lvt V-to-I over res_high_po,    1.15 mW with vco_core
                     replica half cell for vbp                     (1.4 mW)
-vco_core   77       three Maneatis stages, 4-bit MIM bank on      in the line above
+vco_core   71       three Maneatis stages, 4-bit MIM bank on      in the line above
                     each of the six nodes, idle plates held
                     near VDD by biased PMOS
 d2s        13       AC-coupled self-biased inverter, dummy half   about 0.23 mW each
@@ -110,9 +110,12 @@ from the vco bench logs of the same run.
 4. Loop
 =======
 
-The relative gain is close to 0.65 /V at every corner, so Kvco is nearly
-proportional to f_out and the pump table is flat: icp = 14 (35 uA) for every
-N. The ring's frequency follows vctrl with a first-order lag of 14 to 26 ns,
+The relative gain of the extracted ring is 0.66 to 0.74 /V over corners and
+channels, so Kvco is nearly proportional to f_out and the pump table is
+flat: icp = 13 (32.5 uA) for every N. On the schematic the relative gain was
+0.62 to 0.68 /V with code 14, and with the extracted ring code 14 put the
+loop at 2.99 MHz at ff and N = 16 (model bench at ff by hand on commit
+ef2ef75), so the table moved to 13. The ring's frequency follows vctrl with a first-order lag of 14 to 26 ns,
 set by the vcobias mirrors, which costs about 10 degrees of phase at the
 crossover. C2 is therefore 2 MIM units (3.6 pF), which puts the filter's
 pole near 11 MHz, rather than the 8.5 pF of the first cut. The model bench
@@ -421,9 +424,9 @@ N      sel1  sel2  k1  k2  icp  Band at tt    Band at ss    Band at ff
 The logic bench (tb/logic.py, ``signoff sim signoff/jujumerge.toml logic``)
 runs the reset test in Icarus and 22 cocotb cases on Icarus. In each
 case the controller drives the edge-by-edge loop model (model/pll.py) as its
-plant, with the ring's band table from the vco bench at tt on the schematic
-(tb/bands_tt.csv, taken at commit 0fb06d7 before the idle plates were held,
-so band 0 runs about 3 % slower than the drawn core), the pump at code 14 with a 150 ps overlap, the filter as
+plant, with the ring's band table from the vco bench at tt on the extracted core
+(tb/bands_tt.csv, written by tb/band_table.py from that bench's log at
+commit ef2ef75), the pump at code 13 with a 150 ps overlap, the filter as
 drawn and an assumed divider latency of N + 3 VCO cycles. The figures are
 therefore from the model, not from transistors. A monitor checks in every
 cycle that sel, k and icp follow N, that the codes change only while the
@@ -533,9 +536,8 @@ the build writes build/layout/vco_core.gds. Three identical columns of
 node (row A) and, below that, the bank of its n node (row B), each bank with
 its binary switches and plate-hold devices in a row of its own. The stage
 nodes and the two bias lines run on a bus of eight metal3 tracks between
-row A and the cells, every track over the full width between grounded
-shields, so that every node sees the same track length and the same
-neighbours. The n bank's top plate is brought up on metal4
+row A and the cells, every track over the full width, so that every node
+sees the same track length. The n bank's top plate is brought up on metal4
 in the gap between p banks. Ties run along every switch row and both edges
 of the cells. Every bench of the macro simulates the extracted core
 (capacitance only) with the schematic of every other block.
@@ -548,11 +550,11 @@ signoff/vco_core.toml`` (extracted).
 ======================================  ===========================
 Figure                                  Value
 ======================================  ===========================
-Area                                    4377 um2 (60.3 x 72.6 um)
+Area                                    4172 um2 (60.3 x 69.2 um)
 DRC (KLayout deck and Magic, full)      0 errors
 LVS (Magic extraction, Netgen)          match
-Stage-node wiring                       38.7 to 40.9 fF a node
-core_fmax at tt, ss, ff                 1012.5, 825.2, 1192.8 MHz
+Stage-node wiring                       34 to 37 fF a node
+core_fmax at tt, ss, ff                 1039.2, 845.6, 1226.8 MHz
 ======================================  ===========================
 
 The first layout ran band 0 at 634 MHz at ss, because its stage tracks
@@ -695,6 +697,17 @@ The table is written by ``make crossings`` (benches/crossings.py, which runs
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``) and names the
 commit and netlists of its run in its first line. These runs are outside CI.
 The run above predates the drawn ring core of section 8, so its vco_core is
-the schematic, and the next ``make crossings`` runs the extracted core.
+the schematic. A run on the extracted core at commit 59459b6 was stopped
+after 13 of its 30 runs, at ss_cold, ss_hot_high and ff_hot_low, to leave
+the machine to CI, so it wrote no table. In it the vco bench at ss_hot_high
+(ss, 1.89 V, 125 °C) gave fmax_mhz 779.0 against the 800 MHz of row
+band_high, with fmin_mhz 246.1, overlap 79.4 % and power-up tuning 0.32 %.
+The ring's top band is slower at 1.89 V than at 1.71 V (825.2 MHz at ss on
+that commit's shielded bus),
+so the slow and hot crossing at high supply, not the ss corner, bounds the
+range. ss_cold still failed in the d2s, divider and vco benches, and the
+d2s bench gave 14.7 ps at ss_hot_high. The pump (1.13 to 4.83 % mismatch,
+no dead zone) and outbuf (51.8 to 52.9 % duty) benches met their rows at
+the three crossings that ran.
 The failures met at the crossings and their reading are kept in the
 jujumerge design notes, section 14.

@@ -334,7 +334,7 @@ layout failed and what was done.
      - critical
      - Columns of 16.4 um with the p bank over the n bank, tracks of 0.3 um
        at 1.2 um pitch with no p and n pair side by side, and no fixed gate
-       load (design notes, section 13.1).
+       load (design notes, sections 13.1 and 13.2).
      - Row core_fmax of the vco_core sign-off and row band_high on the
        extracted core (run).
    * - D2

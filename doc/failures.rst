@@ -891,7 +891,10 @@ run started 0.35 % off frequency and slipped 35 ps a cycle from its start in
 lock. It gave static_phase_error 205.5 ps, lock_ps 11.0 and model_err_pct
 16.9. The fit now takes the lock estimate as a third point and is
 quadratic, and the same bench at ss gave 3.7 ps, 8.47 ps and 5.6 % (loop
-bench at ss by hand on commit 5cbab77, extracted core).
+bench at ss by hand on commit 5cbab77, extracted core). In the CI run of
+commit 59459b6 the three points at tt, 0.05 V apart around VDD/2, gave a
+quadratic that never reached 766.7 MHz, so near VDD/2 the fit is again a
+line through two points 0.1 V apart.
 
 13. Ring core layout
 ====================
@@ -925,9 +928,16 @@ N = 20), and within 1.3 ps at N = 18, 21 and 24, where all three counters
 run from tap 0. The schematic had given 2.92 ps. Each track's neighbours
 differed, s0p lay at the edge of the bus, and the coupling to a neighbour
 counts by its phase, so stage 0 carried less load than stages 1 and 2.
-Every track now runs between two grounded shields at 0.45 um, which gives
-each node the same surroundings at a cost of about 4 fF and 20 MHz of
-core_fmax at ss (825.2 MHz).
+Every track was then run between two grounded shields at 0.45 um, which
+gave each node the same surroundings and took the merge bench at ss to
+3.17 ps, at a cost of about 4 fF and 20 MHz of core_fmax at ss
+(825.2 MHz). In the CI run of commit 59459b6 the model bench at ss then
+found no lock at N = 24 (cold_24 and relock_23_24 ended with cycles of no
+feedback edge), since 800 MHz then needed band 0 above the 1.14 V range-end
+preset. Shields at 0.7 um gave back only 4.6 MHz (829.8 MHz). The shields
+were therefore removed again, and the 7 ps of tap skew stands inside row
+spacing_corners (8.09 ps against 25 ps), until the ring's top band has
+margin to pay for them.
 
 14. Corner crossings
 ====================
@@ -988,3 +998,14 @@ powerup_diff_pct 0.544 against the 0.5 % of row powerup_tuning. The point
 that misses is band 0 at 0.6 V read 160 ns after the band steps, 667.6 MHz
 against 664.0 MHz from the operating point. The reading is that with high
 capacitors the idle plates have not settled within the controller's wait.
+
+14.5 Top band below 800 MHz at ss_hot_high on the extracted core
+----------------------------------------------------------------
+In the crossing run of commit 59459b6 (extracted core, stopped after 13
+runs) the vco bench at ss_hot_high gave fmax_mhz 779.0, against 825.2 MHz
+at the ss corner. On the schematic the same crossing had given 880.0 MHz
+against 923.8 MHz at ss, so the ring's top falls by about 5 % from 1.71 to
+1.89 V at ss and 125 C, and the drawn core's wiring took the margin that the
+schematic had. It is not mended. The remedy lies in a top band that
+carries more current at high supply, or in less fixed capacitance on the
+stage nodes.

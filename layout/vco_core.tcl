@@ -120,8 +120,7 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 # Three identical columns, one per delay cell. Under each cell the bank of its
 # p node (row A) and, below that, the bank of its n node (row B). Stage nodes
 # and bias run on a bus between row A and the cells, one track each over the
-# full width between grounded shields, so every node sees the same track
-# length and the same neighbours.
+# full width, so every node sees the same track length.
 set column  16.4
 set xmid    8.2
 set bank_x  0.78
@@ -132,8 +131,8 @@ set zone_b  0.0
 set zone_a  19.6
 set tracks  {s0p s1p s2p s0n s1n s2n vbn vbp}
 set y_track [dict create]
-foreach name $tracks { dict set y_track $name [expr {41.15 + 1.5 * [lsearch $tracks $name]}] }
-set y_cell  53.2
+foreach name $tracks { dict set y_track $name [expr {40.4 + 1.2 * [lsearch $tracks $name]}] }
+set y_cell  49.8
 set y_tail  [expr {$y_cell + 1.0}]
 set y_pair  [expr {$y_cell + 6.5}]
 set y_load  [expr {$y_cell + 11.5}]
@@ -251,11 +250,6 @@ for {set k 0} {$k < 5} {incr k} {
 dict for {name yt} $y_track {
     rect m3 0.0 [expr {$yt - 0.15}] 49.5 [expr {$yt + 0.15}]
 }
-for {set k 0} {$k <= [llength $tracks]} {incr k} {
-    set ys [expr {40.4 + 1.5 * $k}]
-    rect m3 0.0 [expr {$ys - 0.15}] 54.25 [expr {$ys + 0.15}]
-    via 54.0 $ys 2 3
-}
 
 # -----------------------------------------------------------------------------
 # One half of a delay cell: pair device, loads and risers of one node
@@ -345,13 +339,12 @@ for {set i 0} {$i < 3} {incr i} {
 # -----------------------------------------------------------------------------
 set yv [dict get $y_track vbn]
 rect m3 49.2 [expr {$yv - 0.15}] 50.15 [expr {$yv + 0.15}]
-via 50.0 $yv 3 4
 set st [mos n 41.0 -1.8 8.0 0.42 1 1]
 rect m1 41.025 -1.38 41.255 0.0
 via 49.42 -1.59 1 2
 rect m2 49.27 -1.59 49.57 1.0
-gate_pad 49.56 [gate_y -1.8 0.42 1] 50.0 4
-rect m4 49.85 [gate_y -1.8 0.42 1] 50.15 $yv
+gate_pad 49.56 [gate_y -1.8 0.42 1] 50.0 3
+rect m3 49.85 [gate_y -1.8 0.42 1] 50.15 $yv
 
 set st [mos p 50.6 6.2 0.15 0.42 4 1]
 comb $st {0 2 4} 6.62 7.3 7.9

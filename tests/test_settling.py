@@ -171,7 +171,7 @@ class Supply:
 
 def test_fit_points_bracket_the_lock_estimate():
     assert loop.fit_points(Supply, 1.08) == pytest.approx([0.855, 1.08, 1.13625])
-    assert loop.fit_points(Supply, 0.87) == pytest.approx([0.805, 0.855, 0.905])
+    assert loop.fit_points(Supply, 0.87) == pytest.approx([0.805, 0.905])
 
 
 def test_ring_fit_solves_a_bent_curve():
