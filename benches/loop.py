@@ -404,12 +404,10 @@ def ring_response(setup, band, level, target_hz, until, name="response"):
 def fit_points(setup, estimate):
     """VDD/2, where the settling run starts, the lock estimate and a point past it.
 
-    The quadratic through three points holds at the lock point where the
-    tuning curve bends. Near VDD/2 two points 0.1 V apart give a line, since a
-    quadratic through three points that close can bend away from the target
-    (tt, CI run of commit 59459b6). A chord from VDD/2 missed it by 0.35 % at ss with the
-    lock point 0.23 V above VDD/2, and the transistor run then slipped 35 ps
-    a cycle from its start in lock.
+    Far from VDD/2 the quadratic through three points holds at the lock point,
+    where a chord from VDD/2 missed the bent tuning curve by 0.35 % at ss.
+    Near VDD/2 three points 0.05 V apart give a quadratic that can bend away
+    from the target (tt, CI run of commit 59459b6), so two points make a line.
     """
     middle = setup.vdd / 2
     if abs(estimate - middle) < 0.05:
