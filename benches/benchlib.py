@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,7 +32,8 @@ RING_TOP_HZ     = 1.4e9
 FAILURES = re.compile(
     r"^\s*error\b|fatal|timestep too small|simulation\(s\) aborted"
     r"|singular matrix|no such vector|could not find|unknown subckt"
-    r"|too few parameters|run simulation\(s\) aborted",
+    r"|too few parameters|run simulation\(s\) aborted"
+    r"|no compatibility mode selected",
     re.IGNORECASE | re.MULTILINE)
 
 
@@ -295,11 +297,28 @@ def check_log(text, log):
                          f"{line.strip()}")
 
 
+def write_spiceinit(folder):
+    """The folder's .spiceinit, replaced in one step and only when it differs.
+
+    Decks of one bench start side by side in one folder. An ngspice that
+    started while another call rewrote the file in place read it empty and
+    ran without ngbehavior=hsa (band table of the model bench, tt), which
+    the log's compatibility note now also catches.
+    """
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return path
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, path)
+    return path
+
+
 def run_ngspice(deck, text):
     """Writes deck, runs ngspice in its folder and returns the log text."""
     deck = Path(deck)
     deck.write_text(text)
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(deck.parent)
     log = deck.with_suffix(".log")
     started = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name],

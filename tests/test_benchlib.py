@@ -160,6 +160,24 @@ def test_run_ngspice_fails_on_a_missing_subcircuit(tmp_path):
         benchlib.run_ngspice(tmp_path / "missing.sp", text)
 
 
+def test_spiceinit_is_replaced_only_when_it_differs(tmp_path):
+    path = benchlib.write_spiceinit(tmp_path)
+    assert path.read_text() == benchlib.SPICEINIT
+    first = path.stat().st_ino
+    benchlib.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == first
+    path.write_text("set num_threads=4\n")
+    benchlib.write_spiceinit(tmp_path)
+    assert path.read_text() == benchlib.SPICEINIT
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_a_run_without_the_spiceinit_fails(tmp_path):
+    with pytest.raises(benchlib.BenchError, match="compatibility"):
+        benchlib.check_log("\nNote: No compatibility mode selected!\n", tmp_path / "x.log")
+    benchlib.check_log("Note: Compatibility modes selected: hs a\n", tmp_path / "x.log")
+
+
 def test_read_vectors_fails_on_a_missing_file(tmp_path):
     with pytest.raises(benchlib.BenchError):
         benchlib.read_vectors(tmp_path / "none.txt", ["a"])
