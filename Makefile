@@ -10,7 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 CROSSINGS_JOBS ?= 4
 
-.PHONY: all netlists layout layout-plot lock settle-whole crossings test unit signoff pending tools clean
+.PHONY: all netlists layout layout-plot lock settle-whole crossings phase-noise test unit signoff pending tools clean
 
 all: netlists layout
 
@@ -78,6 +78,17 @@ settle-whole: netlists layout
 # build/crossings/crossings.csv, and exits 1 when a run crashed or a row missed.
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py -j $(CROSSINGS_JOBS)
+
+# -----------------------------------------------------------------------------
+# Phase noise by source from the model bench's run folder
+# -----------------------------------------------------------------------------
+# PHASE_NOISE_RUN names the run folder, by default the last model run at tt.
+PHASE_NOISE_RUN ?= build/signoff/jujumerge.sim.model/spec/model/tt
+
+phase-noise:
+	@mkdir -p doc/plots
+	$(PYTHON) benches/phase_noise_plot.py doc/plots/phase_noise.png \
+	  $(PHASE_NOISE_RUN)/phase_noise_n16.csv $(PHASE_NOISE_RUN)/phase_noise_n24.csv
 
 # -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list

@@ -16,6 +16,7 @@ import numpy as np
 import benchlib
 import blocks
 import divider
+import jitter
 from benchlib import ROOT, BenchError, figure, note
 from model import measure, plan, pll
 
@@ -844,6 +845,14 @@ def model_figures(base):
              f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
         figure(f"bw_n{n}_mhz", bandwidth)
         figure(f"pm_n{n}_deg", margin)
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=len(MODEL_N)) as pool:
+        for n in MODEL_N:
+            band, gain, level, lag = gains[n]
+            jobs[n] = pool.submit(jitter.estimate, base, plan.channel(n), band, level, gain,
+                                  lag, pump, lpf)
+        estimates = {n: job.result() for n, job in jobs.items()}
+    jitter.report(estimates, base.folder, base.corner)
     lock_figures(base, pump, lpf, table)
 
 
