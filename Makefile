@@ -9,6 +9,9 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 CROSSINGS_JOBS ?= 4
+# Half the cores: the macro decks are memory-bound, and at one bench a core
+# their CPU time doubled and the loop bench at ff passed its 30 minutes.
+SIGNOFF_JOBS   ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
 .PHONY: all netlists layout layout-plot lock settle-whole crossings phase-noise test unit signoff pending tools clean
 
@@ -107,7 +110,7 @@ unit:
 
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 pending:
