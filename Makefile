@@ -10,7 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 CROSSINGS_JOBS ?= 4
 
-.PHONY: all netlists layout layout-plot lock settle-whole crossings test unit signoff pending tools clean
+.PHONY: all netlists layout layout-plot lock settle-whole crossings flow test unit signoff pending tools clean
 
 all: netlists layout
 
@@ -78,6 +78,12 @@ settle-whole: netlists layout
 # build/crossings/crossings.csv, and exits 1 when a run crashed or a row missed.
 crossings: netlists layout
 	$(PYTHON) benches/crossings.py -j $(CROSSINGS_JOBS)
+
+# -----------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow, timed at slow and fast
+# -----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run.py
 
 # -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list

@@ -361,15 +361,20 @@ def report_cpu():
     print(f"CPU time of the bench: {cpu_seconds():.0f} s", flush=True)
 
 
-def main(bench):
-    """Runs bench(env) and turns every failure into a non-zero exit."""
+def guarded(step):
+    """Runs step() and turns every failure into a non-zero exit."""
     try:
-        bench(signoff_environment())
+        step()
     except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         report_cpu()
         sys.exit(1)
     report_cpu()
+
+
+def main(bench):
+    """Runs bench(env) and turns every failure into a non-zero exit."""
+    guarded(lambda: bench(signoff_environment()))
 
 
 # -----------------------------------------------------------------------------
