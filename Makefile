@@ -13,7 +13,7 @@ CROSSINGS_JOBS ?= 4
 # their CPU time doubled and the loop bench at ff passed its 30 minutes.
 SIGNOFF_JOBS   ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
-.PHONY: all netlists layout layout-plot lock settle-whole crossings phase-noise test unit signoff pending tools clean
+.PHONY: all netlists layout layout-plot lock settle-whole crossings phase-noise flow test unit signoff pending tools clean
 
 all: netlists layout
 
@@ -92,6 +92,12 @@ phase-noise:
 	@mkdir -p doc/plots
 	$(PYTHON) benches/phase_noise_plot.py doc/plots/phase_noise.png \
 	  $(PHASE_NOISE_RUN)/phase_noise_n16.csv $(PHASE_NOISE_RUN)/phase_noise_n24.csv
+
+# -----------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow, timed at slow and fast
+# -----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run.py
 
 # -----------------------------------------------------------------------------
 # Test command: unit tests, sign-off of every configuration, pending list
