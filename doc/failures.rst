@@ -1009,3 +1009,134 @@ against 923.8 MHz at ss, so the ring's top falls by about 5 % from 1.71 to
 schematic had. It is not mended. The remedy lies in a top band that
 carries more current at high supply, or in less fixed capacitance on the
 stage nodes.
+
+15. Random jitter
+=================
+
+15.1 Control-path noise of vcobias
+----------------------------------
+The model bench at tt gave jitter_ps 66.9 against the 12 ps of row jitter
+(commit 632281c), and 65.7 ps of it came from the control path, the noise of
+vcobias on vbn and vbp. The ring is about ten times more sensitive to vbp
+than to vbn (df/dvbp -1.98 GHz/V, df/dvbn -0.21 GHz/V at N = 16). At 1 MHz
+the largest parts were the replica tail MRT (24 %), the ib diode MIB (14 %),
+the vbn diode MND (14 %), the band mirror MBM (7 %) and the swing amplifier
+pair MA1 and MA2 (4 % each), most of it flicker. The loop passes the ring's
+noise above its 2.7 MHz bandwidth, so the parts near 1 MHz and above set the
+jitter.
+
+Two changes to vcobias alone were tried. Both keep vbn and vbp within
+4 mV of the cell before at every vctrl from 0.6 to 1.2 V (operating point
+of vcobias with the bias cell):
+
+- A. The replica half cell carries a whole stage's current as six units of
+  the former 1/6 cell (mult=6 on MRT, MRI, MRD and MRB). A copy with the
+  ring's own fingers (W = 18, 16 and 9 um) set vbp 21 mV lower than the six
+  units, since the narrow 1/6 devices do not match the ring's wide fingers,
+  and with the first MND below the ring ran at 590 MHz at 0.8245 V, where
+  533.75 MHz had needed 0.8845 V. MIB,
+  MBM, MTN, MAT, MBP, MBO, MTP, MA1 and MA2 have four times their area at
+  the same W/L (L = 4 um for the mirrors, 2 um for the pair), so every
+  mirror ratio stays. MND became two L = 2 um devices in series, which keeps
+  the tails' length for the vbn mirror. Their body effect raised vbn by
+  12 mV at W = 9 um each, and W = 9.5 um puts vbn back.
+- B. A, with the gates of MBM, MTN and MAT fed from ib through a 550 kOhm
+  res_high_po and an nfet capacitor of W = L = 20 um (about 3.3 pF, corner
+  near 90 kHz), and the same capacitor on vref (corner near 0.8 MHz with RT
+  and RB).
+
+The figures below are model estimates at tt, N = 16 (band 8), from
+``estimate`` of benches/jitter.py and ``ring_gain`` and ``ring_response``
+of benches/loop.py, called by hand with the header and cells of a
+``signoff sim signoff/jujumerge.toml model --corner tt`` run, each variant's
+vcobias netlist in place of the cell's (schematic vcobias, extracted
+vco_core, tree of commit 005c178). The first column repeats the model bench
+within 0.1 ps, 1 MHz/V and 0.2 ns. The supply current is that of vcobias alone at the lock
+point, from its operating point.
+
+======================  ========  ========  ========
+Figure                  Before    A         B
+======================  ========  ========  ========
+Lock vctrl (V)          0.8845    0.8896    0.8895
+Kvco (MHz/V)            395.7     378.1     378.2
+Control lag (ns)        20.5      21.1      21.5
+vcobias current (uA)    130.6     271.9     271.9
+Jitter (ps rms)         66.8      50.0      39.3
+Control path            65.6      48.4      37.2
+Ring thermal            12.1      12.4      12.4
+Ring flicker            2.0       2.1       2.1
+Pump and pfd            0.66      0.64      0.64
+Filter resistor         1.07      1.05      1.05
+Divider and reference   0.32      0.32      0.32
+======================  ========  ========  ========
+
+Kvco falls by 4.4 %, since vbn and vbp move about 4 % less with vctrl in
+the new cell, and the lag rises by 5 %. The extra
+0.25 mW of the replica puts vcobias and vco_core at about 1.4 mW, their full
+budget. After B
+the control path at 1 MHz is shared by MRT (14 %), MBM (14 %), MA1 and MA2
+(11 % each), MND and its partner (15 %) and the resistor divider (8 %), and
+at 100 kHz the filter resistor's own noise is 38 %, so no single device is
+left to enlarge. The control path is still three times the whole row, and
+it needs a lower df/dvbp or filtering of vbp inside the lag budget.
+
+These are tt estimates at N = 16 only. N = 24, the other corners, the vco
+bench's band coverage and power-up tuning, the loop bench (power, lock and
+phase step) and the model bench's phase margin with the longer lag were not
+run with either cell, and B's filter puts a time constant of about 1.8 us on
+the band-current mirror gates, whose settling after enable was not checked
+against the controller's 480 ns start-up wait. Neither cell is in the
+product, whose vcobias is still the one of the first column, so row jitter
+stays at the model bench's figure. With the ring's own thermal noise at
+12.1 ps, the row cannot be met by vcobias alone. It also needs more ring
+current for a lower thermal part, a lower df/dvbp, or filtering of vbp
+within the lag budget. The three records of this row so far are the first
+column and A and B.
+
+16. Sign-off runs and the controller flow
+=========================================
+
+16.1 Loop bench at ff past its 30 minutes under a full machine
+--------------------------------------------------------------
+In the CI run of commit 296f4f7 on a clean clone (6199 s in all, 8 cores)
+the loop bench at ff was stopped after 30 minutes, with its settling run
+done and the transistor phase-step run under way, so rows lock_corners,
+static_phase_error and model_agreement had no ff value. ``signoff run`` ran
+a bench on every core, and the loop and model benches run up to four
+ngspice calls each, so 10 to 15 runs shared 8 cores. The decks of the
+extracted macro are bound by memory traffic rather than by arithmetic, and
+their CPU time doubled under that load: the vco bench printed 1327 to 1374 s
+of analysis time against 552 to 642 s in runs with two others beside them.
+The 30 samples of the merge bench took 15000 CPU-seconds. The sign-off now
+runs at half the cores (``signoff run -j``, SIGNOFF_JOBS in the Makefile).
+
+16.2 Decks that read a half-written .spiceinit
+----------------------------------------------
+Decks of one bench that start side by side in one folder rewrote the
+folder's .spiceinit in place while another ngspice was reading it, and that
+run went on without ``ngbehavior=hsa``. In a model bench run at tt the band
+table came out 1 to 3 % fast. benches/benchlib.py now replaces the file in
+one step and only when it differs, and a log with ngspice's "no
+compatibility mode selected" fails the run. The decks of the jitter estimate
+run in folders of their own.
+
+16.3 Count times N in one reference cycle at the slow corner
+------------------------------------------------------------
+The first routed controller (flow bench, ``signoff sim
+signoff/jujumerge.toml flow``, commit 3d4b9d7) missed setup at the slow
+corner by 1.48 ns with the 5 % derate, while the fast corner held 0.23 ns
+of hold slack and routing was clean. The path ran from the count result
+through the choice of the nearer band and the multiply by N into
+band_rate, about 11 ns of logic in the 10 ns reference cycle. Mapping
+without the kit's full adders cut the synthesis shortfall from 5.6 to
+1.7 ns, and resizing across cell footprints gained a little more. The
+chosen count is now registered and multiplied a cycle later, since
+band_rate is read only at the next write of N. The logic bench gave 0
+failures in 22 cases with the change, and the planted relock fault still
+gave 2 failures.
+
+16.4 Router stuck beside the last power stripe
+----------------------------------------------
+With the stock core margin the metal3 pads of the last power stripe lay
+next to pins on the die edge, and detailed routing ended with 9 metal3
+spacing violations. A core margin of 4 um clears them.

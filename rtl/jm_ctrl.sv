@@ -175,6 +175,8 @@ module jm_ctrl (
     logic [8:0] last_result;
     logic [4:0] n_div;
     logic [14:0] band_rate;
+    logic [9:0]  rate_held;
+    logic        rate_load;
 
     logic [7:0] target;
     logic       too_fast;
@@ -230,7 +232,10 @@ module jm_ctrl (
     // which is in proportion to its ring frequency whatever N is applied
     assign rate_count    = (mode == M_FINAL) ? {1'b0, nearer_count} :
                            crossed           ? {nearer_count, 1'b0} : {measure_result, 1'b0};
-    assign count_rate    = {5'd0, rate_count} * {10'd0, n_div};
+    // The product is taken a cycle after the count is chosen, since the
+    // choice and the multiply together miss 10 ns at the slow corner.
+    // band_rate is read only at the next write of N.
+    assign count_rate    = {5'd0, rate_held} * {10'd0, n_div};
     assign window_rate   = {4'd0, n_target, 6'd0};
     assign margin_rate   = INSIDE_MARGIN * {3'd0, n_target};
     assign rate_offset   = (band_rate > window_rate) ? band_rate - window_rate
@@ -258,6 +263,8 @@ module jm_ctrl (
             last_result    <= '0;
             n_div          <= N_RESET;
             band_rate      <= '0;
+            rate_held      <= '0;
+            rate_load      <= 1'b0;
             measure_start  <= 1'b0;
             measure_window <= SEARCH_WINDOW;
             en             <= 1'b0;
@@ -272,6 +279,9 @@ module jm_ctrl (
             cal_fail       <= 1'b0;
         end else begin
             measure_start <= 1'b0;
+            rate_load     <= 1'b0;
+            if (rate_load)
+                band_rate <= count_rate;
             if (measure_done)
                 last_result <= measure_result;
 
@@ -374,7 +384,8 @@ module jm_ctrl (
                                 // Nearer of the last trial and its neighbour
                                 M_FINAL: begin
                                     band      <= nearer_band;
-                                    band_rate <= count_rate;
+                                    rate_held <= rate_count;
+                                    rate_load <= 1'b1;
                                     if (nearer_band == 4'd0 || nearer_band == 4'd15) begin
                                         mode          <= M_EDGE;
                                         plevel        <= (nearer_count > {1'b0, SEARCH_WINDOW})
@@ -407,17 +418,20 @@ module jm_ctrl (
 
                                 M_RELOCK: begin
                                     if (!measure_missing && count_inside) begin
-                                        band_rate <= count_rate;
+                                        rate_held <= rate_count;
+                                        rate_load <= 1'b1;
                                         state     <= S_RESTART;
                                     end else if (crossed) begin
                                         band      <= nearer_band;
-                                        band_rate <= count_rate;
+                                        rate_held <= rate_count;
+                                        rate_load <= 1'b1;
                                         state     <= S_RESTART;
                                     end else if (at_end && !measure_missing) begin
                                         // No band lies beyond, so only the range-end
                                         // count of the search can tell, and it is
                                         // taken without searching again.
-                                        band_rate     <= count_rate;
+                                        rate_held     <= rate_count;
+                                        rate_load     <= 1'b1;
                                         mode          <= M_EDGE;
                                         plevel        <= too_fast ? LEVEL_LOW : LEVEL_HIGH;
                                         last_count    <= rate_count[8:0];
