@@ -489,8 +489,36 @@ The planted logic fault (tests/faults/relock_wrong_way.patch) turns the
 relock's band move the wrong way. Applied to a copy and run through the logic
 bench (``signoff sim signoff/jujumerge.toml logic``), it gave 2 failures of
 22 cases, and sign-off lists it as a fault that row logic_failures must catch.
-The kit's OpenROAD flow and the timing at slow and fast corners are not run
-yet and stand on signoff/pending.
+
+6.6 Implementation
+------------------
+
+The controller goes through the stock OpenROAD flow of the kit's sky130hd
+platform (flow/config.mk, flow/constraint.sdc), and flow/run.py then times
+the routed block with its extracted parasitics, one Liberty at a time. The
+slow corner is sky130_fd_sc_hd ss_100C_1v60 and the fast one ff_n40C_1v95,
+both with a 5 % derate (0.95 early, 1.05 late). clk_ref runs at 10 ns and
+fb at 4 ns, the fastest merged clock that the band search can meet. The two
+clocks are asynchronous, and every crossing, through the two-flop
+synchronisers of jm_fbcount and its count bus, is held to one fb period.
+The table below gives the figures of ``signoff sim signoff/jujumerge.toml
+flow`` on the tree of commit 5796de3 (routed layout, extracted wiring).
+
+==================================  ==============================
+Figure                              Value
+==================================  ==============================
+slack_slow_ns (setup and hold)      0.366 (setup, fb counter)
+slack_fast_ns (setup and hold)      0.200 (hold)
+violations (routing and antenna)    0
+derate_pct                          5
+Cells                               1655 (13549 um2)
+Core area                           40097 um2
+CPU time of the bench               517 s
+==================================  ==============================
+
+The first routed block missed the slow corner by 1.48 ns on the count
+times N into band_rate, which is now multiplied a cycle after the count is
+chosen (jujumerge design notes, section 16.3).
 
 7. Spacing under mismatch
 =========================
@@ -711,3 +739,44 @@ no dead zone) and outbuf (51.8 to 52.9 % duty) benches met their rows at
 the three crossings that ran.
 The failures met at the crossings and their reading are kept in the
 jujumerge design notes, section 14.
+
+10. Random jitter
+=================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the random jitter is an estimate from device noise and the
+ring's impulse sensitivity function, never the jitter of a noiseless run.
+The model bench makes it at every corner for N = 16 and 24
+(benches/jitter.py) and prints the worse channel as jitter_ps.
+
+The ring's impulse sensitivity function comes from one transient of the ring
+alone at the channel's band and lock vctrl, with 24 charge kicks of
+±1 fC into s0p, three cycles apart and a 24th of a cycle further on each
+time. The phase that each kick leaves, read from the tap's crossings against
+a fit of the unkicked drift, gives Γ = -2π·Δt/T·q_max/Δq, and two kicks of
+twice the charge check that the response is linear. The six stage nodes are
+taken to share that function, shifted by their phase, which the extracted
+core meets only roughly. Device noise comes from ``.noise`` (without KLU)
+with the six stage nodes held at ten points of the cycle, split by device
+and into thermal and flicker parts. The ring's thermal noise is weighted by
+the function and its flicker by its mean. The noise of vcobias and the bias
+cell reaches the ring through vbn and vbp, and is weighted by the ring's
+measured sensitivities to them. The pump's current noise (from ``.noise``
+with both steering pairs on, for the measured overlap), the filter
+resistor, the edges of the divider, merge and detector (kT/C estimates) and
+a reference of -150 dBc/Hz then go through the model's loop transfer, and
+the single-sideband phase noise is integrated from 10 kHz to 50 MHz.
+
+.. jitter table
+
+The figure by source is in doc/plots/phase_noise.png.
+
+.. image:: plots/phase_noise.png
+
+The control path is the noise of vcobias on vbp, to which the ring is about
+ten times more sensitive than to vbn, and it is most of the figure. The
+ring's own thermal noise alone is about the size of the whole limit. Row
+jitter is unmet and stands on signoff/pending. Two reworks of vcobias, a
+whole-stage replica with larger mirrors and then filtered band-current
+mirror gates and vref, brought the tt estimate at N = 16 from 66.8 to 50.0
+and 39.3 ps and did not land (jujumerge design notes, section 15.1).

@@ -98,7 +98,8 @@ review record doc/design_review.rst, and the design notes doc/failures.rst.
 | Magic | Draws the ring core from layout/vco_core.tcl, and, inside signoff, DRC, extraction and LVS with Netgen. |
 | KLayout | The kit's DRC deck inside signoff, and the layout picture (layout/plot.py, `make layout-plot`). |
 | Icarus Verilog | The controller's testbench and reset test. |
-| Yosys | Synthesis check of the controller (read_slang), from the unit tests. |
+| Yosys | Synthesis check of the controller (read_slang), from the unit tests, and synthesis in the flow. |
+| OpenROAD-flow-scripts | The stock flow in $FLOW_HOME, which places and routes the controller on sky130hd and times it at the slow and fast Liberty (flow/, `make flow`). |
 | Python 3.11 | Benches, measurement code and the loop model, with numpy, scipy, matplotlib, pytest and cocotb pinned in .ci/run. |
 | SKY130 | The sky130A kit under $PDK_ROOT, devices of sky130_fd_pr. |
 
@@ -112,6 +113,7 @@ review record doc/design_review.rst, and the design notes doc/failures.rst.
 | benches/ | ngspice decks and Python command benches |
 | model/ | Measurement code, frequency plan, loop equations and behavioural stand-ins (model/behave) |
 | rtl/, tb/ | Controller and its bench |
+| flow/ | The controller's configuration of the stock flow, its SDC and the script that runs and times it |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | Design review record, design notes and plots |
