@@ -625,98 +625,97 @@ figure as well.
 
 .. crossings begin: written by benches/crossings.py, do not edit
 
-Runs of commit e7fb7d3, schematic netlists.
+Runs of commit dcb16f3 on the extracted vco_core and the schematic of every other cell.
 
 ===========  =======  ================  ========  ===========================
 Crossing     Bench    Figure            Value     Verdict
 ===========  =======  ================  ========  ===========================
-ss_cold      vco      fmin_mhz          426.92    band_low met
-ss_cold      vco      fmax_mhz          971.12    band_high met
-ss_cold      vco      overlap_pct       -100      band_overlap missed
-ss_cold      vco      powerup_diff_pct  170.68    powerup_tuning missed
-ss_cold      vco      cpu_s             280.356   no row
+ss_cold      vco      fmin_mhz          399.5     band_low met
+ss_cold      vco      fmax_mhz          1177.9    band_high met
+ss_cold      vco      overlap_pct       76.515    band_overlap met
+ss_cold      vco      powerup_diff_pct  5.8675    powerup_tuning missed
+ss_cold      vco      cpu_s             825.503   no row
 ss_cold      pump     mismatch_pct      4.8287    pump_mismatch met
 ss_cold      pump     deadzone_ps       0         dead_zone met
-ss_cold      pump     cpu_s             13.8264   no row
+ss_cold      pump     cpu_s             55.6969   no row
 ss_cold      outbuf   duty_pct          52.239    duty_cycle met
-ss_cold      outbuf   cpu_s             5.53731   no row
-ss_cold      divider  run               none      crashed, exit 1, 1 rising edges after skipping 1, 2 needed
+ss_cold      outbuf   cpu_s             3.85091   no row
+ss_cold      divider  run               none      crashed, exit 1, N 16: tap 0 made 1 full cycles before start, 3 needed
 ss_cold      divider  margin_pct        none      divider_margin not measured
-ss_cold      divider  cpu_s             4         no row
-ss_cold      d2s      run               none      crashed, exit 1, d2s_sample1: 11 rising edges after settling, 12 needed
+ss_cold      divider  cpu_s             252       no row
+ss_cold      d2s      run               none      crashed, exit 1, d2s_sample2: 11 rising edges after settling, 12 needed
 ss_cold      d2s      spread_ps         none      d2s_spread not measured
-ss_cold      d2s      cpu_s             20        no row
-ss_hot_high  vco      fmin_mhz          260.4     band_low met
-ss_hot_high  vco      fmax_mhz          880.04    band_high met
-ss_hot_high  vco      overlap_pct       78.303    band_overlap met
-ss_hot_high  vco      powerup_diff_pct  0.23855   powerup_tuning met
-ss_hot_high  vco      cpu_s             278.93    no row
+ss_cold      d2s      cpu_s             54        no row
+ss_hot_high  vco      fmin_mhz          249.05    band_low met
+ss_hot_high  vco      fmax_mhz          798.98    band_high missed
+ss_hot_high  vco      overlap_pct       78.896    band_overlap met
+ss_hot_high  vco      powerup_diff_pct  0.28791   powerup_tuning met
+ss_hot_high  vco      cpu_s             701.098   no row
 ss_hot_high  pump     mismatch_pct      1.128     pump_mismatch met
 ss_hot_high  pump     deadzone_ps       0         dead_zone met
-ss_hot_high  pump     cpu_s             13.9549   no row
+ss_hot_high  pump     cpu_s             25.7319   no row
 ss_hot_high  outbuf   duty_pct          51.785    duty_cycle met
-ss_hot_high  outbuf   cpu_s             3.43951   no row
-ss_hot_high  divider  margin_pct        75        divider_margin met
-ss_hot_high  divider  cpu_s             506       no row
-ss_hot_high  d2s      spread_ps         18.291    d2s_spread missed
-ss_hot_high  d2s      cpu_s             148       no row
-ff_hot_low   vco      fmin_mhz          472.02    band_low met
-ff_hot_low   vco      fmax_mhz          1196.5    band_high met
-ff_hot_low   vco      overlap_pct       82.736    band_overlap met
-ff_hot_low   vco      powerup_diff_pct  0.039867  powerup_tuning met
-ff_hot_low   vco      cpu_s             284.576   no row
+ss_hot_high  outbuf   cpu_s             4.99316   no row
+ss_hot_high  divider  margin_pct        93.75     divider_margin met
+ss_hot_high  divider  cpu_s             698       no row
+ss_hot_high  d2s      spread_ps         14.575    d2s_spread missed
+ss_hot_high  d2s      cpu_s             276       no row
+ff_hot_low   vco      fmin_mhz          454.84    band_low met
+ff_hot_low   vco      fmax_mhz          1095.8    band_high met
+ff_hot_low   vco      overlap_pct       82.119    band_overlap met
+ff_hot_low   vco      powerup_diff_pct  0.044544  powerup_tuning met
+ff_hot_low   vco      cpu_s             632.731   no row
 ff_hot_low   pump     mismatch_pct      3.4235    pump_mismatch met
 ff_hot_low   pump     deadzone_ps       0         dead_zone met
-ff_hot_low   pump     cpu_s             13.748    no row
+ff_hot_low   pump     cpu_s             14.9314   no row
 ff_hot_low   outbuf   duty_pct          52.862    duty_cycle met
-ff_hot_low   outbuf   cpu_s             3.79765   no row
-ff_hot_low   divider  margin_pct        75        divider_margin met
-ff_hot_low   divider  cpu_s             494       no row
-ff_hot_low   d2s      spread_ps         18.931    d2s_spread missed
-ff_hot_low   d2s      cpu_s             134       no row
-ff_cold_low  vco      fmin_mhz          476.62    band_low met
-ff_cold_low  vco      fmax_mhz          1426.6    band_high met
-ff_cold_low  vco      overlap_pct       86.892    band_overlap met
-ff_cold_low  vco      powerup_diff_pct  0.066436  powerup_tuning met
-ff_cold_low  vco      cpu_s             307.918   no row
+ff_hot_low   outbuf   cpu_s             3.79105   no row
+ff_hot_low   divider  margin_pct        93.75     divider_margin met
+ff_hot_low   divider  cpu_s             656       no row
+ff_hot_low   d2s      spread_ps         17.587    d2s_spread missed
+ff_hot_low   d2s      cpu_s             318       no row
+ff_cold_low  vco      fmin_mhz          445.6     band_low met
+ff_cold_low  vco      fmax_mhz          1334.2    band_high met
+ff_cold_low  vco      overlap_pct       88.087    band_overlap met
+ff_cold_low  vco      powerup_diff_pct  0.058369  powerup_tuning met
+ff_cold_low  vco      cpu_s             595.518   no row
 ff_cold_low  pump     mismatch_pct      4.2443    pump_mismatch met
 ff_cold_low  pump     deadzone_ps       0         dead_zone met
-ff_cold_low  pump     cpu_s             14.0254   no row
+ff_cold_low  pump     cpu_s             14.4107   no row
 ff_cold_low  outbuf   duty_pct          51.466    duty_cycle met
-ff_cold_low  outbuf   cpu_s             4.14886   no row
-ff_cold_low  divider  run               none      crashed, exit 1, the ring runs at 1427 MHz, above the 1400 MHz that its time step was set for
-ff_cold_low  divider  margin_pct        none      divider_margin not measured
-ff_cold_low  divider  cpu_s             5         no row
-ff_cold_low  d2s      spread_ps         28.821    d2s_spread missed
-ff_cold_low  d2s      cpu_s             151       no row
-ss_low_rc    vco      fmin_mhz          442.17    band_low met
-ss_low_rc    vco      fmax_mhz          1159.3    band_high met
-ss_low_rc    vco      overlap_pct       86.14     band_overlap met
-ss_low_rc    vco      powerup_diff_pct  0.040559  powerup_tuning met
-ss_low_rc    vco      cpu_s             282.35    no row
+ff_cold_low  outbuf   cpu_s             3.41319   no row
+ff_cold_low  divider  margin_pct        37.5      divider_margin met
+ff_cold_low  divider  cpu_s             400       no row
+ff_cold_low  d2s      spread_ps         24.068    d2s_spread missed
+ff_cold_low  d2s      cpu_s             307       no row
+ss_low_rc    vco      fmin_mhz          415.02    band_low met
+ss_low_rc    vco      fmax_mhz          1081.4    band_high met
+ss_low_rc    vco      overlap_pct       86.637    band_overlap met
+ss_low_rc    vco      powerup_diff_pct  0.057866  powerup_tuning met
+ss_low_rc    vco      cpu_s             584.032   no row
 ss_low_rc    pump     mismatch_pct      2.7782    pump_mismatch met
 ss_low_rc    pump     deadzone_ps       0         dead_zone met
-ss_low_rc    pump     cpu_s             13.9281   no row
+ss_low_rc    pump     cpu_s             18.584    no row
 ss_low_rc    outbuf   duty_pct          51.618    duty_cycle met
-ss_low_rc    outbuf   cpu_s             3.73654   no row
-ss_low_rc    divider  margin_pct        0         divider_margin missed
-ss_low_rc    divider  cpu_s             447       no row
-ss_low_rc    d2s      spread_ps         24.962    d2s_spread missed
-ss_low_rc    d2s      cpu_s             148       no row
-ff_high_rc   vco      fmin_mhz          255.11    band_low met
-ff_high_rc   vco      fmax_mhz          963.9     band_high met
-ff_high_rc   vco      overlap_pct       77.91     band_overlap met
-ff_high_rc   vco      powerup_diff_pct  0.54429   powerup_tuning missed
-ff_high_rc   vco      cpu_s             329.117   no row
+ss_low_rc    outbuf   cpu_s             3.63136   no row
+ss_low_rc    divider  margin_pct        18.75     divider_margin missed
+ss_low_rc    divider  cpu_s             519       no row
+ss_low_rc    d2s      spread_ps         19.978    d2s_spread missed
+ss_low_rc    d2s      cpu_s             254       no row
+ff_high_rc   vco      fmin_mhz          249.94    band_low met
+ff_high_rc   vco      fmax_mhz          865.06    band_high met
+ff_high_rc   vco      overlap_pct       77.083    band_overlap met
+ff_high_rc   vco      powerup_diff_pct  0.66639   powerup_tuning missed
+ff_high_rc   vco      cpu_s             613.244   no row
 ff_high_rc   pump     mismatch_pct      3.3797    pump_mismatch met
 ff_high_rc   pump     deadzone_ps       0         dead_zone met
-ff_high_rc   pump     cpu_s             19.3385   no row
+ff_high_rc   pump     cpu_s             21.6885   no row
 ff_high_rc   outbuf   duty_pct          51.478    duty_cycle met
-ff_high_rc   outbuf   cpu_s             3.52185   no row
+ff_high_rc   outbuf   cpu_s             6.48251   no row
 ff_high_rc   divider  margin_pct        131.25    divider_margin met
-ff_high_rc   divider  cpu_s             543       no row
-ff_high_rc   d2s      spread_ps         17.379    d2s_spread missed
-ff_high_rc   d2s      cpu_s             179       no row
+ff_high_rc   divider  cpu_s             566       no row
+ff_high_rc   d2s      spread_ps         14.516    d2s_spread missed
+ff_high_rc   d2s      cpu_s             298       no row
 ===========  =======  ================  ========  ===========================
 
 .. crossings end
@@ -724,21 +723,22 @@ ff_high_rc   d2s      cpu_s             179       no row
 The table is written by ``make crossings`` (benches/crossings.py, which runs
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``) and names the
 commit and netlists of its run in its first line. These runs are outside CI.
-The run above predates the drawn ring core of section 8, so its vco_core is
-the schematic. A run on the extracted core at commit 59459b6 was stopped
-after 13 of its 30 runs, at ss_cold, ss_hot_high and ff_hot_low, to leave
-the machine to CI, so it wrote no table. In it the vco bench at ss_hot_high
-(ss, 1.89 V, 125 °C) gave fmax_mhz 779.0 against the 800 MHz of row
-band_high, with fmin_mhz 246.1, overlap 79.4 % and power-up tuning 0.32 %.
-The ring's top band is slower at 1.89 V than at 1.71 V (825.2 MHz at ss on
-that commit's shielded bus),
-so the slow and hot crossing at high supply, not the ss corner, bounds the
-range. ss_cold still failed in the d2s, divider and vco benches, and the
-d2s bench gave 14.7 ps at ss_hot_high. The pump (1.13 to 4.83 % mismatch,
-no dead zone) and outbuf (51.8 to 52.9 % duty) benches met their rows at
-the three crossings that ran.
-The failures met at the crossings and their reading are kept in the
-jujumerge design notes, section 14.
+The run above simulates the extracted vco_core of section 8. The pump and
+outbuf benches meet their rows at every crossing, and d2s_spread, which
+misses at every corner as well, misses at every crossing. At ss_cold (ss,
+1.71 V, -40 °C) the ring runs, but the power-up tuning of band 0 differs by
+5.9 % from the operating point, the divider bench stops because tap 0 made
+one full cycle before start where three are needed, and a d2s sample drops a
+ring edge. At ss_hot_high (ss, 1.89 V, 125 °C) the top band gives
+798.98 MHz against the 800 MHz of row band_high. At ss_low_rc the divider
+margin is 18.75 % against 20 %, and at ff_high_rc the power-up tuning is
+0.666 % against 0.5 %. An earlier run on the schematic core (commit e7fb7d3)
+failed in the same places, with the divider margin at 0 % at ss_low_rc and
+the divider bench stopped by its 1.4 GHz step rule at ff_cold_low, where the
+extracted ring tops at 1334 MHz and the margin is 37.5 %. None of these
+misses is mended, and the crossing row of signoff/pending lists them. The
+failures and their reading are kept in the jujumerge design notes, section
+14.
 
 10. Random jitter
 =================

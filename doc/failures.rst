@@ -942,9 +942,16 @@ margin to pay for them.
 14. Corner crossings
 ====================
 
-The figures in this section are from the crossing runs of commits af95e18
-and e7fb7d3 (``make crossings``, schematic), which printed the same figures.
-None of these failures is mended yet.
+The figures in sections 14.1 to 14.4 are from the crossing runs of commits
+af95e18 and e7fb7d3 (``make crossings``, schematic), which printed the same
+figures. The run of commit dcb16f3 on the extracted core failed in the same
+places: at ss_cold with powerup_tuning 5.87 %, the divider bench stopped
+because tap 0 made one full cycle before start, and a d2s sample that
+dropped a ring edge; divider_margin 18.75 % at ss_low_rc (0 % on the
+schematic); powerup_tuning 0.666 % at ff_high_rc. The divider bench ran at
+ff_cold_low there, since the extracted ring tops at 1334 MHz, under the
+1.4 GHz of the step rule, and gave 37.5 %. None of these failures is mended
+yet.
 
 14.1 Converters late to follow at ss_cold
 -----------------------------------------
@@ -1001,9 +1008,10 @@ capacitors the idle plates have not settled within the controller's wait.
 
 14.5 Top band below 800 MHz at ss_hot_high on the extracted core
 ----------------------------------------------------------------
-In the crossing run of commit 59459b6 (extracted core, stopped after 13
-runs) the vco bench at ss_hot_high gave fmax_mhz 779.0, against 825.2 MHz
-at the ss corner. On the schematic the same crossing had given 880.0 MHz
+In the crossing run of commit 59459b6 (extracted core with a shielded bus,
+stopped after 13 runs) the vco bench at ss_hot_high gave fmax_mhz 779.0,
+against 825.2 MHz at the ss corner. With the unshielded bus (crossing run of
+commit dcb16f3) it gave 798.98 MHz, against 845.5 MHz at ss. On the schematic the same crossing had given 880.0 MHz
 against 923.8 MHz at ss, so the ring's top falls by about 5 % from 1.71 to
 1.89 V at ss and 125 C, and the drawn core's wiring took the margin that the
 schematic had. It is not mended. The remedy lies in a top band that
