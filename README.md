@@ -69,12 +69,16 @@ every corner with the run that made it, and the design notes
 
 ## 2. Building and signing off
 
-The two commands are:
+The make targets are given in the table below.
 
 | Command | What it does |
 |---|---|
 | `make lock` | Netlists the cells and runs the loop bench at the typical corner (the settling run of the two-run form, the transistor phase-step run and the power run), printing its figures and writing doc/plots/lock_tt.png. |
 | `make settle-whole` | The longer run: the whole transistor macro settling from the preset at the typical corner, judged on row lock_tt, writing doc/plots/lock_whole_tt.png. |
+| `make layout` | Draws the ring core in Magic from layout/vco_core.tcl into build/layout; `make layout-plot` writes doc/plots/vco_core_layout.png. |
+| `make crossings` | The short benches at the six corner crossings, outside CI, writing the table of datasheet section 9. |
+| `make flow` | The controller through the stock OpenROAD flow, timed at the slow and fast corners. |
+| `make phase-noise` | The phase-noise plot by source from a model bench run folder (PHASE_NOISE_RUN). |
 | `make test` | The test command: unit tests of the project's measurement code, `signoff run` on every configuration in signoff/, then the pending list. |
 
 `make` alone netlists the xschem leaf cells into build/xschem. `bash .ci/run`
