@@ -61,6 +61,7 @@ PFD_STAGES       = 4
 LINEARITY_LIMIT  = 0.25
 CHARGE_LIMIT     = 0.05
 KVCO_SPREAD      = 2.0
+SILENT_SHARE     = 2e-2
 
 STAGES   = ("s0p", "s0n", "s1p", "s1n", "s2p", "s2n")
 PARTNER  = {"s0p": "s0n", "s0n": "s0p", "s1p": "s1n", "s1n": "s1p", "s2p": "s2n",
@@ -410,15 +411,37 @@ def read_noise_raw(path):
         raise BenchError(f"{path.name} holds {len(body)} bytes, "
                          f"{8 * count * points} expected")
     table = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path.name} holds NaN or infinite values")
-    vectors = {name: table[:, index] for index, (_, name) in enumerate(names)}
+    vectors = {name: table[:, index].copy() for index, (_, name) in enumerate(names)}
+    for name in [name for name, vector in vectors.items() if not np.all(np.isfinite(vector))]:
+        if not silent_part(vectors, name):
+            raise BenchError(f"{path.name} holds NaN or infinite values in {name}")
+        vectors[name][:] = 0.0
     if names[0][1] != "frequency" or "onoise_spectrum" not in vectors:
         raise BenchError(f"{path.name} lacks frequency or onoise_spectrum")
     frequencies = vectors.pop("frequency")
     if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
         raise BenchError(f"{path.name}: the frequencies do not rise")
     return frequencies, vectors
+
+
+def silent_part(vectors, name):
+    """True where a device's part is NaN but its density is at most zero.
+
+    ngspice writes the square root of each density, and a channel density
+    that comes out slightly negative (cpump's preset devices, which carry
+    no current, at ff and -40 C) becomes NaN while the device's total stays
+    finite.  The density implied by the total less the other parts must
+    then stay under SILENT_SHARE of that total.
+    """
+    parent = re.sub(r"[._][^._]+$", "", name)
+    if parent == name or parent not in vectors or not np.all(np.isfinite(vectors[parent])):
+        return False
+    siblings = [vector for other, vector in vectors.items()
+                if other != name and other.startswith((parent + ".", parent + "_"))]
+    if not siblings or not all(np.all(np.isfinite(vector)) for vector in siblings):
+        return False
+    implied = vectors[parent] ** 2 - sum(vector ** 2 for vector in siblings)
+    return bool(np.all(implied <= SILENT_SHARE * vectors[parent] ** 2))
 
 
 def noise_parts(vectors):

@@ -305,6 +305,43 @@ def test_garbled_or_missing_noise_output_fails(tmp_path):
             jitter.read_noise_raw(path)
 
 
+def test_a_nan_part_is_silent_only_where_its_density_is_at_most_zero(tmp_path):
+    f = np.array([1e3, 1e4, 1e5])
+    flicker, body, load = 3e-9 / np.sqrt(f), 2e-12, 1e-12
+    total = np.sqrt(flicker ** 2 + body ** 2 + load ** 2)
+    table = np.column_stack([f, total / 2, flicker, flicker, np.full(3, np.nan),
+                             np.full(3, body), np.zeros(3), np.full(3, body),
+                             np.full(3, load), total])
+    path = tmp_path / "silent.raw"
+    path.write_bytes(raw_bytes(table=table))
+    _, vectors = jitter.read_noise_raw(path)
+    parts = jitter.noise_parts(vectors)
+    assert parts[("xvco.xcore.x5.msky130_fd_pr__nfet_01v8.id", False)] == pytest.approx(np.zeros(3))
+    assert parts[("xvco.xcore.x5.msky130_fd_pr__nfet_01v8.1overf", True)] == pytest.approx(flicker ** 2)
+
+    # the device's total holds more than its finite parts: the NaN part carried noise
+    loud = table.copy()
+    loud[:, 2] = 2 * flicker
+    path.write_bytes(raw_bytes(table=loud))
+    with pytest.raises(BenchError):
+        jitter.read_noise_raw(path)
+
+    # parts that overshoot the device's total leave a negative density
+    over = table.copy()
+    over[:, 2] = 0.97 * flicker
+    path.write_bytes(raw_bytes(table=over))
+    _, vectors = jitter.read_noise_raw(path)
+    assert vectors["onoise.m.xvco.xcore.x5.msky130_fd_pr__nfet_01v8.id"] == pytest.approx(np.zeros(3))
+
+    # a NaN total or output is never silent
+    for column in (2, 9):
+        broken = table.copy()
+        broken[:, column] = np.nan
+        path.write_bytes(raw_bytes(table=broken))
+        with pytest.raises(BenchError):
+            jitter.read_noise_raw(path)
+
+
 def test_parts_that_miss_the_total_fail(tmp_path):
     path = tmp_path / "sum.raw"
     table = np.column_stack([[1e3, 1e4], [1, 1], [1, 1], [1, 1], [0, 0], [0, 0], [0, 0],
