@@ -60,12 +60,13 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | flow_derate | at least 5 | not measured | % |  | pending |  |
 <!-- results end -->
 
-The rows jitter, slack_slow, slack_fast, route_violations and flow_derate
-are not built yet, and spacing_error and d2s_spread miss their limits; all
-seven stand on signoff/pending with their reasons. That CI run took 37.7
-minutes on 8 cores. The datasheet (doc/datasheet.rst) gives each figure at
-every corner with the run that made it, and the design notes
-(doc/failures.rst) the failures met on the way with their causes and fixes.
+The rows spacing_error, d2s_spread and jitter miss their limits and stand
+on signoff/pending with their figures and reasons, with the crossing
+failures and the parts not built yet. The jitter figure is an estimate from
+.noise and the impulse sensitivity function (model), never the jitter of a
+noiseless run. The datasheet (doc/datasheet.rst) gives each figure at every
+corner with the run that made it, and the design notes (doc/failures.rst)
+the failures met on the way with their causes and fixes.
 
 ## 2. Building and signing off
 
