@@ -69,18 +69,15 @@ N = 24, outbuf bench), run before the detector, plate hold and engen of the
 table were drawn, so they are not rerun for those cells. The macro's own
 figure is the loop bench's power row.
 
-engen is written by its generator, xschem/engen.py, next to it. The
-figures below are from the CI run of commit 2412761 on a clean clone
-(schematic), which ended SIGNOFF OPEN. The divider bench gave margin_pct
-56.25 at tt (1766.6 MHz against a 1130.6 MHz ring), 37.5 at ss (1270.2 MHz
-against 923.8 MHz) and 75 at ff (2328.7 MHz against 1330.7 MHz). In the CI
-run of commit 5e9facf before it, the bench raised start before engen had
-seen three clock cycles in reset, and it failed at every clock at ff and
-gave 37.5 at tt (jujumerge design notes, section 12.15). The merge bench
-without mismatch placed the counters of all nine N on their planned slots
-at every corner and gave spacing_ps 2.85 at tt (N = 23 worst), 2.92 at ss
-(N = 22) and 3.04 at ff (N = 23). Its mismatch run at ss is in section 7.
-The design notes (section 12) keep the bench failures met on the way:
+engen is written by its generator, xschem/engen.py, next to it. The figures
+below are from the CI run of commit 60ad030 on a clean clone (extracted
+vco_core, schematic elsewhere). The divider bench gave margin_pct 56.25 at
+tt (1623.9 MHz against a 1039.3 MHz ring), 37.5 at ss (1163.7 MHz against a
+846.3 MHz ring) and 93.75 at ff (2377.3 MHz against a 1227.0 MHz ring). The
+merge bench without mismatch placed the counters of all nine N on their
+planned slots at every corner and gave spacing_ps 6.35 at tt (N = 20), 8.09
+at ss (N = 20) and 5.97 at ff (N = 16). Its mismatch run at ss is in section
+7. The design notes (section 12) keep the bench failures met on the way:
 operating points that hung or failed, a ring kick lost after stepping,
 starts raised before the ring ran, and the node shunt.
 
@@ -88,20 +85,21 @@ starts raised before the ring ran, and the node shunt.
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench in the CI run of commit 2412761 on a clean
-clone (schematic). The gain is the loop bench's fit of the ring in the macro
-at its lock point for 766.7 MHz, in the same run. The last column is the
-largest change of a tuning point read after a power-up ramp and band steps
-against the same point from the operating point, which the idle-plate hold
-keeps small. It is held to 0.5 % by the project's own row powerup_tuning.
+table below is from the vco bench in the CI run of commit 60ad030 on a clean
+clone (extracted vco_core, schematic elsewhere). The gain is the loop
+bench's fit of the ring in the macro at its lock point for 766.7 MHz, in the
+same run. The last column is the largest change of a tuning point read after
+a power-up ramp and band steps against the same point from the operating
+point, which the idle-plate hold keeps small. It is held to 0.5 % by the
+project's own row powerup_tuning.
 
-======  ========  ========  =======  ========================  ==========
-Corner  fmin      fmax      Overlap  Gain at 766.7 MHz         Power-up
-======  ========  ========  =======  ========================  ==========
-tt      343 MHz   1131 MHz  83.9 %   504 MHz/V (0.66 /V)       0.03 %
-ss      260 MHz   923 MHz   81.9 %   472 MHz/V (0.62 /V)       0.17 %
-ff      440 MHz   1331 MHz  86.4 %   522 MHz/V (0.68 /V)       0.04 %
-======  ========  ========  =======  ========================  ==========
+======  =======  ========  =======  ====================  ========
+Corner  fmin     fmax      Overlap  Gain at 766.7 MHz     Power-up
+======  =======  ========  =======  ====================  ========
+tt      318 MHz  1039 MHz  85.5 %   530 MHz/V (0.691 /V)  0.050 %
+ss      245 MHz  846 MHz   83.6 %   496 MHz/V (0.647 /V)  0.148 %
+ff      411 MHz  1227 MHz  87.3 %   544 MHz/V (0.710 /V)  0.043 %
+======  =======  ========  =======  ====================  ========
 
 At ss no band reaches 766.7 MHz at VDD/2, so band 0 is used at 0.89 V. The
 tuning curves are in doc/plots/vco_tuning.png, made by benches/vco_plot.py
@@ -115,24 +113,25 @@ channels, so Kvco is nearly proportional to f_out and the pump table is
 flat: icp = 13 (32.5 uA) for every N. On the schematic the relative gain was
 0.62 to 0.68 /V with code 14, and with the extracted ring code 14 put the
 loop at 2.99 MHz at ff and N = 16 (model bench at ff by hand on commit
-ef2ef75), so the table moved to 13. The ring's frequency follows vctrl with a first-order lag of 14 to 26 ns,
-set by the vcobias mirrors, which costs about 10 degrees of phase at the
-crossover. C2 is therefore 2 MIM units (3.6 pF), which puts the filter's
-pole near 11 MHz, rather than the 8.5 pF of the first cut. The model bench
-(``benches/loop.py --mode model``) measures the blocks at its corner,
-including the ring's gain and lag at the lock point of N = 16 and 24, fits
-the edge-by-edge model and gives the closed-loop -3 dB bandwidth and the
-phase margin. The table below is from the CI run of commit 2412761 on a
-clean clone (model fitted to the schematic).
+ef2ef75), so the table moved to 13. The ring's frequency follows vctrl with
+a first-order lag of 14 to 26 ns, set by the vcobias mirrors, which costs
+about 10 degrees of phase at the crossover. C2 is therefore 2 MIM units (3.6
+pF), which puts the filter's pole near 11 MHz, rather than the 8.5 pF of the
+first cut. The model bench (``benches/loop.py --mode model``) measures the
+blocks at its corner, including the ring's gain and lag at the lock point of
+N = 16 and 24, fits the edge-by-edge model and gives the closed-loop -3 dB
+bandwidth and the phase margin. The table below is from the CI run of commit
+60ad030 on a clean clone (model fitted to the extracted vco_core and the
+schematic elsewhere).
 
-======  ===========  ===========  ==========  ==========
-Corner  Bandwidth    Bandwidth    Margin      Margin
-        N = 16       N = 24       N = 16      N = 24
-======  ===========  ===========  ==========  ==========
-tt      2.59 MHz     2.57 MHz     56.0°       56.4°
-ss      2.45 MHz     2.20 MHz     55.1°       56.5°
-ff      2.85 MHz     2.59 MHz     55.9°       56.5°
-======  ===========  ===========  ==========  ==========
+======  =========  =========  ======  ======
+Corner  Bandwidth  Bandwidth  Margin  Margin
+        N = 16     N = 24     N = 16  N = 24
+======  =========  =========  ======  ======
+tt      2.68 MHz   2.52 MHz   55.3°   56.1°
+ss      2.45 MHz   2.28 MHz   55.0°   54.7°
+ff      2.75 MHz   2.63 MHz   55.7°   55.9°
+======  =========  =========  ======  ======
 
 The lock times come from the same bench, with jm_ctrl run in Icarus around
 the edge model of the corner. Its band table (all 16 bands at both edges of
@@ -144,13 +143,13 @@ three merged edges stays within 10 ps of its final value, with at least
 relock the worst of the sixteen one-step changes, each started in lock. The
 table below is from the same run.
 
-======  ==========  ==========
-Corner  Cold lock   Relock
-======  ==========  ==========
-tt      7.15 us     3.48 us
-ss      9.57 us     5.28 us
-ff      7.76 us     4.00 us
-======  ==========  ==========
+======  =========  =======
+Corner  Cold lock  Relock
+======  =========  =======
+tt      7.04 us    3.75 us
+ss      9.57 us    5.26 us
+ff      7.69 us    3.04 us
+======  =========  =======
 
 These figures follow the divider bench's later start (jujumerge design
 notes, section 12.15), whose clock sources begin at 1 ns rather than 2 ns.
@@ -167,9 +166,9 @@ computes that sideband from its own slot errors, the pump current at the
 controller's code, the filter's R, C1 and C2 and the ring's gain, all
 simulated in the same run (model/sideband.py). A plain divide-by-N has no
 such pattern, so this sideband is the spur cost of merging. The worst of N =
-22, 23 and 24 was -84.6 dBc at tt, -87.9 dBc at ss and -81.9 dBc at ff in
-the CI run of commit 2412761 on a clean clone (schematic), against the -30
-dBc limit. Its 30 mismatch samples at ss gave -64.2 to -79.3 dBc.
+22, 23 and 24 was -78.0 dBc at tt, -80.8 dBc at ss and -79.5 dBc at ff in
+the CI run of commit 60ad030 on a clean clone (extracted vco_core), against
+the -30 dBc limit. Its 30 mismatch samples at ss gave -62.5 to -76.9 dBc.
 
 5. Closed-loop runs
 ===================
@@ -208,13 +207,13 @@ At ss the reference leads by about 50 ps in lock and the per-cycle errors
 carry a few ps of numerical spread from the time step (jujumerge design
 notes, section 12.5), which is most of the lock_ps figure there.
 
-======  ===========  =========  ===========  ===========  ==========
+======  ===========  =========  ===========  ===========  =======
 Corner  lock_ps      Lock time  Phase error  Model error  Power
-======  ===========  =========  ===========  ===========  ==========
-tt      1.57 ps      1.28 us    -9.95 ps     3.80 %       3.91 mW
-ss      6.56 ps      2.56 us    -37.1 ps     2.45 %       3.41 mW
-ff      0.000001 ps  0.56 us    2.31 ps      3.04 %       4.93 mW
-======  ===========  =========  ===========  ===========  ==========
+======  ===========  =========  ===========  ===========  =======
+tt      0.853 ps     1.85 us    -7.7 ps      3.88 %       3.97 mW
+ss      2.62 ps      3.81 us    -14.1 ps     4.56 %       3.52 mW
+ff      0.000104 ps  1.11 us    -1.5 ps      3.78 %       4.96 mW
+======  ===========  =========  ===========  ===========  =======
 
 The power row is judged at tt only.
 The whole transistor settling run at tt from the preset is the make target
@@ -228,33 +227,32 @@ The run prints only lock_ps and lock_time_us, so signoff sim ends with exit 1
 on the loop rows that it leaves unmeasured, and the make target judges row
 lock_tt from its log.
 
-The CPU time of each bench in the CI run of commit 2412761 on a clean clone
+The CPU time of each bench in the CI run of commit 60ad030 on a clean clone
 is given in the table below, as printed in its log (the command benches
 print their own CPU seconds, the decks ngspice's analysis time). The spec
-benches add up to about 250 CPU-minutes, near the 240 that CI aims at, and
-no bench came near its 30-minute limit. That run took 37.7 minutes on 8
-cores: 31.7 for the benches and 5.9 for the planted faults. The CI run of
-commit 5e9facf, on the same machine, took 61.4 minutes, over the 60-minute
-ceiling. Its benches printed about 40 % more CPU (9690 s for the mismatch
-samples against 6198 s), and its model bench ran its decks one after the
-other, 13.5 minutes of them in the bandwidth fault, which signoff runs at
-two jobs. The model bench now runs its block decks, band table, channel ring
-runs and latency runs side by side.
+benches add up to about 482 CPU-minutes, twice the 240 that CI aims at,
+because every bench of the macro simulates the extracted core and the
+mismatch run carries 30 samples of five channels each. The spec check took
+6411 s (107 minutes) on 8 cores with ``signoff run -j 4``, and no bench
+passed its 30-minute limit. In the CI run of commit 296f4f7, with a bench on
+every core, the same decks printed about twice the CPU time and the loop
+bench at ff passed its 30 minutes (jujumerge design notes, section 16.1).
 
-==========================  =======  =======  =======
-Bench                       tt       ss       ff
-==========================  =======  =======  =======
-vco (analysis time)         510 s    504 s    550 s
-pump (analysis time)        71 s     71 s     94 s
-outbuf (analysis time)      3.6 s    3.6 s    3.5 s
-divider                     368 s    353 s    325 s
-merge, nominal              329 s    316 s    378 s
-merge, 30 mismatch samples           6198 s
-d2s, 30 samples                      127 s
-model                       353 s    340 s    512 s
-loop                        1116 s   1161 s   1436 s
-logic (no corner)           19 s
-==========================  =======  =======  =======
+==========================  ======  =======  ======
+Bench                       tt      ss       ff
+==========================  ======  =======  ======
+vco (analysis time)         538 s   485 s    605 s
+pump (analysis time)        19.1 s  17.8 s   15.7 s
+outbuf (analysis time)      3.7 s   3.8 s    5.4 s
+divider                     641 s   743 s    710 s
+merge, nominal              822 s   722 s    845 s
+merge, 30 mismatch samples          12577 s
+d2s, 30 samples                     285 s
+model                       1051 s  970 s    1322 s
+loop                        1549 s  1895 s   2564 s
+logic (no corner)           28 s
+flow (no corner)            513 s
+==========================  ======  =======  ======
 
 Every transient runs with KLU, one thread and trapezoidal integration. Its
 maximum step is a fiftieth of the period of the fastest ring or clock in the
@@ -503,6 +501,8 @@ clocks are asynchronous, and every crossing, through the two-flop
 synchronisers of jm_fbcount and its count bus, is held to one fb period.
 The table below gives the figures of ``signoff sim signoff/jujumerge.toml
 flow`` on the tree of commit 5796de3 (routed layout, extracted wiring).
+The flow bench of the CI run of commit 60ad030 printed the same figures
+with 513 CPU seconds.
 
 ==================================  ==============================
 Figure                              Value
@@ -527,33 +527,34 @@ The merged edges must fall N/3 VCO cycles apart within 25 ps at 3 sigma over
 mismatch at ss. The table below sets the measured lines beside the plan's
 budget (3-sigma parts added as the root of squares, systematic parts
 directly). The d2s line is the skew of two converters on one ring stage from
-the d2s bench at ss (30 samples, schematic), and the systematic line is the
-merge bench's worst nominal spacing over the nine N at the three corners, both
-from the CI run of commit 2412761 on a clean clone, with the 256-MOSFET
-engen. The ring's tap mismatch and the clock select and counter paths are
+the d2s bench at ss (30 samples), and the systematic line is the merge
+bench's worst nominal spacing over the nine N at the three corners, both
+from the CI run of commit 60ad030 on a clean clone (extracted vco_core,
+schematic elsewhere). The ring's tap mismatch and the clock select and counter paths are
 not measured alone.
 
 =========================================  =======  ====================
 Source                                     Budget   Measured
 =========================================  =======  ====================
 Ring tap phase mismatch                    8 ps     not measured alone
-d2s mismatch                               8 ps     25.1 ps
+d2s mismatch                               8 ps     19.5 ps
 clksel and counter output mismatch         8 ps     not measured alone
 ormerge input mismatch                     4 ps     not measured alone
-Systematic, mismatch off                   6 ps     3.0 ps
+Systematic, mismatch off                   6 ps     8.1 ps
 Total                                      20.4 ps  over 25 ps
 =========================================  =======  ====================
 
-The drawn d2s alone takes three times its budget, and the total misses the
-limit. In the same run every one of the 30 merge samples placed all
-counters of N = 16, 17, 22, 23 and 24, and their worst spacings spread from
-7.6 to 45.9 ps, mean 22.7 ps and sigma 9.3 ps, so the mean plus 3 sigma
-that row spacing_error judges is 50.8 ps. A differential converter that
-took the d2s line to 14.7 ps in the d2s bench lost counter slots under
-mismatch at ss and did not land (jujumerge design notes, section 11). In
-those samples N = 24, where every counter runs from tap 0 through the same
-converter, still spread 6.2 to 34.6 ps, so the counter path carries a large
-share that has no line of its own yet.
+The drawn d2s alone takes more than twice its budget, the extracted core's
+taps 1 and 2 arrive about 7 ps late (jujumerge design notes, section 13.2),
+and the total misses the limit. In the same run every one of the 30 merge
+samples placed all counters of N = 16, 17, 22, 23 and 24, and their worst
+spacings spread from 11.3 to 59.9 ps, mean 27.9 ps and sigma 12.7 ps, so the
+mean plus 3 sigma that row spacing_error judges is 66.0 ps. A differential
+converter that took the d2s line to 14.7 ps in the d2s bench lost counter
+slots under mismatch at ss and did not land (jujumerge design notes, section
+11). In those samples N = 24, where every counter runs from tap 0 through
+the same converter, still spread 4.3 to 45.0 ps, so the counter path carries
+a large share that has no line of its own yet.
 
 8. Ring core layout
 ===================
@@ -767,9 +768,26 @@ resistor, the edges of the divider, merge and detector (kT/C estimates) and
 a reference of -150 dBc/Hz then go through the model's loop transfer, and
 the single-sideband phase noise is integrated from 10 kHz to 50 MHz.
 
-.. jitter table
+The table below gives the estimate by source at each corner for the worse of
+N = 16 and 24, from the model bench in the CI run of commit 60ad030 on a
+clean clone (model estimate, with vco_core extracted and every other cell
+schematic).
 
-The figure by source is in doc/plots/phase_noise.png.
+============================  ======  ======  ======
+Source (ps rms)               tt      ss      ff
+============================  ======  ======  ======
+Ring thermal                  12.1    16.9    8.8
+Ring flicker                  2.0     1.5     2.2
+Control path                  65.7    63.3    60.0
+Pump and pfd                  0.7     0.9     0.5
+Filter resistor               1.1     1.4     0.8
+Divider, merge and reference  0.3     0.4     0.3
+Total                         66.8    65.5    60.7
+Worst channel                 N = 16  N = 16  N = 16
+============================  ======  ======  ======
+
+doc/plots/phase_noise.png shows the phase noise by source at tt, the worst
+corner, for N = 16 and 24, from the same run.
 
 .. image:: plots/phase_noise.png
 
