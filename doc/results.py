@@ -94,6 +94,22 @@ def read_pending(path):
 EXTRACTED = re.compile(r"(?m)^\*\s*(\S+), extracted by Magic\s*$")
 
 
+SAMPLE    = re.compile(r"(\w+) sample (\d+)")
+STATISTIC = re.compile(r"(\w+), .* of (\d+) samples")
+
+
+def run_folder(where):
+    """Run folder of a figure's place: a corner, one sample, or a statistic
+    over samples, whose netlists are those of its first sample."""
+    sample = SAMPLE.fullmatch(where)
+    if sample:
+        return f"{sample.group(1)}_sample_{sample.group(2)}"
+    statistic = STATISTIC.fullmatch(where)
+    if statistic:
+        return f"{statistic.group(1)}_sample_1"
+    return where
+
+
 def extracted_cells(folder, row, corner):
     """Cells that the row's bench simulated from their layout at that corner.
 
@@ -104,7 +120,7 @@ def extracted_cells(folder, row, corner):
     bench = row["figure"].split(".")[0]
     if not (Path(folder) / "spec" / bench).is_dir():
         return []
-    cells = Path(folder) / "spec" / bench / corner / "cells.spice"
+    cells = Path(folder) / "spec" / bench / run_folder(corner) / "cells.spice"
     if not cells.is_file():
         raise ValueError(f"{cells} is missing")
     return sorted(set(EXTRACTED.findall(cells.read_text(errors="replace"))))

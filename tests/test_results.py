@@ -84,3 +84,19 @@ def test_extracted_cells_need_the_run_listing(tmp_path):
         results.extracted_cells(tmp_path, row, "tt")
     area = {"name": "area", "figure": "vco_core.area_um2"}
     assert results.extracted_cells(tmp_path, area, "tt") == []
+
+
+def test_sample_places_name_their_run_folders():
+    assert results.run_folder("ss sample 26") == "ss_sample_26"
+    assert results.run_folder("ss, 3sigma of 30 samples") == "ss_sample_1"
+    assert results.run_folder("ff") == "ff"
+
+
+def test_extracted_cells_of_a_sampled_row(tmp_path):
+    row = {"name": "spacing_error", "figure": "merge.spacing_ps", "max": 25}
+    run = tmp_path / "spec" / "merge" / "ss_sample_1"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* vco_core, extracted by Magic\n")
+    assert results.extracted_cells(tmp_path, row, "ss, 3sigma of 30 samples") == ["vco_core"]
+    with pytest.raises(ValueError, match="missing"):
+        results.extracted_cells(tmp_path, row, "ss sample 2")

@@ -21,43 +21,43 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI run of commit 2412761 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit 60ad030 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
-| band_low | at most 533.3 | 440 | MHz | ff | met | schematic |
-| band_high | at least 800 | 923.5 | MHz | ss | met | schematic |
-| band_overlap | at least 15 | 81.92 | % | ss | met | schematic |
-| lock_tt | at most 10 | 1.568 | ps | tt | met | schematic |
-| lock_corners | at most 10 | 6.556 | ps | ss | met | schematic |
-| static_phase_error | at least -150, at most 150 | -37.07 | ps | ss | met | schematic |
-| power | at most 8 | 3.907 | mW | tt | met | schematic |
-| power_stretch | at most 5 | 3.907 | mW | tt | stretch, gates nothing | schematic |
-| model_agreement | at most 20 | 3.801 | % | tt | met | schematic |
-| spacing_error | at most 25 | 50.77 | ps | ss, 3sigma of 30 samples | pending | schematic |
-| spacing_corners | at most 25 | 3.043 | ps | ff | met | schematic |
-| sideband | at most -30 | -81.87 | dBc | ff | met | schematic |
-| sideband_mismatch | at most -30 | -64.24 | dBc | ss sample 26 | met | schematic |
-| divider_margin | at least 20 | 37.5 | % | ss | met | schematic |
+| band_low | at most 533.3 | 411.3 | MHz | ff | met | schematic, vco_core extracted |
+| band_high | at least 800 | 845.5 | MHz | ss | met | schematic, vco_core extracted |
+| band_overlap | at least 15 | 83.56 | % | ss | met | schematic, vco_core extracted |
+| lock_tt | at most 10 | 0.8534 | ps | tt | met | schematic, vco_core extracted |
+| lock_corners | at most 10 | 2.618 | ps | ss | met | schematic, vco_core extracted |
+| static_phase_error | at least -150, at most 150 | -14.1 | ps | ss | met | schematic, vco_core extracted |
+| power | at most 8 | 3.971 | mW | tt | met | schematic, vco_core extracted |
+| power_stretch | at most 5 | 3.971 | mW | tt | stretch, gates nothing | schematic, vco_core extracted |
+| model_agreement | at most 20 | 4.559 | % | ss | met | schematic, vco_core extracted |
+| spacing_error | at most 25 | 66 | ps | ss, 3sigma of 30 samples | pending | schematic, vco_core extracted |
+| spacing_corners | at most 25 | 8.088 | ps | ss | met | schematic, vco_core extracted |
+| sideband | at most -30 | -78.04 | dBc | tt | met | schematic, vco_core extracted |
+| sideband_mismatch | at most -30 | -62.5 | dBc | ss sample 25 | met | schematic, vco_core extracted |
+| divider_margin | at least 20 | 37.5 | % | ss | met | schematic, vco_core extracted |
 | pump_mismatch | at most 10 | 3.116 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
 | duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
-| bandwidth_n16 | at least 1.5, at most 3 | 2.851 | MHz | ff | met | schematic |
-| bandwidth_n24 | at least 1.5, at most 3 | 2.589 | MHz | ff | met | schematic |
-| phase_margin_n16 | at least 50 | 55.08 | deg | ss | met | schematic |
-| phase_margin_n24 | at least 50 | 56.41 | deg | tt | met | schematic |
-| cold_lock | at most 15 | 9.57 | us | ss | met | schematic |
-| relock | at most 6 | 5.28 | us | ss | met | schematic |
-| jitter | at most 12 | not measured | ps |  | pending |  |
-| jitter_stretch | at most 8 | not measured | ps |  | stretch, gates nothing |  |
-| area | reported | not measured | um2 |  | stretch, gates nothing |  |
+| bandwidth_n16 | at least 1.5, at most 3 | 2.753 | MHz | ff | met | schematic, vco_core extracted |
+| bandwidth_n24 | at least 1.5, at most 3 | 2.633 | MHz | ff | met | schematic, vco_core extracted |
+| phase_margin_n16 | at least 50 | 54.96 | deg | ss | met | schematic, vco_core extracted |
+| phase_margin_n24 | at least 50 | 54.71 | deg | ss | met | schematic, vco_core extracted |
+| cold_lock | at most 15 | 9.57 | us | ss | met | schematic, vco_core extracted |
+| relock | at most 6 | 5.26 | us | ss | met | schematic, vco_core extracted |
+| jitter | at most 12 | 66.85 | ps | tt | pending | schematic, vco_core extracted |
+| jitter_stretch | at most 8 | 66.85 | ps | tt | stretch, gates nothing | schematic, vco_core extracted |
+| area | reported | 4172 | um2 | the bounding box of vco_core | stretch, gates nothing | configured |
 | logic_failures | at most 0 | 0 |  | tt | met | configured |
 | logic_cases | at least 8 | 22 |  | tt | met | configured |
 | logic_reset | at most 0 | 0 |  | tt | met | configured |
-| slack_slow | at least 0 | not measured | ns |  | pending |  |
-| slack_fast | at least 0 | not measured | ns |  | pending |  |
-| route_violations | at most 0 | not measured |  |  | pending |  |
-| flow_derate | at least 5 | not measured | % |  | pending |  |
+| slack_slow | at least 0 | 0.3662 | ns | tt | met | configured |
+| slack_fast | at least 0 | 0.1996 | ns | tt | met | configured |
+| route_violations | at most 0 | 0 |  | tt | met | configured |
+| flow_derate | at least 5 | 5 | % | tt | met | configured |
 <!-- results end -->
 
 The rows spacing_error, d2s_spread and jitter miss their limits and stand
