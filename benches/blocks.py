@@ -25,6 +25,11 @@ OVERLAP_OFFSETS = (0.0, 1e-9, -1e-9)
 TIME_STEP       = 10e-12
 LPF_FREQUENCIES = (1e5, 1e6)
 
+# Ring-alone decks: the bias cell with the pump's bias drawn by a resistor,
+# and 20 fF on each tap and on the clock output
+RING_BIAS  = ["xbias vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5 bias", "rcp ib_cp 0 20k"]
+RING_LOADS = ["ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f"]
+
 
 # -----------------------------------------------------------------------------
 # Instances by port name

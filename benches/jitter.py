@@ -551,11 +551,10 @@ def ring_circuit(setup, band, level):
              f"vtune vctrl 0 dc {level:.6f} ac 0"]
     lines += [f"vband{3 - i} band[{3 - i}] 0 {'{vdd}' if bit else '0'}"
               for i, bit in enumerate(bits)]
-    lines += ["xbias vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5 bias",
-              "rcp ib_cp 0 20k",
+    lines += [*blocks.RING_BIAS,
               f"{RING} vdd 0 en vctrl band[3] band[2] band[1] band[0] ib_vco ib0 ib1 ib2 ib3 "
               "ib4 ib5 tap0 tap1 tap2 clk vbn_bias vbp_bias vbn vbp vco_jitter",
-              "ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f"]
+              *blocks.RING_LOADS]
     return lines
 
 

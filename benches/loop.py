@@ -251,11 +251,10 @@ def ring_and_loads(setup):
     """Bias and ring with 20 fF on each tap, started in one mode, and the
     opening of the control block."""
     return [
-        "xbias vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5 bias",
-        "rcp ib_cp 0 20k",
+        *blocks.RING_BIAS,
         "xvco vdd 0 en vctrl band[3] band[2] band[1] band[0] ib_vco ib0 ib1 ib2 ib3 ib4 ib5"
         " tap0 tap1 tap2 clk vco",
-        "ct0 tap0 0 20f", "ct1 tap1 0 20f", "ct2 tap2 0 20f", "ck clk 0 20f",
+        *blocks.RING_LOADS,
         kick(setup, "xvco"),
         ".options klu",
         ".control",
