@@ -16,10 +16,16 @@ from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
                       ring_kick, run_ngspice, spice_level, sweep_periods)
 from model import measure, plan, pll, sideband
 
-NOMINAL_N   = list(range(plan.N_MIN, plan.N_MAX + 1))
-MISMATCH_N  = [16, 17, 22, 23, 24]
-SWEEP_BANDS = [0, 5, 10, 15]
-SIDEBAND_N  = [22, 23, 24]
+# A mismatch sample runs the channels that the spacing row judges, which are
+# also those of the sideband rows. Their rings, 733 to 800 MHz, lie in bands
+# 0 to 5 at every corner, and the interpolation over bands 0 to 5 is the
+# same with or without the sweep points beyond, so a sample sweeps those two.
+NOMINAL_N      = list(range(plan.N_MIN, plan.N_MAX + 1))
+MISMATCH_N     = [22, 23, 24]
+SWEEP_BANDS    = [0, 5, 10, 15]
+MISMATCH_BANDS = [0, 5]
+SIDEBAND_N     = [22, 23, 24]
+BAND_LAST      = 15
 
 # The controller raises div_start 48 reference cycles after the ring is
 # enabled, and engen needs start low for at least three tap-0 cycles of a
@@ -99,23 +105,23 @@ def circuit(env, band, chan, divider=True):
 # -----------------------------------------------------------------------------
 # Band sweep
 # -----------------------------------------------------------------------------
-def sweep_bands(env, levels):
-    """Ring period per band at VDD/2.
+def sweep_bands(env, levels, bands):
+    """Ring period of each of bands at VDD/2.
 
     The ring runs alone here. Its stages see only the d2s inputs, so the
     divider's load on the taps does not move its period.
     """
     step = max_step(RING_TOP_HZ)
     control = []
-    for band in SWEEP_BANDS:
+    for band in bands:
         control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
         control += [f"tran {step:.4g} {T_SWEEP} 0 {step:.4g}",
                     f"wrdata sweep_band{band}.txt v(tap0)", "destroy all"]
     text = deck_text("merge bench of jujumerge, band sweep", env, levels[:1],
-                     circuit(env, SWEEP_BANDS[0], None, divider=False),
+                     circuit(env, bands[0], None, divider=False),
                      control)
     _, seconds = run_ngspice(env.folder / "merge_sweep.sp", text)
-    periods = sweep_periods(env.folder, "sweep_band", SWEEP_BANDS, env.vdd / 2)
+    periods = sweep_periods(env.folder, "sweep_band", bands, env.vdd / 2)
     return periods, seconds
 
 
@@ -124,8 +130,13 @@ def pick_band(periods, target):
 
     The band bank is binary-weighted capacitance, so the period is close to
     linear in the band code and the interpolation holds between sweep points.
+    A target slower than the slowest swept band, where that is not the last
+    band of the bank, lies outside the sweep and fails.
     """
     bands = sorted(periods)
+    if bands[-1] < BAND_LAST and target > periods[bands[-1]]:
+        raise BenchError(f"a {1e-6 / target:.1f} MHz ring is slower than band "
+                         f"{bands[-1]}, the slowest swept")
     every = np.arange(bands[0], bands[-1] + 1)
     estimate = np.interp(every, bands, [periods[band] for band in bands])
     index = int(np.argmin(np.abs(estimate - target)))
@@ -362,7 +373,8 @@ def bench(env):
     numbers = MISMATCH_N if env.mismatch else NOMINAL_N
     channel_list = [plan.channel(n) for n in numbers]
 
-    periods, sweep_seconds = sweep_bands(env, levels)
+    periods, sweep_seconds = sweep_bands(
+        env, levels, MISMATCH_BANDS if env.mismatch else SWEEP_BANDS)
     note("ring sweep at VDD/2: " + ", ".join(
         f"band {band} {1e-6 / period:.1f} MHz"
         for band, period in sorted(periods.items())))

@@ -84,3 +84,32 @@ def test_channel_whose_ring_started_late_fails(monkeypatch):
     env, chan = channel_run(monkeypatch, ring_from=merge.T_START - 2.5 * PERIOD)
     with pytest.raises(BenchError, match="full cycles before start"):
         merge.measure_channel(env, chan)
+
+
+# Ring periods of bands 0 and 5 at VDD/2 (ss, about 687 and 487 MHz).
+SAMPLE_PERIODS = {0: 1 / 687e6, 5: 1 / 487e6}
+
+
+def test_a_mismatch_sweep_picks_the_same_band_as_the_whole_sweep():
+    whole = {**SAMPLE_PERIODS, 10: 1 / 372e6, 15: 1 / 301e6}
+    for hz in (800e6, 767e6, 733e6, 600e6, 500e6):
+        assert merge.pick_band(SAMPLE_PERIODS, 1 / hz) == merge.pick_band(whole, 1 / hz)
+    # Bands in either order give the same choice.
+    reversed_periods = dict(reversed(list(SAMPLE_PERIODS.items())))
+    assert merge.pick_band(reversed_periods, 1 / 600e6) == merge.pick_band(SAMPLE_PERIODS,
+                                                                            1 / 600e6)
+    assert merge.pick_band(SAMPLE_PERIODS, 1 / 800e6)[0] == 0
+    assert merge.pick_band(SAMPLE_PERIODS, 1 / 500e6)[0] == 5
+
+
+def test_a_ring_slower_than_the_swept_bands_fails():
+    with pytest.raises(BenchError):
+        merge.pick_band(SAMPLE_PERIODS, 1 / 450e6)
+    # With the last band of the bank swept, the slowest band is chosen.
+    whole = {**SAMPLE_PERIODS, 15: 1 / 301e6}
+    assert merge.pick_band(whole, 1 / 250e6)[0] == 15
+
+
+def test_a_mismatch_sample_runs_the_channels_of_the_spacing_row():
+    assert merge.MISMATCH_N == [22, 23, 24]
+    assert set(merge.SIDEBAND_N) <= set(merge.MISMATCH_N)
