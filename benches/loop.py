@@ -67,6 +67,12 @@ RESPONSE_AFTER  = 200e-9
 RESPONSE_TAIL   = 80e-9
 DRIFT_SPAN      = 8
 
+# The linear loop reads only the lag, which needs the step after the ring has
+# settled and a tail of edges to fit, not the long drift record of the edge
+# model, so its response runs are shorter.
+LAG_AT          = 80e-9
+LAG_AFTER       = 160e-9
+
 MODEL_N         = (16, 24)
 GAIN_SPAN       = 0.03
 
@@ -341,7 +347,8 @@ def search_band(setup, target_hz, tag):
     return band, vtune
 
 
-def ring_response(setup, band, level, target_hz, until, name="response"):
+def ring_response(setup, band, level, target_hz, until, name="response",
+                  at=RESPONSE_AT, after=RESPONSE_AFTER):
     """Drift of the ring alone held at level, and its gain and lag after a vctrl step.
 
     The held run goes on until the phase step's run ends.  The drift is taken
@@ -352,8 +359,8 @@ def ring_response(setup, band, level, target_hz, until, name="response"):
         "vdd vdd 0 {vdd}",
         "v_en d_en 0 {vdd}",
         "r_en d_en en 1k",
-        f"vtune d_tune 0 pwl(0 {{vtune}} {RESPONSE_AT:.4e} {{vtune}} "
-        f"{RESPONSE_AT + CONTROL_EDGE:.4e} {{vtune+vdrop}})",
+        f"vtune d_tune 0 pwl(0 {{vtune}} {at:.4e} {{vtune}} "
+        f"{at + CONTROL_EDGE:.4e} {{vtune+vdrop}})",
         "rtune d_tune vctrl 1k",
     ]
     bits = plan.to_bits(band, 4)
@@ -369,7 +376,7 @@ def ring_response(setup, band, level, target_hz, until, name="response"):
         f"alterparam vdrop={RESPONSE_STEP}",
         "reset",
         "save v(tap0)",
-        f"tran 5p {RESPONSE_AT + RESPONSE_AFTER:.4e} 0 {max_step(target_hz):.4e}",
+        f"tran 5p {at + after:.4e} 0 {max_step(target_hz):.4e}",
         f"wrdata {name}_stepped.txt v(tap0)",
         ".endc",
     ]
@@ -382,7 +389,7 @@ def ring_response(setup, band, level, target_hz, until, name="response"):
                                setup.vdd / 2, ["tap0"])
         edges[run] = found["tap0"][found["tap0"] > RING_SKIP]
     try:
-        gain, lag = measure.control_lag(edges["held"], edges["stepped"], RESPONSE_AT,
+        gain, lag = measure.control_lag(edges["held"], edges["stepped"], at,
                                         RESPONSE_STEP, RESPONSE_TAIL)
         fit_window = (FIT_SKIP, FIT_SKIP + (FIT_PERIODS + 1) / target_hz)
         times, offsets = measure.frequency_drift(edges["held"], fit_window, DRIFT_SPAN)
@@ -815,8 +822,8 @@ def ring_at_lock(base, channel):
     """Band, Kvco, lock-point vctrl and control lag of the ring alone at a channel."""
     band, estimate = search_band(base, channel.f_out_hz, f"model_n{channel.n}")
     gain, level = ring_gain(base, channel, band, estimate)
-    _, lag, _ = ring_response(base, band, level, channel.f_out_hz,
-                              RESPONSE_AT + RESPONSE_AFTER, f"response_n{channel.n}")
+    _, lag, _ = ring_response(base, band, level, channel.f_out_hz, LAG_AT + LAG_AFTER,
+                              f"response_n{channel.n}", at=LAG_AT, after=LAG_AFTER)
     return band, gain, level, lag
 
 
@@ -844,15 +851,18 @@ def model_figures(base):
              f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
         figure(f"bw_n{n}_mhz", bandwidth)
         figure(f"pm_n{n}_deg", margin)
+    # The lock cases need only the band table and the blocks, so their
+    # latency runs go beside the jitter decks.
     jobs = {}
-    with ThreadPoolExecutor(max_workers=len(MODEL_N)) as pool:
+    with ThreadPoolExecutor(max_workers=len(MODEL_N) + 1) as pool:
+        locks = pool.submit(lock_figures, base, pump, lpf, table)
         for n in MODEL_N:
             band, gain, level, lag = gains[n]
             jobs[n] = pool.submit(jitter.estimate, base, plan.channel(n), band, level, gain,
                                   lag, pump, lpf)
         estimates = {n: job.result() for n, job in jobs.items()}
-    jitter.report(estimates, base.folder, base.corner)
-    lock_figures(base, pump, lpf, table)
+        jitter.report(estimates, base.folder, base.corner)
+        locks.result()
 
 
 # -----------------------------------------------------------------------------
