@@ -16,12 +16,11 @@ from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
                       ring_kick, run_ngspice, spice_level, sweep_periods)
 from model import measure, plan, pll, sideband
 
-# A mismatch sample runs the channels that the spacing row judges, which are
-# also those of the sideband rows. Their rings, 733 to 800 MHz, lie in bands
-# 0 to 5 at every corner, and the interpolation over bands 0 to 5 is the
-# same with or without the sweep points beyond, so a sample sweeps those two.
+# A mismatch sample runs at ss, where every one of its channels lies in
+# bands 0 to 5, and the interpolation over bands 0 to 5 is the same with or
+# without the sweep points beyond, so a sample sweeps those two.
 NOMINAL_N      = list(range(plan.N_MIN, plan.N_MAX + 1))
-MISMATCH_N     = [22, 23, 24]
+MISMATCH_N     = [16, 17, 22, 23, 24]
 SWEEP_BANDS    = [0, 5, 10, 15]
 MISMATCH_BANDS = [0, 5]
 SIDEBAND_N     = [22, 23, 24]

@@ -1148,3 +1148,30 @@ gave 2 failures.
 With the stock core margin the metal3 pads of the last power stripe lay
 next to pins on the die edge, and detailed routing ended with 9 metal3
 spacing violations. A core margin of 4 um clears them.
+
+16.5 Sign-off past the two hours of CI
+--------------------------------------
+The CI run of commit 60ad030 on a clean clone took 7759 s (8 cores,
+``signoff run -j 4``), and that of commit c8ae15a was stopped at the 7200 s
+that CI allows. The spec benches printed about 482 CPU-minutes, 210 of them
+in the 30 mismatch samples of the merge bench, and the model bench ran once
+more at every corner for the planted pump-code fault.
+
+Three changes cut it. A mismatch sample sweeps bands 0 and 5 alone, where
+it swept bands 0, 5, 10 and 15: at ss all five of its channels lie in bands
+0 to 5, whose interpolation is the same without the points beyond, and a
+channel slower than the slowest swept band fails. Sample 1 at ss, run
+with N = 22, 23 and 24 alone while this was tried, gave the same bands,
+spacing errors and sideband as before, and a sweep of 18 s against 29 s
+(``signoff sim ... merge --corner ss --samples 2``, commit a92a94f). The model bench reads only the lag from its ring response runs,
+so they now step at 80 ns and end 160 ns later, where they ran 200 and
+200 ns, and its divider latency runs go beside the jitter decks. At tt it
+gave the same bandwidths (2.684 and 2.521 MHz) and a jitter of 66.83 ps
+against 66.85 ps in 938 CPU-seconds against 1051 (``signoff sim ... model
+--corner tt`` on the tree of commit 84a14d3).
+
+Eight channel decks of a mismatch sample run side by side on the 8 cores
+printed 18.1 s of analysis time on average against 20.5 s for one alone, so
+the doubling of section 16.1 came from running more decks than cores. The
+sign-off now runs at three quarters of the cores, which leaves room for the
+loop and model benches' own side-by-side decks.

@@ -111,5 +111,5 @@ def test_a_ring_slower_than_the_swept_bands_fails():
 
 
 def test_a_mismatch_sample_runs_the_channels_of_the_spacing_row():
-    assert merge.MISMATCH_N == [22, 23, 24]
+    assert {22, 23, 24} <= set(merge.MISMATCH_N)
     assert set(merge.SIDEBAND_N) <= set(merge.MISMATCH_N)
