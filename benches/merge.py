@@ -14,7 +14,7 @@ from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
                       main, max_step, note,
                       pump_codes, read_operating_point, read_vectors,
                       ring_kick, run_ngspice, spice_level, sweep_periods)
-from model import measure, plan, pll, sideband
+from model import measure, plan, pll, sideband, spur
 
 # A mismatch sample runs the channels that the spacing row judges, which are
 # also those of the sideband rows. Their rings, 733 to 800 MHz, lie in bands
@@ -306,6 +306,27 @@ def operating_point(points, frequencies, target_hz):
     return gain, middle + (target_hz - (f_low + f_high) / 2) / gain
 
 
+def divide_by_n(n, up, down, overlap, gain, lpf, merged):
+    """Merged loop against a plain divide-by-N on the same pump, filter and ring.
+
+    Both loops leave out the ring's control lag, which this bench does not
+    measure.
+    """
+    f_out = plan.channel(n).f_out_hz
+    merged_bandwidth, merged_margin = pll.loop_figures(n, up, down, gain, f_out, *lpf)
+    plain_bandwidth, plain_margin = pll.loop_figures(n, up, down, gain, f_out, *lpf, phases=1)
+    merged_spur = spur.loop_spur(up, down, overlap, gain, *lpf, phases=plan.PHASES)
+    plain_spur = spur.loop_spur(up, down, overlap, gain, *lpf, phases=1)
+    note(f"spur cost N {n}: merged loop {merged_bandwidth:.3f} MHz {merged_margin:.1f} deg, "
+         f"sideband {merged.dbc:.1f} dBc at {merged.offset_hz / 1e6:.1f} MHz, "
+         f"reference spur {merged_spur.ripple_v * 1e6:.4f} uV and {merged_spur.dbc:.1f} dBc "
+         f"at {merged_spur.offset_hz / 1e6:.1f} MHz, divide-by-N loop "
+         f"{plain_bandwidth:.3f} MHz {plain_margin:.1f} deg, "
+         f"reference spur {plain_spur.ripple_v * 1e6:.4f} uV and {plain_spur.dbc:.1f} dBc "
+         f"at {plain_spur.offset_hz / 1e6:.1f} MHz, merging costs "
+         f"{merged.dbc - plain_spur.dbc:.1f} dB")
+
+
 def sidebands(env, levels, choices, spacing):
     """Sideband at f_ref / 3 of each channel in SIDEBAND_N, from this run's blocks."""
     began = cpu_seconds()
@@ -332,6 +353,10 @@ def sidebands(env, levels, choices, spacing):
     note(f"filter at {env.corner}: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.1f} pF, "
          f"C2 {c2 * 1e12:.2f} pF")
 
+    # Nominal corners only, to keep the mismatch run's time
+    compared = cpu_seconds()
+    overlap = None if env.mismatch else blocks.detector_overlap(env)[0.0]
+
     levels_dbc = {}
     for n in numbers:
         chan = plan.channel(n)
@@ -357,7 +382,12 @@ def sidebands(env, levels, choices, spacing):
              f"{first.ripple_v * 1e6:.3f} uV and {first.dbc:.1f} dBc at "
              f"{first.offset_hz / 1e6:.1f} MHz ({second.dbc:.1f} dBc at "
              f"{second.offset_hz / 1e6:.1f} MHz)")
+        if overlap is not None:
+            divide_by_n(n, up, down, overlap, gain, (r, c1, c2), first)
 
+    if overlap is not None:
+        note(f"spur cost against divide-by-N at {env.corner}: detector overlap "
+             f"{overlap * 1e12:.1f} ps, {cpu_seconds() - compared:.1f} s CPU")
     worst_n, worst_dbc = sideband.worst(levels_dbc)
     figure("sideband_dbc", worst_dbc)
     note(f"worst sideband at N {worst_n}, ring gain run {gain_seconds:.0f} s, "

@@ -3,9 +3,11 @@
 # =============================================================================
 """Continuous-time loop of jujumerge.
 
-G(s) = Icp * Kvco * 3 * Z(s) / (2 pi N s), Kvco in rad/s/V, with
+G(s) = Icp * Kvco * P * Z(s) / (2 pi N s), Kvco in rad/s/V, with
 Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))) and the
-detector's half-period delay exp(-s T_ref / 2).  The ring's frequency follows
+detector's half-period delay exp(-s T_cmp / 2).  P is the number of merged
+counters, 3 in jujumerge, and the detector compares at f_ref P / 3, so P = 1
+is a plain divide-by-N with the reference divided by 3.  The ring's frequency follows
 vctrl with a first-order lag 1 / (1 + s lag), which the vcobias mirrors set.
 The bandwidth is the closed-loop -3 dB frequency of the reference-to-output
 phase transfer.
@@ -27,19 +29,27 @@ def impedance(s, r, c1, c2):
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
 
 
-def open_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
+def compare_rate(phases=MERGE_PHASES):
+    """Detector rate (Hz) with phases merged counters, 1 or 3."""
+    if isinstance(phases, bool) or not isinstance(phases, int) or phases not in (1, MERGE_PHASES):
+        raise ValueError(f"phases must be 1 or {MERGE_PHASES}, not {phases!r}")
+    return F_REF * phases / MERGE_PHASES
+
+
+def open_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0, phases=MERGE_PHASES):
     if not lag >= 0:
         raise ValueError(f"the ring's control lag {lag!r} is not a time")
+    rate = compare_rate(phases)
     s = 2j * np.pi * np.asarray(f, dtype=float)
     kvco = 2 * np.pi * kvco_hz
-    gain = icp * kvco * MERGE_PHASES * impedance(s, r, c1, c2) / (2 * np.pi * n * s)
+    gain = icp * kvco * phases * impedance(s, r, c1, c2) / (2 * np.pi * n * s)
     if delay:
-        gain = gain * np.exp(-s / (2 * F_REF))
+        gain = gain * np.exp(-s / (2 * rate))
     return gain / (1 + s * lag)
 
 
-def closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
-    gain = open_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag)
+def closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0, phases=MERGE_PHASES):
+    gain = open_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag, phases)
     return gain / (1 + gain)
 
 
@@ -47,9 +57,9 @@ def _grid():
     return np.logspace(3, 8.5, 40001)
 
 
-def crossover(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
+def crossover(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0, phases=MERGE_PHASES):
     f = _grid()
-    magnitude = np.abs(open_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag))
+    magnitude = np.abs(open_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag, phases))
     above = np.nonzero(magnitude >= 1)[0]
     if len(above) == 0 or above[-1] + 1 >= len(f):
         raise ValueError("open-loop gain never crosses unity in the grid")
@@ -57,14 +67,15 @@ def crossover(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
     return float(np.interp(0.0, [-np.log(magnitude[i]), -np.log(magnitude[i + 1])], [f[i], f[i + 1]]))
 
 
-def phase_margin(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
-    fc = crossover(icp, kvco_hz, n, r, c1, c2, delay, lag)
-    return float(180 + np.degrees(np.angle(open_loop(fc, icp, kvco_hz, n, r, c1, c2, delay, lag))))
+def phase_margin(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0, phases=MERGE_PHASES):
+    fc = crossover(icp, kvco_hz, n, r, c1, c2, delay, lag, phases)
+    gain = open_loop(fc, icp, kvco_hz, n, r, c1, c2, delay, lag, phases)
+    return float(180 + np.degrees(np.angle(gain)))
 
 
-def bandwidth(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0):
+def bandwidth(icp, kvco_hz, n, r, c1, c2, delay=True, lag=0.0, phases=MERGE_PHASES):
     f = _grid()
-    magnitude = np.abs(closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag))
+    magnitude = np.abs(closed_loop(f, icp, kvco_hz, n, r, c1, c2, delay, lag, phases))
     below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
     if len(below) == 0 or below[0] == 0:
         raise ValueError("closed loop has no -3 dB point in the grid")

@@ -699,11 +699,12 @@ def step_response(ring, pump, lpf, divider, band, n, step, cycles, settle=300, v
 # -----------------------------------------------------------------------------
 # Linear form and pump table
 # -----------------------------------------------------------------------------
-def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2, lag=0.0):
+def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2, lag=0.0, phases=PHASES):
     """(bandwidth in MHz, phase margin in deg) of the linear loop at N.
 
     The pump gain is the mean of up and dn, since a phase error larger
-    than the few ps of static offset meets each current in turn.
+    than the few ps of static offset meets each current in turn. phases = 1
+    gives the plain divide-by-N loop of the same channel.
     """
     channel = plan.channel(n)
     up, down = _positive(icp_up, "up current"), _positive(icp_down, "dn current")
@@ -711,7 +712,8 @@ def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2, lag=0.0):
     if abs(_positive(f_out, "f_out") / channel.f_out_hz - 1) > 0.01:
         raise ValueError(f"f_out {f_out / 1e6:.1f} MHz is not channel N = {n}")
     values = dict(icp=(up + down) / 2, kvco_hz=kvco, n=n, r=_positive(r, "R"),
-                  c1=_positive(c1, "C1"), c2=_positive(c2, "C2"), lag=_finite(lag, "control lag"))
+                  c1=_positive(c1, "C1"), c2=_positive(c2, "C2"), lag=_finite(lag, "control lag"),
+                  phases=phases)
     return (loopfilter.bandwidth(**values) / 1e6, loopfilter.phase_margin(**values))
 
 
