@@ -180,13 +180,13 @@ def rst_table(lines):
     return text + [rule]
 
 
-def rewrite(datasheet, body):
+def rewrite(datasheet, body, begin=BEGIN, end=END):
     text = Path(datasheet).read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ValueError(f"{datasheet} needs one pair of crossings markers in order")
-    head, rest = text.split(BEGIN)
-    tail = rest.split(END)[1]
-    Path(datasheet).write_text(f"{head}{BEGIN}\n\n{body}\n\n{END}{tail}")
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ValueError(f"{datasheet} needs one pair of markers {begin!r} and {end!r} in order")
+    head, rest = text.split(begin)
+    tail = rest.split(end)[1]
+    Path(datasheet).write_text(f"{head}{begin}\n\n{body}\n\n{end}{tail}")
 
 
 def commit_text():
