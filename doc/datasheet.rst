@@ -165,10 +165,11 @@ filter, whose ripple on vctrl frequency-modulates the ring. The merge bench
 computes that sideband from its own slot errors, the pump current at the
 controller's code, the filter's R, C1 and C2 and the ring's gain, all
 simulated in the same run (model/sideband.py). A plain divide-by-N has no
-such pattern, so this sideband is the spur cost of merging. The worst of N =
-22, 23 and 24 was -78.0 dBc at tt, -80.8 dBc at ss and -79.5 dBc at ff in
-the CI run of commit 60ad030 on a clean clone (extracted vco_core), against
-the -30 dBc limit. Its 30 mismatch samples at ss gave -62.5 to -76.9 dBc.
+such pattern, and section 11 sets this sideband against its reference spur
+at the same offset. The worst of N = 22, 23 and 24 was -78.0 dBc at tt,
+-80.8 dBc at ss and -79.5 dBc at ff in the CI run of commit 60ad030 on a
+clean clone (extracted vco_core), against the -30 dBc limit. Its 30
+mismatch samples at ss gave -62.5 to -76.9 dBc.
 
 5. Closed-loop runs
 ===================
@@ -798,3 +799,74 @@ jitter is unmet and stands on signoff/pending. Two reworks of vcobias, a
 whole-stage replica with larger mirrors and then filtered band-current
 mirror gates and vref, brought the tt estimate at N = 16 from 66.8 to 50.0
 and 39.3 ps and did not land (jujumerge design notes, section 15.1).
+
+11. Spur cost of merging against a plain divide-by-N
+====================================================
+
+The merged feedback lets the detector compare at 100 MHz. A plain
+divide-by-N with the same channels divides the reference by 3 and has one
+counter dividing by N, so its detector compares at 33.3 MHz. With the same
+pump, filter and ring its open-loop gain is Icp·Kvco·Z(s)/(2π·N·s), a third
+of the merged loop's, and its detector delay is half of a 30 ns period
+rather than of 10 ns.
+
+Both loops carry a reference spur from the detector's reset overlap and the
+pump's up and dn mismatch. In lock both sides run for the overlap and clear
+together, and the side with the smaller current leads by
+overlap·ΔI/min(I_up, I_dn), with ΔI the difference of the two currents, so
+that each compare period holds no net charge. This pair of pulses puts a
+current at the compare rate into the filter, and its ripple
+frequency-modulates the ring as for the merge sideband of section 4
+(β = Kvco·V/f_m, each sideband 20·log10(β/2) dBc).
+The merged loop's spur lies at 100 MHz, while the plain loop's lies at
+33.3 MHz, where the merged loop has its spacing sideband. The difference at
+33.3 MHz is therefore the spur cost of merging.
+
+The merge bench makes the comparison at each nominal corner for N = 22, 23
+and 24, the channels of its sideband row (model/spur.py). It takes the pump
+currents at each channel's code and lock vctrl, the filter's R, C1 and C2
+and the ring's gain from the sideband's own runs, and adds the detector
+overlap at zero offset from the detector deck of the blocks
+(benches/blocks.py). Neither loop here includes the ring's control lag,
+which the merge bench does not measure, so the margins read higher than
+those of section 4 and only their difference between the loops is meant.
+A mismatch sample skips the comparison, and the bench prints it as notes
+only, so no figure or row changes.
+
+The tables below are written by doc/spurs.py from the merge bench logs of
+a sign-off run, one table for each corner.
+
+.. spurs begin: written by doc/spurs.py, do not edit
+
+The table below gives the model's figures on the blocks that the merge bench
+simulated at tt in a development run of commit accec61 (extracted vco_core,
+schematic elsewhere). The detector overlap was 137.1 ps, and the comparison
+took 11.7 s of CPU.
+
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      Bandwidth            Phase margin
+                     33.3 MHz         100.0 MHz    33.3 MHz          33.3 MHz  merged, divide-by-N  merged, divide-by-N
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+22  32.79, 32.86 uA  -79.2 dBc        -139.9 dBc   -140.3 dBc        61.0 dB   2.201, 0.878 MHz     66.3°, 52.2°
+23  32.72, 32.91 uA  -78.0 dBc        -131.6 dBc   -132.0 dBc        54.0 dB   2.070, 0.838 MHz     66.1°, 51.3°
+24  32.77, 32.88 uA  -86.6 dBc        -135.9 dBc   -136.3 dBc        49.8 dB   2.142, 0.860 MHz     66.2°, 51.8°
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+
+.. spurs end
+
+In the tt run above the merge sideband at 33.3 MHz lies 49.8 to 61.0 dB
+above the plain divide-by-N's reference spur at the same offset, and that is
+the spur cost of merging. The pump's up and dn currents differ by only 0.07
+to 0.19 uA (0.2 to 0.6 %) at the lock points, so both reference spurs lie
+between -131 and -141 dBc. In the model the spur grows in proportion to the
+mismatch, and a mismatch ten times larger would still leave a cost of about
+30 dB or more. The merged loop's own reference spur moves to 100 MHz at
+nearly the same level (0.4 dB higher), because the current of the pulse pair
+grows as the square of the compare rate while the filter, nearly C2 alone at
+these offsets, and the FM index each fall as its inverse. The plain loop has
+0.40 times the bandwidth and 14 to 15 degrees less margin, mostly because a
+third of the gain brings its crossover nearer the filter's zero at 0.36 MHz.
+Its bandwidth would take three times the pump current to restore, code 39,
+beyond the 31 of the 5-bit DAC. The detector deck takes 10.6 s of the
+comparison's CPU time. The ss and ff tables are written once a sign-off run
+holds their merge logs.

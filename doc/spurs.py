@@ -6,6 +6,7 @@
 import argparse
 import re
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +20,10 @@ from results import EXTRACTED  # noqa: E402
 CORNERS = ("tt", "ss", "ff")
 BEGIN   = ".. spurs begin: written by doc/spurs.py, do not edit"
 END     = ".. spurs end"
+WIDTH   = 76
+
+# Holds a number to its unit across the wrap
+GLUE = "\0"
 
 # Rounding of the printed figures
 COST_SLACK = 0.15
@@ -174,11 +179,12 @@ def corner_lines(result, run_name):
                      f"{channel.plain_dbc:.1f} dBc", f"{channel.cost_db:.1f} dB",
                      f"{channel.merged_mhz:.3f}, {channel.plain_mhz:.3f} MHz",
                      f"{channel.merged_deg:.1f}°, {channel.plain_deg:.1f}°"])
-    text = [f"The table below is from the merge bench at {result.corner} in {run_name} "
-            f"(model on blocks simulated there, {netlist_text(result.extracted)}). The "
-            f"detector overlap was {result.overlap_ps:.1f} ps, and the comparison took "
-            f"{result.cpu_s:.1f} s of CPU.", ""]
-    return text + rst_table(heads, rows)
+    text = (f"The table below gives the model's figures on the blocks that the merge bench "
+            f"simulated at {result.corner} in {run_name} ({netlist_text(result.extracted)}). "
+            f"The detector overlap was {result.overlap_ps:.1f}{GLUE}ps, and the comparison "
+            f"took {result.cpu_s:.1f}{GLUE}s of CPU.")
+    wrapped = [line.replace(GLUE, " ") for line in textwrap.wrap(text, WIDTH)]
+    return wrapped + [""] + rst_table(heads, rows)
 
 
 def body(results, run_name):

@@ -90,8 +90,12 @@ def test_cost_within_rounding_passes():
 def test_table_of_a_corner(tmp_path):
     result = spurs.read_corner(run_folder(tmp_path), "tt")
     lines = spurs.corner_lines(result, "a test run")
-    assert lines[0].startswith("The table below is from the merge bench at tt in a test run")
-    assert "150.0 ps" in lines[0] and "11.2 s of CPU" in lines[0]
+    sentence = " ".join(lines[:lines.index("")])
+    assert sentence.startswith("The table below gives the model's figures on the blocks that "
+                               "the merge bench simulated at tt in a test run (extracted "
+                               "vco_core, schematic elsewhere).")
+    assert "150.0 ps" in sentence and "11.2 s of CPU" in sentence
+    assert all(len(line) <= spurs.WIDTH for line in lines[:lines.index("")])
     rules = [index for index, line in enumerate(lines) if line.startswith("==")]
     assert len(rules) == 3 and lines[rules[0]] == lines[rules[1]] == lines[rules[2]]
     row = lines[rules[1] + 1].split("  ")
@@ -117,7 +121,7 @@ def test_datasheet_rewritten_between_markers(tmp_path, monkeypatch):
                                       "--name", "a test run", "--datasheet", str(sheet)])
     assert spurs.main() == 0
     text = sheet.read_text()
-    assert "old" not in text and "in a test run" in text
+    assert "old" not in text and "a test run" in text
     assert text.startswith(f"before\n{spurs.BEGIN}\n\nThe table") and text.endswith(
         f"{spurs.END}\nafter\n")
 
