@@ -7,10 +7,10 @@ G(s) = Icp * Kvco * P * Z(s) / (2 pi N s), Kvco in rad/s/V, with
 Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))) and the
 detector's half-period delay exp(-s T_cmp / 2).  P is the number of merged
 counters, 3 in jujumerge, and the detector compares at f_ref P / 3, so P = 1
-is a plain divide-by-N with the reference divided by 3.  The ring's frequency follows
-vctrl with a first-order lag 1 / (1 + s lag), which the vcobias mirrors set.
-The bandwidth is the closed-loop -3 dB frequency of the reference-to-output
-phase transfer.
+is a plain divide-by-N with the reference divided by 3.  The ring's frequency
+follows vctrl with a first-order lag 1 / (1 + s lag), which the vcobias
+mirrors set.  The bandwidth is the closed-loop -3 dB frequency of the
+reference-to-output phase transfer.
 """
 
 import numpy as np
@@ -31,7 +31,8 @@ def impedance(s, r, c1, c2):
 
 def compare_rate(phases=MERGE_PHASES):
     """Detector rate (Hz) with phases merged counters, 1 or 3."""
-    if isinstance(phases, bool) or not isinstance(phases, int) or phases not in (1, MERGE_PHASES):
+    whole = isinstance(phases, int) and not isinstance(phases, bool)
+    if not whole or phases not in (1, MERGE_PHASES):
         raise ValueError(f"phases must be 1 or {MERGE_PHASES}, not {phases!r}")
     return F_REF * phases / MERGE_PHASES
 
