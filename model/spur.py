@@ -27,7 +27,10 @@ def lead_time(up, down, overlap):
     edges until the smaller side's lead cancels the overlap's net charge.
     """
     up, down = _positive(up, "up current"), _positive(down, "dn current")
-    return _finite(overlap, "overlap") * abs(up - down) / min(up, down)
+    overlap = _finite(overlap, "overlap")
+    if overlap < 0:
+        raise ValueError(f"overlap {overlap} s is negative")
+    return overlap * abs(up - down) / min(up, down)
 
 
 def _pulse(current, start, width, omega):

@@ -151,6 +151,11 @@ def test_bad_values_fail(change):
         spur.reference_spur(**values)
 
 
+def test_negative_overlap_has_no_lead():
+    with pytest.raises(ValueError):
+        spur.lead_time(UP, DOWN, -OVERLAP)
+
+
 @pytest.mark.parametrize("phases", [0, 2, 4, True, 3.0, None])
 def test_phases_other_than_one_or_three_fail(phases):
     with pytest.raises(ValueError):
