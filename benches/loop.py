@@ -31,6 +31,7 @@ REF_EDGE        = 100e-12
 CONTROL_EDGE    = 100e-12
 ICP_CODE        = 13
 STEPS_PER_CYCLE = 50
+STEP_RUN_STEPS  = 40
 
 RING_RUN        = 80e-9
 RING_SKIP       = 40e-9
@@ -53,10 +54,10 @@ MERGE_EDGE      = 60e-12
 LOCK_CYCLES     = 30
 LOCK_BAND       = 20e-12
 
-LOCKED_CYCLES   = 12
-STATIC_CYCLES   = 9
+LOCKED_CYCLES   = 9
+STATIC_CYCLES   = 6
 PHASE_STEP      = 1.0e-9
-AFTER_STEP      = 24
+AFTER_STEP      = 16
 SIGN_CYCLES     = 5
 
 POWER_CYCLES    = 10
@@ -74,6 +75,7 @@ LAG_AT          = 80e-9
 LAG_AFTER       = 160e-9
 
 MODEL_N         = (16, 24)
+DECKS_AT_ONCE   = 2
 GAIN_SPAN       = 0.03
 
 TABLE_BANDS     = 16
@@ -91,8 +93,8 @@ LEVELS    = {"vco": "spice/vco.spice", "divider": "spice/divider.spice"}
 OUTSIDE   = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "fb": "fb"}
 
 
-def max_step(frequency_hz):
-    return 1.0 / (STEPS_PER_CYCLE * frequency_hz)
+def max_step(frequency_hz, steps=STEPS_PER_CYCLE):
+    return 1.0 / (steps * frequency_hz)
 
 
 # -----------------------------------------------------------------------------
@@ -637,9 +639,12 @@ def phase_step(base, channel, band, level, start, edges, settled_error):
     controls = {"en": 1, "div_start": [(DIVIDER_START, 1)], "pump_en": [(DIVIDER_START, 1)],
                 "pfd_rst": [(0, 1), (release, 0)]}
     body = macro(base, channel, band, controls, ref_edges, filter_level=level)
+    # The step run alone takes half of the bench at ff, and its rows (static
+    # error within 150 ps, agreement within 20 % of a 1 ns step) need no
+    # finer edges than forty steps a VCO cycle give.
     body += [".options klu"]
     body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)", "v(xjm.vc1)"], stop,
-                          max_step(channel.f_out_hz))
+                          max_step(channel.f_out_hz, STEP_RUN_STEPS))
     body += ["wrdata step.txt v(ref) v(fb) v(xjm.vctrl) v(xjm.vc1)", ".endc"]
     began = time.monotonic()
     run_deck(base, "step", "\n".join(body))
@@ -726,11 +731,17 @@ def note_divider(channel, latency, slots):
          f"{channel.slot(2):.4f})")
 
 
-def closed_loop(base, whole=False):
+def closed_loop(base, whole=False, beside=None):
+    """Settling, phase-step and agreement runs at N = 23, with beside run
+    alongside the settling and step runs."""
     channel = plan.channel(SETTLE_N)
     band, estimate = search_band(base, channel.f_out_hz, "settle")
     levels = fit_points(base, estimate)
     fit_hz = macro_frequencies(base, channel, band, levels, "settle")
+    settled_runs(base, channel, band, levels, fit_hz, estimate, whole, beside)
+
+
+def settled_runs(base, channel, band, levels, fit_hz, estimate, whole, beside):
     fit = RingFit(levels, fit_hz)
     level = fit.level_for(channel.f_out_hz, estimate)
     note(f"lock point in the macro: {level:.4f} V, gain {fit.gain(level) / 1e6:.0f} MHz/V "
@@ -756,10 +767,27 @@ def closed_loop(base, whole=False):
     latency, *slots = divider_fit(start, edges, fit.frequency(level), channel)
     note_divider(channel, latency, slots)
     measured, response = measured.result(), response.result()
-    settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
-    stepped = phase_step(base, channel, band, level, start, edges, settled)
-    model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, stepped,
-                    settled, response)
+
+    # The power runs go beside the settling and step runs, which are a single
+    # deck each, so that the three corners' benches, started together, never
+    # run more than two decks apiece.
+    failure = None
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(beside, base) if beside else None
+        try:
+            settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
+            stepped = phase_step(base, channel, band, level, start, edges, settled)
+            model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured,
+                            stepped, settled, response)
+        except (BenchError, ValueError) as error:
+            failure = error
+        beside_failure = job.exception() if job else None
+    if failure is not None:
+        if beside_failure is not None:
+            print(f"error: {beside_failure}", file=sys.stderr, flush=True)
+        raise failure
+    if beside_failure is not None:
+        raise beside_failure
 
 
 # -----------------------------------------------------------------------------
@@ -829,8 +857,9 @@ def ring_at_lock(base, channel):
 
 def model_figures(base):
     # The block decks, the band table and each channel's ring runs share no
-    # file and no result, so they run side by side, one ngspice thread each.
-    with ThreadPoolExecutor(max_workers=2 + len(MODEL_N)) as pool:
+    # file and no result, so they run two at a time, one ngspice thread each,
+    # which keeps the three corners' benches within the machine.
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
         measured = pool.submit(blocks.loop_blocks, base.env)
         table = pool.submit(band_table, base)
         rings = {n: pool.submit(ring_at_lock, base, plan.channel(n)) for n in MODEL_N}
@@ -851,18 +880,15 @@ def model_figures(base):
              f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
         figure(f"bw_n{n}_mhz", bandwidth)
         figure(f"pm_n{n}_deg", margin)
-    # The lock cases need only the band table and the blocks, so their
-    # latency runs go beside the jitter decks.
     jobs = {}
-    with ThreadPoolExecutor(max_workers=len(MODEL_N) + 1) as pool:
-        locks = pool.submit(lock_figures, base, pump, lpf, table)
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
         for n in MODEL_N:
             band, gain, level, lag = gains[n]
             jobs[n] = pool.submit(jitter.estimate, base, plan.channel(n), band, level, gain,
                                   lag, pump, lpf)
         estimates = {n: job.result() for n, job in jobs.items()}
-        jitter.report(estimates, base.folder, base.corner)
-        locks.result()
+    jitter.report(estimates, base.folder, base.corner)
+    lock_figures(base, pump, lpf, table)
 
 
 # -----------------------------------------------------------------------------
@@ -1150,15 +1176,17 @@ def main():
         print(f"error: {error}", file=sys.stderr, flush=True)
         failed = True
 
-    # The power run is short and independent, so it goes beside the others.
     if not failed:
         if args.mode == "model":
             runs = [model_figures]
         elif args.whole:
             runs = [lambda setup: closed_loop(setup, whole=True)]
+        elif args.only == "loop":
+            runs = [closed_loop]
+        elif args.only == "power":
+            runs = [power]
         else:
-            runs = [run for name, run in (("loop", closed_loop), ("power", power))
-                    if args.only in (None, name)]
+            runs = [lambda setup: closed_loop(setup, beside=power)]
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             for job in [pool.submit(run, base) for run in runs]:
                 try:

@@ -257,11 +257,17 @@ flow (no corner)            513 s
 
 Every transient runs with KLU, one thread and trapezoidal integration. Its
 maximum step is a fiftieth of the period of the fastest ring or clock in the
-run, and never more than 20 ps, so that the merge edges hold as well as the
-ring's frequency. The rule was checked by halving it at tt on the schematic.
-In the model bench's band table no band edge moved by more than 0.12 %, and
-in the merge bench's ring-gain run the frequencies moved by 0.05 % and the
-gain by 0.2 % (development runs of those benches before they landed).
+run. In the vco, divider, merge and d2s benches it is never more than 20 ps,
+so that the merge edges hold as well as the ring's frequency. The rule was
+checked by halving it at tt on the schematic. In the model bench's band
+table no band edge moved by more than 0.12 %, and in the merge bench's
+ring-gain run the frequencies moved by 0.05 % and the gain by 0.2 %
+(development runs of those benches before they landed). The loop and model
+benches take a fiftieth of the channel's VCO period with no ceiling (26 ps
+at N = 23), and the loop bench's phase-step run a fortieth (33 ps), because
+at ff it alone took half of the bench's 30 minutes and its rows, a static
+error within 150 ps and an agreement within 20 % of a 1 ns step, need no
+finer edges (jujumerge design notes, section 16.5).
 
 6. Controller
 =============

@@ -590,9 +590,9 @@ made the change).
 
 The figures in this section are 3-sigma spreads of the d2s bench (two
 converters on stage 0 of the schematic ring at ss, 30 mismatch samples),
-run on candidate cells on a development branch. None of the candidates has
-landed, so the first converter (an AC-coupled self-biased inverter on inn)
-is still the drawn cell.
+run on candidate cells on a development branch. None of the candidates of
+sections 11.1 to 11.4 landed. The resistor-loaded cell of section 11.5 is
+the drawn d2s on its own development branch, and it misses the row as well.
 
 11.1 A DC-coupled pair is bound by its gate area
 ------------------------------------------------
@@ -634,6 +634,87 @@ to 41 ps in the same samples. Sample 2 with the drawn converter placed every
 counter (N = 22 in band 1 at 718 MHz, where the candidate's lighter load ran
 the ring at 755 MHz), so the candidate or the faster band is involved. The
 cause is not traced, and the candidate did not land.
+
+11.5 Resistor-loaded input stage
+--------------------------------
+In the first cell (an AC-coupled self-biased inverter on inn, commit
+84a14d3) the edge is set by the device that turns on for the rising output
+edge, at about the inverse of the slope at its gate. With 10 mV added to the
+gate of one device of the clk converter at a time (nominal d2s deck at ss
+from the run of that commit, band 4, scratch runs), the skew moved by 0.53
+ps/mV for the PMOS of the first inverter, 0.30 ps/mV for the NMOS of the
+second and 0.08 ps/mV or less for the other four. The slopes at the three
+gates are 0.47, 3.1 and 10.4 V/ns. The first inverter swings from 0.12 to
+1.62 V, so it switches, and its feedback holds only the mean of its output,
+which takes about three quarters of a threshold step off the edge.
+
+The SKY130 continuous models give the threshold spread of nfet_01v8 as 3.356
+mV um over the root of WL, times size factors that reach 2.4 at 1 by 0.15
+um, and of pfet_01v8 as 5.856 mV um over the root of WL (matching constants
+of the model set, and the nfet_01v8 and pfet_01v8 subcircuits). res_high_po
+has 2.06 % um over the root of WL. The two devices above (W = 3 um, L = 0.15
+um PMOS and 1 by 0.3 um NMOS) have 8.7 and 10.6 mV, so they give 4.6 and 3.2
+ps of sigma for one converter, and all six devices 24 ps for the spread of
+two, against 19.5 ps measured. The PMOS sits behind the 50 fF coupling
+capacitor on the ring and cannot grow.
+
+Two cells keep the input stage linear, so that its self-bias removes its
+threshold as a shift of the DC level, and AC couple its output into a
+self-biased inverter that makes the full swing. With a PMOS diode as the
+load (NMOS 4 by 0.15 um, PMOS 2 by 0.15 um) both input devices still moved
+the edge by 0.26 ps/mV, because the stage's time constant is its load over
+the diode's gm, which follows the current. With a 20 kOhm res_high_po to VDD
+as the load the time constant is set by the resistor, and the input NMOS (2
+by 0.3 um) moved the edge by 0.067 ps/mV. The resistor-loaded cell has 7
+MOSFETs where the first had 13. The input NMOS has the resistor (W = 0.5 um,
+L = 30 um) as its load and drives 200 fF into an inverter of a 4 by 0.5 um
+NMOS and a 3 by 0.15 um PMOS, followed by an output inverter of a 4 by 0.3
+um PMOS and a 2 by 0.15 um NMOS. inp carries an equal gate behind an equal
+capacitor, and the ib termination stays. The remaining terms per converter
+are the inverter's NMOS (0.38 ps/mV on 2.8 mV), the output PMOS (0.23 ps/mV
+on 5.4 mV), the resistor (1.2 ps for 1 %, on 0.53 %), the inverter's PMOS
+and the input NMOS, 1.85 ps of sigma in all, or 7.8 ps for the spread.
+
+The table below gives the three cells in the d2s bench at ss (signoff sim,
+30 samples, extracted vco_core with schematic converters, bias and vcobias)
+at the commit of each, with the band sweep's top band at VDD/2 from the same
+run. The power is that of the clk converter alone on its own supply in the
+nominal sample deck of the bench at tt, band 4 at VDD/2 (scratch runs at
+661.5, 674.3 and 681.6 MHz), and the delay is that deck's at ss.
+
+======================  ========  =============  ================
+Figure                  First     Diode load     Resistor load
+======================  ========  =============  ================
+Commit                  84a14d3   51b0037        8c92c79
+spread_ps at ss         19.53     14.06          9.79
+Band 0 at VDD/2 (MHz)   672.6     691.2          697.9
+Power at tt (mW)        0.184     0.211          0.181
+Converter delay (ps)    355       317            538
+======================  ========  =============  ================
+
+In band 0 at tt (855.7 and 884.6 MHz) the first and the resistor-loaded
+cells draw 0.211 and 0.204 mW, so neither keeps six converters within 1.1 mW
+at the top of the range. The vco bench at ss on commit 8c92c79 gave fmax_mhz
+864.9 (band_high met, against 845.5 MHz for the first cell in the CI run of
+commit 60ad030), since the ring sees one 0.6 um2 gate behind each capacitor
+where it saw 0.9 um2 with the first inverter's Miller capacitance. The d2s
+bench on the same commit gave spread_ps 8.52 at tt and 6.98 at ff. The
+merge, divider, loop and model benches were not run with this cell, so
+whether the slots of section 11.4 are lost again is not known.
+
+The resistor-loaded cell misses 8 ps by 22 %. The 30 samples came out 25 %
+above the estimate from the sensitivities, about two standard errors of a
+30-sample spread. The input stage's resistor and load make a time constant
+of about 0.7 ns at ss (gain 5.5 at DC and 2.2 at 533 MHz), so the inverter's
+gate slews at 0.96 V/ns, and its NMOS still counts at 0.38 ps/mV. Larger
+devices there or at the output load the node before them. A 6 by 0.5 um
+inverter NMOS with an 8 by 0.3 um output PMOS gave an estimate of 1.51 ps at
+0.226 mW, about 8.0 ps for the spread at the same 25 % and over the budget,
+and an 8 by 0.3 um output PMOS with a 60 um resistor of W = 1 um gave 1.78
+ps at 0.201 mW (scratch runs). Halving the time constant takes a smaller
+resistor and about 0.08 mW more for each cell, which the 1.1 mW for six does
+not leave. The cell is committed as the drawn d2s on its branch and misses
+the row.
 
 12. Bench operation
 ===================
@@ -1165,13 +1246,127 @@ with N = 22, 23 and 24 alone while this was tried, gave the same bands,
 spacing errors and sideband as before, and a sweep of 18 s against 29 s
 (``signoff sim ... merge --corner ss --samples 2``, commit a92a94f). The model bench reads only the lag from its ring response runs,
 so they now step at 80 ns and end 160 ns later, where they ran 200 and
-200 ns, and its divider latency runs go beside the jitter decks. At tt it
+200 ns. At tt it
 gave the same bandwidths (2.684 and 2.521 MHz) and a jitter of 66.83 ps
 against 66.85 ps in 938 CPU-seconds against 1051 (``signoff sim ... model
 --corner tt`` on the tree of commit 84a14d3).
 
 Eight channel decks of a mismatch sample run side by side on the 8 cores
 printed 18.1 s of analysis time on average against 20.5 s for one alone, so
-the doubling of section 16.1 came from running more decks than cores. The
-sign-off now runs at three quarters of the cores, which leaves room for the
-loop and model benches' own side-by-side decks.
+the doubling of section 16.1 came from running more decks than cores. A
+release run of commit 2fd6e13 at six benches at once showed it again: the
+three loop benches, started first, each ran up to four decks beside the vco
+benches, 12 to 15 decks on 8 cores, and the vco bench at ss printed 1159 s
+of analysis time against 485 s, so the run was stopped. The loop and model
+benches now run at most two decks each: the loop bench starts its power
+runs only beside the settling and step runs, and the model bench runs its
+ring, table, jitter and latency decks two at a time. With that, the loop
+bench alone at ff (beside a model bench) still took 25.8 minutes, 14 of them
+in the step run, which ran beside the power runs (``signoff sim ... loop
+--corner ff``, tree of commit 9997f11 with the step run at 9 cycles in lock
+and 20 after). The step run now holds 9 cycles in lock, the static error
+read over the last 6 (two rounds of the three merge phases), and 16 after
+the step, where it held 12, 9 and 24. The largest difference of the edge
+model and the transistors fell within the first 8 cycles after the step at
+all three corners of the CI run of commit c8ae15a. With that the bench at ff
+took 23.8 minutes alone, 12.5 of them in the step run (748 s, 24 s a
+reference cycle), so the step run's maximum step is now a fortieth of the
+VCO period instead of a fiftieth. The sign-off runs five benches at once on
+8 cores.
+
+17. Rows out of reach
+=====================
+
+Three rows of the specification are still missed after three recorded
+attempts, and the analysis below shows why the present cells cannot meet
+them. They stay on signoff/pending with their best figures. Each record
+names its run.
+
+17.1 Spacing error under mismatch
+---------------------------------
+Row spacing_error asks for 25 ps at 3 sigma over 30 mismatch samples at ss.
+The merge bench measures it from the first edge of each counter (N = 16,
+17, 22, 23 and 24 a sample), so it holds the ring's tap mismatch, the d2s,
+the clock select, the counters and the merge gate together.
+
+The records so far:
+
+=====  ===================================================  ===========
+Try    Change                                               Mean+3 sigma
+=====  ===================================================  ===========
+1      Schematic core, first d2s, 256-MOSFET engen           50.8 ps
+       (CI run of commit 5e9facf)
+2      Differential d2s candidate, 14.7 ps alone in the      not measured,
+       d2s bench (section 11.3)                              slots lost
+3      Drawn core with shielded stage tracks (CI run of      63.1 ps
+       commit 59459b6, section 13.2)
+now    Drawn core, tracks unshielded (CI run of commit       66.0 ps
+       60ad030)
+=====  ===================================================  ===========
+
+The budget of datasheet section 7 adds 8 ps each for the taps, the d2s and
+the select and counter paths as a root of squares, 4 ps for the merge gate
+and 6 ps of systematic error. The d2s alone spread 19.5 ps in the same run,
+and N = 24, where every counter runs from tap 0 through one converter and
+the d2s term drops out, still spread 4.3 to 45.0 ps, so the select and
+counter paths carry about as much again. Meeting the row needs a converter
+at or under the 8 ps of its line (row d2s_spread, section 17.3) and select
+and counter paths within their 8 ps. Neither is in the product, whose best
+figure is the 50.8 ps of the schematic core.
+
+17.2 Random jitter
+------------------
+Row jitter asks for 12 ps rms from 10 kHz to 50 MHz. The model bench's
+estimate (section 15.1, datasheet section 10) gives 66.9 ps at tt and 60.7
+to 66.9 ps over the corners, and the control path, the noise of vcobias and
+the bias mirrors on vbp, carries 65.7 ps of it at tt. The records, all at tt
+and N = 16 in the same estimate:
+
+=====  ===================================================  ===========
+Try    Change                                               Jitter
+=====  ===================================================  ===========
+1      The product's vcobias (model bench, commit 632281c)   66.8 ps
+2      A: whole-stage replica, four times the mirror and     50.0 ps
+       amplifier areas
+3      B: A with RC filters on the band-current mirror        39.3 ps
+       gates and on vref
+=====  ===================================================  ===========
+
+The ring's own thermal noise through its impulse sensitivity function is
+12.1 ps at tt and 8.8 to 16.9 ps over the corners, so the row cannot be met
+by the bias path alone. Thermal jitter of a ring at a given frequency and
+swing falls as the square root of its current, so to bring the worst
+corner's 16.9 ps under 8 ps, which leaves room for the rest of the row, the
+ring would need about four times its current, while vcobias and vco_core
+already take most of their 1.4 mW budget. The control
+path also needs a df/dvbp well below the present -2.0 to -3.1 GHz/V, or
+filtering of vbp inside the loop's lag budget. Neither A nor B is in the
+product. The best figure is B's 39.3 ps, and the product's is 66.9 ps.
+
+17.3 Converter spread
+---------------------
+Row d2s_spread gives the converters 8 ps of the spacing budget, as the
+spread of two converters on one ring stage at 3 sigma over 30 mismatch
+samples at ss. The records, from the d2s bench at ss:
+
+=====  ===================================================  ===========
+Try    Cell                                                 Spread
+=====  ===================================================  ===========
+1      The drawn cell, an AC-coupled self-biased inverter    19.5 ps
+       on inn (CI run of commit 60ad030, extracted core)
+2      Self-biased pair, AC-coupled self-biased second       14.7 ps
+       inverter and dummy (section 11.3, schematic core)
+3      Resistor-loaded input stage AC coupled into a         9.79 ps
+       self-biased inverter (section 11.5, branch commit
+       8c92c79, extracted core)
+=====  ===================================================  ===========
+
+The edge of any of these cells is set by the device that turns on for the
+output edge, at the inverse of the slope at its gate, and the slopes that a
+low-power stage can make at ss leave 0.3 to 0.4 ps/mV on its later devices.
+The third cell's estimate from those sensitivities and the kit's matching
+constants is 7.8 ps, and the two variants that bring it to about 8.0 ps draw
+0.20 to 0.23 mW a converter against the 1.1 mW budget for six (section
+11.5). The row therefore needs either more of the power budget or a stage
+that holds its slope with less current. The best figure is the third cell's
+9.79 ps, which is not in the product, and the product's is 19.5 ps.
