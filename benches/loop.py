@@ -769,8 +769,8 @@ def settled_runs(base, channel, band, levels, fit_hz, estimate, whole, beside):
     measured, response = measured.result(), response.result()
 
     # The power runs go beside the settling and step runs, which are a single
-    # deck each, so that the three corners' benches, started together, never
-    # run more than two decks apiece.
+    # deck each, so that the three corners' benches, started together, run
+    # two decks apiece after their fit points.
     failure = None
     with ThreadPoolExecutor(max_workers=1) as pool:
         job = pool.submit(beside, base) if beside else None
