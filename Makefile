@@ -9,10 +9,10 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON    ?= python3
 CROSSINGS_JOBS ?= 4
-# Five eighths of the cores, since the loop and model benches run two ngspice
-# decks side by side. With more decks than cores every deck slowed by about
-# two, and the loop bench at ff passed its 30 minutes.
-SIGNOFF_JOBS   ?= $(shell n=$$(nproc); echo $$(( (5 * n + 4) / 8 )))
+# Three quarters of the cores, since the loop and model benches run two
+# ngspice decks side by side. With far more decks than cores every deck
+# slowed by about two, and the loop bench at ff passed its 30 minutes.
+SIGNOFF_JOBS   ?= $(shell n=$$(nproc); echo $$(( (3 * n + 2) / 4 )))
 
 .PHONY: all netlists layout layout-plot lock settle-whole crossings phase-noise flow test unit signoff pending tools clean
 

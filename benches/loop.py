@@ -31,7 +31,6 @@ REF_EDGE        = 100e-12
 CONTROL_EDGE    = 100e-12
 ICP_CODE        = 13
 STEPS_PER_CYCLE = 50
-STEP_RUN_STEPS  = 40
 
 RING_RUN        = 80e-9
 RING_SKIP       = 40e-9
@@ -54,10 +53,11 @@ MERGE_EDGE      = 60e-12
 LOCK_CYCLES     = 30
 LOCK_BAND       = 20e-12
 
-LOCKED_CYCLES   = 9
-STATIC_CYCLES   = 6
+LOCKED_CYCLES   = 6
+STATIC_CYCLES   = 3
 PHASE_STEP      = 1.0e-9
-AFTER_STEP      = 16
+AFTER_STEP      = 10
+STEP_FROM_EDGE  = 1
 SIGN_CYCLES     = 5
 
 POWER_CYCLES    = 10
@@ -93,8 +93,8 @@ LEVELS    = {"vco": "spice/vco.spice", "divider": "spice/divider.spice"}
 OUTSIDE   = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "fb": "fb"}
 
 
-def max_step(frequency_hz, steps=STEPS_PER_CYCLE):
-    return 1.0 / (steps * frequency_hz)
+def max_step(frequency_hz):
+    return 1.0 / (STEPS_PER_CYCLE * frequency_hz)
 
 
 # -----------------------------------------------------------------------------
@@ -629,7 +629,7 @@ def settle_run(run, channel, band, compared, cycles, step):
 # -----------------------------------------------------------------------------
 def phase_step(base, channel, band, level, start, edges, settled_error):
     """Whole macro at N = 23 in lock, then a reference step: count, sign, static error."""
-    compared = merged_edge(edges, 4) - settled_error
+    compared = merged_edge(edges, STEP_FROM_EDGE) - settled_error
     cycles = LOCKED_CYCLES + AFTER_STEP
     ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1, cycles + 1)
     stepped = compared + LOCKED_CYCLES * REF_PERIOD
@@ -639,12 +639,12 @@ def phase_step(base, channel, band, level, start, edges, settled_error):
     controls = {"en": 1, "div_start": [(DIVIDER_START, 1)], "pump_en": [(DIVIDER_START, 1)],
                 "pfd_rst": [(0, 1), (release, 0)]}
     body = macro(base, channel, band, controls, ref_edges, filter_level=level)
-    # The step run alone takes half of the bench at ff, and its rows (static
-    # error within 150 ps, agreement within 20 % of a 1 ns step) need no
-    # finer edges than forty steps a VCO cycle give.
+    # The step run must keep the first-edges run's time step, or the ring's
+    # phase ahead of the compared edge moves the reference off lock
+    # (jujumerge design notes, section 16.5).
     body += [".options klu"]
     body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)", "v(xjm.vc1)"], stop,
-                          max_step(channel.f_out_hz, STEP_RUN_STEPS))
+                          max_step(channel.f_out_hz))
     body += ["wrdata step.txt v(ref) v(fb) v(xjm.vctrl) v(xjm.vc1)", ".endc"]
     began = time.monotonic()
     run_deck(base, "step", "\n".join(body))
@@ -753,10 +753,31 @@ def settled_runs(base, channel, band, levels, fit_hz, estimate, whole, beside):
         settle(base, channel, band, fit, latency, slots, whole=True)
         return
 
+    # The power runs go beside the runs below, which take one macro deck at a
+    # time, so that from here on a bench holds two macro decks.
+    failure = None
+    with ThreadPoolExecutor(max_workers=1) as power_pool:
+        job = power_pool.submit(beside, base) if beside else None
+        try:
+            locked_runs(base, channel, band, levels, fit_hz, fit, level)
+        except (BenchError, ValueError) as error:
+            failure = error
+        beside_failure = job.exception() if job else None
+    if failure is not None:
+        if beside_failure is not None:
+            print(f"error: {beside_failure}", file=sys.stderr, flush=True)
+        raise failure
+    if beside_failure is not None:
+        raise beside_failure
+
+
+def locked_runs(base, channel, band, levels, fit_hz, fit, level):
     # The ring alone runs beside the first edges, held as long as the step run
     # can last, since the merged edge that the step run starts on lies before
-    # the end of the first-edges run.
-    until = edges_stop(channel) + (LOCKED_CYCLES + AFTER_STEP + 2) * REF_PERIOD
+    # the end of the first-edges run, and at least as long as the stepped run,
+    # whose edges the lag fit reads up to the held run's end.
+    until = max(edges_stop(channel) + (LOCKED_CYCLES + AFTER_STEP + 2) * REF_PERIOD,
+                RESPONSE_AT + RESPONSE_AFTER)
     pool = ThreadPoolExecutor(max_workers=1)
     measured = pool.submit(blocks.loop_blocks, base.env)
     response = pool.submit(ring_response, base, band, level, channel.f_out_hz, until)
@@ -768,26 +789,10 @@ def settled_runs(base, channel, band, levels, fit_hz, estimate, whole, beside):
     note_divider(channel, latency, slots)
     measured, response = measured.result(), response.result()
 
-    # The power runs go beside the settling and step runs, which are a single
-    # deck each, so that the three corners' benches, started together, run
-    # two decks apiece after their fit points.
-    failure = None
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        job = pool.submit(beside, base) if beside else None
-        try:
-            settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
-            stepped = phase_step(base, channel, band, level, start, edges, settled)
-            model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured,
-                            stepped, settled, response)
-        except (BenchError, ValueError) as error:
-            failure = error
-        beside_failure = job.exception() if job else None
-    if failure is not None:
-        if beside_failure is not None:
-            print(f"error: {beside_failure}", file=sys.stderr, flush=True)
-        raise failure
-    if beside_failure is not None:
-        raise beside_failure
+    settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
+    stepped = phase_step(base, channel, band, level, start, edges, settled)
+    model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, stepped,
+                    settled, response)
 
 
 # -----------------------------------------------------------------------------

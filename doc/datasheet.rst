@@ -264,10 +264,9 @@ table no band edge moved by more than 0.12 %, and in the merge bench's
 ring-gain run the frequencies moved by 0.05 % and the gain by 0.2 %
 (development runs of those benches before they landed). The loop and model
 benches take a fiftieth of the channel's VCO period with no ceiling (26 ps
-at N = 23), and the loop bench's phase-step run a fortieth (33 ps), because
-at ff it alone took half of the bench's 30 minutes and its rows, a static
-error within 150 ps and an agreement within 20 % of a 1 ns step, need no
-finer edges (jujumerge design notes, section 16.5).
+at N = 23). The loop bench's first-edges and phase-step runs must share
+their step, or the reference of the step run is placed off lock (jujumerge
+design notes, section 16.5).
 
 6. Controller
 =============

@@ -1258,21 +1258,46 @@ release run of commit 2fd6e13 at six benches at once showed it again: the
 three loop benches, started first, each ran up to four decks beside the vco
 benches, 12 to 15 decks on 8 cores, and the vco bench at ss printed 1159 s
 of analysis time against 485 s, so the run was stopped. The loop and model
-benches now run at most two decks each: the loop bench starts its power
-runs only beside the settling and step runs, and the model bench runs its
-ring, table, jitter and latency decks two at a time. With that, the loop
+benches now run about two decks each: the loop bench starts its power runs
+after its fit points, beside its first-edges, settling and step runs, and
+the model bench runs its ring, table, jitter and latency decks two at a
+time. With that, the loop
 bench alone at ff (beside a model bench) still took 25.8 minutes, 14 of them
 in the step run, which ran beside the power runs (``signoff sim ... loop
---corner ff``, tree of commit 9997f11 with the step run at 9 cycles in lock
-and 20 after). The step run now holds 9 cycles in lock, the static error
+--corner ff``, tree of commit 9997f11 with the power runs started after the
+first edges and the step run at 9 cycles in lock and 20 after). The step run now holds 9 cycles in lock, the static error
 read over the last 6 (two rounds of the three merge phases), and 16 after
 the step, where it held 12, 9 and 24. The largest difference of the edge
 model and the transistors fell within the first 8 cycles after the step at
 all three corners of the CI run of commit c8ae15a. With that the bench at ff
 took 23.8 minutes alone, 12.5 of them in the step run (748 s, 24 s a
-reference cycle), so the step run's maximum step is now a fortieth of the
-VCO period instead of a fiftieth. The sign-off runs five benches at once on
-8 cores.
+reference cycle), and 26.2 minutes in the CI run of commit d7e34a4 with
+five benches at once, even with the step run at a fortieth of the VCO
+period (below).
+
+The step run was then tried at a fortieth of the VCO period in the CI run
+of commit d7e34a4. Its merged edges came 65 to 75 ps off the reference in
+lock at tt (37 to 72 ps at ss), where they had come within 16 ps, and
+static_phase_error read 81.9 ps at tt and 71.0 ps at ss against -7.7 and
+-14.1 ps before. The reference of the step run is placed on the first-edges run's
+fourth merged edge, about 90 ns after the ring starts, so a step run that
+integrates the ring with another step starts off lock by whatever phase the
+ring gains over those 90 ns. That is the likely cause, and it was not traced
+further. The step run is back at a fiftieth, the step of the first-edges
+run, and is shorter instead. It compares from the second merged edge
+(counter 1's first), 30 ns earlier than the fifth, holds 6 cycles in lock,
+reads the static error over the last 3 (one round of the three merge
+phases, after the pump's start), and runs 10 cycles after the step, which
+still hold the largest difference of the edge model at every corner of the
+c8ae15a run (cycles 2, 8 and 2 after the step at tt, ss and ff). The
+sign-off runs six benches at once on 8 cores, since the CI run of commit
+d7e34a4 at five held 6 to 8 decks for most of its spec check. The loop
+bench's ring response held its ring only as long as the step run can last,
+and with the shorter step run that came to 305 ns, while the stepped run
+lasts 400 ns and the lag fit reads its edges only up to the held run's end.
+In a development run at ff the lag came out 11.3 ns against 13.9 ns, from
+25 ns of edges. The held run now lasts at least as long as the stepped
+run.
 
 17. Rows out of reach
 =====================
