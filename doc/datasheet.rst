@@ -70,7 +70,7 @@ table were drawn, so they are not rerun for those cells. The macro's own
 figure is the loop bench's power row.
 
 engen is written by its generator, xschem/engen.py, next to it. The figures
-below are from the CI run of commit 60ad030 on a clean clone (extracted
+below are from the CI run of commit 0ef1abc on a clean clone (extracted
 vco_core, schematic elsewhere). The divider bench gave margin_pct 56.25 at
 tt (1623.9 MHz against a 1039.3 MHz ring), 37.5 at ss (1163.7 MHz against a
 846.3 MHz ring) and 93.75 at ff (2377.3 MHz against a 1227.0 MHz ring). The
@@ -85,7 +85,7 @@ starts raised before the ring ran, and the node shunt.
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench in the CI run of commit 60ad030 on a clean
+table below is from the vco bench in the CI run of commit 0ef1abc on a clean
 clone (extracted vco_core, schematic elsewhere). The gain is the loop
 bench's fit of the ring in the macro at its lock point for 766.7 MHz, in the
 same run. The last column is the largest change of a tuning point read after
@@ -121,16 +121,16 @@ first cut. The model bench (``benches/loop.py --mode model``) measures the
 blocks at its corner, including the ring's gain and lag at the lock point of
 N = 16 and 24, fits the edge-by-edge model and gives the closed-loop -3 dB
 bandwidth and the phase margin. The table below is from the CI run of commit
-60ad030 on a clean clone (model fitted to the extracted vco_core and the
+0ef1abc on a clean clone (model fitted to the extracted vco_core and the
 schematic elsewhere).
 
 ======  =========  =========  ======  ======
 Corner  Bandwidth  Bandwidth  Margin  Margin
         N = 16     N = 24     N = 16  N = 24
 ======  =========  =========  ======  ======
-tt      2.68 MHz   2.52 MHz   55.3°   56.1°
-ss      2.45 MHz   2.28 MHz   55.0°   54.7°
-ff      2.75 MHz   2.63 MHz   55.7°   55.9°
+tt      2.68 MHz   2.52 MHz   55.3°   56.0°
+ss      2.45 MHz   2.28 MHz   55.1°   54.8°
+ff      2.75 MHz   2.61 MHz   55.6°   56.4°
 ======  =========  =========  ======  ======
 
 The lock times come from the same bench, with jm_ctrl run in Icarus around
@@ -167,9 +167,9 @@ controller's code, the filter's R, C1 and C2 and the ring's gain, all
 simulated in the same run (model/sideband.py). A plain divide-by-N has no
 such pattern, and section 11 sets this sideband against its reference spur
 at the same offset. The worst of N = 22, 23 and 24 was -78.0 dBc at tt,
--80.8 dBc at ss and -79.5 dBc at ff in the CI run of commit 60ad030 on a
-clean clone (extracted vco_core), against the -30 dBc limit. Its 30
-mismatch samples at ss gave -62.5 to -76.9 dBc.
+-80.8 dBc at ss and -79.5 dBc at ff in the CI run of commit 0ef1abc on a
+clean clone (extracted vco_core), against the -30 dBc limit. Its 30 mismatch
+samples at ss gave -62.5 to -76.9 dBc.
 
 5. Closed-loop runs
 ===================
@@ -211,9 +211,9 @@ notes, section 12.5), which is most of the lock_ps figure there.
 ======  ===========  =========  ===========  ===========  =======
 Corner  lock_ps      Lock time  Phase error  Model error  Power
 ======  ===========  =========  ===========  ===========  =======
-tt      0.853 ps     1.85 us    -7.7 ps      3.88 %       3.97 mW
-ss      2.62 ps      3.81 us    -14.1 ps     4.56 %       3.52 mW
-ff      0.000104 ps  1.11 us    -1.5 ps      3.78 %       4.96 mW
+tt      0.853 ps     1.85 us    -6.8 ps      3.54 %       3.97 mW
+ss      2.62 ps      3.81 us    -18.9 ps     3.64 %       3.52 mW
+ff      8.64e-05 ps  1.11 us    -0.9 ps      3.42 %       4.96 mW
 ======  ===========  =========  ===========  ===========  =======
 
 The power row is judged at tt only.
@@ -228,31 +228,32 @@ The run prints only lock_ps and lock_time_us, so signoff sim ends with exit 1
 on the loop rows that it leaves unmeasured, and the make target judges row
 lock_tt from its log.
 
-The CPU time of each bench in the CI run of commit 60ad030 on a clean clone
+The CPU time of each bench in the CI run of commit 0ef1abc on a clean clone
 is given in the table below, as printed in its log (the command benches
 print their own CPU seconds, the decks ngspice's analysis time). The spec
-benches add up to about 482 CPU-minutes, twice the 240 that CI aims at,
+benches add up to about 417 CPU-minutes, well over the 240 that CI aims at,
 because every bench of the macro simulates the extracted core and the
 mismatch run carries 30 samples of five channels each. The spec check took
-6411 s (107 minutes) on 8 cores with ``signoff run -j 4``, and no bench
-passed its 30-minute limit. In the CI run of commit 296f4f7, with a bench on
-every core, the same decks printed about twice the CPU time and the loop
-bench at ff passed its 30 minutes (jujumerge design notes, section 16.1).
+3932 s (66 minutes) on 8 cores with ``signoff run -j 6``, and the longest
+bench, the loop bench at ff, took about 20 minutes of its 30. The CI run of
+commit 60ad030 at four benches at once took 6411 s for the same check, and
+its CI as a whole 7759 s, past the 7200 s that CI allows (jujumerge design
+notes, sections 16.1 and 16.5).
 
 ==========================  ======  =======  ======
 Bench                       tt      ss       ff
 ==========================  ======  =======  ======
-vco (analysis time)         538 s   485 s    605 s
-pump (analysis time)        19.1 s  17.8 s   15.7 s
-outbuf (analysis time)      3.7 s   3.8 s    5.4 s
-divider                     641 s   743 s    710 s
-merge, nominal              822 s   722 s    845 s
-merge, 30 mismatch samples          12577 s
-d2s, 30 samples                     285 s
-model                       1051 s  970 s    1322 s
-loop                        1549 s  1895 s   2564 s
-logic (no corner)           28 s
-flow (no corner)            513 s
+vco (analysis time)         814 s   749 s    833 s
+pump (analysis time)        15.0 s  14.7 s   17.6 s
+outbuf (analysis time)      4.1 s   3.5 s    3.4 s
+divider                     500 s   553 s    477 s
+merge, nominal              574 s   570 s    644 s
+merge, 30 mismatch samples          10663 s
+d2s, 30 samples                     260 s
+model                       758 s   672 s    1069 s
+loop                        1515 s  1734 s   2052 s
+logic (no corner)           24 s
+flow (no corner)            473 s
 ==========================  ======  =======  ======
 
 Every transient runs with KLU, one thread and trapezoidal integration. Its
@@ -507,8 +508,8 @@ clocks are asynchronous, and every crossing, through the two-flop
 synchronisers of jm_fbcount and its count bus, is held to one fb period.
 The table below gives the figures of ``signoff sim signoff/jujumerge.toml
 flow`` on the tree of commit 5796de3 (routed layout, extracted wiring).
-The flow bench of the CI run of commit 60ad030 printed the same figures
-with 513 CPU seconds.
+The flow bench of the CI run of commit 0ef1abc printed the same figures
+with 473 CPU seconds.
 
 ==================================  ==============================
 Figure                              Value
@@ -535,9 +536,9 @@ budget (3-sigma parts added as the root of squares, systematic parts
 directly). The d2s line is the skew of two converters on one ring stage from
 the d2s bench at ss (30 samples), and the systematic line is the merge
 bench's worst nominal spacing over the nine N at the three corners, both
-from the CI run of commit 60ad030 on a clean clone (extracted vco_core,
-schematic elsewhere). The ring's tap mismatch and the clock select and counter paths are
-not measured alone.
+from the CI run of commit 0ef1abc on a clean clone (extracted vco_core,
+schematic elsewhere). The ring's tap mismatch and the clock select and
+counter paths are not measured alone.
 
 =========================================  =======  ====================
 Source                                     Budget   Measured
@@ -775,7 +776,7 @@ a reference of -150 dBc/Hz then go through the model's loop transfer, and
 the single-sideband phase noise is integrated from 10 kHz to 50 MHz.
 
 The table below gives the estimate by source at each corner for the worse of
-N = 16 and 24, from the model bench in the CI run of commit 60ad030 on a
+N = 16 and 24, from the model bench in the CI run of commit 0ef1abc on a
 clean clone (model estimate, with vco_core extracted and every other cell
 schematic).
 
@@ -784,16 +785,17 @@ Source (ps rms)               tt      ss      ff
 ============================  ======  ======  ======
 Ring thermal                  12.1    16.9    8.8
 Ring flicker                  2.0     1.5     2.2
-Control path                  65.7    63.3    60.0
+Control path                  65.7    63.2    60.0
 Pump and pfd                  0.7     0.9     0.5
-Filter resistor               1.1     1.4     0.8
+Filter resistor               1.1     1.3     0.8
 Divider, merge and reference  0.3     0.4     0.3
-Total                         66.8    65.5    60.7
+Total                         66.8    65.4    60.7
 Worst channel                 N = 16  N = 16  N = 16
 ============================  ======  ======  ======
 
 doc/plots/phase_noise.png shows the phase noise by source at tt, the worst
-corner, for N = 16 and 24, from the same run.
+corner, for N = 16 and 24, from the model bench of the CI run of commit
+60ad030, whose tt estimate differs from the table's by under 0.1 ps.
 
 .. image:: plots/phase_noise.png
 
@@ -844,9 +846,9 @@ a sign-off run, one table for each corner.
 .. spurs begin: written by doc/spurs.py, do not edit
 
 The table below gives the model's figures on the blocks that the merge bench
-simulated at tt in a development run of commit accec61 (extracted vco_core,
-schematic elsewhere). The detector overlap was 137.1 ps, and the comparison
-took 11.7 s of CPU.
+simulated at tt in the CI run of commit 0ef1abc on a clean clone (extracted
+vco_core, schematic elsewhere). The detector overlap was 137.1 ps, and the
+comparison took 11.0 s of CPU.
 
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      Bandwidth            Phase margin
@@ -857,11 +859,40 @@ N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      B
 24  32.77, 32.88 uA  -86.6 dBc        -135.9 dBc   -136.3 dBc        49.8 dB   2.142, 0.860 MHz     66.2°, 51.8°
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 
+The table below gives the model's figures on the blocks that the merge bench
+simulated at ss in the CI run of commit 0ef1abc on a clean clone (extracted
+vco_core, schematic elsewhere). The detector overlap was 171.9 ps, and the
+comparison took 9.6 s of CPU.
+
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      Bandwidth            Phase margin
+                     33.3 MHz         100.0 MHz    33.3 MHz          33.3 MHz  merged, divide-by-N  merged, divide-by-N
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+22  26.03, 26.28 uA  -82.7 dBc        -127.4 dBc   -127.7 dBc        45.0 dB   1.820, 0.707 MHz     67.2°, 54.9°
+23  25.87, 26.23 uA  -80.8 dBc        -123.5 dBc   -123.7 dBc        42.9 dB   1.914, 0.735 MHz     67.3°, 55.6°
+24  25.72, 26.18 uA  -87.6 dBc        -121.3 dBc   -121.5 dBc        34.0 dB   1.810, 0.704 MHz     67.2°, 54.8°
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+
+The table below gives the model's figures on the blocks that the merge bench
+simulated at ff in the CI run of commit 0ef1abc on a clean clone (extracted
+vco_core, schematic elsewhere). The detector overlap was 109.9 ps, and the
+comparison took 11.3 s of CPU.
+
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      Bandwidth            Phase margin
+                     33.3 MHz         100.0 MHz    33.3 MHz          33.3 MHz  merged, divide-by-N  merged, divide-by-N
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+22  40.66, 41.39 uA  -80.9 dBc        -122.6 dBc   -123.4 dBc        42.4 dB   2.320, 0.984 MHz     64.2°, 46.9°
+23  40.65, 41.40 uA  -79.5 dBc        -122.1 dBc   -122.8 dBc        43.3 dB   2.291, 0.975 MHz     64.1°, 46.7°
+24  40.66, 41.39 uA  -80.9 dBc        -122.1 dBc   -122.8 dBc        41.9 dB   2.294, 0.976 MHz     64.1°, 46.7°
+==  ===============  ===============  ===========  ================  ========  ===================  ===================
+
 .. spurs end
 
-In the tt run above the merge sideband at 33.3 MHz lies 49.8 to 61.0 dB
-above the plain divide-by-N's reference spur at the same offset, and that is
-the spur cost of merging. The pump's up and dn currents differ by only 0.07
+In the run above the merge sideband at 33.3 MHz lies 49.8 to 61.0 dB above
+the plain divide-by-N's reference spur at the same offset at tt, 34.0 to
+45.0 dB at ss and 41.9 to 43.3 dB at ff, and that is the spur cost of
+merging. The figures of the rest of this paragraph are those at tt. The pump's up and dn currents differ by only 0.07
 to 0.19 uA (0.2 to 0.6 %) at the lock points, so both reference spurs lie
 between -131 and -141 dBc. In the model the spur grows in proportion to the
 mismatch, and a mismatch ten times larger would still leave a cost of about
@@ -872,6 +903,5 @@ these offsets, and the FM index each fall as its inverse. The plain loop has
 0.40 times the bandwidth and 14 to 15 degrees less margin, mostly because a
 third of the gain brings its crossover nearer the filter's zero at 0.36 MHz.
 Its bandwidth would take three times the pump current to restore, code 39,
-beyond the 31 of the 5-bit DAC. The detector deck takes 10.6 s of the
-comparison's CPU time. The ss and ff tables are written once a sign-off run
-holds their merge logs.
+beyond the 31 of the 5-bit DAC. The detector deck takes most of the
+comparison's CPU time, 10 to 11 s a corner.

@@ -1299,6 +1299,17 @@ In a development run at ff the lag came out 11.3 ns against 13.9 ns, from
 25 ns of edges. The held run now lasts at least as long as the stepped
 run.
 
+The CI run of commit 0ef1abc on a clean clone (8 cores, ``signoff run
+-j 6``) then took 4998 s in all: the spec check 3932 s with the benches
+printing about 417 CPU-minutes, the faults check 1038 s, and the loop bench
+at ff about 20 minutes. Its figures match those of the 60ad030 run but for
+the loop bench's step run (static error -6.8, -18.9 and -0.9 ps and model
+error 3.54, 3.64 and 3.42 % at tt, ss and ff, against -7.7, -14.1 and
+-1.5 ps and 3.88, 4.56 and 3.78 %) and the model bench's lag runs
+(bandwidth and margin within 0.02 MHz and 0.5 degree). The CPU time is
+still well above the 240 CPU-minutes that CI aims at, 178 of them in the 30
+mismatch samples of the merge bench.
+
 17. Rows out of reach
 =====================
 

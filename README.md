@@ -21,7 +21,7 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI run of commit 60ad030 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit 0ef1abc on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
@@ -30,10 +30,10 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | band_overlap | at least 15 | 83.56 | % | ss | met | schematic, vco_core extracted |
 | lock_tt | at most 10 | 0.8534 | ps | tt | met | schematic, vco_core extracted |
 | lock_corners | at most 10 | 2.618 | ps | ss | met | schematic, vco_core extracted |
-| static_phase_error | at least -150, at most 150 | -14.1 | ps | ss | met | schematic, vco_core extracted |
+| static_phase_error | at least -150, at most 150 | -18.88 | ps | ss | met | schematic, vco_core extracted |
 | power | at most 8 | 3.971 | mW | tt | met | schematic, vco_core extracted |
 | power_stretch | at most 5 | 3.971 | mW | tt | stretch, gates nothing | schematic, vco_core extracted |
-| model_agreement | at most 20 | 4.559 | % | ss | met | schematic, vco_core extracted |
+| model_agreement | at most 20 | 3.638 | % | ss | met | schematic, vco_core extracted |
 | spacing_error | at most 25 | 66 | ps | ss, 3sigma of 30 samples | pending | schematic, vco_core extracted |
 | spacing_corners | at most 25 | 8.088 | ps | ss | met | schematic, vco_core extracted |
 | sideband | at most -30 | -78.04 | dBc | tt | met | schematic, vco_core extracted |
@@ -42,14 +42,14 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | pump_mismatch | at most 10 | 3.116 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
 | duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
-| bandwidth_n16 | at least 1.5, at most 3 | 2.753 | MHz | ff | met | schematic, vco_core extracted |
-| bandwidth_n24 | at least 1.5, at most 3 | 2.633 | MHz | ff | met | schematic, vco_core extracted |
-| phase_margin_n16 | at least 50 | 54.96 | deg | ss | met | schematic, vco_core extracted |
-| phase_margin_n24 | at least 50 | 54.71 | deg | ss | met | schematic, vco_core extracted |
+| bandwidth_n16 | at least 1.5, at most 3 | 2.754 | MHz | ff | met | schematic, vco_core extracted |
+| bandwidth_n24 | at least 1.5, at most 3 | 2.614 | MHz | ff | met | schematic, vco_core extracted |
+| phase_margin_n16 | at least 50 | 55.12 | deg | ss | met | schematic, vco_core extracted |
+| phase_margin_n24 | at least 50 | 54.83 | deg | ss | met | schematic, vco_core extracted |
 | cold_lock | at most 15 | 9.57 | us | ss | met | schematic, vco_core extracted |
 | relock | at most 6 | 5.26 | us | ss | met | schematic, vco_core extracted |
-| jitter | at most 12 | 66.85 | ps | tt | pending | schematic, vco_core extracted |
-| jitter_stretch | at most 8 | 66.85 | ps | tt | stretch, gates nothing | schematic, vco_core extracted |
+| jitter | at most 12 | 66.83 | ps | tt | pending | schematic, vco_core extracted |
+| jitter_stretch | at most 8 | 66.83 | ps | tt | stretch, gates nothing | schematic, vco_core extracted |
 | area | reported | 4172 | um2 | the bounding box of vco_core | stretch, gates nothing | configured |
 | logic_failures | at most 0 | 0 |  | tt | met | configured |
 | logic_cases | at least 8 | 22 |  | tt | met | configured |
@@ -60,9 +60,10 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | flow_derate | at least 5 | 5 | % | tt | met | configured |
 <!-- results end -->
 
-The rows spacing_error, d2s_spread and jitter miss their limits and stand
-on signoff/pending with their figures and reasons, with the crossing
-failures and the parts not built yet. The jitter figure is an estimate from
+The rows spacing_error, d2s_spread and jitter miss their limits after three
+recorded attempts each (design notes, section 17) and stand on
+signoff/pending with their figures and reasons, with the crossing failures
+and the parts not built yet. The jitter figure is an estimate from
 .noise and the impulse sensitivity function (model), never the jitter of a
 noiseless run. The datasheet (doc/datasheet.rst) gives each figure at every
 corner with the run that made it, and the design notes (doc/failures.rst)
