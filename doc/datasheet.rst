@@ -819,7 +819,7 @@ rather than of 10 ns.
 
 Both loops carry a reference spur from the detector's reset overlap and the
 pump's up and dn mismatch. In lock both sides run for the overlap and clear
-together, and the side with the smaller current leads by
+together, and the side with the smaller current runs ahead by
 overlap·ΔI/min(I_up, I_dn), with ΔI the difference of the two currents, so
 that each compare period holds no net charge. This pair of pulses puts a
 current at the compare rate into the filter, and its ripple

@@ -20,11 +20,11 @@ def _overlap(overlap, f_compare):
 # -----------------------------------------------------------------------------
 # Pump current in lock
 # -----------------------------------------------------------------------------
-def lead_time(up, down, overlap):
+def advance_time(up, down, overlap):
     """Time (s) that the smaller side runs alone ahead of the overlap in lock.
 
     Both sides run for the overlap and clear together, so the loop moves the
-    edges until the smaller side's lead cancels the overlap's net charge.
+    edges until the smaller side's advance cancels the overlap's net charge.
     """
     up, down = _positive(up, "up current"), _positive(down, "dn current")
     overlap = _finite(overlap, "overlap")
@@ -41,18 +41,18 @@ def _pulse(current, start, width, omega):
 def pump_current(up, down, overlap, f_compare, harmonic=1):
     """Peak amplitude (A) of the pump current at harmonic * f_compare.
 
-    Each compare period carries the lead of the smaller side and then the
+    Each compare period carries the advance of the smaller side and then the
     up-minus-dn difference for the overlap, which together hold no charge.
     The Fourier coefficient over the period is doubled for the one-sided
     sinusoid.
     """
     rate = _positive(f_compare, "compare rate")
     overlap = _overlap(overlap, rate)
-    lead = lead_time(up, down, overlap)
+    advance = advance_time(up, down, overlap)
     alone = up if up < down else -down
     omega = 2 * np.pi * _harmonic(harmonic) * rate
-    coefficient = rate * (_pulse(alone, 0.0, lead, omega)
-                          + _pulse(up - down, lead, overlap, omega))
+    coefficient = rate * (_pulse(alone, 0.0, advance, omega)
+                          + _pulse(up - down, advance, overlap, omega))
     return float(2 * abs(coefficient))
 
 

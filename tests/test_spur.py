@@ -18,20 +18,20 @@ C1      = 110e-12
 C2      = 8.5e-12
 F_CMP   = 100e6
 
-# Short pulses: amplitude 2 pi f^2 |up - dn| overlap (overlap + lead), with a
-# 40 ps lead this is 15.08 nA at 100 MHz
-LEAD  = 40e-12
-SHORT = 2 * math.pi * F_CMP ** 2 * (UP - DOWN) * OVERLAP * (OVERLAP + LEAD)
+# Short pulses: amplitude 2 pi f^2 |up - dn| overlap (overlap + advance), with a
+# 40 ps advance this is 15.08 nA at 100 MHz
+ADVANCE  = 40e-12
+SHORT = 2 * math.pi * F_CMP ** 2 * (UP - DOWN) * OVERLAP * (OVERLAP + ADVANCE)
 
 
 # -----------------------------------------------------------------------------
 # Pump current in lock
 # -----------------------------------------------------------------------------
-def test_lead_is_the_loop_models_static_error():
-    assert spur.lead_time(UP, DOWN, OVERLAP) == pytest.approx(LEAD, rel=1e-9)
+def test_advance_is_the_loop_models_static_error():
+    assert spur.advance_time(UP, DOWN, OVERLAP) == pytest.approx(ADVANCE, rel=1e-9)
     for up, down in ((UP, DOWN), (DOWN, UP)):
         pump = pll.Pump(up=up, down=down, overlap=OVERLAP)
-        assert spur.lead_time(up, down, OVERLAP) == pytest.approx(
+        assert spur.advance_time(up, down, OVERLAP) == pytest.approx(
             abs(pump.static_error(0.9)), rel=1e-9)
 
 
@@ -43,8 +43,8 @@ def test_current_of_short_pulses_by_hand():
 def test_current_matches_a_sampled_period():
     dt = 0.05e-12
     t = np.arange(0, 1 / F_CMP, dt)
-    current = np.where(t < LEAD, -DOWN, 0.0)
-    current[(t >= LEAD) & (t < LEAD + OVERLAP)] = UP - DOWN
+    current = np.where(t < ADVANCE, -DOWN, 0.0)
+    current[(t >= ADVANCE) & (t < ADVANCE + OVERLAP)] = UP - DOWN
     assert abs(current.sum() * dt) < 1e-20
     component = 2 * abs(np.sum(current * np.exp(-2j * np.pi * F_CMP * t)) * dt * F_CMP)
     assert spur.pump_current(UP, DOWN, OVERLAP, F_CMP) == pytest.approx(component, rel=1e-3)
@@ -151,9 +151,9 @@ def test_bad_values_fail(change):
         spur.reference_spur(**values)
 
 
-def test_negative_overlap_has_no_lead():
+def test_negative_overlap_has_no_advance():
     with pytest.raises(ValueError):
-        spur.lead_time(UP, DOWN, -OVERLAP)
+        spur.advance_time(UP, DOWN, -OVERLAP)
 
 
 @pytest.mark.parametrize("phases", [0, 2, 4, True, 3.0, None])
