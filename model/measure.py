@@ -97,6 +97,26 @@ def period(t, v, level, skip=0):
     return (rises[-1] - rises[0]) / (rises.size - 1)
 
 
+def stage_frequency(t, plus, minus, after, cycles):
+    """Frequency of a differential stage over cycles periods.
+
+    The periods run from the first rising crossing of plus over minus after
+    the given time, so a converter that follows the stage plays no part.
+    """
+    t, plus = _waveform(t, plus)
+    minus = _vector(minus, "minus")
+    if minus.size != t.size:
+        raise ValueError(f"t has {t.size} points and minus has {minus.size}")
+    after = _number(after, "after")
+    cycles = _count(cycles, "cycles", 1)
+    rises = crossings(t, plus - minus, 0.0, "rise")
+    rises = rises[rises > after]
+    if rises.size < cycles + 1:
+        raise ValueError(f"{rises.size} rising stage crossings after {after:.4g} s, "
+                         f"{cycles + 1} needed")
+    return cycles / (rises[cycles] - rises[0])
+
+
 def duty_pct(t, v, level, skip=0):
     """High time over period in percent, over the whole cycles after skip."""
     rises = _rises_after(t, v, level, skip, 2)

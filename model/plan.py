@@ -1,5 +1,5 @@
 # =============================================================================
-# plan.py -- frequency plan and divider codes per channel
+# plan.py -- frequency plan, divider codes and the band search
 # =============================================================================
 
 from dataclasses import dataclass
@@ -67,3 +67,44 @@ def channel(n):
 
 def channels():
     return [channel(n) for n in range(N_MIN, N_MAX + 1)]
+
+
+# -----------------------------------------------------------------------------
+# Band search of the controller
+# -----------------------------------------------------------------------------
+BANDS = 16
+
+
+def search_band(frequency, target_hz):
+    """Band that the controller's search picks for a target, from the ring's
+    frequency at the preset level VDD/2 (frequency(band) in Hz).
+
+    As in jm_ctrl, band 0 is the fastest: four trials keep each bit while the
+    ring runs faster than the target, and the last trial and its neighbour
+    toward the target are then compared. The nearer in frequency wins, since
+    the count is in proportion to it, and a tie goes to the band on the
+    target's side.
+    """
+    if not 0 < target_hz < float("inf"):
+        raise ValueError(f"no search for a target of {target_hz} Hz")
+    measured = {}
+
+    def rate(band):
+        if band not in measured:
+            value = float(frequency(band))
+            if not value > 0 or value == float("inf"):
+                raise ValueError(f"band {band} runs at {value} Hz")
+            measured[band] = value
+        return measured[band]
+
+    decided, trial = 0, 0
+    for bit in (3, 2, 1, 0):
+        trial = decided | (1 << bit)
+        if rate(trial) > target_hz:
+            decided = trial
+    too_fast = rate(trial) > target_hz
+    neighbour = (14 if trial == 15 else trial + 1) if too_fast else trial - 1
+    last, near = abs(rate(trial) - target_hz), abs(rate(neighbour) - target_hz)
+    if near < last or (near == last and (neighbour < trial) == (rate(neighbour) < target_hz)):
+        return neighbour
+    return trial

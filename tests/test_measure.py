@@ -98,6 +98,59 @@ def test_period_needs_two_edges_after_skip():
         measure.period(t, v, VDD / 2, skip=3)
 
 
+def stage(t, periods, swing=0.19, middle=1.1):
+    """Differential stage pair whose period steps at the given (time, period) points."""
+    phase = np.zeros_like(t)
+    for (start, period), (stop, _) in zip(periods, periods[1:] + [(t[-1] + 1, 0)]):
+        inside = (t > start) & (t <= stop)
+        phase[inside] = phase[t <= start][-1] + (t[inside] - start) / period
+    wave = swing * np.sin(2 * np.pi * phase)
+    return middle + wave, middle - wave
+
+
+def test_stage_frequency_reads_the_settled_part():
+    t = np.arange(0.0, 40e-9, 2e-12)
+    plus, minus = stage(t, [(0.0, 1.0e-9), (10e-9, 0.8e-9)])
+    frequency = measure.stage_frequency(t, plus, minus, 12e-9, 3)
+    assert frequency == pytest.approx(1.25e9, rel=1e-4)
+    assert measure.stage_frequency(t, plus, minus, 0.0, 3) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_stage_frequency_counts_the_periods_asked():
+    t = np.arange(0.0, 40e-9, 2e-12)
+    plus, minus = stage(t, [(0.0, 1.0e-9), (5.5e-9, 0.5e-9)])
+    # Rises at 4, 5, 5.75, 6.25 and 6.75 ns
+    assert measure.stage_frequency(t, plus, minus, 3.5e-9, 4) == pytest.approx(
+        4 / 2.75e-9, rel=1e-3)
+
+
+def test_stage_frequency_is_that_of_the_difference():
+    t = np.arange(0.0, 20e-9, 2e-12)
+    plus, _ = stage(t, [(0.0, 1.0e-9)])
+    # A common-mode wave at another rate on both sides changes nothing
+    common = 0.3 * np.sin(2 * np.pi * t / 0.37e-9)
+    minus = 2.2 - plus
+    assert measure.stage_frequency(t, plus + common, minus + common, 1e-9, 5) == \
+        pytest.approx(1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "few", "cycles"])
+def test_stage_frequency_refuses_bad_input(change):
+    t = np.arange(0.0, 20e-9, 2e-12)
+    plus, minus = stage(t, [(0.0, 1.0e-9)])
+    after, cycles = 1e-9, 3
+    if change == "short":
+        minus = minus[:-1]
+    elif change == "nan":
+        plus[100] = np.nan
+    elif change == "few":
+        after = 17.5e-9
+    else:
+        cycles = 0
+    with pytest.raises(ValueError):
+        measure.stage_frequency(t, plus, minus, after, cycles)
+
+
 def test_duty_of_thirty_percent_clock():
     t, v = square(1.5e-9, 0.3, 10)
     assert measure.duty_pct(t, v, VDD / 2, skip=1) == pytest.approx(

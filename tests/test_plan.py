@@ -54,3 +54,47 @@ def test_channel_refuses_n_outside_range(n):
 
 def test_channels_cover_every_n():
     assert [chan.n for chan in plan.channels()] == list(range(16, 25))
+
+
+# -----------------------------------------------------------------------------
+# Band search
+# -----------------------------------------------------------------------------
+def linear_bands(band):
+    """1000 MHz at band 0, 40 MHz slower a band."""
+    return (1000 - 40 * band) * 1e6
+
+
+@pytest.mark.parametrize("target_mhz, band", [(533.3, 12), (545.0, 11), (800.0, 5),
+                                              (1100.0, 0), (300.0, 15), (960.0, 1)])
+def test_search_band_picks_the_nearest_band(target_mhz, band):
+    assert plan.search_band(linear_bands, target_mhz * 1e6) == band
+
+
+@pytest.mark.parametrize("target_mhz, band", [(539.8, 12), (540.2, 11)])
+def test_search_band_compares_in_frequency_as_the_count_does(target_mhz, band):
+    # 539.8 MHz lies nearer 560 MHz in ratio but nearer 520 MHz in frequency
+    assert plan.search_band(linear_bands, target_mhz * 1e6) == band
+
+
+def test_search_band_follows_the_controller_trials():
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return linear_bands(band)
+
+    # 680, 520, 600 and 560 MHz, then neighbour 12 again, which is not run twice
+    assert plan.search_band(frequency, 533.3e6) == 12
+    assert asked == [8, 12, 10, 11]
+
+
+@pytest.mark.parametrize("value", [0.0, -5e8, float("nan"), float("inf")])
+def test_search_band_refuses_a_ring_that_did_not_run(value):
+    with pytest.raises(ValueError):
+        plan.search_band(lambda band: value if band == 12 else linear_bands(band), 533.3e6)
+
+
+@pytest.mark.parametrize("target", [0.0, -1e6, float("nan")])
+def test_search_band_refuses_a_bad_target(target):
+    with pytest.raises(ValueError):
+        plan.search_band(linear_bands, target)
