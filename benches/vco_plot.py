@@ -4,7 +4,7 @@
 # =============================================================================
 """Usage: vco_plot.py OUT.png CORNER=RUN.LOG [CORNER=RUN.LOG ...]
 
-Reads the band table that benches/vco.sp prints and draws f against vctrl
+Reads the band table that the vco bench prints and draws f against vctrl
 for every band, one panel per corner.
 """
 
@@ -50,7 +50,7 @@ def main(argv):
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, linewidth=0.3)
-    axes[0][0].set_ylabel("f tap0 (MHz)")
+    axes[0][0].set_ylabel("f stage 0 (MHz)")
     figure.tight_layout()
     figure.savefig(argv[1], dpi=72)
 
