@@ -29,6 +29,9 @@ STEPS_PER_CYCLE = 50
 STEP_CEILING    = 20e-12
 RING_TOP_HZ     = 1.4e9
 
+# A ring started from its operating point is read from this time on.
+RING_SETTLE     = 10e-9
+
 FAILURES = re.compile(
     r"^\s*error\b|fatal|timestep too small|simulation\(s\) aborted"
     r"|singular matrix|no such vector|could not find|unknown subckt"
@@ -342,13 +345,19 @@ def read_vectors(path, names):
         raise BenchError(f"no result: {error}") from None
 
 
-def sweep_periods(folder, prefix, bands, level):
-    """Period of tap0 in each band of a band sweep, from prefix<band>.txt."""
+def sweep_periods(folder, prefix, bands, after):
+    """Ring period of each band of a band sweep, from prefix<band>.txt.
+
+    The period is that of stage 0, the crossings of s0p and s0n after the
+    given time, so a converter still biasing up plays no part.
+    """
     periods = {}
     for band in bands:
-        t, vectors = read_vectors(folder / f"{prefix}{band}.txt", ["tap0"])
+        t, vectors = read_vectors(Path(folder) / f"{prefix}{band}.txt", ["s0p", "s0n"])
+        settled = t >= after
         try:
-            periods[band] = measure.period(t, vectors["tap0"], level, skip=2)
+            periods[band] = measure.period(
+                t[settled], vectors["s0p"][settled] - vectors["s0n"][settled], 0.0)
         except ValueError as error:
             raise BenchError(f"ring sweep, band {band}: {error}") from None
     return periods

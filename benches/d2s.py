@@ -8,10 +8,10 @@ import time
 
 import numpy as np
 
-from benchlib import (RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
-                      bus_sources, deck_text, diode_load, figure, main,
-                      max_step, note, read_vectors, ring_kick, run_ngspice,
-                      spice_level, sweep_periods)
+from benchlib import (RING_SETTLE, RING_TOP_HZ, WIRE_CAP, BenchError,
+                      bus_alters, bus_sources, deck_text, diode_load, figure,
+                      main, max_step, note, read_vectors, ring_kick,
+                      run_ngspice, spice_level, sweep_periods)
 from model import measure, plan
 
 SAMPLES     = 30
@@ -166,11 +166,12 @@ def sweep_bands(env, levels):
     for band in SWEEP_BANDS:
         control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
         control += [f"tran {step:.4g} {T_SWEEP} 0 {step:.4g}",
-                    f"wrdata d2s_band{band}.txt v(tap0)", "destroy all"]
+                    f"wrdata d2s_band{band}.txt v(xvco.s0p) v(xvco.s0n)",
+                    "destroy all"]
     text = deck_text("d2s bench of jujumerge, band sweep", env, levels,
                      circuit(env, SWEEP_BANDS[0]), control)
     run_ngspice(env.folder / "d2s_sweep.sp", text)
-    periods = sweep_periods(env.folder, "d2s_band", SWEEP_BANDS, env.vdd / 2)
+    periods = sweep_periods(env.folder, "d2s_band", SWEEP_BANDS, RING_SETTLE)
     return periods
 
 
@@ -209,8 +210,7 @@ def run_sample(env, levels, band, frequency, name, header):
         skew = edge_skew(t, vectors["tap0"], vectors["clk"], level, T_SETTLE)
         stage = vectors["s0p"] - vectors["s0n"]
         delay = edge_delay(t, vectors["tap0"], stage, level, T_SETTLE)
-        cycle = measure.period(t[t >= T_SETTLE],
-                               vectors["tap0"][t >= T_SETTLE], level)
+        cycle = measure.period(t[t >= T_SETTLE], stage[t >= T_SETTLE], 0.0)
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
     window = t >= T_SETTLE

@@ -59,7 +59,7 @@ def supply_and_bias():
 # Fastest ring
 # -----------------------------------------------------------------------------
 def fastest_ring(env, levels):
-    """Period of tap 0 and swing of stage 0 at band 0 and the top of W."""
+    """Period and swing of stage 0 at band 0 and the top of W."""
     lines = supply_and_bias() + [
         "",
         "* ring at band 0 and the top of the control window",
@@ -77,19 +77,19 @@ def fastest_ring(env, levels):
     lines += [
         "",
         *ring_kick(env.vdd),
-        ".save v(tap0) v(xvco.s0p) v(xvco.s0n)"]
+        ".save v(xvco.s0p) v(xvco.s0n)"]
 
     step = max_step(RING_TOP_HZ)
     control = [f"tran {step:.4g} {T_RING + 10e-9} 0 {step:.4g}",
-               "wrdata ring.txt v(tap0) v(xvco.s0p) v(xvco.s0n)"]
+               "wrdata ring.txt v(xvco.s0p) v(xvco.s0n)"]
     text = deck_text("divider bench of jujumerge, fastest ring", env,
                      levels[:1], lines, control)
     _, seconds = run_ngspice(env.folder / "divider_ring.sp", text)
 
-    t, vectors = read_vectors(env.folder / "ring.txt", ["tap0", "s0p", "s0n"])
+    t, vectors = read_vectors(env.folder / "ring.txt", ["s0p", "s0n"])
     keep = t >= T_RING
-    vco_period = measure.period(t[keep], vectors["tap0"][keep], env.vdd / 2,
-                                skip=1)
+    vco_period = measure.period(t[keep], vectors["s0p"][keep] - vectors["s0n"][keep],
+                                0.0, skip=1)
     if 1 / vco_period > RING_TOP_HZ:
         raise BenchError(f"the ring runs at {1e-6 / vco_period:.0f} MHz, "
                          f"above the {RING_TOP_HZ / 1e6:.0f} MHz that its "

@@ -87,6 +87,12 @@ LATENCY_N       = (16, 24)
 LATENCY_START   = 12e-9
 LATENCY_CYCLES  = 24
 
+# Ring frequencies are read on the crossings of stage 0's two sides, never
+# through a converter; edges of the feedback path are timed on the converters.
+STAGE       = "v(xvco.s0p)=v(xvco.s0n)"
+STAGE_NODES = "v(xvco.s0p) v(xvco.s0n)"
+MACRO_STAGE = "v(xjm.xvco.s0p)=v(xjm.xvco.s0n)"
+
 RING_PAIR = ("vco", "divider")
 STAND_INS = ("bias", "pfd", "cpump", "lpf", "ring", "clkbuf")
 LEVELS    = {"vco": "spice/vco.spice", "divider": "spice/divider.spice"}
@@ -245,6 +251,15 @@ def edges_of(path, names, level, edged):
     return t, vectors, result
 
 
+def stage_edges(path):
+    """Rising crossings of s0p over s0n in a wrdata file of the two."""
+    t, vectors = benchlib.read_vectors(path, ["s0p", "s0n"])
+    try:
+        return measure.crossings(t, vectors["s0p"] - vectors["s0n"], 0.0, "rise")
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+
+
 # -----------------------------------------------------------------------------
 # Ring alone: band that the search picks, and the vctrl that hits the target
 # -----------------------------------------------------------------------------
@@ -297,8 +312,8 @@ def ring_frequencies(setup, points, tag, target_hz):
             f"alterparam vtune={vtune:.5f}",
             "reset",
             f"tran 5p {RING_RUN:.3e} 0 {max_step(target_hz):.3e}",
-            f"meas tran first_{number} when v(tap0)={{vdd/2}} rise=1 td={RING_SKIP:.3e}",
-            f"meas tran tenth_{number} when v(tap0)={{vdd/2}} rise=11 td={RING_SKIP:.3e}",
+            f"meas tran first_{number} when {STAGE} rise=1 td={RING_SKIP:.3e}",
+            f"meas tran tenth_{number} when {STAGE} rise=11 td={RING_SKIP:.3e}",
             f"echo ring point {number} period $&tenth_{number} $&first_{number}",
             "destroy all",
         ]
@@ -318,7 +333,7 @@ def ring_frequencies(setup, points, tag, target_hz):
 
 
 def search_band(setup, target_hz, tag):
-    """Band of the plan's search at VDD/2, and the vctrl of the ring alone for the target."""
+    """Band of the controller's search at VDD/2, and the vctrl of the ring alone for the target."""
     middle = setup.vdd / 2
     centre = {}
 
@@ -328,14 +343,7 @@ def search_band(setup, target_hz, tag):
                                             target_hz)[0]
         return centre[band]
 
-    fast, slow = 0, 15
-    while slow - fast > 1:
-        band = (fast + slow) // 2
-        if measured(band) > target_hz:
-            fast = band
-        else:
-            slow = band
-    band = min((fast, slow), key=lambda b: abs(np.log(measured(b) / target_hz)))
+    band = plan.search_band(measured, target_hz)
 
     low, high = WINDOW
     ends = ring_frequencies(setup, [(band, low), (band, high)], f"{tag}_ends", target_hz)
@@ -371,15 +379,15 @@ def ring_response(setup, band, level, target_hz, until, name="response",
         body += [f"v_band{bit} d_band{bit} 0 {level_text}",
                  f"r_band{bit} d_band{bit} band[{bit}] 1k"]
     body += ring_and_loads(setup) + [
-        "save v(tap0)",
+        f"save {STAGE_NODES}",
         f"tran 5p {until:.4e} 0 {max_step(target_hz):.4e}",
-        f"wrdata {name}_held.txt v(tap0)",
+        f"wrdata {name}_held.txt {STAGE_NODES}",
         "destroy all",
         f"alterparam vdrop={RESPONSE_STEP}",
         "reset",
-        "save v(tap0)",
+        f"save {STAGE_NODES}",
         f"tran 5p {at + after:.4e} 0 {max_step(target_hz):.4e}",
-        f"wrdata {name}_stepped.txt v(tap0)",
+        f"wrdata {name}_stepped.txt {STAGE_NODES}",
         ".endc",
     ]
     began = time.monotonic()
@@ -387,9 +395,8 @@ def ring_response(setup, band, level, target_hz, until, name="response",
     seconds = time.monotonic() - began
     edges = {}
     for run in ("held", "stepped"):
-        _, _, found = edges_of(setup.folder / f"{name}_{run}.txt", ["tap0"],
-                               setup.vdd / 2, ["tap0"])
-        edges[run] = found["tap0"][found["tap0"] > RING_SKIP]
+        found = stage_edges(setup.folder / f"{name}_{run}.txt")
+        edges[run] = found[found > RING_SKIP]
     try:
         gain, lag = measure.control_lag(edges["held"], edges["stepped"], at,
                                         RESPONSE_STEP, RESPONSE_TAIL)
@@ -441,11 +448,10 @@ def macro_frequencies(setup, channel, band, levels, tag):
         body = [f".param vfit={level:.6f}"] + circuit + [
             ".ic v(xjm.vctrl)={vfit} v(xjm.vc1)={vfit}", ".options klu", ".control",
             "set num_threads=1",
-            "save v(xjm.tap0) v(xjm.vctrl)",
+            "save v(xjm.xvco.s0p) v(xjm.xvco.s0n) v(xjm.vctrl)",
             f"tran 2p {stop:.4e} 0 {step:.4e}",
-            f"meas tran first when v(xjm.tap0)={setup.vdd / 2:.4f} rise=1 td={FIT_SKIP:.4e}",
-            f"meas tran last when v(xjm.tap0)={setup.vdd / 2:.4f} rise={FIT_PERIODS + 1} "
-            f"td={FIT_SKIP:.4e}",
+            f"meas tran first when {MACRO_STAGE} rise=1 td={FIT_SKIP:.4e}",
+            f"meas tran last when {MACRO_STAGE} rise={FIT_PERIODS + 1} td={FIT_SKIP:.4e}",
             f"meas tran held find v(xjm.vctrl) at={stop:.4e}",
             "echo fit point $&first $&last $&held",
             ".endc",
@@ -924,8 +930,8 @@ def band_table(setup):
             "tran 5p $&stop 0 $&step",
             f"let first_{number} = 0",
             f"let last_{number} = 0",
-            f"meas tran first_{number} when v(tap0)={{vdd/2}} rise=1 td={TABLE_SKIP:.3e}",
-            f"meas tran last_{number} when v(tap0)={{vdd/2}} rise={TABLE_PERIODS + 1} "
+            f"meas tran first_{number} when {STAGE} rise=1 td={TABLE_SKIP:.3e}",
+            f"meas tran last_{number} when {STAGE} rise={TABLE_PERIODS + 1} "
             f"td={TABLE_SKIP:.3e}",
             f"meas tran high_{number} max v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",
             f"meas tran low_{number} min v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",

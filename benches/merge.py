@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 import blocks
-from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
+from benchlib import (DIVIDER, RING_SETTLE, RING_TOP_HZ, WIRE_CAP, BenchError, bus_alters,
                       bus_sources, check_start_cycles, circuit_text,
                       code_sources, control_text, cpu_seconds, deck_text,
                       diode_load, figure, initial_conditions, kick_nodes,
@@ -97,7 +97,7 @@ def circuit(env, band, chan, divider=True):
     lines += [
         "",
         *ring_kick(vdd),
-        ".save v(tap0) v(fb)" if divider else ".save v(tap0)"]
+        ".save v(tap0) v(fb)" if divider else ".save v(xvco.s0p) v(xvco.s0n)"]
     return lines
 
 
@@ -115,12 +115,13 @@ def sweep_bands(env, levels, bands):
     for band in bands:
         control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
         control += [f"tran {step:.4g} {T_SWEEP} 0 {step:.4g}",
-                    f"wrdata sweep_band{band}.txt v(tap0)", "destroy all"]
+                    f"wrdata sweep_band{band}.txt v(xvco.s0p) v(xvco.s0n)",
+                    "destroy all"]
     text = deck_text("merge bench of jujumerge, band sweep", env, levels[:1],
                      circuit(env, bands[0], None, divider=False),
                      control)
     _, seconds = run_ngspice(env.folder / "merge_sweep.sp", text)
-    periods = sweep_periods(env.folder, "sweep_band", bands, env.vdd / 2)
+    periods = sweep_periods(env.folder, "sweep_band", bands, RING_SETTLE)
     return periods, seconds
 
 
@@ -270,7 +271,7 @@ def ring_gains(env, levels, runs):
         for index, level in enumerate(points):
             control += [f"alter vvctrl dc = {level:.4f}",
                         f"tran {step:.4g} {T_GAIN} 0 {step:.4g}",
-                        f"wrdata gain_n{n}_{index}.txt v(tap0)",
+                        f"wrdata gain_n{n}_{index}.txt v(xvco.s0p) v(xvco.s0n)",
                         "destroy all"]
     first = next(iter(runs.values()))[0]
     text = deck_text("merge bench of jujumerge, ring gain", env, levels[:1],
@@ -282,11 +283,11 @@ def ring_gains(env, levels, runs):
         found = []
         for index, level in enumerate(points):
             t, vectors = read_vectors(env.folder / f"gain_n{n}_{index}.txt",
-                                      ["tap0"])
+                                      ["s0p", "s0n"])
             settled = t >= GAIN_SETTLE
+            stage = vectors["s0p"][settled] - vectors["s0n"][settled]
             try:
-                found.append(1 / measure.period(t[settled], vectors["tap0"][settled],
-                                                env.vdd / 2))
+                found.append(1 / measure.period(t[settled], stage, 0.0))
             except ValueError as error:
                 raise BenchError(f"ring gain, band {band} at {level:.3f} V: "
                                  f"{error}") from None

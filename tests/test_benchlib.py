@@ -327,3 +327,43 @@ def test_start_check_fails_on_a_flat_tap():
     t = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(benchlib.BenchError, match="made 0 full cycles"):
         benchlib.check_start_cycles(t, np.zeros_like(t), 0.9, 10e-9, 3, "N 16")
+
+
+# -----------------------------------------------------------------------------
+# Ring sweep on the stage nodes
+# -----------------------------------------------------------------------------
+def write_stage(path, period, stop=30e-9, step=5e-12):
+    """wrdata file of s0p and s0n, a differential sine of the given period."""
+    t = np.arange(0.0, stop, step)
+    wave = 0.19 * np.sin(2 * np.pi * t / period)
+    plus, minus = 1.1 + wave, 1.1 - wave
+    path.write_text("".join(f" {a:.9e} {p:.9e} {a:.9e} {m:.9e}\n"
+                            for a, p, m in zip(t, plus, minus)))
+
+
+def test_sweep_periods_read_each_band_on_its_stage(tmp_path):
+    write_stage(tmp_path / "sweep0.txt", 1.0e-9)
+    write_stage(tmp_path / "sweep5.txt", 2.5e-9)
+    periods = benchlib.sweep_periods(tmp_path, "sweep", [0, 5], 10e-9)
+    assert periods[0] == pytest.approx(1.0e-9, rel=1e-5)
+    assert periods[5] == pytest.approx(2.5e-9, rel=1e-5)
+
+
+def test_sweep_periods_skip_the_start(tmp_path):
+    t = np.arange(0.0, 30e-9, 5e-12)
+    # 2 ns cycles up to 10 ns, then 1 ns
+    phase = np.where(t < 10e-9, t / 2e-9, 5 + (t - 10e-9) / 1e-9)
+    wave = 0.19 * np.sin(2 * np.pi * phase)
+    (tmp_path / "sweep0.txt").write_text("".join(
+        f" {a:.9e} {1.1 + w:.9e} {a:.9e} {1.1 - w:.9e}\n" for a, w in zip(t, wave)))
+    assert benchlib.sweep_periods(tmp_path, "sweep", [0], 10.5e-9)[0] == \
+        pytest.approx(1e-9, rel=1e-5)
+
+
+def test_sweep_periods_fail_on_a_missing_or_flat_band(tmp_path):
+    write_stage(tmp_path / "sweep0.txt", 1.0e-9)
+    with pytest.raises(benchlib.BenchError):
+        benchlib.sweep_periods(tmp_path, "sweep", [0, 1], 10e-9)
+    write_stage(tmp_path / "sweep1.txt", 40e-9)
+    with pytest.raises(benchlib.BenchError):
+        benchlib.sweep_periods(tmp_path, "sweep", [1], 10e-9)

@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -191,3 +192,31 @@ def test_ring_fit_without_the_target_fails():
     flat = loop.RingFit([0.8, 0.9, 1.0], [500e6, 510e6, 500e6])
     with pytest.raises(BenchError, match="never reaches"):
         flat.level_for(700e6, 0.9)
+
+
+# -----------------------------------------------------------------------------
+# Ring edges on the stage nodes
+# -----------------------------------------------------------------------------
+def test_stage_edges_are_the_rises_of_s0p_over_s0n(tmp_path):
+    t = np.arange(0.0, 10e-9, 5e-12)
+    wave = 0.19 * np.sin(2 * np.pi * (t - 0.25e-9) / 1e-9)
+    path = tmp_path / "held.txt"
+    path.write_text("".join(f" {a:.9e} {1.1 + w:.9e} {a:.9e} {1.1 - w:.9e}\n"
+                            for a, w in zip(t, wave)))
+    edges = loop.stage_edges(path)
+    assert edges[:3] == pytest.approx([0.25e-9, 1.25e-9, 2.25e-9], abs=1e-13)
+    # s0n over s0p would give the falls, half a period on
+    path.write_text("".join(f" {a:.9e} {1.1 - w:.9e} {a:.9e} {1.1 + w:.9e}\n"
+                            for a, w in zip(t, wave)))
+    assert loop.stage_edges(path)[0] == pytest.approx(0.75e-9, abs=1e-13)
+
+
+def test_stage_edges_fail_on_a_flat_or_missing_stage(tmp_path):
+    path = tmp_path / "held.txt"
+    path.write_text("".join(f" {a:.9e} 1.1 {a:.9e} 1.0\n" for a in np.arange(0, 1e-9, 1e-11)))
+    with pytest.raises(BenchError):
+        loop.stage_edges(path)
+    with pytest.raises(BenchError):
+        loop.stage_edges(tmp_path / "none.txt")
+    with pytest.raises(BenchError):
+        loop.stage_edges(ROOT / "tests" / "cases" / "wrdata_one_vector.txt")
