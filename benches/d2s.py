@@ -1,14 +1,15 @@
 # =============================================================================
-# d2s.py -- delay spread of two converters on one ring stage
+# d2s.py -- converter delay spread, and settling after power-up
 # =============================================================================
 
 import dataclasses
 import re
 import time
+from pathlib import Path
 
 import numpy as np
 
-from benchlib import (RING_SETTLE, RING_TOP_HZ, WIRE_CAP, BenchError,
+from benchlib import (RING_SETTLE, RING_TOP_HZ, ROOT, WIRE_CAP, BenchError,
                       bus_alters, bus_sources, deck_text, diode_load, figure,
                       main, max_step, note, read_vectors, ring_kick,
                       run_ngspice, spice_level, sweep_periods)
@@ -21,6 +22,16 @@ SWEEP_BANDS = [0, 5, 10, 15]
 T_SWEEP      = 30e-9
 T_SETTLE     = 8e-9
 CYCLES       = 10
+
+# Power-up run: the supply rises in T_RAMP, and each converter's delay from
+# its stage is read until AFTER_WAIT past the controller's start-up wait.
+T_RAMP        = 20e-9
+AFTER_WAIT    = 100e-9
+FOLLOW_BAND   = 5e-12
+FOLLOW_CYCLES = 30
+CONTROLLER    = ROOT / "rtl" / "jm_ctrl.sv"
+STARTUP       = re.compile(r"^\s*localparam\s+logic\s*\[\d+:0\]\s*STARTUP_CYCLES\s*=\s*"
+                           r"\d+'d(\d+)\s*;", re.MULTILINE)
 
 MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$",
                              re.IGNORECASE | re.MULTILINE)
@@ -103,6 +114,80 @@ def edge_delay(t, output, stage, level, settle):
     return float(np.mean(outputs - before))
 
 
+def stage_delays(t, output, stage, level):
+    """Each rising stage crossing and the delay to the next output rise.
+
+    A ring edge that the converter drops shows as a delay a period longer.
+    """
+    try:
+        inputs = measure.crossings(t, stage, 0.0, "rise")
+        outputs = measure.crossings(t, output, level, "rise")
+    except ValueError as error:
+        raise ValueError(f"converter delay: {error}") from None
+    inputs = inputs[inputs < outputs[-1]]
+    if inputs.size == 0:
+        raise ValueError("converter delay: no output rise after a stage rise")
+    following = outputs[np.searchsorted(outputs, inputs, side="right")]
+    return inputs, following - inputs
+
+
+def follow_time(t, output, stage, level, band=FOLLOW_BAND, cycles=FOLLOW_CYCLES):
+    """Settled delay of a converter and the time from which it stays within band of it.
+
+    The settled delay is the mean over the last cycles of the run, which
+    must all lie within band and drift by less than half of it; otherwise
+    the converter has not settled.
+    """
+    inputs, delays = stage_delays(t, output, stage, level)
+    settled = measure.static_error(delays, cycles)
+    since = measure.settle_time(inputs, delays, band, cycles)
+    slope = np.polyfit(inputs[-cycles:] - inputs[-cycles], delays[-cycles:], 1)[0]
+    drift = slope * (inputs[-1] - inputs[-cycles])
+    if abs(drift) > band / 2:
+        raise ValueError(f"the delay still moves {drift * 1e12:+.1f} ps over the last "
+                         f"{cycles} cycles")
+    return settled, since
+
+
+def startup_wait(path=CONTROLLER):
+    """The controller's start-up wait in seconds, from its STARTUP_CYCLES."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no controller: {path} is not there")
+    found = STARTUP.findall(path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError(f"{path.name} sets STARTUP_CYCLES {len(found)} times, not once")
+    cycles = int(found[0])
+    if cycles < 1:
+        raise BenchError(f"{path.name} sets STARTUP_CYCLES to {cycles}")
+    return cycles / plan.F_REF_HZ
+
+
+def converter_pairs(text):
+    """(output, stage) of each converter in the vco level, outputs as the bench names them.
+
+    Outputs that are ports of the vco level are nets of the bench, the
+    others nets inside its instance xvco.
+    """
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends\b", text)
+    if not match:
+        raise BenchError("the vco level has no .subckt vco")
+    ports = match.group(1).split()
+    pairs = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[-1] != "d2s":
+            continue
+        if len(words) != 8 or words[3] != words[4][:-1] + "p" or not words[4].endswith("n"):
+            raise BenchError(f"unexpected converter line: {line.strip()}")
+        output = words[6]
+        pairs.append((output if output in ports else f"xvco.{output}", words[3][:-1]))
+    if not pairs:
+        raise BenchError("the vco level holds no converter")
+    return pairs
+
+
 def spread(skews):
     """Three standard deviations of the sample skews (unbiased)."""
     values = np.asarray(skews, dtype=float)
@@ -116,18 +201,26 @@ def spread(skews):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def circuit(env, band):
+def circuit(env, band, saves="v(tap0) v(clk) v(xvco.s0p) v(xvco.s0n) i(vdd)",
+            ramp=False):
     """Ring at VDD/2 with its six converters and equal output loads.
 
     tap0 and clk both sense stage 0, so their edge skew is the converters'
-    own mismatch, the bias outputs that feed them included.
+    own mismatch, the bias outputs that feed them included. With ramp the
+    supply, the enable and vctrl rise together from 0 V.
     """
     vdd = env.vdd
+    if ramp:
+        supplies = [f"vdd vdd 0 pwl(0 0 {T_RAMP:.4e} {vdd})",
+                    "ven en vdd 0",
+                    f"vvctrl vctrl_source 0 pwl(0 0 {T_RAMP:.4e} {vdd / 2})"]
+    else:
+        supplies = ["vdd vdd 0 {vdd}",
+                    "ven en 0 dc {vdd}",
+                    f"vvctrl vctrl_source 0 dc {vdd / 2}"]
     lines = [
         "* supply, enable and control voltage",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 dc {vdd}",
-        f"vvctrl vctrl_source 0 dc {vdd / 2}",
+        *supplies,
         "rvctrl vctrl_source vctrl 1k",
         "",
         "* bias and its consumer outside this bench",
@@ -153,7 +246,7 @@ def circuit(env, band):
     lines += [
         "",
         *ring_kick(vdd),
-        ".save v(tap0) v(clk) v(xvco.s0p) v(xvco.s0n) i(vdd)"]
+        f".save {saves}"]
     return lines
 
 
@@ -220,6 +313,51 @@ def run_sample(env, levels, band, frequency, name, header):
 
 
 # -----------------------------------------------------------------------------
+# Power-up
+# -----------------------------------------------------------------------------
+def powerup(env, levels, band, frequency):
+    """Each converter after the supply ramp against the controller's start-up wait."""
+    wait = startup_wait()
+    pairs = converter_pairs(levels[0].read_text())
+    stages = sorted({stage for _, stage in pairs})
+    vectors = [output for output, _ in pairs]
+    vectors += [f"xvco.{stage}{side}" for stage in stages for side in "pn"]
+    saves = " ".join(f"v({name})" for name in vectors)
+    step = max_step(frequency)
+    stop = T_RAMP + wait + AFTER_WAIT
+    control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata d2s_powerup.txt {saves}"]
+    text = deck_text("d2s bench of jujumerge, power-up", env, levels,
+                     circuit(env, band, saves, ramp=True), control)
+    run_ngspice(env.folder / "d2s_powerup.sp", text)
+
+    t, found = read_vectors(env.folder / "d2s_powerup.txt", vectors)
+    since = {}
+    for output, stage in pairs:
+        difference = found[f"xvco.{stage}p"] - found[f"xvco.{stage}n"]
+        name = output.split(".")[-1]
+        try:
+            settled, since[name] = follow_time(t, found[output], difference, env.vdd / 2)
+        except ValueError as error:
+            note(f"power-up: converter {name} on {stage} does not hold within "
+                 f"{FOLLOW_BAND * 1e12:.0f} ps of a settled delay by the end of the "
+                 f"{stop * 1e9:.0f} ns run ({error})")
+            continue
+        note(f"power-up: converter {name} on {stage} holds within "
+             f"{FOLLOW_BAND * 1e12:.0f} ps of its settled delay of {settled * 1e12:.1f} ps "
+             f"from {(since[name] - T_RAMP) * 1e9:.1f} ns after the supply ramp")
+    if len(since) < len(pairs):
+        note(f"power-up: {len(pairs) - len(since)} converters have not settled "
+             f"{(stop - T_RAMP) * 1e9:.0f} ns after the supply ramp, past the controller's "
+             f"start-up wait of {wait * 1e9:.0f} ns")
+        return
+    name = max(since, key=since.get)
+    latest = since[name] - T_RAMP
+    note(f"power-up: the last converter, {name}, settles {latest * 1e9:.1f} ns after the "
+         f"supply ramp, {'within' if latest <= wait else 'past'} the controller's start-up "
+         f"wait of {wait * 1e9:.0f} ns")
+
+
+# -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 def bench(env):
@@ -242,6 +380,8 @@ def bench(env):
              f"{delay * 1e12:.1f} ps")
         figure("skew_ps", skew * 1e12)
         return
+
+    powerup(env, levels, band, estimate)
 
     skews = []
     for seed in range(1, SAMPLES + 1):

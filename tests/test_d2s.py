@@ -131,3 +131,82 @@ def test_pick_band_interpolates_in_either_order():
     reversed_periods = dict(reversed(list(periods.items())))
     assert d2s.pick_band(reversed_periods, 533.3e6) == (band, estimate)
     assert d2s.pick_band(periods, 300e6)[0] == 15
+
+
+# -----------------------------------------------------------------------------
+# Power-up
+# -----------------------------------------------------------------------------
+LONG = np.arange(0, 200e-9, 2e-12)
+
+
+def settling_clock(t, settled, start, tau):
+    """Clock whose delay after sine(t, 0) falls from settled + start to settled."""
+    delay = settled + start * np.exp(-t / tau)
+    return clock(t, delay)
+
+
+def test_follow_time_of_a_known_decay():
+    # 80 ps falls under 5 ps in tau * ln(16), 27.7 ns for tau 10 ns
+    output = settling_clock(LONG, 300e-12, 80e-12, 10e-9)
+    settled, since = d2s.follow_time(LONG, output, sine(LONG, 0.0), LEVEL)
+    assert settled == pytest.approx(300e-12, abs=0.2e-12)
+    assert since == pytest.approx(10e-9 * np.log(16), abs=PERIOD)
+    faster = d2s.follow_time(LONG, settling_clock(LONG, 300e-12, 80e-12, 5e-9),
+                             sine(LONG, 0.0), LEVEL)[1]
+    assert faster == pytest.approx(since / 2, abs=PERIOD)
+
+
+def test_follow_time_of_a_delay_that_grows():
+    output = settling_clock(LONG, 300e-12, -80e-12, 10e-9)
+    assert d2s.follow_time(LONG, output, sine(LONG, 0.0), LEVEL)[1] == \
+        pytest.approx(10e-9 * np.log(16), abs=PERIOD)
+
+
+def test_follow_time_counts_a_dropped_edge():
+    stage = sine(LONG, 0.0)
+    output = clock(LONG, 300e-12)
+    # The converter misses the ring edge at 100 ns: its delay there is a period longer
+    gap = (LONG > 100e-9 - PERIOD / 4) & (LONG < 100e-9 + PERIOD / 2)
+    output[gap] = 0.0
+    inputs, delays = d2s.stage_delays(LONG, output, stage, LEVEL)
+    assert np.max(delays) == pytest.approx(300e-12 + PERIOD, abs=0.2e-12)
+    assert d2s.follow_time(LONG, output, stage, LEVEL)[1] > 100e-9
+
+
+def test_follow_time_refuses_an_unsettled_run():
+    output = settling_clock(LONG, 300e-12, 80e-12, 80e-9)
+    with pytest.raises(ValueError):
+        d2s.follow_time(LONG, output, sine(LONG, 0.0), LEVEL)
+    with pytest.raises(ValueError):
+        d2s.follow_time(LONG, np.zeros_like(LONG), sine(LONG, 0.0), LEVEL)
+
+
+def test_startup_wait_of_the_controller():
+    assert d2s.startup_wait() == pytest.approx(480e-9)
+
+
+@pytest.mark.parametrize("text", ["module m; endmodule\n",
+                                  "localparam logic [7:0] STARTUP_CYCLES = 8'd48;\n" * 2,
+                                  "localparam logic [7:0] STARTUP_CYCLES = 8'd0;\n"])
+def test_startup_wait_refuses_a_garbled_controller(tmp_path, text):
+    path = tmp_path / "ctrl.sv"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        d2s.startup_wait(path)
+    with pytest.raises(BenchError):
+        d2s.startup_wait(tmp_path / "missing.sv")
+
+
+def test_converter_pairs_of_the_vco_level():
+    pairs = d2s.converter_pairs((ROOT / "spice" / "vco.spice").read_text())
+    assert pairs == [("tap0", "s0"), ("tap1", "s2"), ("tap2", "s1"), ("clk", "s0"),
+                     ("xvco.dummy1", "s1"), ("xvco.dummy2", "s2")]
+
+
+@pytest.mark.parametrize("change", [("s0p s0n ib_d2s0", "s0n s0p ib_d2s0"),
+                                    ("xtap0  vdd vss", "xtap0 vss"),
+                                    (".subckt vco ", ".subckt ring ")])
+def test_converter_pairs_refuse_a_garbled_level(change):
+    text = (ROOT / "spice" / "vco.spice").read_text().replace(*change)
+    with pytest.raises(BenchError):
+        d2s.converter_pairs(text)
