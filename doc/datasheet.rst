@@ -737,7 +737,9 @@ misses at every corner as well, misses at every crossing. At ss_cold (ss,
 1.71 V, -40 °C) the ring runs, but the power-up tuning of band 0 differs by
 5.9 % from the operating point, the divider bench stops because tap 0 made
 one full cycle before start where three are needed, and a d2s sample drops a
-ring edge. At ss_hot_high (ss, 1.89 V, 125 °C) the top band gives
+ring edge. The 5.9 % came from the vco bench, which then read the ring
+through a converter still biasing up. Read on the ring's stage nodes, the
+power-up tuning there is 0.340 % (jujumerge design notes, section 14.1). At ss_hot_high (ss, 1.89 V, 125 °C) the top band gives
 798.98 MHz against the 800 MHz of row band_high. At ss_low_rc the divider
 margin is 18.75 % against 20 %, and at ff_high_rc the power-up tuning is
 0.666 % against 0.5 %. An earlier run on the schematic core (commit e7fb7d3)

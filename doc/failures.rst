@@ -357,6 +357,9 @@ The vco bench read six periods from 10 ns after the kick, while the
 converters' self-bias and the band plates were still moving. At ss band 0
 read 905.8 MHz at 1.2 V against 923.5 MHz settled, 2 % low. The bench now
 reads three periods from 30 ns, within 0.2 % of the settled frequency at ss.
+It reads them on the crossings of the ring's stage nodes s0p and s0n rather
+than on tap 0, as every bench that gives a ring frequency does, so that a
+converter still biasing up cannot move the figure (section 14.1).
 
 5.11 Start kick lost in the power-up ramp
 -----------------------------------------
@@ -1023,10 +1026,11 @@ margin to pay for them.
 14. Corner crossings
 ====================
 
-The figures in sections 14.1 to 14.4 are from the crossing runs of commits
-af95e18 and e7fb7d3 (``make crossings``, schematic), which printed the same
-figures. The run of commit dcb16f3 on the extracted core failed in the same
-places: at ss_cold with powerup_tuning 5.87 %, the divider bench stopped
+Unless another run is named, the figures in sections 14.1 to 14.4 are from
+the crossing runs of commits af95e18 and e7fb7d3 (``make crossings``,
+schematic), which printed the same figures. The run of commit dcb16f3 on the extracted core failed in the same
+places: at ss_cold with powerup_tuning 5.87 %, which the vco bench's reading
+through a converter made (section 14.1), the divider bench stopped
 because tap 0 made one full cycle before start, and a d2s sample that
 dropped a ring edge; divider_margin 18.75 % at ss_low_rc (0 % on the
 schematic); powerup_tuning 0.666 % at ff_high_rc. The divider bench ran at
@@ -1036,30 +1040,59 @@ yet.
 
 14.1 Converters late to follow at ss_cold
 -----------------------------------------
-At ss_cold (ss, 1.71 V, -40 C, high passives) three benches fail on the d2s
-converters. In the d2s bench the converters of sample 1 in band 12 missed
-ring edges until about 21 ns, so 11 rising edges fell after the 8 ns of
-settling where 12 are needed, and the band sweep before it read band 0 at
-262 MHz. The vco bench read bands 0 and 1 at 1.2 V at 494 and 715 MHz from
-the operating point, below their 0.6 V figures, while its power-up run read
-band 0 at 1.2 V at 1336 MHz after 0.5 us, so band_overlap gave -100 % and
-powerup_tuning 170.7 %. In the divider bench the ring ran at 1.34 GHz with
-its stage swinging 0.18 V either way, and tap 0 rose only three times in
-30 ns. The reading is that the converters' AC-coupled input, self-biased
-through two 80 um res_high_po and a MIM capacitor, takes tens of
-nanoseconds to settle after the start at ss and cold, where the ring's
-swing is smallest, and the converters drop edges until it has. The fix lies
-in the converter (a faster self-bias, or gain ahead of the inverter
-threshold as in the differential candidate of section 11).
+At ss_cold (ss, 1.71 V, -40 C, high passives) the d2s and divider benches
+fail on the d2s converters. In the d2s bench the converters of sample 1 in
+band 12 missed ring edges until about 21 ns, so 11 rising edges fell after
+the 8 ns of settling where 12 are needed. In the divider bench the ring ran
+at 1.34 GHz with its stage swinging 0.18 V either way, and tap 0 rose only
+three times in 30 ns. The reading is that the converters' AC-coupled input,
+self-biased through two 80 um res_high_po and a MIM capacitor, takes tens of
+nanoseconds to settle after the start at ss and cold, where the ring's swing
+is smallest, and the converters drop edges until it has. The fix lies in the
+converter (a faster self-bias, or gain ahead of the inverter threshold as in
+the differential candidate of section 11). The same benches at ss_cold on
+the drawn core (extracted vco_core, the tree of commit fa56b33, run by hand
+with ``signoff sim benches/crossings.toml BENCH --corner ss_cold``) fail the
+same way: sample 2 of the d2s bench had 11 edges, and the divider bench
+stopped because tap 0 made one cycle before start.
 
-The same benches at ss_cold on the drawn core (extracted vco_core, the tree
-of commit fa56b33, run by hand with ``signoff sim benches/crossings.toml
-BENCH --corner ss_cold``) fail the same way. The d2s bench's sweep read band
-0 at 274 MHz and sample 2 had 11 edges. The divider bench read its fastest
-ring at 135.8 MHz from tap 0 and stopped because tap 0 made one cycle before
-start. The vco bench met band_overlap (79.5 %) but gave powerup_tuning
-4.81 %, with band 0 at 1.2 V at 1218.5 MHz after power-up against
-1162.5 MHz from the operating point.
+The vco bench failed there too, but the failure was the bench's and not the
+ring's. It read the ring's frequency as three periods of tap 0 from 30 ns,
+through a converter whose self-bias was still moving, so the converter's
+growing delay lengthened the periods it read, by a different amount in each
+run. On the schematic it read bands 0 and 1 at 1.2 V at 494 and 715 MHz from
+the operating point and band 0 at 1336 MHz after power-up (band_overlap
+-100 %, powerup_tuning 170.7 %). On the drawn core it gave powerup_tuning
+4.81 % in the run of commit fa56b33 and 5.87 % in the crossing run of commit
+dcb16f3, where band 0 at 1.2 V read 1177.9 MHz from the operating point. The
+d2s bench's band sweep, read on tap 0 as well, gave band 0 at 262 MHz on the
+schematic and 274 MHz on the drawn core, where the divider bench also read
+its fastest ring on tap 0 at 135.8 MHz.
+
+Every bench now reads a ring frequency on the crossings of the stage nodes
+s0p and s0n. The vco bench then gives the figures in the table below at
+ss_cold (``signoff sim benches/crossings.toml vco --corner ss_cold`` on
+branch l16 at commit 3e0b4f5, schematic cells with the extracted vco_core).
+The ring runs steadily there, with 0.38 V peak to peak between the two sides
+of stage 0 in band 0 at 1.2 V, and powerup_tuning meets its row.
+
+================  ===============  ==============
+Band 0            Operating point  After power-up
+================  ===============  ==============
+vctrl at 1.2 V    1246.9 MHz       1246.9 MHz
+vctrl at 0.6 V    903.3 MHz        900.2 MHz
+================  ===============  ==============
+
+The same run gives powerup_diff_pct 0.340 %, overlap_pct 79.3 %, fmin_mhz
+398.7 and fmax_mhz 1246.9. The converters' settling after power-up is
+judged in the d2s bench, which prints for each converter when it holds
+within 5 ps of its settled delay after the supply ramp, against the
+controller's start-up wait of 480 ns. At ss_cold the last of the six,
+tap0, holds within 5 ps of its settled delay of 691.5 ps from 284.6 ns after
+the ramp, well within the wait (``signoff sim benches/crossings.toml d2s
+--corner ss_cold`` at the same commit). The same run still stops at its
+second mismatch sample, whose converters drop ring edges in the 8 ns that
+the sample runs allow from the operating point.
 
 14.2 Divider margin with low passives at ss
 -------------------------------------------
