@@ -343,3 +343,86 @@ layout failed and what was done.
      - serious
      - The pump table takes code 13 at every channel.
      - Rows bandwidth_n16 and bandwidth_n24 (run).
+
+6. Findings on the second landing
+=================================
+
+The landed tree with the drawn core, the crossings, the flow and the jitter
+estimate was read and some cases were simulated. The table below gives each
+finding and where it stands. A finding marked open is on signoff/pending or
+held by a row there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L13
+     - vbp, the node the ring is about ten times more sensitive to than vbn,
+       is the output of the swing amplifier, so the control path gives
+       65.7 ps of the 66.8 ps jitter estimate.
+     - serious
+     - Open. The loads are to be biased from the filter node with the
+       replica amplifier on the tails, and the ring scaled for a thermal
+       part within 9 ps (design notes, section 18, branches core2 and
+       ring2). The vco bench now prints df/dvctrl, df/dvbn and df/dvbp at
+       the lock point of N = 16 and 24.
+     - Row jitter (pending); vco bench sensitivities at every corner (run).
+   * - L14
+     - The merged edge passes about eight minimum-size stages after its
+       converter.
+     - serious
+     - Open. Tap gates are not built.
+     - Row spacing_error (pending).
+   * - L15
+     - The converter's spread is held to a budget that the landed cell
+       already exceeds.
+     - serious
+     - Open. No new converter has landed.
+     - Rows d2s_spread and spacing_error (pending).
+   * - L16
+     - At ss, 1.71 V, -40 C the vco bench read the ring through a converter
+       still biasing up, and blamed the ring for the bench's 5.87 %.
+     - serious
+     - Every bench reads a ring frequency on the crossings of s0p and s0n;
+       the d2s bench prints each converter's settling after a supply ramp
+       against the controller's 480 ns wait. At that crossing band 0 at
+       1.2 V runs 1246.9 MHz and powerup_tuning gives 0.340 % (design
+       notes, section 14.1).
+     - ``signoff sim benches/crossings.toml vco --corner ss_cold`` at commit
+       3e0b4f5 (run); vco bench at every corner in CI.
+   * - L17
+     - Band 0 at the top of W runs 798.7 MHz at ss, 1.89 V, 125 C.
+     - serious
+     - Open, with the new ring's band plan.
+     - Pending key crossings.
+   * - L18
+     - The transistor phase-step run returns the static error it was seeded
+       with.
+     - serious
+     - Open.
+     - Row static_phase_error.
+   * - L19
+     - The pump table is flat and the model bench measured the gain in a
+       band the channel does not lock in.
+     - minor
+     - Partly. The loop and model benches now pick the band by the
+       controller's rule, so the gain is taken in the locked band. The
+       table waits for the new ring's gain.
+     - Rows bandwidth_n16 and bandwidth_n24.
+   * - L20
+     - A stopped feedback clock shows only as lock low, and a relock of
+       more than one step is not stated.
+     - minor
+     - Open.
+     - Logic bench.
+   * - L21
+     - CI's CPU time is nearly twice its aim.
+     - minor
+     - Open. The stage-node readings add about 13 CPU-minutes to the vco
+       bench and 5 to the d2s bench.
+     - CPU seconds per bench in the CI log.

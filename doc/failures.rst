@@ -1439,3 +1439,111 @@ constants is 7.8 ps, and the two variants that bring it to about 8.0 ps draw
 11.5). The row therefore needs either more of the power budget or a stage
 that holds its slope with less current. The best figure is the third cell's
 9.79 ps, which is not in the product, and the product's is 19.5 ps.
+
+18. Ring in the replica-bias form
+=================================
+
+Rows jitter, band_high at the crossings and the pump table (design review
+L13, L17 and L19) are being reworked with the ring's symmetric loads biased
+from the filter node, so that no amplifier drives the node the ring is most
+sensitive to. This section records the study behind the new ring and the
+cells drawn for it so far. None of it is in the product yet, whose figures
+are those of sections 15 and 17.
+
+18.1 Study of the ring's thermal part
+-------------------------------------
+The ring's thermal part was estimated with ``kicked_run``, ``held_noise`` and
+``ring_parts`` of benches/jitter.py, called by hand on scratch netlists at
+N = 24 and 16, with a loop of 2.5 MHz bandwidth (R 2 kOhm, C1 111 pF, C2
+3.64 pF, 3 ns lag, pump current set for the bandwidth from the measured
+gain). The cores are the extracted vco_core of commit e27be0c with its ring
+devices and bank units repeated in the netlist, the wiring left as drawn,
+and a fixed capacitor on every stage node. The bias ties vbp to vctrl
+through 1 kOhm, and a half-stage replica sets vbn through an ideal amplifier
+so that the replica's low level equals vctrl, so these figures hold the
+ring's own noise only. They are model estimates on a scratch netlist, not
+bench figures. The product's ring gives 10.20 ps in the same estimate at
+tt, N = 24 (band 0, 0.806 V).
+
+=====  ======================================  =====  ====  ======  =========  =========
+Try    Ring (multiples of the drawn core)      Corner N     vctrl   Core       Thermal
+=====  ======================================  =====  ====  ======  =========  =========
+1      Drawn core as it is                     ss     24    0.945   0.43 mA    18.3 ps
+2      C: pair, loads, tails x2, bank x3,      ss     24    0.861   1.16 mA    10.15 ps
+       100 fF fixed
+3      D: pair x4, loads and tails x2, bank    ss     24    0.781   1.48 mA    6.87 ps
+       x3, 100 fF fixed
+                                               ss     16    0.874   1.11 mA    9.66 ps
+                                               tt     24    0.904   1.43 mA    6.52 ps
+                                               tt     16    0.883   1.65 mA    6.84 ps
+                                               ff     24    0.887   2.74 mA    4.44 ps
+                                               ff     16    1.009   1.87 mA    5.96 ps
+4      D with tails of L = 4 um                ss     16    0.892   1.04 mA    10.62 ps
+5      F: D x1.5 (pair x6, loads and tails     ss     16    0.898   1.54 mA    7.98 ps
+       x3, bank x4, 150 fF fixed)
+                                               tt     24    0.924   2.00 mA    5.28 ps
+=====  ======================================  =====  ====  ======  =========  =========
+
+The wider input pair of D steers the tail fully and lifts the swing, which
+is worth more than the same current in C. Longer tails lowered the current
+that the replica settles at and lost more than their higher overdrive
+gained. ss at N = 16 is the worst case, since the search leaves it near
+0.87 V where the ring draws least, and it needs the current of F to hold
+the 9 ps line of the jitter budget. At tt, N = 24, F's core draws 2.0 mA
+(3.6 mW) against the present ring's 0.96 mW. With the vcobias of section
+18.2 (0.57 mW at 0.9 V, tt) that puts the macro near 7.2 mW of the power
+row's 8 mW, from the 3.97 mW of the last CI run.
+
+The gain through vctrl is -1.3 to -2.0 GHz/V at the lock points of D
+(-2.5 /V relative at tt, -1.9 /V at ss, N = 24, where the search
+ends on band 0 and the lock point sits lowest). The filter resistor then
+costs 2.6 ps at 2 kOhm with C1 and C2 unchanged, and 3.4 ps at today's
+4 kOhm (linear loop of model/loopfilter.py with jitter.Loop.resistor), so
+R is halved and the pump current falls to about 15 to 20 uA.
+
+18.2 Cells drawn for it
+-----------------------
+- vco_core, D's sizes (branch core2, commit 830f51a): tails of 8 fingers,
+  input pairs of 16, loads of 4, bank units of 3.3 um, plate switches and
+  holds tripled, and a fixed MIM of about 98 fF on every stage node. DRC,
+  LVS and extraction pass (``signoff run signoff/vco_core.toml``), and the
+  area is 8600 um2 against 4172. Every stage node carries 74 to 79 fF of
+  wiring, twice the drawn core's. With today's vcobias its band 0 at the
+  top of W reaches only 505, 641 and 775 MHz at ss, tt and ff, so row
+  core_fmax needs the new bias, under which band 0 is fastest at the bottom
+  of W. With the ideal-amplifier bias of section 18.1 its band 0 runs
+  968 MHz at ss and 0.6 V and 773 MHz at tt and 0.9 V, and band 15 at ff
+  and 1.2 V 231 MHz (stage nodes, scratch deck), so the fixed capacitor is
+  to be trimmed by about the 40 fF of wiring that the larger cell added.
+- vcobias in the replica-bias form (branch ring2, commit 39e11c8): vbp joins
+  vctrl through a 1 kOhm res_high_po, and a complementary lvt pair compares
+  a half-stage replica with vctrl and drives vbn through mirrors, with 3.4 pF
+  on vbn as the dominant pole. On the drawn core of commit e27be0c the
+  replica loop has 77 to 83 degrees of margin at 0.9 and 1.2 V, settles
+  within 5 mV 173 to 377 ns after enable, and starts from a supply ramp at
+  every corner. vbn carries 39 nV/rtHz at 1 MHz at tt.
+
+18.3 What the new ring still has to answer
+------------------------------------------
+These hazards showed in the runs above and keep the new ring off main:
+
+- The gain falls with vctrl, so the pump's polarity, the controller's
+  range-end direction and every part of the loop code that assumes a rising
+  ring must follow (branch sign).
+- The tuning is steep: band 0 at the bottom of W runs 1.1 GHz at ss and
+  2.2 GHz at ff (D). The counters must count 1.2 times the fastest ring
+  (row divider_margin), and they reach about 1.16 GHz at ss today, so the
+  fastest ring has to be capped, by the tails' largest current or by the
+  bank, between 840 and about 970 MHz at ss and below the counters' reach
+  at ff, or the counters made faster.
+- With the drawn core's tails the replica cannot hold the swing below about
+  0.75 V, and vbn is no longer much weaker than vctrl there (df/dvbn up to
+  +4 GHz/V at the top of W on the drawn core), so the tails are sized with
+  the ring and the replica's share of the control path is judged again.
+- vbp follows the filter node, which is referred to vss, so supply noise
+  reaches the loads one to one through VDD - vctrl. It is not in the
+  estimate and was not measured.
+- Over the corners the search leaves the lock point between 0.78 and 1.01 V
+  (D), where the relative gain spans -1.9 to -2.8 /V. The bandwidth rows
+  allow that only with the pump table set from the gain of each channel's
+  locked band, and a wider bank would narrow it.
