@@ -410,9 +410,9 @@ held by a row there.
      - The pump table is flat and the model bench measured the gain in a
        band the channel does not lock in.
      - minor
-     - Partly. The loop and model benches now pick the band by the
-       controller's rule, so the gain is taken in the locked band. The
-       table waits for the new ring's gain.
+     - Open. The loop and model benches now pick the band by the
+       controller's own rule, which was not yet checked against the band
+       the loop settles in. The table waits for the new ring's gain.
      - Rows bandwidth_n16 and bandwidth_n24.
    * - L20
      - A stopped feedback clock shows only as lock low, and a relock of
