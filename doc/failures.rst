@@ -1465,24 +1465,22 @@ ring's own noise only. They are model estimates on a scratch netlist, not
 bench figures. The product's ring gives 10.20 ps in the same estimate at
 tt, N = 24 (band 0, 0.806 V).
 
-=====  ======================================  =====  ====  ======  =========  =========
-Try    Ring (multiples of the drawn core)      Corner N     vctrl   Core       Thermal
-=====  ======================================  =====  ====  ======  =========  =========
-1      Drawn core as it is                     ss     24    0.945   0.43 mA    18.3 ps
-2      C: pair, loads, tails x2, bank x3,      ss     24    0.861   1.16 mA    10.15 ps
+=====  ======================================  ======  ====  ======  =========  =========
+Try    Ring (multiples of the drawn core)      Corner  N     vctrl   Core       Thermal
+=====  ======================================  ======  ====  ======  =========  =========
+1      Drawn core as it is, 2.2 MHz loop       ss      24    0.945   0.43 mA    18.3 ps
+2      C: pair, loads, tails x2, bank x3,      ss      24    0.861   1.16 mA    10.15 ps
        100 fF fixed
-3      D: pair x4, loads and tails x2, bank    ss     24    0.781   1.48 mA    6.87 ps
-       x3, 100 fF fixed
-                                               ss     16    0.874   1.11 mA    9.66 ps
-                                               tt     24    0.904   1.43 mA    6.52 ps
-                                               tt     16    0.883   1.65 mA    6.84 ps
-                                               ff     24    0.887   2.74 mA    4.44 ps
-                                               ff     16    1.009   1.87 mA    5.96 ps
-4      D with tails of L = 4 um                ss     16    0.892   1.04 mA    10.62 ps
-5      F: D x1.5 (pair x6, loads and tails     ss     16    0.898   1.54 mA    7.98 ps
-       x3, bank x4, 150 fF fixed)
-                                               tt     24    0.924   2.00 mA    5.28 ps
-=====  ======================================  =====  ====  ======  =========  =========
+3      D: pair x4, loads and tails x2, bank    ss      24    0.781   1.48 mA    6.87 ps
+       x3, 100 fF fixed                        ss      16    0.874   1.11 mA    9.66 ps
+                                               tt      24    0.904   1.43 mA    6.52 ps
+                                               tt      16    0.883   1.65 mA    6.84 ps
+                                               ff      24    0.887   2.74 mA    4.44 ps
+                                               ff      16    1.009   1.87 mA    5.96 ps
+4      D with tails of L = 4 um                ss      16    0.892   1.04 mA    10.62 ps
+5      F: D x1.5 (pair x6, loads and tails     ss      16    0.898   1.54 mA    7.98 ps
+       x3, bank x4, 150 fF fixed)              tt      24    0.924   2.00 mA    5.28 ps
+=====  ======================================  ======  ====  ======  =========  =========
 
 The wider input pair of D steers the tail fully and lifts the swing, which
 is worth more than the same current in C. Longer tails lowered the current
@@ -1547,3 +1545,29 @@ These hazards showed in the runs above and keep the new ring off main:
   (D), where the relative gain spans -1.9 to -2.8 /V. The bandwidth rows
   allow that only with the pump table set from the gain of each channel's
   locked band, and a wider bank would narrow it.
+
+18.4 First runs of the joined cells
+-----------------------------------
+Branch ring2int joins the scaled core, the new vcobias with its replica cut
+to a quarter of the scaled stage, the loop code of branch sign (pump
+crossed, range-end edge of W toward the slower ring), a 2 kOhm filter
+resistor and pump code 8 at every channel (commit 466f3e8 and its parents).
+Two benches were run on it at tt, schematic cells with the extracted scaled
+core:
+
+- ``signoff sim signoff/jujumerge.toml model --corner tt`` found N = 24 in
+  band 2, which runs 784.1 MHz at VDD/2 and 1274.6 to 278.8 MHz over W, and
+  measured a gain of -1701 MHz/V and a lag of 20.1 ns at 0.8905 V. The lag
+  is the tails following vctrl through the replica loop, whose crossover
+  is about 6 MHz. The bench then stopped in the band ends of N = 16,
+  where the ring at the slow edge of W makes fewer than the ten periods
+  that its read window holds.
+- ``signoff sim signoff/jujumerge.toml vco --corner tt`` stopped the same
+  way at band 8 and 1.2 V (three stage crossings in the 18 ns it reads, four
+  needed), after 2054 s of CPU against 904 s for the drawn core of the
+  product, since the scaled core's extracted netlist is about twice as
+  large.
+
+The read windows of the benches must scale with the slowest ring, and the
+CPU cost of the larger core is to be found in the benches' own time. Neither
+run gave a row figure.
