@@ -1521,6 +1521,38 @@ R is halved and the pump current falls to about 15 to 20 uA.
   within 5 mV 173 to 377 ns after enable, and starts from a supply ramp at
   every corner. vbn carries 39 nV/rtHz at 1 MHz at tt.
 
+The new vcobias holds the devices in the table below (W/L in um). Its
+replica is a quarter of the scaled stage on branch ring2int and half of the
+first cut's stage on branch ring2.
+
+======================  ==========================  ==============================
+Device                  Kit device, W/L             Use
+======================  ==========================  ==============================
+RP                      res_high_po 1/2             vctrl to vbp, about 1 kOhm
+MRT, MRI                nfet 9/2 nf 2, 16/0.3 nf 4  replica tail, input held on
+MRD, MRB                pfet_lvt 4.5/0.35           replica load diode and on vbp
+MN1, MN2                nfet_lvt 4/2                input pair, replica and vctrl
+MP1, MP2                pfet_lvt 4/2                complementary input pair
+MUD, MUO, MSD, MSO      pfet_lvt 16/2 nf 2          mirrors that source into vbn
+MDD, MDO, MPD, MPO      nfet 4/4                    mirrors that sink from vbn
+MTN, MBM, MBP, MTP      nfet 8/2, pfet_lvt 8/2      pair tails, twice ib
+MCN                     nfet 40/10 nf 2             3.4 pF on vbn, dominant pole
+MIB, MNO                nfet 4/2, 1/0.15            ib diode, vbn off while en low
+======================  ==========================  ==============================
+
+The loop code of branch sign takes the ring's direction from its measured
+points and the pump's polarity from the macro netlist (the detector's up
+and dn into the pump's up and dn, or crossed), refuses a pump set against
+the ring, and uses the product of gain and polarity in the linear loop,
+the jitter loop and the controller's plant. The band search's range check
+and vctrl interpolation, the ring-gain level, the lag's sign check, the
+phase step's correction check, the merge bench's operating point, the
+divider bench's fastest ring and the core bench's fastest band all follow
+that direction. On today's ring the model bench at tt gave exactly the
+figures of an unchanged tree, and the logic bench passed its 22 cases. With
+the pump crossed, the controller presets the range-end recount to 1.2 V for
+a ring that is too fast and to 0.6 V for one too slow.
+
 18.3 What the new ring still has to answer
 ------------------------------------------
 These hazards showed in the runs above and keep the new ring off main:
