@@ -1343,6 +1343,18 @@ error 3.54, 3.64 and 3.42 % at tt, ss and ff, against -7.7, -14.1 and
 still well above the 240 CPU-minutes that CI aims at, 178 of them in the 30
 mismatch samples of the merge bench.
 
+16.6 CI time with the stage-node readings
+----------------------------------------
+The CI run of commit 877fba9 on a clean clone (8 cores, empty HOME) took
+6132 s against 4998 s for commit 0ef1abc, and its benches printed 505
+CPU-minutes against about 417. The merge bench took 255 of them (the 30
+mismatch samples 364 to 501 s each, against about 356 s before, and the
+three nominal corners 39 minutes), the loop bench 99, the vco bench 54
+(about 13 more than the deck it replaced), the model bench 49, the divider
+bench 33 and the d2s bench 7. The rise of the mismatch samples was not
+traced. CI stays under its two hours on 8 cores and is about twice its
+aim of 240 CPU-minutes.
+
 17. Rows out of reach
 =====================
 
@@ -1501,6 +1513,10 @@ R is halved and the pump current falls to about 15 to 20 uA.
 
 18.2 Cells drawn for it
 -----------------------
+The branches named in this section are development branches that are not
+part of this tree. Their sizes and devices are given here so that the cells
+can be drawn again.
+
 - vco_core, D's sizes (branch core2, commit 830f51a): tails of 8 fingers,
   input pairs of 16, loads of 4, bank units of 3.3 um, plate switches and
   holds tripled, and a fixed MIM of about 98 fF on every stage node. DRC,

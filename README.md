@@ -21,35 +21,35 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI run of commit 0ef1abc on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit 877fba9 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
 | band_low | at most 533.3 | 411.3 | MHz | ff | met | schematic, vco_core extracted |
-| band_high | at least 800 | 845.5 | MHz | ss | met | schematic, vco_core extracted |
+| band_high | at least 800 | 845.9 | MHz | ss | met | schematic, vco_core extracted |
 | band_overlap | at least 15 | 83.56 | % | ss | met | schematic, vco_core extracted |
-| lock_tt | at most 10 | 0.8534 | ps | tt | met | schematic, vco_core extracted |
-| lock_corners | at most 10 | 2.618 | ps | ss | met | schematic, vco_core extracted |
-| static_phase_error | at least -150, at most 150 | -18.88 | ps | ss | met | schematic, vco_core extracted |
+| lock_tt | at most 10 | 1.992 | ps | tt | met | schematic, vco_core extracted |
+| lock_corners | at most 10 | 6.118 | ps | ss | met | schematic, vco_core extracted |
+| static_phase_error | at least -150, at most 150 | -17.66 | ps | ss | met | schematic, vco_core extracted |
 | power | at most 8 | 3.971 | mW | tt | met | schematic, vco_core extracted |
 | power_stretch | at most 5 | 3.971 | mW | tt | stretch, gates nothing | schematic, vco_core extracted |
-| model_agreement | at most 20 | 3.638 | % | ss | met | schematic, vco_core extracted |
+| model_agreement | at most 20 | 3.84 | % | ff | met | schematic, vco_core extracted |
 | spacing_error | at most 25 | 66 | ps | ss, 3sigma of 30 samples | pending | schematic, vco_core extracted |
 | spacing_corners | at most 25 | 8.088 | ps | ss | met | schematic, vco_core extracted |
-| sideband | at most -30 | -78.04 | dBc | tt | met | schematic, vco_core extracted |
-| sideband_mismatch | at most -30 | -62.5 | dBc | ss sample 25 | met | schematic, vco_core extracted |
+| sideband | at most -30 | -77.95 | dBc | tt | met | schematic, vco_core extracted |
+| sideband_mismatch | at most -30 | -62.51 | dBc | ss sample 25 | met | schematic, vco_core extracted |
 | divider_margin | at least 20 | 37.5 | % | ss | met | schematic, vco_core extracted |
 | pump_mismatch | at most 10 | 3.116 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
 | duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
-| bandwidth_n16 | at least 1.5, at most 3 | 2.754 | MHz | ff | met | schematic, vco_core extracted |
-| bandwidth_n24 | at least 1.5, at most 3 | 2.614 | MHz | ff | met | schematic, vco_core extracted |
-| phase_margin_n16 | at least 50 | 55.12 | deg | ss | met | schematic, vco_core extracted |
-| phase_margin_n24 | at least 50 | 54.83 | deg | ss | met | schematic, vco_core extracted |
-| cold_lock | at most 15 | 9.57 | us | ss | met | schematic, vco_core extracted |
-| relock | at most 6 | 5.26 | us | ss | met | schematic, vco_core extracted |
-| jitter | at most 12 | 66.83 | ps | tt | pending | schematic, vco_core extracted |
-| jitter_stretch | at most 8 | 66.83 | ps | tt | stretch, gates nothing | schematic, vco_core extracted |
+| bandwidth_n16 | at least 1.5, at most 3 | 2.749 | MHz | ff | met | schematic, vco_core extracted |
+| bandwidth_n24 | at least 1.5, at most 3 | 2.629 | MHz | ff | met | schematic, vco_core extracted |
+| phase_margin_n16 | at least 50 | 55.28 | deg | ss | met | schematic, vco_core extracted |
+| phase_margin_n24 | at least 50 | 54.97 | deg | ss | met | schematic, vco_core extracted |
+| cold_lock | at most 15 | 9.53 | us | ss | met | schematic, vco_core extracted |
+| relock | at most 6 | 5.22 | us | ss | met | schematic, vco_core extracted |
+| jitter | at most 12 | 66.62 | ps | tt | pending | schematic, vco_core extracted |
+| jitter_stretch | at most 8 | 66.62 | ps | tt | stretch, gates nothing | schematic, vco_core extracted |
 | area | reported | 4172 | um2 | the bounding box of vco_core | stretch, gates nothing | configured |
 | logic_failures | at most 0 | 0 |  | tt | met | configured |
 | logic_cases | at least 8 | 22 |  | tt | met | configured |
@@ -65,7 +65,11 @@ recorded attempts each (design notes, section 17) and stand on
 signoff/pending with their figures and reasons, with the crossing failures
 and the parts not built yet. The jitter figure is an estimate from
 .noise and the impulse sensitivity function (model), never the jitter of a
-noiseless run. The datasheet (doc/datasheet.rst) gives each figure at every
+noiseless run. The ring that is to meet row jitter, with its loads biased
+from the filter node and about three times the current, is studied and
+partly drawn in the design notes, section 18, and is not yet in the product.
+Ring frequencies are read on the ring's stage nodes in every bench. The
+datasheet (doc/datasheet.rst) gives each figure at every
 corner with the run that made it, and the design notes (doc/failures.rst)
 the failures met on the way with their causes and fixes.
 
