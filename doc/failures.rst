@@ -1513,9 +1513,9 @@ R is halved and the pump current falls to about 15 to 20 uA.
 
 18.2 Cells drawn for it
 -----------------------
-The branches named in this section are development branches that are not
-part of this tree. Their sizes and devices are given here so that the cells
-can be drawn again.
+The branches and branch commits named in sections 18.2 to 18.4 are
+development work that is not part of this tree. Their sizes and devices are
+given here so that the cells can be drawn again.
 
 - vco_core, D's sizes (branch core2, commit 830f51a): tails of 8 fingers,
   input pairs of 16, loads of 4, bank units of 3.3 um, plate switches and
