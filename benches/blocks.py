@@ -10,7 +10,7 @@ import sys
 
 import benchlib
 from benchlib import WIRE_CAP, BenchError, deck_text, diode_load, figure, note, run_ngspice
-from model import plan, pll
+from model import direction, plan, pll
 
 WINDOW_POINTS   = (0.6, 0.75, 0.9, 1.05, 1.2)
 ICP_CODE        = 13
@@ -268,7 +268,12 @@ def loop_blocks(env, code=ICP_CODE):
     r, c1, c2 = filter_values(env)
     overlaps = detector_overlap(env)
     points, up, down = pump_currents(env, code)
-    pump = pll.Pump(up=up, down=down, overlap=overlaps[0.0], code=code, vctrl=points)
+    try:
+        polarity = direction.macro_polarity()
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    pump = pll.Pump(up=up, down=down, overlap=overlaps[0.0], code=code, vctrl=points,
+                    polarity=polarity)
     return pump, pll.Filter(r, c1, c2), overlaps
 
 

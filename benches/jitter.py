@@ -297,10 +297,11 @@ class Loop:
     c1: float
     c2: float
     lag: float
+    polarity: int = 1
 
     def gain(self, f):
         return loopfilter.open_loop(f, self.icp, self.kvco_hz, self.n, self.r, self.c1,
-                                    self.c2, delay=True, lag=self.lag)
+                                    self.c2, delay=True, lag=self.lag, polarity=self.polarity)
 
     def high_pass(self, f):
         """|phi_out / phi_vco|^2 for noise inside the oscillator."""
@@ -946,7 +947,7 @@ def estimate(setup, channel, band, level, kvco_hz, lag, pump, lpf):
     # Loop and its transfers
     up, down = pump.currents(level)
     loop = Loop(n=channel.n, icp=(up + down) / 2, kvco_hz=kvco_hz, r=lpf.r, c1=lpf.c1,
-                c2=lpf.c2, lag=lag)
+                c2=lpf.c2, lag=lag, polarity=pump.polarity)
     f = offsets()
     high, low = loop.high_pass(f), loop.low_pass(f)
     kelvin = setup.env.temp + KELVIN

@@ -265,13 +265,14 @@ def frequency_drift(edges, reference, span=8):
     return middles, frequencies / np.mean(frequencies[inside]) - 1
 
 
-def control_lag(held, stepped, at, volts, tail):
+def control_lag(held, stepped, at, volts, tail, sign=1):
     """Gain (Hz/V) and lag (s) of a ring's frequency after a step of its control.
 
     held and stepped are the rising edges of two runs that differ only by a
     control step of volts at time at.  The cycles that the stepped ring gains
     on the held one grow as gain volts (t - lag) once the lag has passed, so
-    a line is fitted to them from tail after the step on.
+    a line is fitted to them from tail after the step on.  sign is the
+    ring's direction, +1 where it runs faster as its control rises.
     """
     held = _increasing(held, "held edges")
     stepped = _increasing(stepped, "stepped edges")
@@ -289,8 +290,11 @@ def control_lag(held, stepped, at, volts, tail):
     cycles -= np.interp(at, stepped, cycles)
     slope, intercept = np.polyfit(stepped[late] - at, cycles[late], 1)
     gain = slope / volts
-    if not gain > 0:
-        raise ValueError(f"the ring gains {slope:.4g} Hz for a {volts:+.4g} V step")
+    if sign not in (1, -1) or isinstance(sign, bool):
+        raise ValueError(f"the ring's direction {sign!r} is not +1 or -1")
+    if not gain * sign > 0:
+        raise ValueError(f"the ring gains {slope:.4g} Hz for a {volts:+.4g} V step, "
+                         f"against its direction {sign:+d}")
     lag = -intercept / slope
     return float(gain), float(lag)
 

@@ -4,6 +4,10 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
+from model import direction
+
 F_REF_HZ = 100e6
 N_MIN    = 16
 N_MAX    = 24
@@ -108,3 +112,21 @@ def search_band(frequency, target_hz):
     if near < last or (near == last and (neighbour < trial) == (rate(neighbour) < target_hz)):
         return neighbour
     return trial
+
+
+def tune_level(points, target_hz):
+    """vctrl at which a band meets the target, from its (vctrl, hz) points over W,
+    and the band's direction.
+
+    The target must lie within the band's points, whichever way it tunes.
+    """
+    if not 0 < target_hz < float("inf"):
+        raise ValueError(f"no level for a target of {target_hz} Hz")
+    sign = direction.ring_direction(points)
+    levels, rates = zip(*sorted((float(v), float(f)) for v, f in points))
+    if sign == direction.FALLING:
+        levels, rates = levels[::-1], rates[::-1]
+    if not rates[0] <= target_hz <= rates[-1]:
+        raise ValueError(f"the band spans {rates[0] / 1e6:.1f} to {rates[-1] / 1e6:.1f} MHz "
+                         f"and misses {target_hz / 1e6:.1f} MHz")
+    return float(np.interp(target_hz, rates, levels)), sign

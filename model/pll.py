@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import loopfilter, measure, plan
+from model import direction, loopfilter, measure, plan
 
 F_REF         = plan.F_REF_HZ
 REF_PERIOD    = 1 / F_REF
@@ -50,6 +50,7 @@ class Ring:
     """Frequency against vctrl for each band, linear between measured points.
 
     Outside its measured points a band is extrapolated along its end segment.
+    Every band tunes the same way, rising or falling with vctrl.
     """
 
     def __init__(self, table, lag=0.0, lagged=1.0):
@@ -70,9 +71,8 @@ class Ring:
             vctrl, hz = vctrl[order], hz[order]
             if np.any(np.diff(vctrl) <= 0):
                 raise ValueError(f"band {band} has a repeated vctrl point")
-            if np.any(np.diff(hz) <= 0):
-                raise ValueError(f"band {band} does not rise with vctrl")
             self.table[band] = (vctrl, hz)
+        self.direction = direction.table_direction(self.table)
 
     @classmethod
     def from_points(cls, points, **options):
@@ -87,7 +87,9 @@ class Ring:
     @classmethod
     def linear(cls, centres, relative_gain, middle=VDD / 2, window=(0.6, 1.2)):
         """Ring whose every band has the same relative gain (1/V) about middle."""
-        gain = _positive(relative_gain, "relative gain")
+        gain = _finite(relative_gain, "relative gain")
+        if gain == 0:
+            raise ValueError("a ring of no gain cannot be tuned")
         low, high = window
         table = {}
         for band, hz in centres.items():
@@ -111,7 +113,7 @@ class Ring:
             return float(max(hz[0] + slope * (v - points[0]), hz[0] / 10))
         if v > points[-1]:
             slope = (hz[-1] - hz[-2]) / (points[-1] - points[-2])
-            return float(hz[-1] + slope * (v - points[-1]))
+            return float(max(hz[-1] + slope * (v - points[-1]), hz[-1] / 10))
         return float(np.interp(v, points, hz))
 
     def gain(self, band, vctrl, span=0.02):
@@ -122,6 +124,8 @@ class Ring:
     def tune(self, band, hz):
         """vctrl at which band runs at hz."""
         points, table = self._band(band)
+        if self.direction == direction.FALLING:
+            points, table = points[::-1], table[::-1]
         target = _positive(hz, "target frequency")
         if target < table[0]:
             slope = (table[1] - table[0]) / (points[1] - points[0])
@@ -149,6 +153,7 @@ class Pump:
     code: int = 13
     vctrl: object = None
     idle: float = 0.0
+    polarity: int = direction.STRAIGHT
 
     def __post_init__(self):
         up = np.atleast_1d(np.array(self.up, dtype=float))
@@ -174,6 +179,8 @@ class Pump:
         if code == 0:
             raise ValueError("the pump was measured at code 0")
         _finite(self.idle, "idle current")
+        if isinstance(self.polarity, bool) or self.polarity not in (1, -1):
+            raise ValueError(f"pump polarity {self.polarity!r} is not +1 or -1")
         object.__setattr__(self, "_table", (points, up, down))
 
     def currents(self, vctrl, code=None):
@@ -184,29 +191,34 @@ class Pump:
         return (scale * float(np.interp(v, points, up)),
                 scale * float(np.interp(v, points, down)))
 
+    def detector_currents(self, vctrl, code=None):
+        """(current on the detector's up, on its dn) in A; crossed, up drives the pump's dn."""
+        up, down = self.currents(vctrl, code)
+        return (up, down) if self.polarity == direction.STRAIGHT else (down, up)
+
     def charge(self, ref, fb, vctrl, code=None):
         """Charge into vctrl for one pair of ref and fb edges (s), in C.
 
         The later edge asserts its side too, and both clear one overlap later.
         """
-        up, down = self.currents(vctrl, code)
+        up, down = self.detector_currents(vctrl, code)
         clear = max(ref, fb) + self.overlap
-        return up * (clear - ref) - down * (clear - fb)
+        return self.polarity * (up * (clear - ref) - down * (clear - fb))
 
     def static_error(self, vctrl, code=None):
         """fb minus ref (s) at which each reference period gives no net charge."""
-        up, down = self.currents(vctrl, code)
-        charge = self.overlap * (down - up) - self.idle * REF_PERIOD
+        up, down = self.detector_currents(vctrl, code)
+        charge = self.overlap * (down - up) - self.polarity * self.idle * REF_PERIOD
         return charge / (up if charge > 0 else down)
 
     def idle_for(self, vctrl, error, code=None):
         """Idle current (A) that puts the static error at error (s)."""
-        up, down = self.currents(vctrl, code)
+        up, down = self.detector_currents(vctrl, code)
         error = _finite(error, "static error")
         if abs(error) >= REF_PERIOD / 2:
             raise ValueError(f"static error {error} s is over half a period")
         charge = error * (up if error > 0 else down)
-        return (self.overlap * (down - up) - charge) / REF_PERIOD
+        return self.polarity * (self.overlap * (down - up) - charge) / REF_PERIOD
 
 
 # -----------------------------------------------------------------------------
@@ -440,6 +452,7 @@ class EdgeLoop:
     def __init__(self, ring, pump, lpf, divider, vdd=VDD, state=None, preset_r=PRESET_R,
                  drift=None):
         self.ring, self.pump, self.filter, self.divider = ring, pump, lpf, divider
+        direction.loop_sign(ring.direction, pump.polarity)
         self.vdd = _positive(vdd, "vdd")
         self.preset_r = _positive(preset_r, "preset resistance")
         state = LoopState(0.0, 0.0, 0.0) if state is None else state
@@ -508,7 +521,11 @@ class EdgeLoop:
             up = 0.0
         if self.vctrl <= 0:
             down = 0.0
-        return self.pump.idle + {UP: up, DOWN: -down, BOTH: up - down}[self.detector]
+        if self.pump.polarity == direction.STRAIGHT:
+            steered = {UP: up, DOWN: -down, BOTH: up - down}
+        else:
+            steered = {UP: -down, DOWN: up, BOTH: up - down}
+        return self.pump.idle + steered[self.detector]
 
     def _speed(self, t):
         """Ring frequency over its band table at loop time t."""
@@ -699,34 +716,38 @@ def step_response(ring, pump, lpf, divider, band, n, step, cycles, settle=300, v
 # -----------------------------------------------------------------------------
 # Linear form and pump table
 # -----------------------------------------------------------------------------
-def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2, lag=0.0, phases=PHASES):
+def loop_figures(n, icp_up, icp_down, kvco_hz, f_out, r, c1, c2, lag=0.0, phases=PHASES,
+                 polarity=direction.STRAIGHT):
     """(bandwidth in MHz, phase margin in deg) of the linear loop at N.
 
     The pump gain is the mean of up and dn, since a phase error larger
     than the few ps of static offset meets each current in turn. phases = 1
-    gives the plain divide-by-N loop of the same channel.
+    gives the plain divide-by-N loop of the same channel.  Kvco carries the
+    ring's direction and polarity the pump's wiring.
     """
     channel = plan.channel(n)
     up, down = _positive(icp_up, "up current"), _positive(icp_down, "dn current")
-    kvco = _positive(kvco_hz, "Kvco")
+    kvco = _finite(kvco_hz, "Kvco")
     if abs(_positive(f_out, "f_out") / channel.f_out_hz - 1) > 0.01:
         raise ValueError(f"f_out {f_out / 1e6:.1f} MHz is not channel N = {n}")
     values = dict(icp=(up + down) / 2, kvco_hz=kvco, n=n, r=_positive(r, "R"),
                   c1=_positive(c1, "C1"), c2=_positive(c2, "C2"), lag=_finite(lag, "control lag"),
-                  phases=phases)
+                  phases=phases, polarity=polarity)
     return (loopfilter.bandwidth(**values) / 1e6, loopfilter.phase_margin(**values))
 
 
-def pump_codes(kvco_by_n, reference_n=24, reference_code=14):
+def pump_codes(kvco_by_n, reference_n=24, reference_code=14, polarity=direction.STRAIGHT):
     """icp code for each N that holds Icp Kvco / N at its value at reference_n."""
     if reference_n not in kvco_by_n:
         raise ValueError(f"no gain at the reference N = {reference_n}")
     _code(reference_code, "reference code", ICP_BITS)
-    target = reference_code * _positive(kvco_by_n[reference_n], "Kvco") / reference_n
+    gains = {n: loopfilter.loop_gain(_finite(kvco, f"Kvco at N = {n}"), polarity)
+             for n, kvco in kvco_by_n.items()}
+    target = reference_code * gains[reference_n] / reference_n
     codes = {}
-    for n, kvco in kvco_by_n.items():
+    for n, kvco in gains.items():
         plan.channel(n)
-        code = int(round(target * n / _positive(kvco, f"Kvco at N = {n}")))
+        code = int(round(target * n / kvco))
         if not 1 <= code < 2 ** ICP_BITS:
             raise ValueError(f"N = {n} needs pump code {code}, outside 1 to 31")
         codes[n] = code

@@ -4,6 +4,13 @@
 # python3 tb/band_table.py RUN_LOG "what made the log" > tb/bands_tt.csv
 
 import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import direction  # noqa: E402
 
 BANDS  = 16
 HEADER = "band f(0.6 V) MHz f(1.2 V) MHz"
@@ -14,7 +21,10 @@ class TableError(Exception):
 
 
 def read(text):
-    """[(band, MHz at 0.6 V, MHz at 1.2 V)] from the table a vco bench prints."""
+    """[(band, MHz at 0.6 V, MHz at 1.2 V)] from the table a vco bench prints.
+
+    The bands may rise or fall with vctrl, all of them the same way.
+    """
     lines = [line.strip() for line in text.splitlines()]
     if HEADER not in lines:
         raise TableError("no band table in the log")
@@ -26,11 +36,15 @@ def read(text):
             band, low, high = int(fields[0]), float(fields[1]), float(fields[2])
         except (IndexError, ValueError):
             raise TableError(f"unreadable band line: {line!r}") from None
-        if len(fields) != 3 or band != len(rows) or not 0 < low < high:
+        if len(fields) != 3 or band != len(rows) or not (low > 0 and high > 0):
             raise TableError(f"unexpected band line: {line!r}")
         rows.append((band, low, high))
     if len(rows) != BANDS:
         raise TableError(f"{len(rows)} bands in the log, not {BANDS}")
+    try:
+        direction.table_direction({band: ((0.6, 1.2), (low, high)) for band, low, high in rows})
+    except ValueError as error:
+        raise TableError(str(error)) from None
     return rows
 
 

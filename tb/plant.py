@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import loopfilter, pll  # noqa: E402
+from model import direction, loopfilter, pll  # noqa: E402
 
 BAND_TABLE = ROOT / "tb" / "bands_tt.csv"
 BANDS      = 16
@@ -87,7 +87,7 @@ def write_parameters(path, bands, pump, lpf, latency, vdd):
         "bands": str(bands),
         "pump": {"vctrl": [float(v) for v in points], "up": [float(i) for i in up],
                  "down": [float(i) for i in down], "overlap": float(pump.overlap),
-                 "code": int(pump.code)},
+                 "code": int(pump.code), "polarity": int(pump.polarity)},
         "filter": {"r": float(lpf.r), "c1": float(lpf.c1), "c2": float(lpf.c2)},
         "latency": {str(n): float(cycles) for n, cycles in latency.items()},
         "vdd": float(vdd),
@@ -108,7 +108,8 @@ def read_parameters(path):
         return {
             "path": Path(record["bands"]),
             "pump": pll.Pump(up=pump["up"], down=pump["down"], overlap=pump["overlap"],
-                             code=pump["code"], vctrl=pump["vctrl"]),
+                             code=pump["code"], vctrl=pump["vctrl"],
+                             polarity=pump["polarity"]),
             "lpf": pll.Filter(r=lpf["r"], c1=lpf["c1"], c2=lpf["c2"]),
             "divider": pll.Divider(latency=latency),
             "vdd": float(record["vdd"]),
@@ -146,12 +147,15 @@ class Plant:
         self.ring = pll.Ring(read_bands(path, scale))
         if pump is None:
             pump = pll.Pump(up=PUMP_CURRENT, down=PUMP_CURRENT, overlap=OVERLAP,
-                            code=PUMP_CODE)
+                            code=PUMP_CODE, polarity=direction.macro_polarity())
         if lpf is None:
             lpf = pll.Filter(r=loopfilter.LPF_R, c1=loopfilter.LPF_C1, c2=loopfilter.LPF_C2)
         if divider is None:
             divider = pll.Divider(latency=DIVIDER_LATENCY)
-        self.loop = pll.EdgeLoop(self.ring, pump, lpf, divider, vdd=vdd)
+        try:
+            self.loop = pll.EdgeLoop(self.ring, pump, lpf, divider, vdd=vdd)
+        except ValueError as error:
+            raise PlantError(str(error)) from None
         self.stopped = False
         self.errors = deque(maxlen=64)
 

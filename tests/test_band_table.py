@@ -44,9 +44,31 @@ def test_garbled_line_fails():
         band_table.read(LOG.replace("639.876", "six"))
 
 
-def test_swapped_edges_fail():
-    with pytest.raises(band_table.TableError, match="unexpected"):
+def test_one_band_swapped_fails():
+    with pytest.raises(band_table.TableError, match="rise with vctrl and the others fall"):
         band_table.read(LOG.replace("681.86 1039.25", "1039.25 681.86"))
+
+
+def falling(log):
+    lines = []
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].isdigit():
+            line = f"{fields[0]} {fields[2]} {fields[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_falling_ring_reads_with_its_edges_as_printed():
+    rows = band_table.read(falling(LOG))
+    assert rows[0] == (0, 1039.25, 681.86)
+    assert rows[15] == (15, 500.759, 318.132)
+    assert band_table.csv_text(rows, "a test").splitlines()[3] == "0,0.6,1039.25,1.2,681.86"
+
+
+def test_equal_edges_fail():
+    with pytest.raises(band_table.TableError, match="holds"):
+        band_table.read(LOG.replace("681.86 1039.25", "681.86 681.86"))
 
 
 def test_bands_out_of_order_fail():
