@@ -1,6 +1,6 @@
 * core bench
 * =============================================================================
-* core.sp -- fastest band of the drawn ring core
+* core.sp -- fastest band of the ring core at both edges of W
 * =============================================================================
 
 .include $ROOT/build/xschem/bias.spice
@@ -13,7 +13,8 @@
 * -----------------------------------------------------------------------------
 vsup    vdd     0       {vdd}
 ven     en      vdd     0
-vctl    vcs     0       1.2
+.param vedge=1.2
+vctl    vcs     0       {vedge}
 rctl    vcs     vctrl   1k
 rmid1   vdd   mid  100k
 rmid2   mid   0    100k
@@ -44,19 +45,46 @@ xload3  vdd clk   nextstage
 set num_threads=1
 option method=trap
 
-* Same step and read window as the vco bench, so both give the same figure
+* Same step and read window as the vco bench at the top of W, so both give
+* the same figure
 tran 14p 48n 0 14p
 let tfirst = 0
 let tlast = 0
 meas tran tfirst when v(tap0)=v(mid) rise=1 td=30n
 meas tran tlast  when v(tap0)=v(mid) rise=4 td=30n
 if tfirst > 29e-9 & tlast > tfirst
-  let fmax = 3 / (tlast - tfirst) / 1e6
-  echo fmax_mhz = $&fmax
-  rusage time
+  let ftop = 3 / (tlast - tfirst) / 1e6
+  set fhigh = "$&ftop"
 else
   echo error: the ring gave no frequency in band 0 at vctrl 1.2 V
   quit 1
 end
+
+* A ring that falls with vctrl is fastest at the bottom of W; the deck cannot
+* tell the direction, so it reads both edges and reports the faster. The
+* bottom read runs longer for a rising ring's slow edge.
+alterparam vedge=0.6
+reset
+option method=trap
+tran 14p 70n 0 14p
+let tfirst = 0
+let tlast = 0
+meas tran tfirst when v(tap0)=v(mid) rise=1 td=30n
+meas tran tlast  when v(tap0)=v(mid) rise=4 td=30n
+if tfirst > 29e-9 & tlast > tfirst
+  let fbottom = 3 / (tlast - tfirst) / 1e6
+  set flow = "$&fbottom"
+else
+  echo error: the ring gave no frequency in band 0 at vctrl 0.6 V
+  quit 1
+end
+
+let fmax = $fhigh
+if $flow > $fhigh
+  let fmax = $flow
+end
+echo band 0 runs $fhigh MHz at 1.2 V and $flow MHz at 0.6 V
+echo fmax_mhz = $&fmax
+rusage time
 .endc
 .end

@@ -11,12 +11,12 @@ from benchlib import (DIVIDER, RING_TOP_HZ, WIRE_CAP, BenchError,
                       deck_text, diode_load, figure,
                       main, max_step, note, read_vectors, ring_kick,
                       run_ngspice, spice_level)
-from model import measure, plan
+from model import direction, measure, plan
 
 # Every select pattern, (0, 1, 2), (0, 2, 1) and (0, 0, 0), and both parities
 # of k2 (10, 11 and 16)
 CHECKED_N  = [16, 17, 24]
-FASTEST    = {"band": 0, "vctrl": 1.2}
+FASTEST    = {"band": 0, "edges": (1.2, 0.6)}
 STEPS      = 3
 TOP_RATIO  = 2.5
 LOW_RATIO  = 0.4
@@ -59,11 +59,15 @@ def supply_and_bias():
 # Fastest ring
 # -----------------------------------------------------------------------------
 def fastest_ring(env, levels):
-    """Period and swing of stage 0 at band 0 and the top of W."""
+    """Period and swing of stage 0 at band 0 and the edge of W where it runs fastest.
+
+    Both edges are run, the top first, and the ring's direction from the two
+    picks the faster.
+    """
     lines = supply_and_bias() + [
         "",
-        "* ring at band 0 and the top of the control window",
-        f"vvctrl vctrl_source 0 dc {FASTEST['vctrl']}",
+        "* ring at band 0 and an edge of the control window",
+        f"vvctrl vctrl_source 0 dc {FASTEST['edges'][0]}",
         "rvctrl vctrl_source vctrl 1k",
         "xvco vdd 0 en vctrl band_3 band_2 band_1 band_0 ib_vco ib_d2s0 "
         "ib_d2s1 ib_d2s2 ib_d2s3 ib_d2s4 ib_d2s5 tap0 tap1 tap2 clk vco",
@@ -80,16 +84,23 @@ def fastest_ring(env, levels):
         ".save v(xvco.s0p) v(xvco.s0n)"]
 
     step = max_step(RING_TOP_HZ)
-    control = [f"tran {step:.4g} {T_RING + 10e-9} 0 {step:.4g}",
-               "wrdata ring.txt v(xvco.s0p) v(xvco.s0n)"]
+    control = []
+    for number, level in enumerate(FASTEST["edges"]):
+        if number:
+            control += [f"alter vvctrl dc = {level}"]
+        control += [f"tran {step:.4g} {T_RING + 10e-9} 0 {step:.4g}",
+                    f"wrdata {ring_file(level)} v(xvco.s0p) v(xvco.s0n)", "destroy all"]
     text = deck_text("divider bench of jujumerge, fastest ring", env,
                      levels[:1], lines, control)
     _, seconds = run_ngspice(env.folder / "divider_ring.sp", text)
 
-    t, vectors = read_vectors(env.folder / "ring.txt", ["s0p", "s0n"])
-    keep = t >= T_RING
-    vco_period = measure.period(t[keep], vectors["s0p"][keep] - vectors["s0n"][keep],
-                                0.0, skip=1)
+    runs = {level: ring_run(env.folder / ring_file(level)) for level in FASTEST["edges"]}
+    edge = fast_edge(runs)
+    vco_period, t, vectors, keep = runs[edge]
+    note("band 0 runs " + " and ".join(
+        f"{1e-6 / runs[level][0]:.1f} MHz at {level} V" if runs[level][0] else
+        f"too slow to read at {level} V" for level in FASTEST["edges"])
+        + f"; the fastest ring is at {edge} V")
     if 1 / vco_period > RING_TOP_HZ:
         raise BenchError(f"the ring runs at {1e-6 / vco_period:.0f} MHz, "
                          f"above the {RING_TOP_HZ / 1e6:.0f} MHz that its "
@@ -99,6 +110,40 @@ def fastest_ring(env, levels):
     if high - low < 0.05:
         raise BenchError(f"ring stage 0 swings only {high - low:.3f} V")
     return vco_period, float(low), float(high), seconds
+
+
+def ring_file(level):
+    return f"ring_{level:.1f}.txt"
+
+
+def ring_run(path):
+    """(period, t, vectors, kept samples) of stage 0 in one edge's run; the period
+    is None where the window holds too few crossings."""
+    t, vectors = read_vectors(path, ["s0p", "s0n"])
+    keep = t >= T_RING
+    try:
+        period = measure.period(t[keep], vectors["s0p"][keep] - vectors["s0n"][keep],
+                                0.0, skip=1)
+    except ValueError:
+        period = None
+    return period, t, vectors, keep
+
+
+def fast_edge(runs):
+    """Edge of W where band 0 runs fastest, from {vctrl: (period, ...)} of both edges.
+
+    A ring too slow to read in the window is the slower edge; both too slow fail.
+    """
+    read = {level: run[0] for level, run in runs.items() if run[0] is not None}
+    if not read:
+        raise BenchError("band 0 gave no period at either edge of W")
+    if len(read) < len(runs):
+        return next(iter(read))
+    try:
+        sign = direction.ring_direction([(level, 1 / period) for level, period in read.items()])
+    except ValueError as error:
+        raise BenchError(f"band 0 over W: {error}") from None
+    return direction.fast_edge(sign, sorted(read))
 
 
 # -----------------------------------------------------------------------------

@@ -18,7 +18,7 @@ import blocks
 import divider
 import jitter
 from benchlib import ROOT, BenchError, figure, note
-from model import measure, plan, pll
+from model import direction, measure, plan, pll
 
 # -----------------------------------------------------------------------------
 # Run plan
@@ -34,6 +34,7 @@ STEPS_PER_CYCLE = 50
 
 RING_RUN        = 80e-9
 RING_SKIP       = 40e-9
+RING_PERIODS    = 10
 
 DIVIDER_START   = 40e-9
 FIT_SKIP        = 44e-9
@@ -312,8 +313,9 @@ def ring_frequencies(setup, points, tag, target_hz):
             f"alterparam vtune={vtune:.5f}",
             "reset",
             f"tran 5p {RING_RUN:.3e} 0 {max_step(target_hz):.3e}",
+            *longer_read(number, RING_PERIODS, RING_SKIP, f"{max_step(target_hz):.3e}"),
             f"meas tran first_{number} when {STAGE} rise=1 td={RING_SKIP:.3e}",
-            f"meas tran tenth_{number} when {STAGE} rise=11 td={RING_SKIP:.3e}",
+            f"meas tran tenth_{number} when {STAGE} rise={RING_PERIODS + 1} td={RING_SKIP:.3e}",
             f"echo ring point {number} period $&tenth_{number} $&first_{number}",
             "destroy all",
         ]
@@ -328,8 +330,29 @@ def ring_frequencies(setup, points, tag, target_hz):
         tenth, first = (float(value) for value in match.groups())
         if not (tenth > first > 0):
             raise BenchError(f"ring point {number} did not oscillate")
-        result.append(10.0 / (tenth - first))
+        result.append(RING_PERIODS / (tenth - first))
     return result
+
+
+def longer_read(number, periods, skip, step, probe=STAGE):
+    """Control lines that run point number again, longer, where its read window
+    holds fewer than periods periods after skip.
+
+    The first two and the last crossing give the count and the period, since a
+    measurement past the last crossing fails the deck.  A ring fast enough for
+    the window is not run again, so its figures stay those of the first run.
+    """
+    return [
+        f"meas tran probe_{number} when {probe} rise=1 td={skip:.3e}",
+        f"meas tran next_{number} when {probe} rise=2 td={skip:.3e}",
+        f"meas tran final_{number} when {probe} rise=last td={skip:.3e}",
+        f"let spacing_{number} = next_{number} - probe_{number}",
+        f"let stop_{number} = {skip:.4e} + {periods + 2.5} * spacing_{number}",
+        f"if final_{number} - probe_{number} < {periods - 0.5} * spacing_{number}",
+        "reset",
+        f"tran 5p $&stop_{number} 0 {step}",
+        "end",
+    ]
 
 
 def search_band(setup, target_hz, tag):
@@ -347,17 +370,18 @@ def search_band(setup, target_hz, tag):
 
     low, high = WINDOW
     ends = ring_frequencies(setup, [(band, low), (band, high)], f"{tag}_ends", target_hz)
-    if not ends[0] <= target_hz <= ends[1]:
-        raise BenchError(f"band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz "
-                         f"and misses {target_hz / 1e6:.1f} MHz")
-    points = sorted([(low, ends[0]), (middle, centre[band]), (high, ends[1])])
-    vtune = float(np.interp(target_hz, [p[1] for p in points], [p[0] for p in points]))
+    points = [(low, ends[0]), (middle, centre[band]), (high, ends[1])]
+    try:
+        vtune, sign = plan.tune_level(points, target_hz)
+        direction.loop_sign(sign, direction.macro_polarity())
+    except ValueError as error:
+        raise BenchError(f"band {band}: {error}") from None
     note(f"search {tag}: band {band} runs {centre[band] / 1e6:.2f} MHz at VDD/2 and "
          f"{ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz over W, ring alone")
     return band, vtune
 
 
-def ring_response(setup, band, level, target_hz, until, name="response",
+def ring_response(setup, band, level, target_hz, until, sign, name="response",
                   at=RESPONSE_AT, after=RESPONSE_AFTER):
     """Drift of the ring alone held at level, and its gain and lag after a vctrl step.
 
@@ -399,7 +423,7 @@ def ring_response(setup, band, level, target_hz, until, name="response",
         edges[run] = found[found > RING_SKIP]
     try:
         gain, lag = measure.control_lag(edges["held"], edges["stepped"], at,
-                                        RESPONSE_STEP, RESPONSE_TAIL)
+                                        RESPONSE_STEP, RESPONSE_TAIL, sign)
         fit_window = (FIT_SKIP, FIT_SKIP + (FIT_PERIODS + 1) / target_hz)
         times, offsets = measure.frequency_drift(edges["held"], fit_window, DRIFT_SPAN)
     except ValueError as error:
@@ -633,7 +657,7 @@ def settle_run(run, channel, band, compared, cycles, step):
 # -----------------------------------------------------------------------------
 # Phase step on transistors, started in lock
 # -----------------------------------------------------------------------------
-def phase_step(base, channel, band, level, start, edges, settled_error):
+def phase_step(base, channel, band, level, start, edges, settled_error, ring_sign):
     """Whole macro at N = 23 in lock, then a reference step: count, sign, static error."""
     compared = merged_edge(edges, STEP_FROM_EDGE) - settled_error
     cycles = LOCKED_CYCLES + AFTER_STEP
@@ -683,8 +707,11 @@ def phase_step(base, channel, band, level, start, edges, settled_error):
                header="reference edge after the step (s), phase error fb - ref (s)")
     if count != ref.size:
         raise BenchError(f"{count} merged edges in {ref.size} reference cycles")
-    if not moved < 0:
-        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV after the reference moved later")
+    # A later reference leaves the ring too fast, so vctrl moves toward the
+    # slower ring: down for a ring that rises with vctrl, up for one that falls.
+    if not moved * ring_sign < 0:
+        raise BenchError(f"vctrl moved {moved * 1e3:+.2f} mV after the reference moved later, "
+                         f"on a ring that {'rises' if ring_sign > 0 else 'falls'} with vctrl")
     if not abs(after[-1] - static) < 0.8 * abs(after[0] - static):
         raise BenchError("the phase error did not shrink after the step")
     figure("phase_error_ps", static * 1e12)
@@ -784,9 +811,10 @@ def locked_runs(base, channel, band, levels, fit_hz, fit, level):
     # whose edges the lag fit reads up to the held run's end.
     until = max(edges_stop(channel) + (LOCKED_CYCLES + AFTER_STEP + 2) * REF_PERIOD,
                 RESPONSE_AT + RESPONSE_AFTER)
+    sign = 1 if fit.gain(level) > 0 else -1
     pool = ThreadPoolExecutor(max_workers=1)
     measured = pool.submit(blocks.loop_blocks, base.env)
-    response = pool.submit(ring_response, base, band, level, channel.f_out_hz, until)
+    response = pool.submit(ring_response, base, band, level, channel.f_out_hz, until, sign)
     try:
         start, edges = first_edges(base, channel, band, level, "lock")
     finally:
@@ -796,7 +824,7 @@ def locked_runs(base, channel, band, levels, fit_hz, fit, level):
     measured, response = measured.result(), response.result()
 
     settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
-    stepped = phase_step(base, channel, band, level, start, edges, settled)
+    stepped = phase_step(base, channel, band, level, start, edges, settled, sign)
     model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, stepped,
                     settled, response)
 
@@ -853,7 +881,8 @@ def ring_gain(base, channel, band, estimate):
     low, high = ring_frequencies(base, [(band, v) for v in levels], f"gain_n{channel.n}",
                                  channel.f_out_hz)
     gain = (high - low) / (2 * GAIN_SPAN)
-    level = float(np.interp(channel.f_out_hz, [low, high], levels))
+    rates, order = ([low, high], levels) if gain > 0 else ([high, low], levels[::-1])
+    level = float(np.interp(channel.f_out_hz, rates, order))
     return gain, level
 
 
@@ -861,7 +890,8 @@ def ring_at_lock(base, channel):
     """Band, Kvco, lock-point vctrl and control lag of the ring alone at a channel."""
     band, estimate = search_band(base, channel.f_out_hz, f"model_n{channel.n}")
     gain, level = ring_gain(base, channel, band, estimate)
-    _, lag, _ = ring_response(base, band, level, channel.f_out_hz, LAG_AT + LAG_AFTER,
+    sign = 1 if gain > 0 else -1
+    _, lag, _ = ring_response(base, band, level, channel.f_out_hz, LAG_AT + LAG_AFTER, sign,
                               f"response_n{channel.n}", at=LAG_AT, after=LAG_AFTER)
     return band, gain, level, lag
 
@@ -884,7 +914,8 @@ def model_figures(base):
         band, gain, level, lag = gains[n]
         up, down = pump.currents(level)
         bandwidth, margin = pll.loop_figures(n, up, down, gain, channel.f_out_hz,
-                                             lpf.r, lpf.c1, lpf.c2, lag)
+                                             lpf.r, lpf.c1, lpf.c2, lag,
+                                             polarity=pump.polarity)
         note(f"linear loop at N {n}: band {band}, vctrl {level:.3f} V, Kvco "
              f"{gain / 1e6:.0f} MHz/V ({gain / channel.f_out_hz:.3f} /V), control lag "
              f"{lag * 1e9:.1f} ns, pump code "
@@ -928,6 +959,7 @@ def band_table(setup):
             f"alterparam vtune={level:.5f}",
             "reset",
             "tran 5p $&stop 0 $&step",
+            *longer_read(number, TABLE_PERIODS, TABLE_SKIP, "$&step"),
             f"let first_{number} = 0",
             f"let last_{number} = 0",
             f"meas tran first_{number} when {STAGE} rise=1 td={TABLE_SKIP:.3e}",
@@ -1038,8 +1070,11 @@ def plant_latencies(setup, table):
     return result
 
 
-def run_lock_cases(folder, parameters):
-    """Controller RTL around the plant in cocotb on Icarus; traces in folder/traces."""
+def run_lock_cases(folder, parameters, ring_sign):
+    """Controller RTL around the plant in cocotb on Icarus; traces in folder/traces.
+
+    The controller's range-end preset is built for the ring's direction.
+    """
     sys.path.insert(0, str(ROOT / "tb"))
     import logic
     from cocotb_tools.runner import get_runner
@@ -1052,6 +1087,7 @@ def run_lock_cases(folder, parameters):
     build = folder / "lock_build"
     runner.build(sources=logic.RTL, hdl_toplevel=logic.TOP, build_dir=build,
                  timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+                 parameters=logic.direction_parameters(ring_sign),
                  log_file=folder / "lock_build.log")
     environment = {"PYTHONPATH": os.pathsep.join(
         [str(ROOT / "tb"), str(ROOT), os.environ.get("PYTHONPATH", "")]),
@@ -1115,12 +1151,12 @@ def lock_figures(base, pump, lpf, table):
     parameters = base.folder / "plant.json"
     plant.write_parameters(parameters, bands, pump, lpf, latency, base.vdd)
     try:
-        plant.Plant.from_file(parameters)
+        ring_sign = plant.Plant.from_file(parameters).ring.direction
     except (plant.PlantError, ValueError) as error:
         raise BenchError(f"the plant refuses the measured parameters: {error}") from None
 
     began = time.monotonic()
-    times = lock_times(run_lock_cases(base.folder, parameters))
+    times = lock_times(run_lock_cases(base.folder, parameters, ring_sign))
     note(f"lock cases: {len(times)} runs of jm_ctrl around the edge model in "
          f"{time.monotonic() - began:.0f} s; lock time is from the write of N to the "
          "reference edge after which the mean phase error over three merged edges stays "

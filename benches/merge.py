@@ -14,7 +14,7 @@ from benchlib import (DIVIDER, RING_SETTLE, RING_TOP_HZ, WIRE_CAP, BenchError, b
                       main, max_step, note,
                       pump_codes, read_operating_point, read_vectors,
                       ring_kick, run_ngspice, spice_level, sweep_periods)
-from model import measure, plan, pll, sideband, spur
+from model import direction, measure, plan, pll, sideband, spur
 
 # A mismatch sample runs at ss, where every one of its channels lies in
 # bands 0 to 5, and the interpolation over bands 0 to 5 is the same with or
@@ -296,14 +296,19 @@ def ring_gains(env, levels, runs):
 
 
 def operating_point(points, frequencies, target_hz):
-    """Kvco (Hz/V) of a band and the vctrl at which it runs target_hz."""
+    """Loop gain (Kvco times the pump's polarity, Hz/V) of a band and the vctrl
+    at which it runs target_hz."""
     (low, high), (f_low, f_high) = points, frequencies
-    gain = (f_high - f_low) / (high - low)
-    if not gain > 0:
+    try:
+        sign = direction.ring_direction([(low, f_low), (high, f_high)])
+        polarity = direction.macro_polarity()
+        direction.loop_sign(sign, polarity)
+    except ValueError as error:
         raise BenchError(f"the ring runs {f_low / 1e6:.2f} MHz at {low:.3f} V and "
-                         f"{f_high / 1e6:.2f} MHz at {high:.3f} V, no positive gain")
+                         f"{f_high / 1e6:.2f} MHz at {high:.3f} V: {error}") from None
+    gain = (f_high - f_low) / (high - low)
     middle = (low + high) / 2
-    return gain, middle + (target_hz - (f_low + f_high) / 2) / gain
+    return gain * polarity, middle + (target_hz - (f_low + f_high) / 2) / gain
 
 
 def divide_by_n(n, up, down, overlap, gain, lpf, merged):

@@ -17,6 +17,10 @@ RUN      = 48e-9
 SKIP     = 30e-9
 PERIODS  = 3
 
+# Second read of a ring too slow for RUN, sized from its first crossings
+SLOWEST_HZ  = 150e6
+LONG_MARGIN = 1.2
+
 # Power-up run: band 0 at the top of W from the ramp, every plate on vss at
 # PLATES_DOWN, band 0 at the bottom of W again at PLATES_UP. The first
 # reading comes 0.5 us after the ramp, the start-up time of the cold lock,
@@ -133,6 +137,7 @@ def table_run(env):
     points = [(f"band{band}_{level}", band_alters(band, env.vdd) + [("vctl", level)])
               for band in range(plan.BANDS) for level in WINDOW]
     run_points(env, "vco_table", points, RUN)
+    read_slow_again(env, "vco_table_long", points)
     return [tuple(stage_hz(env, f"band{band}_{level}", SKIP, PERIODS) for level in WINDOW)
             for band in range(plan.BANDS)]
 
@@ -140,8 +145,42 @@ def table_run(env):
 def middle_hz(env, band):
     """Band at the preset level VDD/2, as the controller's search counts it."""
     tag = f"middle{band}"
-    run_points(env, f"vco_{tag}", [(tag, band_alters(band, env.vdd))], RUN)
+    points = [(tag, band_alters(band, env.vdd))]
+    run_points(env, f"vco_{tag}", points, RUN)
+    read_slow_again(env, f"vco_{tag}_long", points)
     return stage_hz(env, tag, SKIP, PERIODS)
+
+
+def stage_rises(env, tag, after):
+    t, vectors = read_vectors(env.folder / f"{tag}.txt", ["s0p", "s0n"])
+    try:
+        rises = measure.crossings(t, vectors["s0p"] - vectors["s0n"], 0.0, "rise")
+    except ValueError:
+        return np.array([])
+    return rises[rises > after]
+
+
+def long_stop(rises):
+    """Stop of a second read from the crossings of the first, or from SLOWEST_HZ."""
+    period = (rises[-1] - rises[0]) / (rises.size - 1) if rises.size >= 2 else 1 / SLOWEST_HZ
+    return SKIP + (PERIODS + 1.5) * LONG_MARGIN * period
+
+
+def read_slow_again(env, name, points):
+    """Points whose window held too few stage crossings, run again for longer.
+
+    A ring at the slow edge of W in the slow bands can run near 200 MHz, under
+    the reach of RUN; the faster points keep their first read.
+    """
+    slow = []
+    for tag, alters in points:
+        rises = stage_rises(env, tag, SKIP)
+        if rises.size < PERIODS + 1:
+            slow.append((tag, alters, long_stop(rises)))
+    if slow:
+        run_points(env, name, [(tag, alters) for tag, alters, _ in slow],
+                   max(stop for _, _, stop in slow))
+        note(f"{name}: {len(slow)} points read again for {max(s for *_, s in slow) * 1e9:.0f} ns")
 
 
 def sensitivity_run(env, n, band, level):
