@@ -2,7 +2,11 @@
 // jm_ctrl.sv -- jujumerge sequencer, band search, lock detect, registers
 // =============================================================================
 
-module jm_ctrl (
+// LEVEL_SLOWER is the plevel at the edge of W where the ring runs slower:
+// LEVEL_LOW for a ring that rises with vctrl, LEVEL_HIGH for one that falls.
+module jm_ctrl #(
+    parameter logic [1:0] LEVEL_SLOWER = 2'b01
+) (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       fb,
@@ -56,6 +60,7 @@ module jm_ctrl (
     localparam logic [1:0] LEVEL_MID      = 2'b00;
     localparam logic [1:0] LEVEL_LOW      = 2'b01;
     localparam logic [1:0] LEVEL_HIGH     = 2'b10;
+    localparam logic [1:0] LEVEL_FASTER   = (LEVEL_SLOWER == LEVEL_LOW) ? LEVEL_HIGH : LEVEL_LOW;
 
     localparam logic [7:0] ADDR_N         = 8'h00;
     localparam logic [7:0] ADDR_CONTROL   = 8'h01;
@@ -222,7 +227,7 @@ module jm_ctrl (
     // A 64-cycle count reads a ring up to one count short as the window
     // itself, so the edge of W must beat the target by a whole count.
     assign edge_miss = measure_missing ||
-                       ((plevel == LEVEL_HIGH) ? (measure_result <= {1'b0, SEARCH_WINDOW})
+                       ((plevel == LEVEL_FASTER) ? (measure_result <= {1'b0, SEARCH_WINDOW})
                                                : (measure_result >= {1'b0, SEARCH_WINDOW}));
 
     assign in_tolerance = !measure_missing &&
@@ -389,7 +394,7 @@ module jm_ctrl (
                                     if (nearer_band == 4'd0 || nearer_band == 4'd15) begin
                                         mode          <= M_EDGE;
                                         plevel        <= (nearer_count > {1'b0, SEARCH_WINDOW})
-                                                         ? LEVEL_LOW : LEVEL_HIGH;
+                                                         ? LEVEL_SLOWER : LEVEL_FASTER;
                                         last_count    <= nearer_count;
                                         settle_cycles <= EDGE_CYCLES;
                                     end else begin
@@ -433,7 +438,7 @@ module jm_ctrl (
                                         rate_held     <= rate_count;
                                         rate_load     <= 1'b1;
                                         mode          <= M_EDGE;
-                                        plevel        <= too_fast ? LEVEL_LOW : LEVEL_HIGH;
+                                        plevel        <= too_fast ? LEVEL_SLOWER : LEVEL_FASTER;
                                         last_count    <= rate_count[8:0];
                                         settle_cycles <= EDGE_CYCLES;
                                     end else if (moves == 2'd2 || at_end) begin

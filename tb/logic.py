@@ -14,12 +14,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from benchlib import report_cpu  # noqa: E402
+from model import direction  # noqa: E402
 
 RTL       = [ROOT / "rtl" / name for name in ("jm_plan.sv", "jm_fbcount.sv", "jm_ctrl.sv")]
 RESET_TB  = ROOT / "tb" / "reset_tb.sv"
 TOP       = "jm_ctrl"
 MODULE    = "test_jm_ctrl"
 SEED      = 1
+
+# Cases of a ring that falls with vctrl run on a controller built for it
+FALLING   = "falling_ring"
 RESET_RE  = re.compile(r"^reset_unknown_bits = (\d+)$", re.MULTILINE)
 
 
@@ -82,20 +86,37 @@ def label(name):
     return name.replace("/", "_").replace("=", "")
 
 
+def direction_parameters(ring_sign):
+    """Build parameters of jm_ctrl for a ring of the given direction."""
+    return {"LEVEL_SLOWER": direction.slower_level(ring_sign)}
+
+
 def run_cases(folder):
+    cases = []
+    for ring_sign, name, selected in ((direction.RISING, "", f"^(?!.*{FALLING})"),
+                                      (direction.FALLING, "_falling", FALLING)):
+        found = run_build(Path(folder), name, ring_sign, selected)
+        if ring_sign == direction.FALLING and not any(FALLING in case for case, _ in found):
+            raise LogicError(f"no {FALLING} case ran")
+        cases += found
+    return cases
+
+
+def run_build(folder, name, ring_sign, selected):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    build = Path(folder) / "sim_build"
+    build = folder / f"sim_build{name}"
     runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
-                 build_args=["-g2012"], always=True, log_file=Path(folder) / "build.log")
-    results = Path(folder) / "results.xml"
+                 build_args=["-g2012"], always=True, parameters=direction_parameters(ring_sign),
+                 log_file=folder / f"build{name}.log")
+    results = folder / f"results{name}.xml"
     results.unlink(missing_ok=True)
     environment = {"PYTHONPATH": os.pathsep.join(
         [str(ROOT / "tb"), str(ROOT), os.environ.get("PYTHONPATH", "")])}
     runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                 results_xml=str(results), extra_env=environment, seed=SEED,
-                log_file=Path(folder) / "cases.log")
+                test_filter=selected, log_file=folder / f"cases{name}.log")
     return case_results(results)
 
 

@@ -2,13 +2,16 @@
 # test_jm_ctrl.py -- controller cases closed around the loop model
 # =============================================================================
 
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+import plant
 from plant import Outputs, Plant
-from model import plan
+from model import direction, plan, pll
 
 PERIOD_PS   = 10_000
 FB_WIDTH_PS = 1_500
@@ -596,4 +599,41 @@ async def reset_in_search(dut):
     bench.check(all(idle[name] == value for name, value in RESET_VALUES.items()),
                 "the controller did not stay idle after reset")
     await bench.cold_lock(20)
+    bench.finish()
+
+
+# -----------------------------------------------------------------------------
+# Ring that falls with vctrl, pump crossed, LEVEL_SLOWER at the top of W
+# -----------------------------------------------------------------------------
+def falling_plant(scale):
+    """The tt ring mirrored about VDD/2, so that it falls with vctrl, with the pump crossed."""
+    lines = []
+    for line in plant.BAND_TABLE.read_text().splitlines():
+        fields = line.split(",")
+        if len(fields) == 5 and fields[0].isdigit():
+            band, low_v, low_mhz, high_v, high_mhz = fields
+            line = ",".join((band, low_v, high_mhz, high_v, low_mhz))
+        lines.append(line)
+    path = Path("bands_falling.csv").resolve()
+    path.write_text("\n".join(lines) + "\n")
+    pump = pll.Pump(up=plant.PUMP_CURRENT, down=plant.PUMP_CURRENT, overlap=plant.OVERLAP,
+                    code=plant.PUMP_CODE, polarity=direction.CROSSED)
+    return Plant(scale, path=path, pump=pump)
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def range_end_locks_falling_ring(dut):
+    # At 0.844 of the mirrored tt ring, 800 MHz needs band 0 below VDD/2, so
+    # the range-end count of band 0 runs at the bottom of W.
+    bench = await begin(dut, plant=falling_plant(0.844))
+    await bench.cold_lock(24)
+    bench.check(bench.plant.ring.direction == direction.FALLING, "the plant's ring does not fall")
+    bench.check(bench.history[-1][1]["band"] == 0, "the range-end channel is not on band 0")
+    bench.check(any(s["band"] == 0 and s["plevel"] == 0b01 and s["preset"] for _, s in bench.history),
+                "no range-end count of band 0 at the bottom of W")
+    bench.check(not any(s["band"] == 0 and s["plevel"] == 0b10 for _, s in bench.history),
+                "band 0 counted at the top of W, its slow edge")
+    await bench.hold_lock(600, 24)
+    bench.check(bench.plant.vctrl < 0.9, f"vctrl {bench.plant.vctrl:.3f} V, not below VDD/2")
+    bench.check(not any(s["cal_fail"] for _, s in bench.history), "cal_fail on a channel the ring covers")
     bench.finish()
