@@ -67,12 +67,12 @@ alterparam vedge=0.6
 reset
 option method=trap
 tran 14p 70n 0 14p
-let tfirst = 0
-let tlast = 0
-meas tran tfirst when v(tap0)=v(mid) rise=1 td=30n
-meas tran tlast  when v(tap0)=v(mid) rise=4 td=30n
-if tfirst > 29e-9 & tlast > tfirst
-  let fbottom = 3 / (tlast - tfirst) / 1e6
+let bfirst = 0
+let blast = 0
+meas tran bfirst when v(tap0)=v(mid) rise=1 td=30n
+meas tran blast  when v(tap0)=v(mid) rise=4 td=30n
+if bfirst > 29e-9 & blast > bfirst
+  let fbottom = 3 / (blast - bfirst) / 1e6
   set flow = "$&fbottom"
 else
   echo error: the ring gave no frequency in band 0 at vctrl 0.6 V
