@@ -57,8 +57,8 @@ LEAD         = 4
 # run the channel, placed by a first guess of the relative gain. The ring's
 # period still rings by about 1 % over its first 10 ns while the bias
 # settles, so only the later half of each run is used. The gain runs step
-# as coarsely as a channel's start-up: the coarse step slows the ring alike
-# at both points, and the sideband rows hold over 30 dB of margin.
+# as coarsely as a channel's start-up, which reads Kvco 2 to 3 % low and
+# moves the sideband by under 1 dB against its 30 dB of margin.
 GAIN_SPAN     = 0.06
 RELATIVE_GAIN = 0.6
 T_GAIN        = 20e-9

@@ -1355,6 +1355,65 @@ bench 33 and the d2s bench 7. The rise of the mismatch samples was not
 traced. CI stays under its two hours on 8 cores and is about twice its
 aim of 240 CPU-minutes.
 
+16.7 Channel runs of the merge bench
+------------------------------------
+A channel run of the merge bench stepped at 20 ps from the ring's start to
+2.5 cycles past the planned edge of counter 2, 77 ns at N = 16, and the step
+ceiling, not the truncation error, set every time point: N = 16 of mismatch
+sample 1 at ss took 3895 points, 16092 Newton iterations and 62 s of CPU
+(its deck run by hand). Only the last 27 ns hold a figure, the three first
+edges and the ring's period between them.
+
+Each channel now runs in two parts, still in the sample's one ngspice call.
+The first steps at a twentieth of the estimated period with trtol 25 to 14
+cycles after start, two to three cycles before counter 0's first edge, and
+writes every node voltage with wrnodev. The second sources the same circuit
+with start held high and no kick, takes those voltages as .ic and runs at
+the bench's step to half a cycle past the planned edge of counter 2. Its
+first point is an operating point with those nodes held, not uic: wrnodev
+leaves out the device-internal nodes, the MOSFET body nodes among them, and
+under uic they started at 0 V and the ring ran 0.05 % fast through the edges
+(1933.3 against 1934.3 ps), which moved the spacing error of that channel by
+0.9 to 1.3 ps. From the held operating point the period matched within
+0.02 ps. At ten steps a cycle the first part's ring ran 3 % slow and pushed
+counter 2's edge past the stop time, so twenty is kept. A channel fails if
+counter 0's first edge falls before the hand-over. The ring-gain runs of the
+sideband take the same coarse step; their gain came out 2 to 3 % lower.
+N = 16 of sample 1 then took 484 and 1526 points, 36.7 s of CPU by hand.
+
+Both runs below are ``signoff sim signoff/jujumerge.toml merge --corner ss
+--samples 4 -j 2``, schematic cells with the extracted vco_core, before on
+commit 3dc6b84 and after on commit dd2711d, side by side with other benches
+on the machine. The table gives each run's CPU seconds and figures.
+
+=========  ===========  ==============  ===============  ================
+Run        CPU before   CPU after       spacing_ps       sideband_dbc
+=========  ===========  ==============  ===============  ================
+sample 1   350 s        250 s           28.37 / 28.60    -69.55 / -69.67
+sample 2   342 s        256 s           14.28 / 14.68    -74.77 / -75.39
+sample 3   321 s        257 s           12.33 / 12.16    -76.51 / -76.97
+sample 4   303 s        257 s           35.15 / 34.98    -66.13 / -66.35
+nominal    631 s        479 s           8.09 / 7.99      -80.90 / -81.22
+=========  ===========  ==============  ===============  ================
+
+Every channel's spacing error moved by 0.44 ps or less, in both
+directions, its band and ring frequency stayed the same within 0.1 MHz and
+its ring drift within 0.15 ps. Moving start by 50 ps in the old deck of
+N = 16, sample 1, moved its error by 0.30 ps, so the change lies within the
+bench's own spread. The sidebands moved by 0.6 dB or less against more than
+30 dB of margin. The rows read 55.51 ps for spacing_error over the four
+samples (55.64 ps before), 7.99 ps for spacing_corners (8.09 ps) and -66.35
+and -81.22 dBc for the sidebands (-66.13 and -80.90 dBc).
+
+The channel points fell from 18142 to 10118 in sample 1 and from 32111 to
+17893 at nominal, but the CPU of the five runs fell only from 1947 s to
+1499 s, by a fifth to a quarter in each, not by the half that CI needs. The
+second source of each channel costs about 2 s, the coarse part still
+carries the 16 ns start-up and 14 cycles of latency at about 6.5 Newton
+iterations a point, and the fine part holds two to three cycles before
+counter 0's first edge and as many after counter 2's, since the latency
+varies from 16.3 to 17.4 cycles with the ring's phase at start.
+
 17. Rows out of reach
 =====================
 
