@@ -923,7 +923,9 @@ def check_run(tag, kicked, held, q_max, kvco_hz):
     if abs(kicked.linearity) > LINEARITY_LIMIT:
         raise BenchError(f"{tag}: the double kick gives {kicked.linearity:+.0%} against "
                          "the single kicks")
-    if not 1 / KVCO_SPREAD < held.kvco_hz / kvco_hz < KVCO_SPREAD:
+    # .noise gives the control path's gain as a magnitude, so a falling ring
+    # is compared by the size of its Kvco alone.
+    if not 1 / KVCO_SPREAD < held.kvco_hz / abs(kvco_hz) < KVCO_SPREAD:
         raise BenchError(f"{tag}: the vbn and vbp sensitivities give Kvco "
                          f"{held.kvco_hz / 1e6:.0f} MHz/V against {kvco_hz / 1e6:.0f} MHz/V")
 

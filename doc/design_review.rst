@@ -368,9 +368,11 @@ held by a row there.
      - serious
      - Open. The loads are to be biased from the filter node with the
        replica amplifier on the tails, and the ring scaled for a thermal
-       part within 9 ps (design notes, section 18, branches core2 and
-       ring2). The vco bench now prints df/dvctrl, df/dvbn and df/dvbp at
-       the lock point of N = 16 and 24.
+       part within 9 ps (design notes, section 18). The loop code, the
+       benches and the controller follow a ring whose frequency falls with
+       vctrl (section 18.2), with the product's figures unchanged. The vco
+       bench prints df/dvctrl, df/dvbn and df/dvbp at the lock point of
+       N = 16 and 24.
      - Row jitter (pending); vco bench sensitivities at every corner (run).
    * - L14
      - The merged edge passes about eight minimum-size stages after its
@@ -424,5 +426,8 @@ held by a row there.
      - CI's CPU time is nearly twice its aim.
      - minor
      - Open. The stage-node readings add about 13 CPU-minutes to the vco
-       bench and 5 to the d2s bench.
+       bench and 5 to the d2s bench. The merge bench's channels run coarsely
+       up to about three cycles before their first edges, which took about
+       a quarter off its mismatch samples at ss (design notes, section
+       16.7).
      - CPU seconds per bench in the CI log.

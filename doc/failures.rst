@@ -1615,18 +1615,31 @@ MCN                     nfet 40/10 nf 2             3.4 pF on vbn, dominant pole
 MIB, MNO                nfet 4/2, 1/0.15            ib diode, vbn off while en low
 ======================  ==========================  ==============================
 
-The loop code of branch sign takes the ring's direction from its measured
-points and the pump's polarity from the macro netlist (the detector's up
-and dn into the pump's up and dn, or crossed), refuses a pump set against
-the ring, and uses the product of gain and polarity in the linear loop,
-the jitter loop and the controller's plant. The band search's range check
-and vctrl interpolation, the ring-gain level, the lag's sign check, the
-phase step's correction check, the merge bench's operating point, the
-divider bench's fastest ring and the core bench's fastest band all follow
-that direction. On today's ring the model bench at tt gave exactly the
-figures of an unchanged tree, and the logic bench passed its 22 cases. With
-the pump crossed, the controller presets the range-end recount to 1.2 V for
-a ring that is too fast and to 0.6 V for one too slow.
+The loop code for a falling ring is now in the tree. model/direction.py
+takes the ring's direction from the sign of df/dvctrl over a band's
+measured points and the pump's polarity from the macro netlist (the
+detector's up and dn into the pump's up and dn, or crossed), refuses a pump
+set against the ring, and the linear loop, the edge loop, the jitter loop,
+the controller's plant and the band tables use the product of gain and
+polarity. The band search's range check and vctrl interpolation, the
+ring-gain level, the lag's sign check, the phase step's correction check,
+the merge bench's operating point, the divider bench's fastest ring (band 0
+at both edges of W, the faster taken) and the core bench's fastest band
+follow that direction, and the vco and model benches read a slow ring over
+a longer window where their first read holds too few stage crossings.
+jm_ctrl takes the edge of W toward the slower ring as parameter
+LEVEL_SLOWER (2'b01, the bottom of W, by default), and the logic bench
+builds it a second time for a falling ring and locks the tt ring mirrored
+about VDD/2 with the pump crossed. On the product's rising ring the model
+bench at tt (bw_n16_mhz 2.6878, pm_n16_deg 55.446, bw_n24_mhz 2.517,
+pm_n24_deg 56.177, jitter_ps 66.618, cold_lock_us 7.07, relock_us 3.48),
+the divider bench at tt (56.25 %), the vco bench at tt (318.131 and
+1039.17 MHz, overlap 85.5434 %, powerup 0.043907 %) and the core bench at
+tt, ss and ff (1039.24, 845.552 and 1226.78 MHz) gave the figures of the
+tree before it exactly (``signoff sim signoff/jujumerge.toml BENCH --corner
+tt`` before and after, schematic cells with the extracted core), and the
+logic bench passed its 23 cases. The merge bench's ring-gain points are
+still placed by a first guess for a rising ring.
 
 18.3 What the new ring still has to answer
 ------------------------------------------
@@ -1634,7 +1647,8 @@ These hazards showed in the runs above and keep the new ring off main:
 
 - The gain falls with vctrl, so the pump's polarity, the controller's
   range-end direction and every part of the loop code that assumes a rising
-  ring must follow (branch sign).
+  ring must follow. The loop code does (section 18.2); the macro's pump and
+  the controller's LEVEL_SLOWER are set when the ring lands.
 - The tuning is steep: band 0 at the bottom of W runs 1.1 GHz at ss and
   2.2 GHz at ff (D). The counters must count 1.2 times the fastest ring
   (row divider_margin), and they reach about 1.16 GHz at ss today, so the

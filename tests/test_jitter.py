@@ -416,3 +416,14 @@ def test_garbled_phase_noise_file_fails(tmp_path):
         phase_noise_plot.read_csv(path)
     with pytest.raises(OSError):
         phase_noise_plot.read_csv(tmp_path / "absent.csv")
+
+
+def test_control_gain_is_checked_by_size_for_either_direction():
+    from types import SimpleNamespace
+    kicked = SimpleNamespace(linearity=0.0)
+    q_max = abs(jitter.KICK_CHARGE) * 100
+    for kvco in (1.2e9, -1.2e9):
+        jitter.check_run("n16", kicked, SimpleNamespace(kvco_hz=1.21e9), q_max, kvco)
+    for held in (0.6e9, 2.4e9):
+        with pytest.raises(BenchError, match="sensitivities give Kvco"):
+            jitter.check_run("n16", kicked, SimpleNamespace(kvco_hz=held), q_max, -1.2e9)
