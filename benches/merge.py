@@ -319,12 +319,15 @@ def measure_channel(env, chan):
 # -----------------------------------------------------------------------------
 # Sideband: ring gain, pump current and filter at this corner
 # -----------------------------------------------------------------------------
-def gain_points(env, vco_period, target_hz):
+def gain_points(env, vco_period, target_hz, polarity=None):
     """Two vctrl levels around the guessed lock point of a band.
 
     vco_period is the band's period at VDD/2 from the sweep.
     """
-    guess = env.vdd / 2 + (target_hz * vco_period - 1) / RELATIVE_GAIN
+    # The pump's wiring tells which way the ring must tune before it is read.
+    if polarity is None:
+        polarity = direction.macro_polarity()
+    guess = env.vdd / 2 + (target_hz * vco_period - 1) / (RELATIVE_GAIN * polarity)
     return (guess - GAIN_SPAN, guess + GAIN_SPAN)
 
 

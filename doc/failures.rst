@@ -1638,8 +1638,8 @@ the divider bench at tt (56.25 %), the vco bench at tt (318.131 and
 tt, ss and ff (1039.24, 845.552 and 1226.78 MHz) gave the figures of the
 tree before it exactly (``signoff sim signoff/jujumerge.toml BENCH --corner
 tt`` before and after, schematic cells with the extracted core), and the
-logic bench passed its 23 cases. The merge bench's ring-gain points are
-still placed by a first guess for a rising ring.
+logic bench passed its 23 cases. The merge bench places its ring-gain
+points by a first guess of the gain whose sign follows the macro's pump.
 
 18.3 What the new ring still has to answer
 ------------------------------------------

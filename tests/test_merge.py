@@ -48,6 +48,15 @@ def test_gain_points_sit_around_the_guessed_lock_point():
     assert (low + high) / 2 == pytest.approx(0.9)
 
 
+def test_gain_points_of_a_falling_ring_lie_the_other_way():
+    env = SimpleNamespace(vdd=1.8)
+    low, high = merge.gain_points(env, 1 / 750e6, 800e6, polarity=-1)
+    guess = 0.9 - (800 / 750 - 1) / merge.RELATIVE_GAIN
+    assert (low, high) == pytest.approx((guess - merge.GAIN_SPAN, guess + merge.GAIN_SPAN))
+    low, high = merge.gain_points(env, 1 / 800e6, 750e6, polarity=-1)
+    assert (low + high) / 2 > 0.9
+
+
 # -----------------------------------------------------------------------------
 # A channel's run: ring cycles before start, then the counters' first edges
 # -----------------------------------------------------------------------------
