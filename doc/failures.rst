@@ -1692,3 +1692,191 @@ core:
 The read windows of the benches must scale with the slowest ring, and the
 CPU cost of the larger core is to be found in the benches' own time. Neither
 run gave a row figure.
+
+18.5 Second build of the joined cells
+-------------------------------------
+The cells were drawn again at F's sizes on development branches outside
+this tree and joined with the loop code of section 18.2, the pump's up and
+dn crossed in the macro, a 2 kOhm filter resistor and pump code 8 at every
+channel.
+
+- vco_core at F: tails 54/2 um in 12 fingers, input pairs 96/0.3 um in 24,
+  loads 27/0.35 um in 6, bank units of 3.8 um with switches and holds four
+  times as wide, and a fixed MIM on every stage node trimmed to the drawn
+  wiring (87 fF on the p nodes, 83 fF on the n nodes). Each delay cell is
+  drawn as two stacked halves on shared risers. DRC, LVS and extraction
+  pass, the area is 10677 um2 against 4172, every stage node carries 98 to
+  104 fF of wiring against 34 to 37 fF, and the extracted netlist holds 449
+  devices against 335, since Magic extracts one device a finger.
+- vcobias in the replica-bias form with the devices of section 18.2, the
+  replica a sixth of one stage side (tail 9/2 um, input 16/0.3 um held on,
+  load diode and vbp device 4.5/0.35 um), and vctrl filtered for the
+  amplifier's reference by 290 kOhm of res_xhigh_po and 3.4 pF (160 kHz).
+  The filter is bypassed while en is low and for about 300 ns after, so the
+  reference settles inside the controller's 480 ns start-up wait. In
+  schematic decks of vcobias with the schematic core the replica loop has
+  80 to 87 degrees of margin at 0.9 and 1.2 V and every corner, vbn settles
+  within 5 mV 131 to 421 ns after a supply ramp, the cell draws 0.445 mA,
+  and vbn carries 70 nV/rtHz at 100 kHz and 36 nV/rtHz at 1 MHz at tt. At
+  0.6 V the replica cannot reach vctrl and the tails saturate.
+
+The vco bench at tt on the extracted core (``signoff sim
+signoff/jujumerge.toml vco --corner tt``, 1196 s of CPU against 958 s for
+the product) read band 0 at 1574.8 MHz at 0.6 V and 358.2 MHz at 1.2 V and
+band 15 at 853.0 and 180.3 MHz. N = 16 locks in band 14 at 0.896 V and
+N = 24 in band 4 at 0.905 V, with df/dvctrl -1205 and -1805 MHz/V,
+df/dvbn +564 and +867 MHz/V and df/dvbp -407 and -582 MHz/V. The tails are
+no longer the weak node. powerup_tuning gave 1.21 % against 0.5 %, at
+band 0 and 1.2 V (362.5 MHz after power-up against 358.2 MHz from the
+operating point), which was not traced.
+
+The model bench at tt, with the step ceiling of benches/benchlib.py raised
+to 2.6 GHz for the fast edge of W, measured -1207 and -1799 MHz/V (-2.26 and
+-2.25 /V) with lags of 15.1 and 15.5 ns, and a pump of 20.2 uA at code 8.
+Its jitter estimate from .noise and the impulse sensitivity function gave
+the parts below (ps rms, 10 kHz to 50 MHz), and the bench then stopped in
+the lock cases, whose rules still held code 13.
+
+=====  ========  ========  ========  ========  ========  =========  ======
+N      Ring      Ring      Control   Pump      Filter    Divider,   Total
+       thermal   flicker   path      and pfd   resistor  reference
+=====  ========  ========  ========  ========  ========  =========  ======
+16     3.24      0.62      6.42      0.77      2.38      0.23       7.64
+24     2.98      0.56      5.99      0.77      2.37      0.18       7.16
+=====  ========  ========  ========  ========  ========  =========  ======
+
+The control path is now the noise of the replica amplifier on vbn, reached
+through df/dvbn. This core drew about 4.1 mA at tt and 0.9 V in band 0,
+which with vcobias puts the macro over the power row, and its band 0 at
+the fast edge of W ran over the counters' reach, so it was halved (section
+18.6).
+
+18.6 Ring halved with the tails kept
+------------------------------------
+In development decks of the extracted core with the schematic vcobias, bias
+and six converters and vctrl held through 1 kOhm, F ran band 0 at the fast
+edge of W at 1164 MHz at ss, 1573 MHz at tt and 2226 MHz at ff, and drew 4.14 mA at tt and 0.9 V in band 0. That is
+over the counters' reach divided by 1.2 at every corner (1163.7, 1623.9 and
+2377.3 MHz at ss, tt and ff, datasheet section 2) and about twice the
+2.6 mA that the power row leaves for the core and vcobias.
+
+The halved core has half of F's loads (13.5/0.35 um) and input pair
+(48/0.3 um), bank units of 3.1 um and a fixed MIM of 3.1 by 9.6 um (9.3 um
+on the n node), and keeps F's 54/2 um tails. The replica in vcobias follows
+the stage (MRI 8/0.3 um, MRD and MRB 2.25/0.35 um, MRT unchanged). DRC, LVS
+and extraction pass (``signoff run signoff/vco_core.toml``), and the area
+is 8976 um2.
+
+The table below gives the new ring in the same decks. The lock level is
+interpolated over 50 mV steps in the band that search_band of model/plan.py
+picks from the sixteen bands at VDD/2, and the currents (core, then
+vcobias) are read at that level. At ss, 1.71 V, -40 C band 15 stops at
+1.2 V.
+
+============  ====================  ====================  ============================  ============================
+Corner        Band 0 (MHz) at       Band 15 (MHz) at      533.3 MHz: band, vctrl,       800 MHz: band, vctrl,
+              0.6 / 0.9 / 1.2 V     0.6 / 0.9 / 1.2 V     core and vcobias (mA)         core and vcobias (mA)
+============  ====================  ====================  ============================  ============================
+tt            1282 / 807 / 306      679 / 403 / 157       8, 0.896 V, 2.37, 0.30        0, 0.903 V, 2.05, 0.30
+ss            951 / 599 / 226       467 / 280 / 111       3, 0.871 V, 1.63, 0.23        0, 0.741 V, 2.25, 0.26
+ff            1839 / 1218 / 516     1061 / 658 / 279      15, 0.989 V, 3.71, 0.38       7, 0.943 V, 3.53, 0.40
+ss -40 C      798 / 278 / none      355 / 123 / none      0, 0.750 V, 1.53, 0.20        no lock in W
+ss 1.89 V     1196 / 854 / 439      591 / 402 / 205       7, 0.942 V, 2.41, 0.30        0, 0.939 V, 2.25, 0.30
+============  ====================  ====================  ============================  ============================
+
+Band 0 at the fast edge of W stays under the counters' reach over 1.2 at
+ss, tt and ff, and band 15 at the slow edge of W runs 279 MHz at ff against
+507 MHz. That is not enough for row divider_margin. ``signoff sim
+signoff/jujumerge.toml divider --corner tt`` on this core found the same
+fastest ring (1282.5 MHz at 0.6 V), passed at 1522.9 MHz, failed at
+1763.4 MHz (N = 17 one clock cycle off) and gave margin_pct 18.75, under
+the 20 % of the row. The bench halves its ratio three times from 1 and
+2.5, so the row needs the ring to pass at 1.375 times itself, and band 0 at
+the fast edge must come down by about 8 % at tt, and likely at ss and ff as
+well. Two ways were tried on the drawn core and not kept: bank units of
+3.3, 3.6 and 3.7 um left six stray nfets on the stage nodes and failed LVS,
+and a 64 um pair ran band 0 at 1201 MHz at tt but gave no ring at ss and
+1.2 V in the core bench of ``signoff run signoff/vco_core.toml``. The core
+and vcobias draw 2.35 mA in lock at 800 MHz at tt. At ss,
+N = 16 the core draws 1.63 mA at a stage swing of 0.44 V, against the
+1.54 mA of the study's F. The study's F and the drawn F differ in current
+by about two at the same point, so the thermal part is to be estimated
+again on this core. The swing at ss, 1.71 V, -40 C is 0.59 V at the lock of
+533.3 MHz.
+
+At ss, 1.71 V, -40 C band 0 reaches only 798 MHz, so 800 MHz does not lock
+in W. The table below gives band 0 at the fast edge of W at ss and at that
+crossing for the variants tried (F's extracted netlist with its devices
+and capacitors scaled in the netlist and F's wiring kept, except the last
+two rows, which are drawn).
+
+=========================================  ==========  ==========  =====
+Variant                                    ss (MHz)    -40 C       Ratio
+=========================================  ==========  ==========  =====
+F as drawn                                 1164        966         0.830
+F, tails x1.5                              1193        1012        0.849
+F, tails x2.5                              1208        1062        0.879
+F, input pair x2                           922         757         0.821
+F, loads x0.75                             954         790         0.828
+Half F (pair, loads, MIM), tails x1.25     898         774         0.862
+Half F, tails x2                           920         802         0.872
+Half F, tails x3                           939         815         0.867
+Half F, tails x2, loads of L = 0.5 um      801         600         0.749
+Half F, tails of L = 1 um                  901         756         0.839
+Drawn, 2.7 um units, 5.2 um fixed MIM      1059        918         0.866
+Drawn, 3.1 um units, 9.6 um fixed MIM      951         798         0.839
+=========================================  ==========  ==========  =====
+
+The counters hold band 0 under about 960 MHz at ss, and the band plan asks
+840 MHz at -40 C, a ratio of at least 0.875. Wider tails raise it, and
+capacitance, longer loads and a wider pair lower it; no variant reached it
+with margin, so the crossing misses by 5 %. A clamp that holds vbp above a
+level only slows the ring, so it cannot lift the crossing, and the locked
+corners meet their caps without one; none was drawn. Nothing limits the
+ring when vctrl falls below W, which the loop's first swing may do, and
+that is not checked.
+
+18.7 Loop and jitter of the halved ring
+---------------------------------------
+The halved core and its vcobias were run through the model bench at tt, ss
+and ff (``signoff sim signoff/jujumerge.toml model --corner tt,ss,ff`` on a
+development tree outside this one: schematic cells with the extracted
+halved core, the pump crossed, R = 2 kOhm, pump code 8 at every channel,
+the step ceiling raised to 2.6 GHz). The table gives the bench's figures.
+
+======  =======  =======  =======  =======  =========  =========  ======
+Corner  bw N16   pm N16   bw N24   pm N24   Cold lock  Relock     Jitter
+        (MHz)    (deg)    (MHz)    (deg)    (us)       (us)       (ps)
+======  =======  =======  =======  =======  =========  =========  ======
+tt      2.907    50.29    2.856    50.33    7.58       3.14       11.68
+ss      2.434    54.01    1.492    54.29    9.80       5.47       11.91
+ff      3.332    45.56    3.118    46.03    7.88       4.11       11.43
+======  =======  =======  =======  =======  =========  =========  ======
+
+The jitter estimate, from .noise and the impulse sensitivity function, is
+under the specification's 12 ps at every corner, by 0.09 ps at ss. Its parts
+at N = 16 are below (ps rms, 10 kHz to 50 MHz).
+
+======  ========  ========  ========  ========  ========  =========  ======
+Corner  Ring      Ring      Control   Pump      Filter    Divider,   Total
+        thermal   flicker   path      and pfd   resistor  reference
+======  ========  ========  ========  ========  ========  =========  ======
+tt      4.93      1.23      10.19     0.80      2.47      0.24       11.68
+ss      6.55      0.91      9.39      1.01      2.98      0.28       11.91
+ff      4.20      1.46      10.31     0.63      2.04      0.23       11.43
+======  ========  ========  ========  ========  ========  =========  ======
+
+The ring's own thermal part is within its 9 ps line at every corner, and
+the control path, the replica amplifier's noise on vbn through df/dvbn,
+carries most of the total, against 6.4 ps for F (section 18.5). Three rows
+that the product meets miss here: bandwidth_n16 and bandwidth_n24 at ff
+(3.33 and 3.12 MHz against 3), and both phase margins at ff (45.6 and
+46.0 degrees against 50), where the replica loop's lag of 16 to 17 ns takes
+the phase. At ss, N = 24 locks in band 0 at 0.740 V, where the relative
+gain falls to -1.37 /V and the bandwidth to 1.49 MHz, just under the row's
+1.5. A flat pump table cannot hold both ends, so the table of each N must
+come from its locked band's gain (design review L19), the band plan must
+leave ss's N = 24 away from the fast edge, and the lag must shrink, which
+asks for a faster replica loop with a quieter amplifier, since the same
+node now sets most of the jitter. The bench took 870 to 1352 s of CPU a
+corner. None of this is in the product.
