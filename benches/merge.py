@@ -42,23 +42,12 @@ START_CYCLES = 3
 # a third of a cycle per tap later. The run stops MARGIN cycles after the
 # last of them.
 LATENCY = 18
-MARGIN  = 0.5
-
-# A channel runs coarsely through the ring's start-up and the counters'
-# latency, where no figure is read, saves its node voltages LEAD cycles
-# before counter 0's first edge and goes on from them at its own step. The
-# coarse run's ring is about 0.7 % slow at 20 steps a cycle, and 3 % at 10,
-# which would push counter 2's edge past the stop time.
-COARSE_STEPS = 20
-COARSE_TRTOL = 25
-LEAD         = 4
+MARGIN  = 2.5
 
 # Ring gain from two points either side of the vctrl at which the band would
 # run the channel, placed by a first guess of the relative gain. The ring's
 # period still rings by about 1 % over its first 10 ns while the bias
-# settles, so only the later half of each run is used. The gain runs step
-# as coarsely as a channel's start-up, which reads Kvco 2 to 3 % low and
-# moves the sideband by under 1 dB against its 30 dB of margin.
+# settles, so only the later half of each run is used.
 GAIN_SPAN     = 0.06
 RELATIVE_GAIN = 0.6
 T_GAIN        = 20e-9
@@ -68,12 +57,8 @@ GAIN_SETTLE   = 10e-9
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def circuit(env, band, chan, divider=True, resumed=False):
-    """Bias, ring and divider, with the ring free-running at VDD/2.
-
-    A resumed circuit starts from a saved state, so start is held high and
-    the ring gets no kick.
-    """
+def circuit(env, band, chan, divider=True):
+    """Bias, ring and divider, with the ring free-running at VDD/2."""
     vdd = env.vdd
     lines = [
         "* supply, enable and control voltage",
@@ -97,7 +82,6 @@ def circuit(env, band, chan, divider=True, resumed=False):
         lines += [
             "",
             "* divider, started by a controller edge",
-            "vstart start_source 0 dc {vdd}" if resumed else
             f"vstart start_source 0 pulse(0 {{vdd}} {T_START} {EDGE} {EDGE} "
             "1 2)",
             "rstart start_source start 500",
@@ -110,10 +94,10 @@ def circuit(env, band, chan, divider=True, resumed=False):
     lines += bus_sources("band", plan.to_bits(band, 4), vdd)
     if divider:
         lines += code_sources(chan, vdd)
-    lines += [""]
-    if not resumed:
-        lines += ring_kick(vdd)
-    lines += [".save v(tap0) v(fb)" if divider else ".save v(xvco.s0p) v(xvco.s0n)"]
+    lines += [
+        "",
+        *ring_kick(vdd),
+        ".save v(tap0) v(fb)" if divider else ".save v(xvco.s0p) v(xvco.s0n)"]
     return lines
 
 
@@ -168,15 +152,6 @@ def stop_time(chan, vco_period):
     return T_START + 1.02 * cycles * vco_period
 
 
-def handover_time(vco_period):
-    """End of the coarse run, LEAD cycles before counter 0's first edge.
-
-    The latency is counted at the estimated period without the 2 % of the
-    stop time, so a ring slower than the estimate hands over earlier still.
-    """
-    return T_START + (LATENCY - LEAD) * vco_period
-
-
 def channel_points(env, levels, choices):
     """DC state of bias and ring alone in each channel's band.
 
@@ -210,9 +185,7 @@ def run_channels(env, levels, periods, channel_list):
 
     Each channel is a circuit of its own that the call sources in turn, so
     that each starts (uic) from the DC state of its band; the divider's
-    nodes start at 0 V and settle long before start rises. The coarse run
-    of a channel hands its state to the same circuit with start held high,
-    which places the first edges at the channel's step.
+    nodes start at 0 V and settle long before start rises.
     """
     choices = {}
     for chan in channel_list:
@@ -222,65 +195,27 @@ def run_channels(env, levels, periods, channel_list):
     control = []
     for chan in channel_list:
         band, estimate = choices[chan.n]
-        name = f"channel_n{chan.n}"
-        title = f"merge bench of jujumerge, channel N = {chan.n}"
         lines = circuit(env, band, chan)
         lines += initial_conditions(points[chan.n], keep_out=kick_nodes())
-        lines += [f".options trtol={COARSE_TRTOL}"]
-        (env.folder / f"{name}.cir").write_text(circuit_text(title, env, levels, lines))
-
-        # The saved state lacks the device-internal nodes, the body nodes
-        # among them, which uic would start at 0 V and which then pulled the
-        # ring 0.05 % fast. An operating point with every other node held
-        # gives them their values.
-        lines = circuit(env, band, chan, resumed=True)
-        lines += [f'.include "{name}_state.ic"']
-        (env.folder / f"{name}_resumed.cir").write_text(
-            circuit_text(title + ", resumed", env, levels, lines))
-
+        name = f"channel_n{chan.n}.cir"
+        (env.folder / name).write_text(circuit_text(
+            f"merge bench of jujumerge, channel N = {chan.n}", env, levels,
+            lines))
         step = max_step(1.0 / estimate)
-        coarse = estimate / COARSE_STEPS
-        handover = handover_time(estimate)
-        rest = stop_time(chan, estimate) - handover
-        control += [f"source {name}.cir",
-                    f"tran {coarse:.4g} {handover:.6g} 0 {coarse:.4g} uic",
-                    f"wrdata {name}_early.txt v(tap0) v(fb)",
-                    f"wrnodev {name}_state.ic",
-                    "destroy all", "remcirc",
-                    f"source {name}_resumed.cir",
-                    f"tran {step:.4g} {rest:.6g} 0 {step:.4g}",
-                    f"wrdata {name}_late.txt v(tap0) v(fb)",
+        control += [f"source {name}",
+                    f"tran {step:.4g} {stop_time(chan, estimate):.6g} 0 "
+                    f"{step:.4g} uic",
+                    f"wrdata channel_n{chan.n}.txt v(tap0) v(fb)",
                     "destroy all", "remcirc"]
     text = control_text("merge bench of jujumerge, channels", control)
     _, seconds = run_ngspice(env.folder / "merge_channels.sp", text)
     return choices, point_seconds + seconds
 
 
-def joined_run(early, late):
-    """One waveform of a coarse run and the run resumed from its end.
-
-    Each is a time array and its vectors. The resumed run's first point is
-    the state the coarse run ended in, so it is dropped. Returns the time,
-    the vectors and the time of the hand-over.
-    """
-    (t_early, early_vectors), (t_late, late_vectors) = early, late
-    if set(early_vectors) != set(late_vectors):
-        raise BenchError("the coarse and the resumed run hold different vectors")
-    if t_early.size < 2 or t_late.size < 2:
-        raise BenchError("a channel run holds fewer than two points")
-    if t_late[0] != 0:
-        raise BenchError(f"the resumed run starts at {t_late[0]:.4g} s, not at 0")
-    t = np.concatenate([t_early, t_early[-1] + t_late[1:]])
-    vectors = {name: np.concatenate([early_vectors[name], late_vectors[name][1:]])
-               for name in early_vectors}
-    return t, vectors, t_early[-1]
-
-
 def measure_channel(env, chan):
     """Spacing error, counter slots and ring drift of one channel's run."""
-    t, vectors, handover = joined_run(*[
-        read_vectors(env.folder / f"channel_n{chan.n}_{part}.txt", ["tap0", "fb"])
-        for part in ("early", "late")])
+    t, vectors = read_vectors(env.folder / f"channel_n{chan.n}.txt",
+                              ["tap0", "fb"])
     level = env.vdd / 2
     try:
         fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
@@ -295,10 +230,6 @@ def measure_channel(env, chan):
     if first.size < 3:
         raise BenchError(f"N = {chan.n}: {first.size} fb edges after start, "
                          "3 needed")
-    if first[0] <= handover:
-        raise BenchError(f"N = {chan.n}: counter 0's first edge at "
-                         f"{first[0] * 1e9:.2f} ns came before the fine run "
-                         f"at {handover * 1e9:.2f} ns")
 
     window = (t >= first[0]) & (t <= first[-1])
     try:
@@ -338,7 +269,7 @@ def ring_gains(env, levels, runs):
     """
     control = []
     for n, (band, estimate, points) in runs.items():
-        step = estimate / (1.1 * COARSE_STEPS)
+        step = max_step(1.1 / estimate)
         control += bus_alters("band", plan.to_bits(band, 4), env.vdd)
         for index, level in enumerate(points):
             control += [f"alter vvctrl dc = {level:.4f}",
@@ -346,10 +277,8 @@ def ring_gains(env, levels, runs):
                         f"wrdata gain_n{n}_{index}.txt v(xvco.s0p) v(xvco.s0n)",
                         "destroy all"]
     first = next(iter(runs.values()))[0]
-    lines = circuit(env, first, None, divider=False)
-    lines += [f".options trtol={COARSE_TRTOL}"]
     text = deck_text("merge bench of jujumerge, ring gain", env, levels[:1],
-                     lines, control)
+                     circuit(env, first, None, divider=False), control)
     _, seconds = run_ngspice(env.folder / "merge_gain.sp", text)
 
     frequencies = {}

@@ -265,10 +265,7 @@ table no band edge moved by more than 0.12 %, and in the merge bench's
 ring-gain run the frequencies moved by 0.05 % and the gain by 0.2 %
 (development runs of those benches before they landed). The loop and model
 benches take a fiftieth of the channel's VCO period with no ceiling (26 ps
-at N = 23). The merge bench steps each channel at a twentieth of its period
-through the ring's start-up and the counters' latency, and at the rule's
-step from about three cycles before counter 0's first edge; its ring-gain
-runs take the twentieth throughout (design notes, section 16.7). The loop bench's first-edges and phase-step runs must share
+at N = 23). The loop bench's first-edges and phase-step runs must share
 their step, or the reference of the step run is placed off lock (jujumerge
 design notes, section 16.5).
 

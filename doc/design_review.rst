@@ -426,8 +426,8 @@ held by a row there.
      - CI's CPU time is nearly twice its aim.
      - minor
      - Open. The stage-node readings add about 13 CPU-minutes to the vco
-       bench and 5 to the d2s bench. The merge bench's channels run coarsely
-       up to about three cycles before their first edges, which took about
-       a quarter off its mismatch samples at ss (design notes, section
+       bench and 5 to the d2s bench. Channel runs of the merge bench in two
+       parts took about a quarter off its mismatch samples at ss but
+       stopped the bench at ff, and were taken out (design notes, section
        16.7).
      - CPU seconds per bench in the CI log.

@@ -1355,64 +1355,29 @@ bench 33 and the d2s bench 7. The rise of the mismatch samples was not
 traced. CI stays under its two hours on 8 cores and is about twice its
 aim of 240 CPU-minutes.
 
-16.7 Channel runs of the merge bench
-------------------------------------
-A channel run of the merge bench stepped at 20 ps from the ring's start to
-2.5 cycles past the planned edge of counter 2, 77 ns at N = 16, and the step
-ceiling, not the truncation error, set every time point: N = 16 of mismatch
-sample 1 at ss took 3895 points, 16092 Newton iterations and 62 s of CPU
-(its deck run by hand). Only the last 27 ns hold a figure, the three first
-edges and the ring's period between them.
+16.7 Channel runs of the merge bench in two parts
+-------------------------------------------------
+A channel run of the merge bench steps at 20 ps from the ring's start to
+2.5 cycles past the planned edge of counter 2, and the step ceiling sets
+every time point: N = 16 of mismatch sample 1 at ss took 3895 points and
+62 s of CPU (its deck run by hand), of which only the last 27 ns hold a
+figure. Each channel was run in two parts in the sample's one ngspice call:
+a coarse part at a twentieth of the period with trtol 25 to 14 cycles after
+start, which writes every node voltage with wrnodev, and a fine part from
+an operating point with those voltages held, at the bench's step, to half a
+cycle past counter 2's planned edge. On samples 1 to 4 at ss (``signoff sim
+signoff/jujumerge.toml merge --corner ss --samples 4 -j 2``) the CPU fell
+from 1947 to 1499 s with spacing figures within 0.44 ps and sideband within
+0.6 dB, and the nominal run at tt gave spacing_corners 7.48 ps and sideband
+-81.4 dBc.
 
-Each channel now runs in two parts, still in the sample's one ngspice call.
-The first steps at a twentieth of the estimated period with trtol 25 to 14
-cycles after start, two to three cycles before counter 0's first edge, and
-writes every node voltage with wrnodev. The second sources the same circuit
-with start held high and no kick, takes those voltages as .ic and runs at
-the bench's step to half a cycle past the planned edge of counter 2. Its
-first point is an operating point with those nodes held, not uic: wrnodev
-leaves out the device-internal nodes, the MOSFET body nodes among them, and
-under uic they started at 0 V and the ring ran 0.05 % fast through the edges
-(1933.3 against 1934.3 ps), which moved the spacing error of that channel by
-0.9 to 1.3 ps. From the held operating point the period matched within
-0.02 ps. At ten steps a cycle the first part's ring ran 3 % slow and pushed
-counter 2's edge past the stop time, so twenty is kept. A channel fails if
-counter 0's first edge falls before the hand-over. The ring-gain runs of the
-sideband take the same coarse step; their gain came out 2 to 3 % lower.
-N = 16 of sample 1 then took 484 and 1526 points, 36.7 s of CPU by hand.
-
-Both runs below are ``signoff sim signoff/jujumerge.toml merge --corner ss
---samples 4 -j 2``, schematic cells with the extracted vco_core, before on
-commit 3dc6b84 and after on commit dd2711d, side by side with other benches
-on the machine. The table gives each run's CPU seconds and figures.
-
-=========  ===========  ==============  ===============  ================
-Run        CPU before   CPU after       spacing_ps       sideband_dbc
-=========  ===========  ==============  ===============  ================
-sample 1   350 s        250 s           28.37 / 28.60    -69.55 / -69.67
-sample 2   342 s        256 s           14.28 / 14.68    -74.77 / -75.39
-sample 3   321 s        257 s           12.33 / 12.16    -76.51 / -76.97
-sample 4   303 s        257 s           35.15 / 34.98    -66.13 / -66.35
-nominal    631 s        479 s           8.09 / 7.99      -80.90 / -81.22
-=========  ===========  ==============  ===============  ================
-
-Every channel's spacing error moved by 0.44 ps or less, in both
-directions, its band and ring frequency stayed the same within 0.1 MHz and
-its ring drift within 0.15 ps. Moving start by 50 ps in the old deck of
-N = 16, sample 1, moved its error by 0.30 ps, so the change lies within the
-bench's own spread. The sidebands moved by 0.6 dB or less against more than
-30 dB of margin. The rows read 55.51 ps for spacing_error over the four
-samples (55.64 ps before), 7.99 ps for spacing_corners (8.09 ps) and -66.35
-and -81.22 dBc for the sidebands (-66.13 and -80.90 dBc).
-
-The channel points fell from 18142 to 10118 in sample 1 and from 32111 to
-17893 at nominal, but the CPU of the five runs fell only from 1947 s to
-1499 s, by a fifth to a quarter in each, not by the half that CI needs. The
-second source of each channel costs about 2 s, the coarse part still
-carries the 16 ns start-up and 14 cycles of latency at about 6.5 Newton
-iterations a point, and the fine part holds two to three cycles before
-counter 0's first edge and as many after counter 2's, since the latency
-varies from 16.3 to 17.4 cycles with the ring's phase at start.
+The CI run of commit b1099f3 then stopped the merge bench at ff: at N = 18
+counter 0's first edge came at 35.83 ns, before the fine part began at
+39.52 ns. The counters' latency is about 16 to 17 ring cycles at ss but
+about 12 at ff, since part of it is a delay in time, so a hand-over fixed in
+ring cycles does not hold at every corner. The two-part runs were taken out
+again and the channels run as before. A hand-over placed from each corner's
+measured latency is the way to take the time back.
 
 17. Rows out of reach
 =====================
@@ -1880,3 +1845,26 @@ leave ss's N = 24 away from the fast edge, and the lag must shrink, which
 asks for a faster replica loop with a quieter amplifier, since the same
 node now sets most of the jitter. The bench took 870 to 1352 s of CPU a
 corner. None of this is in the product.
+
+18.8 What the halved ring still has to answer
+---------------------------------------------
+The halved ring meets the jitter row in the estimate and leaves the power
+row room, and these points keep it off the product:
+
+- Row divider_margin at tt gave 18.75 % against 20 % (section 18.6), so
+  band 0 at the fast edge of W must come down by about 8 % at every corner,
+  or the counters must reach further.
+- At ss, 1.71 V, -40 C band 0 reaches 798 MHz at the fast edge, so 800 MHz
+  does not lock in W there (pending key crossings).
+- The bandwidth and phase margin rows miss at ff, and the bandwidth at ss,
+  N = 24 sits at the row's floor (section 18.7). This asks for the pump
+  table of design review L19 and for a band plan that leaves N = 24 at ss
+  away from the fast edge.
+- The control path, the replica amplifier's noise on vbn, carries about
+  10 ps of the 11.4 to 11.9 ps. Its amplifier needs less input noise, and
+  its loop a shorter lag for the phase margin at ff.
+- powerup_tuning gave 1.21 % on F at tt and was not traced, and the
+  halved ring has not been run in the vco, divider (except tt), merge, d2s
+  or loop benches, nor in make crossings.
+- The step rule of benches/benchlib.py takes the fastest ring of any corner
+  as 1.4 GHz, and band 0 at the fast edge of W runs 1839 MHz at ff.

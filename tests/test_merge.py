@@ -63,10 +63,9 @@ def test_gain_points_of_a_falling_ring_lie_the_other_way():
 PERIOD = 1.5e-9
 
 
-def channel_run(monkeypatch, ring_from, n=16, handover=None):
+def channel_run(monkeypatch, ring_from, n=16):
     """tap0 a 1.8 V sine from ring_from on, fb rising at the planned slots
-    through 30 ps ramps that cross mid-supply on the slot, read as a coarse
-    run up to handover and a run resumed from there."""
+    through 30 ps ramps that cross mid-supply on the slot."""
     chan = merge.plan.channel(n)
     t = np.arange(0, merge.T_START + 60 * PERIOD, PERIOD / 200)
     running = t >= ring_from
@@ -77,14 +76,8 @@ def channel_run(monkeypatch, ring_from, n=16, handover=None):
         rise = first + chan.slot(j) * PERIOD
         ramp = np.clip((t - rise) / 30e-12 + 0.5, 0, 1) * (t < rise + PERIOD)
         fb = np.maximum(fb, 1.8 * ramp)
-
-    if handover is None:
-        handover = merge.handover_time(PERIOD)
-    split = int(np.searchsorted(t, handover))
-    parts = {"early": (t[:split + 1], {"tap0": tap0[:split + 1], "fb": fb[:split + 1]}),
-             "late": (t[split:] - t[split], {"tap0": tap0[split:], "fb": fb[split:]})}
     monkeypatch.setattr(merge, "read_vectors",
-                        lambda path, names: parts[Path(path).stem.rsplit("_", 1)[1]])
+                        lambda path, names: (t, {"tap0": tap0, "fb": fb}))
     return SimpleNamespace(vdd=1.8, folder=Path(".")), chan
 
 
@@ -100,52 +93,6 @@ def test_channel_whose_ring_started_late_fails(monkeypatch):
     env, chan = channel_run(monkeypatch, ring_from=merge.T_START - 2.5 * PERIOD)
     with pytest.raises(BenchError, match="full cycles before start"):
         merge.measure_channel(env, chan)
-
-
-def test_counter_0_in_the_coarse_run_fails(monkeypatch):
-    env, chan = channel_run(monkeypatch, ring_from=0.0,
-                            handover=merge.T_START + 19 * PERIOD)
-    with pytest.raises(BenchError, match="before the fine run"):
-        merge.measure_channel(env, chan)
-
-
-# -----------------------------------------------------------------------------
-# Coarse run and the run resumed from its end
-# -----------------------------------------------------------------------------
-def run(t, tap0, fb=None):
-    return np.asarray(t, float), {"tap0": np.asarray(tap0, float),
-                                  "fb": np.asarray(tap0 if fb is None else fb, float)}
-
-
-def test_resumed_run_follows_the_coarse_run():
-    t, vectors, handover = merge.joined_run(run([0, 1e-9, 3e-9], [0.0, 0.5, 0.9]),
-                                            run([0, 2e-9, 5e-9], [0.9, 1.2, 1.8]))
-    assert handover == 3e-9
-    assert list(t) == pytest.approx([0, 1e-9, 3e-9, 5e-9, 8e-9], abs=1e-18)
-    assert list(vectors["tap0"]) == [0.0, 0.5, 0.9, 1.2, 1.8]
-
-
-@pytest.mark.parametrize("late", [
-    run([1e-12, 2e-9], [0.4, 1.0]),
-    run([0], [0.4]),
-    (np.array([0, 1e-9]), {"tap0": np.array([0.4, 1.0])}),
-])
-def test_a_resumed_run_that_does_not_fit_fails(late):
-    with pytest.raises(BenchError):
-        merge.joined_run(run([0, 4e-9], [0.0, 0.4]), late)
-
-
-def test_a_missing_resumed_run_fails(tmp_path):
-    env = SimpleNamespace(vdd=1.8, folder=tmp_path)
-    (tmp_path / "channel_n16_early.txt").write_text("0 0 0 0\n1e-9 0.9 1e-9 0\n")
-    with pytest.raises(BenchError, match="no result"):
-        merge.measure_channel(env, merge.plan.channel(16))
-
-
-def test_the_handover_leaves_lead_cycles_before_counter_0():
-    assert merge.handover_time(PERIOD) == pytest.approx(
-        merge.T_START + (merge.LATENCY - merge.LEAD) * PERIOD)
-    assert merge.handover_time(PERIOD) < merge.stop_time(merge.plan.channel(16), PERIOD)
 
 
 # Ring periods of bands 0 and 5 at VDD/2 (ss, about 687 and 487 MHz).
@@ -175,16 +122,3 @@ def test_a_ring_slower_than_the_swept_bands_fails():
 def test_a_mismatch_sample_runs_the_channels_of_the_spacing_row():
     assert {22, 23, 24} <= set(merge.MISMATCH_N)
     assert set(merge.SIDEBAND_N) <= set(merge.MISMATCH_N)
-
-
-def test_a_resumed_channel_holds_start_high_without_a_kick():
-    env = SimpleNamespace(vdd=1.8)
-    chan = merge.plan.channel(16)
-    first = merge.circuit(env, 0, chan)
-    resumed = merge.circuit(env, 0, chan, resumed=True)
-    assert any(line.startswith("ikick") for line in first)
-    assert not any(line.startswith(("ikick", ".ic")) for line in resumed)
-    assert "vstart start_source 0 dc {vdd}" in resumed
-    assert not any(line.startswith("vstart") and "dc" in line for line in first)
-    kept = [line for line in first if not line.startswith(("ikick", ".ic", "vstart"))]
-    assert kept == [line for line in resumed if not line.startswith("vstart")]
