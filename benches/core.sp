@@ -16,8 +16,6 @@ ven     en      vdd     0
 .param vedge=1.2
 vctl    vcs     0       {vedge}
 rctl    vcs     vctrl   1k
-rmid1   vdd   mid  100k
-rmid2   mid   0    100k
 
 xbias   vdd 0 en ib_cp ib_vco ib0 ib1 ib2 ib3 ib4 ib5  bias
 xcp     ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
@@ -45,13 +43,13 @@ xload3  vdd clk   nextstage
 set num_threads=1
 option method=trap
 
-* Same step and read window as the vco bench at the top of W, so both give
-* the same figure
+* Stage 0 read differentially, as the vco bench reads it, with the same step
+* and window, so both give the same figure
 tran 14p 48n 0 14p
 let tfirst = 0
 let tlast = 0
-meas tran tfirst when v(tap0)=v(mid) rise=1 td=30n
-meas tran tlast  when v(tap0)=v(mid) rise=4 td=30n
+meas tran tfirst when v(xdut.s0p)=v(xdut.s0n) rise=1 td=30n
+meas tran tlast  when v(xdut.s0p)=v(xdut.s0n) rise=4 td=30n
 if tfirst > 29e-9 & tlast > tfirst
   let ftop = 3 / (tlast - tfirst) / 1e6
   set fhigh = "$&ftop"
@@ -69,8 +67,8 @@ option method=trap
 tran 14p 70n 0 14p
 let bfirst = 0
 let blast = 0
-meas tran bfirst when v(tap0)=v(mid) rise=1 td=30n
-meas tran blast  when v(tap0)=v(mid) rise=4 td=30n
+meas tran bfirst when v(xdut.s0p)=v(xdut.s0n) rise=1 td=30n
+meas tran blast  when v(xdut.s0p)=v(xdut.s0n) rise=4 td=30n
 if bfirst > 29e-9 & blast > bfirst
   let fbottom = 3 / (blast - bfirst) / 1e6
   set flow = "$&fbottom"
