@@ -37,12 +37,29 @@ T_START      = 16e-9
 EDGE         = 80e-12
 START_CYCLES = 3
 
-# Counter 0's first edge comes about 18 VCO cycles after start at every N
-# (synchroniser, release and the counter's first count), counter j's k_j and
-# a third of a cycle per tap later. The run stops MARGIN cycles after the
-# last of them.
-LATENCY = 18
-MARGIN  = 2.5
+# Counter 0's first edge came 16.1 to 17.3 ring cycles after start at every
+# N in the one-part runs of tt, ss and ff and of 30 mismatch samples at ss,
+# and counter j's k_j and a third of a cycle per tap later. The run stops
+# MARGIN cycles after counter 2's planned edge behind the latest of them.
+LATENCY_LEAST = 16
+LATENCY_MOST  = 17.5
+MARGIN        = 0.5
+
+# A channel runs coarsely through the ring's start-up and the counters'
+# latency, where no figure is read, saves its node voltages LEAD cycles
+# before the earliest counter 0 edge and goes on from them at its own step.
+# The coarse run's ring is about 0.7 % slow at 20 steps a cycle, and 3 % at
+# 10, which would push counter 2's edge past the stop time. Counter 0's
+# first edge must come at least GUARD cycles into the fine part.
+COARSE_STEPS = 20
+COARSE_TRTOL = 25
+LEAD         = 3
+GUARD        = 1
+
+# Below 0 C the coarse part costs more than it saves: at ff and -40 C, N = 18
+# took 80 s of analysis to 36 ns against 41 s at the bench's step, and 13 s at
+# 27 C. Channels of a cold corner run in one part.
+COARSE_COLDEST = 0.0
 
 # Ring gain from two points either side of the vctrl at which the band would
 # run the channel, placed by a first guess of the relative gain. The ring's
@@ -57,8 +74,12 @@ GAIN_SETTLE   = 10e-9
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def circuit(env, band, chan, divider=True):
-    """Bias, ring and divider, with the ring free-running at VDD/2."""
+def circuit(env, band, chan, divider=True, resumed=False):
+    """Bias, ring and divider, with the ring free-running at VDD/2.
+
+    A resumed circuit starts from a saved state, so start is held high and
+    the ring gets no kick.
+    """
     vdd = env.vdd
     lines = [
         "* supply, enable and control voltage",
@@ -82,6 +103,7 @@ def circuit(env, band, chan, divider=True):
         lines += [
             "",
             "* divider, started by a controller edge",
+            "vstart start_source 0 dc {vdd}" if resumed else
             f"vstart start_source 0 pulse(0 {{vdd}} {T_START} {EDGE} {EDGE} "
             "1 2)",
             "rstart start_source start 500",
@@ -94,10 +116,10 @@ def circuit(env, band, chan, divider=True):
     lines += bus_sources("band", plan.to_bits(band, 4), vdd)
     if divider:
         lines += code_sources(chan, vdd)
-    lines += [
-        "",
-        *ring_kick(vdd),
-        ".save v(tap0) v(fb)" if divider else ".save v(xvco.s0p) v(xvco.s0n)"]
+    lines += [""]
+    if not resumed:
+        lines += ring_kick(vdd)
+    lines += [".save v(tap0) v(fb)" if divider else ".save v(xvco.s0p) v(xvco.s0n)"]
     return lines
 
 
@@ -148,8 +170,22 @@ def pick_band(periods, target):
 # -----------------------------------------------------------------------------
 def stop_time(chan, vco_period):
     """Start, then counter 2's first edge with a margin."""
-    cycles = LATENCY + chan.slot(2) + MARGIN
+    cycles = LATENCY_MOST + chan.slot(2) + MARGIN
     return T_START + 1.02 * cycles * vco_period
+
+
+def handover_time(vco_period):
+    """End of the coarse run, LEAD cycles before the earliest counter 0 edge.
+
+    The latency is counted at the estimated period without the 2 % of the
+    stop time, so a ring slower than the estimate hands over earlier still.
+    """
+    return T_START + (LATENCY_LEAST - LEAD) * vco_period
+
+
+def two_parts(env):
+    """Whether the corner's channels run a coarse part first."""
+    return env.temp >= COARSE_COLDEST
 
 
 def channel_points(env, levels, choices):
@@ -185,7 +221,9 @@ def run_channels(env, levels, periods, channel_list):
 
     Each channel is a circuit of its own that the call sources in turn, so
     that each starts (uic) from the DC state of its band; the divider's
-    nodes start at 0 V and settle long before start rises.
+    nodes start at 0 V and settle long before start rises. The coarse run
+    of a channel hands its state to the same circuit with start held high,
+    which places the first edges at the channel's step.
     """
     choices = {}
     for chan in channel_list:
@@ -195,27 +233,97 @@ def run_channels(env, levels, periods, channel_list):
     control = []
     for chan in channel_list:
         band, estimate = choices[chan.n]
+        name = f"channel_n{chan.n}"
+        title = f"merge bench of jujumerge, channel N = {chan.n}"
+        step = max_step(1.0 / estimate)
         lines = circuit(env, band, chan)
         lines += initial_conditions(points[chan.n], keep_out=kick_nodes())
-        name = f"channel_n{chan.n}.cir"
-        (env.folder / name).write_text(circuit_text(
-            f"merge bench of jujumerge, channel N = {chan.n}", env, levels,
-            lines))
-        step = max_step(1.0 / estimate)
-        control += [f"source {name}",
-                    f"tran {step:.4g} {stop_time(chan, estimate):.6g} 0 "
-                    f"{step:.4g} uic",
-                    f"wrdata channel_n{chan.n}.txt v(tap0) v(fb)",
+        if not two_parts(env):
+            (env.folder / f"{name}.cir").write_text(circuit_text(title, env, levels, lines))
+            control += [f"source {name}.cir",
+                        f"tran {step:.4g} {stop_time(chan, estimate):.6g} 0 {step:.4g} uic",
+                        f"wrdata {name}.txt v(tap0) v(fb)",
+                        "destroy all", "remcirc"]
+            continue
+        lines += [f".options trtol={COARSE_TRTOL}"]
+        (env.folder / f"{name}.cir").write_text(circuit_text(title, env, levels, lines))
+
+        # The saved state lacks the device-internal nodes, the body nodes
+        # among them, which uic would start at 0 V and which then pulled the
+        # ring 0.05 % fast. An operating point with every other node held
+        # gives them their values.
+        lines = circuit(env, band, chan, resumed=True)
+        lines += [f'.include "{name}_state.ic"']
+        (env.folder / f"{name}_resumed.cir").write_text(
+            circuit_text(title + ", resumed", env, levels, lines))
+
+        coarse = estimate / COARSE_STEPS
+        handover = handover_time(estimate)
+        rest = stop_time(chan, estimate) - handover
+        control += [f"source {name}.cir",
+                    f"tran {coarse:.4g} {handover:.6g} 0 {coarse:.4g} uic",
+                    f"wrdata {name}_early.txt v(tap0) v(fb)",
+                    f"wrnodev {name}_state.ic",
+                    "destroy all", "remcirc",
+                    f"source {name}_resumed.cir",
+                    f"tran {step:.4g} {rest:.6g} 0 {step:.4g}",
+                    f"wrdata {name}_late.txt v(tap0) v(fb)",
                     "destroy all", "remcirc"]
     text = control_text("merge bench of jujumerge, channels", control)
     _, seconds = run_ngspice(env.folder / "merge_channels.sp", text)
     return choices, point_seconds + seconds
 
 
+def joined_run(early, late):
+    """One waveform of a coarse run and the run resumed from its end.
+
+    Each is a time array and its vectors. The resumed run's first point is
+    the state the coarse run ended in, so it is dropped. Returns the time,
+    the vectors and the time of the hand-over.
+    """
+    (t_early, early_vectors), (t_late, late_vectors) = early, late
+    if set(early_vectors) != set(late_vectors):
+        raise BenchError("the coarse and the resumed run hold different vectors")
+    if t_early.size < 2 or t_late.size < 2:
+        raise BenchError("a channel run holds fewer than two points")
+    if t_late[0] != 0:
+        raise BenchError(f"the resumed run starts at {t_late[0]:.4g} s, not at 0")
+    t = np.concatenate([t_early, t_early[-1] + t_late[1:]])
+    vectors = {name: np.concatenate([early_vectors[name], late_vectors[name][1:]])
+               for name in early_vectors}
+    return t, vectors, t_early[-1]
+
+
+def channel_run(env, chan):
+    """Time, vectors and hand-over of one channel's run.
+
+    A run in one part hands over at start, before which no edge is read.
+    """
+    name = f"channel_n{chan.n}"
+    if not two_parts(env):
+        return (*read_vectors(env.folder / f"{name}.txt", ["tap0", "fb"]), T_START)
+    return joined_run(*[read_vectors(env.folder / f"{name}_{part}.txt", ["tap0", "fb"])
+                        for part in ("early", "late")])
+
+
+def check_handover(first, handover, vco_period, label):
+    """Fails a run whose counter 0 edge is not GUARD cycles into its fine part.
+
+    Edges in or near the coarse part are placed at its step, so such a run
+    must not give a figure.
+    """
+    into = (first - handover) / vco_period
+    if into < GUARD:
+        raise BenchError(f"{label}: counter 0's first edge at {first * 1e9:.2f} ns came "
+                         f"{into:+.2f} cycles after the fine part began at "
+                         f"{handover * 1e9:.2f} ns, {GUARD} needed")
+    return into
+
+
 def measure_channel(env, chan):
-    """Spacing error, counter slots and ring drift of one channel's run."""
-    t, vectors = read_vectors(env.folder / f"channel_n{chan.n}.txt",
-                              ["tap0", "fb"])
+    """Spacing error, counter slots, ring drift and counter 0's latency in
+    cycles after start of one channel's run."""
+    t, vectors, handover = channel_run(env, chan)
     level = env.vdd / 2
     try:
         fb_edges = measure.crossings(t, vectors["fb"], level, "rise")
@@ -228,12 +336,13 @@ def measure_channel(env, chan):
     # The first three after start are counters 0, 1 and 2 in turn.
     first = fb_edges[fb_edges > T_START][:3]
     if first.size < 3:
-        raise BenchError(f"N = {chan.n}: {first.size} fb edges after start, "
-                         "3 needed")
+        raise BenchError(f"N = {chan.n}: {first.size} fb edges between start and the "
+                         f"run's end at {t[-1] * 1e9:.2f} ns, 3 needed")
 
     window = (t >= first[0]) & (t <= first[-1])
     try:
         vco_period = measure.period(t[window], vectors["tap0"][window], level)
+        check_handover(first[0], handover, vco_period, f"N = {chan.n}")
         error, _, slots = measure.first_edge_spacing(first, vco_period,
                                                      chan.n)
     except ValueError as error:
@@ -244,7 +353,7 @@ def measure_channel(env, chan):
     halves = [(t >= first[0]) & (t <= middle), (t >= middle) & (t <= first[-1])]
     drift = np.subtract(*[measure.period(t[half], vectors["tap0"][half], level)
                           for half in reversed(halves)])
-    return error, vco_period, slots, drift
+    return error, vco_period, slots, drift, (first[0] - T_START) / vco_period
 
 
 # -----------------------------------------------------------------------------
@@ -422,7 +531,7 @@ def bench(env):
     errors = {}
     spacing = {}
     for chan in channel_list:
-        error, vco_period, slots, drift = measure_channel(env, chan)
+        error, vco_period, slots, drift, latency = measure_channel(env, chan)
         errors[chan.n] = error
         spacing[chan.n] = (slots, vco_period)
         band = choices[chan.n][0]
@@ -434,12 +543,13 @@ def bench(env):
         note(f"N {chan.n} band {band} ring {1e-6 / vco_period:.1f} MHz, "
              f"slots {found} VCO cycles (plan {planned}), {offsets}, "
              f"spacing error {error * 1e12:.2f} ps, "
-             f"ring period drift {drift * 1e12:+.2f} ps")
+             f"ring period drift {drift * 1e12:+.2f} ps, "
+             f"counter 0 {latency:.2f} cycles after start")
 
     worst_n, worst_error = measure.worst(errors)
     figure("spacing_ps", worst_error * 1e12)
     note(f"worst channel N {worst_n}, sweep {sweep_seconds:.0f} s, "
-         f"channels {run_seconds:.0f} s, "
+         f"channels {run_seconds:.0f} s in {'two parts' if two_parts(env) else 'one part'}, "
          f"wall {time.monotonic() - started:.0f} s")
 
     sidebands(env, levels, choices, spacing)
