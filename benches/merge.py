@@ -37,9 +37,9 @@ T_START      = 16e-9
 EDGE         = 80e-12
 START_CYCLES = 3
 
-# Counter 0's first edge came 16.1 to 17.3 ring cycles after start at every
-# N in the one-part runs of tt, ss and ff and of 30 mismatch samples at ss,
-# and counter j's k_j and a third of a cycle per tap later. The run stops
+# Counter 0's first edge came 16.1 to 17.4 ring cycles after start at every
+# N of tt, ss and ff and of 34 mismatch samples at ss, and counter j's k_j
+# and a third of a cycle per tap later. The run stops
 # MARGIN cycles after counter 2's planned edge behind the latest of them.
 LATENCY_LEAST = 16
 LATENCY_MOST  = 17.5

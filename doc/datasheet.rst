@@ -265,9 +265,12 @@ table no band edge moved by more than 0.12 %, and in the merge bench's
 ring-gain run the frequencies moved by 0.05 % and the gain by 0.2 %
 (development runs of those benches before they landed). The loop and model
 benches take a fiftieth of the channel's VCO period with no ceiling (26 ps
-at N = 23). The loop bench's first-edges and phase-step runs must share
-their step, or the reference of the step run is placed off lock (jujumerge
-design notes, section 16.5).
+at N = 23). At corners of 0 C and above the merge bench steps each channel
+at a twentieth of its period through the ring's start-up and 13 cycles of
+the counters' latency, three before counter 0's earliest first edge, and at
+the rule's step from there (design notes, section 16.8). The loop bench's
+first-edges and phase-step runs must share their step, or the reference of
+the step run is placed off lock (jujumerge design notes, section 16.5).
 
 6. Controller
 =============

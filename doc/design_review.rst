@@ -427,7 +427,8 @@ held by a row there.
      - minor
      - Open. The stage-node readings add about 13 CPU-minutes to the vco
        bench and 5 to the d2s bench. Channel runs of the merge bench in two
-       parts took about a quarter off its mismatch samples at ss but
-       stopped the bench at ff, and were taken out (design notes, section
-       16.7).
+       parts, handed over from the counters' measured latency, took about a
+       quarter off its mismatch samples at ss and a third off its nominal
+       run there; ff runs in one part, and every channel stops half a cycle
+       past counter 2's edge (design notes, sections 16.7 and 16.8).
      - CPU seconds per bench in the CI log.

@@ -1373,11 +1373,75 @@ from 1947 to 1499 s with spacing figures within 0.44 ps and sideband within
 
 The CI run of commit b1099f3 then stopped the merge bench at ff: at N = 18
 counter 0's first edge came at 35.83 ns, before the fine part began at
-39.52 ns. The counters' latency is about 16 to 17 ring cycles at ss but
-about 12 at ff, since part of it is a delay in time, so a hand-over fixed in
-ring cycles does not hold at every corner. The two-part runs were taken out
-again and the channels run as before. A hand-over placed from each corner's
-measured latency is the way to take the time back.
+39.52 ns. It was read then as a shorter latency at ff, about 12 ring cycles
+against 16 to 17 at ss, and the two-part runs were taken out again. Section
+16.8 shows that the latency is not shorter at ff.
+
+16.8 Hand-over from the measured latency
+----------------------------------------
+The one-part channel runs of the CI run of commit 4046e2d placed counter
+0's first edge 16.13 to 17.33 ring cycles after start over all 177
+channels, the nine N at tt, ss and ff and the five N of each of the 30
+mismatch samples at ss. At ff it came 16.13 to 16.96 cycles after start,
+16.68 at N = 18 (44.08 ns), and a line through the nine N at ff gives 16.4
+cycles and 0.24 ns, so the latency is whole ring cycles, spread by the
+ring's phase when start rises, at every corner. The coarse part of N = 18
+at ff, run by hand from that run's deck with the step, trtol and end of
+commit b1099f3's bench (84 ps, 25 and 39.52 ns), held fb low to its end, and
+run on to 52 ns it gave counter 0's edge at 44.29 ns. The early edge of
+section 16.7 was not reproduced and its cause is not known.
+
+The same hand runs showed that a coarse step does not pay at ff, where the
+corner runs at -40 C. The table gives the analysis time of a channel's
+first 36 ns at each step (decks of the 4046e2d run, on a loaded machine).
+
+==============  ====  ===============  ===================
+Corner          N     20 ps            twentieth, trtol 25
+==============  ====  ===============  ===================
+ff, -40 C       18    41 s             80 s
+ff at 27 C      18    not run          13 s
+tt, 27 C        16    31 s             12 s
+ss, 125 C       16    36 s             8.6 s
+==============  ====  ===============  ===================
+
+At ff and -40 C the coarse run took 20188 Newton iterations and rejected
+167 points where the fine one took 8858 and rejected one, and a 40 ps step
+took 43 s, so no step above the bench's gains there.
+
+A channel now hands over 13 estimated cycles after start, three before the
+earliest edge of the record, and stops half a cycle past counter 2's
+planned edge behind a latency of 17.5 cycles, with the 2 % of the estimate,
+where the one-part run held 18 cycles and 2.5 more. Over the record the
+ring ran 1.3 % slow to 0.5 % fast against its estimate, which leaves at
+least 1.35 cycles after counter 2's edge. A run fails if counter 0's first
+edge comes less than one cycle into the fine part, or if counter 2's comes
+after the run's end, and each channel's note prints its latency. A corner
+below 0 C runs its channels in one part, to the same stop.
+
+The runs below are ``signoff sim signoff/jujumerge.toml merge --corner ff
+--samples 0``, the same at ss, and ``--corner ss --samples 4 -j 1``,
+schematic cells with the extracted vco_core, before on commit 4046e2d and
+after on commit f4e2860, beside other benches on the machine. The table
+gives each run's CPU seconds and figures, before and after.
+
+=========  ===========  ===========  ===============  ================
+Run        CPU before   CPU after    spacing_ps       sideband_dbc
+=========  ===========  ===========  ===============  ================
+ff         793 s        664 s        5.97 / 5.97      -79.50 / -79.50
+ss         696 s        446 s        8.09 / 8.04      -80.90 / -81.32
+sample 1   351 s        251 s        28.37 / 28.43    -69.55 / -69.43
+sample 2   342 s        265 s        14.28 / 14.32    -74.77 / -74.83
+sample 3   385 s        219 s        12.33 / 12.12    -76.51 / -76.87
+sample 4   341 s        258 s        35.15 / 34.67    -66.13 / -66.18
+=========  ===========  ===========  ===============  ================
+
+The four samples took 993 s against 1419 s, 30 % less, and the nominal
+run at ss 36 % less. At ss every channel's spacing error moved by 0.48 ps
+or less and its ring drift by 0.07 ps, against the 25 ps of the rows, and
+the sidebands by 0.8 dB or less against more than 30 dB of margin. At ff
+the run in one part gives the same edges as before and is 16 % shorter for
+its earlier stop. Latencies over these runs came 16.13 to 17.37 cycles
+after start (sample 2, N = 24).
 
 17. Rows out of reach
 =====================

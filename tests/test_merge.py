@@ -163,12 +163,12 @@ def test_the_handover_and_stop_hold_the_recorded_latencies():
     assert merge.handover_time(PERIOD) == pytest.approx(merge.T_START + 13 * PERIOD)
     assert merge.stop_time(merge.plan.channel(16), PERIOD) == pytest.approx(
         merge.T_START + 1.02 * (17.5 + 32 / 3 + 0.5) * PERIOD)
-    # A ring 2 % faster than its estimate, against 16.13 to 17.33 cycles
+    # A ring 2 % faster than its estimate, against 16.13 to 17.37 cycles
     for n in range(16, 25):
         chan = merge.plan.channel(n)
         fast = PERIOD / 1.02
         assert merge.handover_time(PERIOD) + merge.GUARD * fast < merge.T_START + 16.13 * fast
-        assert merge.T_START + (17.33 + chan.slot(2) + 0.1) * PERIOD < merge.stop_time(chan, PERIOD)
+        assert merge.T_START + (17.37 + chan.slot(2) + 0.1) * PERIOD < merge.stop_time(chan, PERIOD)
 
 
 def test_only_a_cold_corner_runs_in_one_part():
