@@ -1441,7 +1441,17 @@ or less and its ring drift by 0.07 ps, against the 25 ps of the rows, and
 the sidebands by 0.8 dB or less against more than 30 dB of margin. At ff
 the run in one part gives the same edges as before and is 16 % shorter for
 its earlier stop. Latencies over these runs came 16.13 to 17.37 cycles
-after start (sample 2, N = 24).
+after start (sample 2, N = 24). Over the four samples row spacing_error
+read 55.16 ps against 55.64 ps.
+
+At tt (``--corner tt --samples 0``, commit f4e2860) the bench took 446 s,
+against 646 s in the CI run of commit 4046e2d on a fuller machine, and gave
+spacing_corners 7.75 ps against 6.35 ps and sideband -79.40 against -77.95
+dBc. Its channels moved by up to 1.96 ps (N = 21, 0.09 to 2.05 ps). The
+coarse part's ring, 0.7 % slow, meets start about 0.1 ns later in its
+cycle, and the one-part deck of N = 21 from that CI run with start 50 ps
+later gave 1.72 ps, and that of N = 20 6.98 ps against 6.35 ps, so the move
+lies within the bench's spread with the ring's phase at start.
 
 17. Rows out of reach
 =====================
