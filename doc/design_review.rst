@@ -427,8 +427,9 @@ held by a row there.
      - minor
      - Open. The stage-node readings add about 13 CPU-minutes to the vco
        bench and 5 to the d2s bench. Channel runs of the merge bench in two
-       parts, handed over from the counters' measured latency, took about a
-       quarter off its mismatch samples at ss and a third off its nominal
-       run there; ff runs in one part, and every channel stops half a cycle
-       past counter 2's edge (design notes, sections 16.7 and 16.8).
+       parts, handed over from the counters' measured latency, took 30 %
+       off its mismatch samples at ss and about a third off its nominal
+       runs at ss and tt; ff, where a coarse step costs more at -40 C, runs
+       in one part, and every channel stops half a cycle past counter 2's
+       edge (design notes, sections 16.7 and 16.8).
      - CPU seconds per bench in the CI log.

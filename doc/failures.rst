@@ -1436,7 +1436,8 @@ sample 4   341 s        258 s        35.15 / 34.67    -66.13 / -66.18
 =========  ===========  ===========  ===============  ================
 
 The four samples took 993 s against 1419 s, 30 % less, and the nominal
-run at ss 36 % less. At ss every channel's spacing error moved by 0.48 ps
+run at ss 36 % less; over the 30 samples and three corners of a CI run
+that is about 60 CPU-minutes. At ss every channel's spacing error moved by 0.48 ps
 or less and its ring drift by 0.07 ps, against the 25 ps of the rows, and
 the sidebands by 0.8 dB or less against more than 30 dB of margin. At ff
 the run in one part gives the same edges as before and is 16 % shorter for
