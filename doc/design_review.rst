@@ -427,7 +427,9 @@ held by a row there.
      - minor
      - Open. The stage-node readings add about 13 CPU-minutes to the vco
        bench and 5 to the d2s bench. Channel runs of the merge bench in two
-       parts took about a quarter off its mismatch samples at ss but
-       stopped the bench at ff, and were taken out (design notes, section
-       16.7).
+       parts, handed over from the counters' measured latency, took 30 %
+       off its mismatch samples at ss and about a third off its nominal
+       runs at ss and tt; ff, where a coarse step costs more at -40 C, runs
+       in one part, and every channel stops half a cycle past counter 2's
+       edge (design notes, sections 16.7 and 16.8).
      - CPU seconds per bench in the CI log.
