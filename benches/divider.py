@@ -17,9 +17,14 @@ from model import direction, measure, plan
 # of k2 (10, 11 and 16)
 CHECKED_N  = [16, 17, 24]
 FASTEST    = {"band": 0, "edges": (1.2, 0.6)}
-STEPS      = 3
-TOP_RATIO  = 2.5
+
+# Clock over the fastest ring. After the ring's own clock the search tries
+# the row's ratio and halves toward TOP_RATIO or the ring, or below a ring
+# that fails toward LOW_RATIO.
+ROW_RATIO  = 1.2
+TOP_RATIO  = 2.0
 LOW_RATIO  = 0.4
+RUNS       = 4
 
 # engen needs start low for at least three tap-0 cycles of running clocks
 # (jujumerge design notes, section 4.4), as the controller gives it. The
@@ -270,6 +275,46 @@ def check_channel(env, chan, clock_period, name, stop):
 
 
 # -----------------------------------------------------------------------------
+# Clock search
+# -----------------------------------------------------------------------------
+def search(passes):
+    """Highest passing ratio of clock to ring and the (ratio, verdict) of each run.
+
+    passes(ratio) runs the divider at ratio times the ring. The ratio is a
+    lower bound: the divider may pass up to the next ratio that failed.
+    """
+    tried = []
+
+    def run(ratio):
+        ok = passes(ratio)
+        tried.append((ratio, ok))
+        return ok
+
+    if not run(1.0):
+        passing, failing = LOW_RATIO, 1.0
+    elif run(ROW_RATIO):
+        passing, failing = ROW_RATIO, TOP_RATIO
+    else:
+        passing, failing = 1.0, ROW_RATIO
+
+    while len(tried) < RUNS:
+        ratio = (passing + failing) / 2
+        if run(ratio):
+            passing = ratio
+        else:
+            failing = ratio
+
+    if not any(ok for _, ok in tried):
+        raise BenchError(f"the divider fails down to {ratio:.3f} of the ring")
+    return passing, tried
+
+
+def margin_pct(passing):
+    """Margin over the ring of the highest passing ratio, rounded off float noise."""
+    return round((passing - 1) * 100, 6)
+
+
+# -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 def bench(env):
@@ -282,30 +327,27 @@ def bench(env):
     note(f"fastest ring {ring_hz / 1e6:.1f} MHz, stage swing {low:.3f} to "
          f"{high:.3f} V, {ring_seconds:.0f} s")
 
-    # The ring's own clock must pass, or the search drops below it.
-    ok, why, seconds = divides(env, levels, ring_period, low, high, 0, order)
-    note(f"clock {ring_hz / 1e6:.1f} MHz {'passes' if ok else 'fails'}: "
-         + ", ".join(why) + f", {seconds:.0f} s")
-    passing, failing = (1.0, TOP_RATIO) if ok else (LOW_RATIO, 1.0)
-
-    for step in range(1, STEPS + 1):
-        ratio = (passing + failing) / 2
+    def passes(ratio):
+        index = len(runs)
+        runs.append(ratio)
         ok, why, seconds = divides(env, levels, ring_period / ratio, low, high,
-                                   step, order)
-        note(f"clock {ratio * ring_hz / 1e6:.1f} MHz "
+                                   index, order)
+        note(f"clock {ratio * ring_hz / 1e6:.1f} MHz ({ratio:.3f} of the ring) "
              f"{'passes' if ok else 'fails'}: " + ", ".join(why)
              + f", {seconds:.0f} s")
-        if ok:
-            passing = ratio
-        else:
-            failing = ratio
+        return ok
 
-    if passing == LOW_RATIO:
-        raise BenchError(f"the divider fails down to {LOW_RATIO} of the ring")
-    note(f"highest clock {passing * ring_hz / 1e6:.1f} MHz, fastest ring "
-         f"{ring_hz / 1e6:.1f} MHz, wall {time.monotonic() - started:.0f} s")
-    figure("margin_pct", (passing - 1) * 100)
-
+    runs = []
+    passing, tried = search(passes)
+    failed = [ratio for ratio, ok in tried if not ok and ratio > passing]
+    above = (f", lowest failing clock {min(failed) * ring_hz / 1e6:.1f} MHz"
+             if failed else ", no clock failed")
+    note(f"highest passing clock {passing * ring_hz / 1e6:.1f} MHz{above}, "
+         f"fastest ring {ring_hz / 1e6:.1f} MHz, wall "
+         f"{time.monotonic() - started:.0f} s")
+    note("margin_pct is a lower bound, from the highest clock that passed; "
+         "the divider may pass up to the lowest clock that failed")
+    figure("margin_pct", margin_pct(passing))
 
 if __name__ == "__main__":
     main(bench)

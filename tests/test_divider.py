@@ -68,8 +68,73 @@ def test_clocks_that_start_late_fail(monkeypatch):
 
 
 def test_start_waits_for_three_cycles_of_the_slowest_clock():
-    """The slowest clock checked is LOW_RATIO of the slowest corner's
-    fastest ring (923.5 MHz at ss), and the d2s need about 4 ns to toggle."""
-    slowest = 1 / (divider.LOW_RATIO * 923.5e6)
+    """The slowest clock checked lies above LOW_RATIO of the slowest corner's
+    fastest ring (951 MHz at ss), and the d2s need about 4 ns to toggle."""
+    slowest = 1 / (divider.LOW_RATIO * 951e6)
     assert divider.T_CLOCK + 4e-9 + (divider.START_CYCLES + 1) * slowest \
         < divider.T_START
+
+
+# -----------------------------------------------------------------------------
+# Clock search
+# -----------------------------------------------------------------------------
+def divider_up_to(limit):
+    return lambda ratio: ratio <= limit
+
+
+@pytest.mark.parametrize("limit, passing, tried", [
+    (1.30, 1.20, [1.0, 1.2, 1.6, 1.4]),
+    (1.50, 1.40, [1.0, 1.2, 1.6, 1.4]),
+    (1.70, 1.60, [1.0, 1.2, 1.6, 1.8]),
+    (3.00, 1.80, [1.0, 1.2, 1.6, 1.8]),
+    (1.12, 1.10, [1.0, 1.2, 1.1, 1.15]),
+    (1.06, 1.05, [1.0, 1.2, 1.1, 1.05]),
+    (1.00, 1.00, [1.0, 1.2, 1.1, 1.05]),
+    (0.90, 0.85, [1.0, 0.7, 0.85, 0.925])])
+def test_search_finds_the_known_ratio_in_four_runs(limit, passing, tried):
+    found, runs = divider.search(divider_up_to(limit))
+    assert found == pytest.approx(passing, abs=1e-9)
+    assert [ratio for ratio, _ in runs] == pytest.approx(tried, abs=1e-9)
+    assert all(ok == (ratio <= limit) for ratio, ok in runs)
+
+
+def test_search_asks_the_row_ratio_right_after_the_ring():
+    _, runs = divider.search(divider_up_to(1.3))
+    assert [ratio for ratio, _ in runs[:2]] == [1.0, divider.ROW_RATIO]
+    assert divider.ROW_RATIO == pytest.approx(1.2)
+
+
+def test_divider_failing_just_under_the_row_reads_under_it():
+    found, _ = divider.search(divider_up_to(1.199))
+    assert divider.margin_pct(found) == pytest.approx(15.0)
+    assert divider.margin_pct(found) < 20
+
+
+def test_divider_failing_between_steps_reads_the_step_below():
+    found, runs = divider.search(divider_up_to(1.39))
+    assert divider.margin_pct(found) == 20
+    assert (1.4, False) in [(round(ratio, 6), ok) for ratio, ok in runs]
+
+
+def test_margin_at_the_row_ratio_is_not_lost_to_rounding():
+    assert (1.2 - 1) * 100 < 20
+    assert divider.margin_pct(1.2) == 20
+
+
+def test_divider_failing_at_the_ring_reads_negative():
+    found, runs = divider.search(divider_up_to(0.8))
+    assert runs[0] == (1.0, False)
+    assert all(ratio < 1.0 for ratio, _ in runs[1:])
+    assert divider.margin_pct(found) == pytest.approx(-22.5)
+
+
+def test_divider_failing_everywhere_fails():
+    with pytest.raises(BenchError, match="fails down to"):
+        divider.search(divider_up_to(0.1))
+
+
+def test_search_stops_on_a_bench_failure():
+    def broken(ratio):
+        raise BenchError("ngspice exited with 1")
+    with pytest.raises(BenchError, match="exited"):
+        divider.search(broken)
