@@ -25,12 +25,15 @@ LONG_MARGIN = 1.2
 # PLATES_DOWN, band 0 at the bottom of W again at PLATES_UP. The first
 # reading comes 0.5 us after the ramp, the start-up time of the cold lock,
 # the second 160 ns after the band steps, the controller's wait before a
-# count.
+# count. Each reading must end before the next step: six periods of band 0
+# at 1.2 V take 26.7 ns at ss (224.5 MHz), so PLATES_DOWN leaves 60 ns, which
+# holds six periods down to 100 MHz.
 RAMP        = 20e-9
-PLATES_DOWN = 540e-9
-PLATES_UP   = 580e-9
-UP_STOP     = 760e-9
-UP_READS    = ((RAMP + 500e-9, WINDOW[1]), (PLATES_UP + 160e-9, WINDOW[0]))
+PLATES_DOWN = 580e-9
+PLATES_UP   = 620e-9
+UP_STOP     = 800e-9
+UP_READS    = ((RAMP + 500e-9, PLATES_DOWN, WINDOW[1]),
+               (PLATES_UP + 160e-9, UP_STOP, WINDOW[0]))
 UP_PERIODS  = 6
 SWITCH      = 0.1e-9
 
@@ -111,12 +114,23 @@ def run_points(env, name, points, stop, powerup=False):
     run_ngspice(env.folder / f"{name}.sp", text)
 
 
-def stage_hz(env, tag, after, cycles):
+def stage_hz(env, tag, after, cycles, before=math.inf):
+    """Stage 0's frequency over cycles periods from after, all of them before the given time."""
     t, vectors = read_vectors(env.folder / f"{tag}.txt", ["s0p", "s0n"])
     try:
-        return measure.stage_frequency(t, vectors["s0p"], vectors["s0n"], after, cycles)
+        return window_hz(t, vectors["s0p"], vectors["s0n"], after, before, cycles)
     except ValueError as error:
         raise BenchError(f"{tag}: {error}") from None
+
+
+def window_hz(t, plus, minus, after, before, cycles):
+    """Frequency over cycles periods that start after one time and end before another."""
+    t = np.asarray(t, dtype=float)
+    keep = t < before
+    if not np.any(keep):
+        raise ValueError(f"no samples before {before:.4g} s")
+    return measure.stage_frequency(t[keep], np.asarray(plus)[keep], np.asarray(minus)[keep],
+                                   after, cycles)
 
 
 def band_alters(band, vdd):
@@ -129,7 +143,7 @@ def band_alters(band, vdd):
 def powerup_run(env):
     """Band 0 read after the ramp at the top of W, and after band steps at the bottom."""
     run_points(env, "vco_powerup", [("powerup", [])], UP_STOP, powerup=True)
-    return [stage_hz(env, "powerup", at, UP_PERIODS) for at, _ in UP_READS]
+    return [stage_hz(env, "powerup", at, UP_PERIODS, before) for at, before, _ in UP_READS]
 
 
 def table_run(env):
@@ -230,7 +244,7 @@ def powerup_diff_pct(readings, table):
     if len(readings) != len(UP_READS):
         raise ValueError(f"{len(readings)} power-up readings, {len(UP_READS)} needed")
     rows = []
-    for value, (_, level) in zip(readings, UP_READS):
+    for value, (_, _, level) in zip(readings, UP_READS):
         settled = dict(zip(WINDOW, table[0]))[level]
         if not (math.isfinite(value) and value > 0 and settled > 0):
             raise ValueError(f"no power-up reading at {level} V")

@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -76,6 +77,44 @@ def test_powerup_change_is_a_magnitude():
     assert max(row[3] for row in slow) == pytest.approx(2.0)
     fast = vco.powerup_diff_pct([918e6, 594e6], RISING)
     assert max(row[3] for row in fast) == pytest.approx(2.0)
+
+
+def stage_pair(frequency, until, step=10e-12):
+    t = np.arange(0, until, step)
+    plus = 1.2 + 0.3 * np.sin(2 * np.pi * frequency * t)
+    return t, plus, 2.4 - plus
+
+
+def test_window_reads_the_known_frequency():
+    t, plus, minus = stage_pair(224.5e6, 200e-9)
+    found = vco.window_hz(t, plus, minus, 50e-9, 200e-9, vco.UP_PERIODS)
+    assert found == pytest.approx(224.5e6, rel=1e-4)
+
+
+def test_window_that_runs_past_its_end_fails():
+    t, plus, minus = stage_pair(224.5e6, 200e-9)
+    with pytest.raises(ValueError, match="needed"):
+        vco.window_hz(t, plus, minus, 50e-9, 70e-9, vco.UP_PERIODS)
+
+
+def test_window_ignores_the_ring_after_its_end():
+    t, plus, minus = stage_pair(224.5e6, 200e-9)
+    late = t > 75e-9
+    plus[late] = 1.2 + 0.3 * np.sin(2 * np.pi * 110e6 * t[late])
+    minus[late] = 2.4 - plus[late]
+    found = vco.window_hz(t, plus, minus, 40e-9, 75e-9, vco.UP_PERIODS)
+    assert found == pytest.approx(224.5e6, rel=1e-4)
+
+
+def test_readings_fit_before_the_next_step_at_ss():
+    """Band 0 runs 224.5 MHz at 1.2 V and 950.3 MHz at 0.6 V at ss, the
+    slowest of tt, ss and ff; each reading needs a period to its first rise."""
+    slowest = {1.2: 224.5e6, 0.6: 950.3e6}
+    for start, end, level in vco.UP_READS:
+        assert start + (vco.UP_PERIODS + 1) / slowest[level] < end
+    assert vco.UP_READS[0][1] == vco.PLATES_DOWN
+    assert vco.UP_READS[1][0] == pytest.approx(vco.PLATES_UP + 160e-9)
+    assert vco.UP_READS[1][1] <= vco.UP_STOP
 
 
 @pytest.mark.parametrize("readings", [[909e6], [909e6, 0.0], [float("nan"), 612e6]])
