@@ -1943,3 +1943,95 @@ row room, and these points keep it off the product:
   or loop benches, nor in make crossings.
 - The step rule of benches/benchlib.py takes the fastest ring of any corner
   as 1.4 GHz, and band 0 at the fast edge of W runs 1839 MHz at ff.
+
+18.9 Divider margin, power-up tuning and step rule of the halved ring
+---------------------------------------------------------------------
+The divider bench now asks the row's question in the same four clock runs.
+After the ring's own clock it runs 1.2 times the ring; a pass halves the
+interval from 1.2 to 2.0 twice, a fail that from 1.0 to 1.2, and a ring
+that fails halves from 1.0 down toward 0.4. margin_pct is the highest
+passing ratio less one, a lower bound, and the bench names the lowest
+failing clock beside it. The bisection from 1 to 2.5 that it replaces could
+give only multiples of 18.75 %. The step rule of benches/benchlib.py takes
+2.0 GHz, 8 % over the fastest ring of tt, ss and ff, in place of the 2.6 GHz
+study setting, and the divider and vco benches stop on a faster ring.
+
+The table below gives ``signoff sim signoff/jujumerge.toml divider --corner
+tt``, then ss and ff, on this ring (schematic cells with the extracted
+core). Every corner meets row divider_margin at 20 %, so the fast edge of W
+was left as it is.
+
+======  ============  ==============  ==============  ==========  ==========
+Corner  Fastest ring  Highest pass    Lowest fail     margin_pct  CPU
+======  ============  ==============  ==============  ==========  ==========
+tt      1283.2 MHz    1539.8 MHz      1796.5 MHz      20          451 s
+ss      950.7 MHz     1140.9 MHz      1331.0 MHz      20          597 s
+ff      1845.1 MHz    2214.1 MHz      2583.1 MHz      20          460 s
+======  ============  ==============  ==============  ==========  ==========
+
+Every failing clock had a counter one clock cycle off: N = 17 at tt, N = 16
+and N = 24 at ss, N = 16 and N = 17 at ff.
+
+The vco bench was run at tt, ss and ff (``signoff sim
+signoff/jujumerge.toml vco --corner tt`` and so on, schematic cells with
+the extracted core). Its figures are in the table below; the ss row is from
+the run after the reading window was mended (below), and every run printed
+df/dvctrl, df/dvbn and df/dvbp at the lock points of N = 16 and 24.
+
+======  ========  =========  ========  ==========  ===================  ======
+Corner  fmin      fmax       Overlap   Power-up    Power-up at 1.2 and  CPU
+        (MHz)     (MHz)      (%)       (%)         0.6 V (MHz)
+======  ========  =========  ========  ==========  ===================  ======
+tt      156.72    1283.04    97.94     4.46        306.3, 1225.8        1262 s
+ss      110.46    950.27     97.86     8.58        226.0, 868.8         1358 s
+ff      278.62    1844.88    97.60     2.57        518.3, 1797.5        1211 s
+======  ========  =========  ========  ==========  ===================  ======
+
+The sensitivities at the lock points are in the next table (MHz/V).
+
+======  ====  ====  ========  =========  =========  =========
+Corner  N     Band  vctrl     df/dvctrl  df/dvbn    df/dvbp
+======  ====  ====  ========  =========  =========  =========
+tt      16    8     0.8953 V  -1285      +1234      -172
+tt      24    0     0.9040 V  -1901      +1816      -272
+ss      16    3     0.8731 V  -1171      +901       -306
+ss      24    0     0.7320 V  -1105      +320       -741
+ff      16    15    0.9939 V  -1350      +1576      -52
+ff      24    7     0.9425 V  -1905      +2067      -161
+======  ====  ====  ========  =========  =========  =========
+
+Row powerup_tuning misses at every corner, for two reasons that scratch
+decks of the bench's power-up circuit at tt found (the sign-off's cells and
+header, extra nodes saved):
+
+- The replica amplifier in vcobias compares the replica with vctrl through
+  the 290 kOhm and 3.4 pF reference filter, whose bypass ends about 300 ns
+  after enable. When vctrl steps from 1.2 to 0.6 V, as the power-up run
+  does and as the controller's range-end preset does, the reference follows
+  with a time constant of about 1 us: 200 ns after the step it is at
+  1.024 V, vbn at 1.106 V against 1.346 V from the operating point, and band
+  0 reads 1225.8 MHz against 1283.0 MHz (4.46 %). With the filter resistor
+  replaced by 1 kOhm in the scratch netlist the same reading gave 1283.0 MHz.
+  The remedy lies in vcobias: a reference that settles within the
+  controller's 160 ns wait, or a bypass that the controller's preset also
+  closes.
+- Band 0 at 1.2 V reads 306.3 MHz after power-up against 305.0 MHz in the
+  table (0.42 %), and 306.8 MHz with the reference unfiltered (0.59 %). The
+  table reads three periods from 30 ns after the operating point, while the
+  idle plates of stage 0 rise from 1.55 V to about 1.75 V under the ring's
+  swing, and an operating-point run held for 600 ns settles at 306.9 MHz
+  after about 150 ns with vbn, vbp and the replica steady to 0.1 mV. The
+  hold reference (nfet 0.42/8 um off vbn) was sized for the product's vbn;
+  in this ring vbn sits at 0.78 V at 1.2 V and tt, where the holds are
+  weakest. With that device at L = 2 um in the scratch netlist the same run
+  settled within 50 ns and the table's read came within 0.27 % of it, but
+  band 0 at 1.2 V ran 328.9 MHz against 306.9 MHz, so the holds' size moves
+  the band table as well and is to be chosen with it; the core was not
+  changed.
+
+At ss the first reading ran past the band step: six periods of band 0 at
+1.2 V (224.5 MHz) take 26.7 ns and the plates fell 20 ns after the reading
+began, so the bench read 200.7 MHz (10.6 %). The bench now ends each
+reading before the next step, which fails rather than reads across it, and
+the band steps come 40 ns later; ss then reads 226.0 MHz against 224.5 MHz
+(0.64 %), and its miss is the reference filter's 8.58 % at 0.6 V.
