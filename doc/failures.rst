@@ -2035,3 +2035,53 @@ began, so the bench read 200.7 MHz (10.6 %). The bench now ends each
 reading before the next step, which fails rather than reads across it, and
 the band steps come 40 ns later; ss then reads 226.0 MHz against 224.5 MHz
 (0.64 %), and its miss is the reference filter's 8.58 % at 0.6 V.
+
+18.10 Loop of the halved ring with the reference filter mended
+--------------------------------------------------------------
+The replica amplifier's reference was vctrl through 290 kOhm into MCF, a
+pole near 320 kHz, so about half of the ring's gain reached the output only
+below the loop bandwidth. In the model bench's step runs of section 18.7
+the ring reached -784 of its static -1280 MHz/V 80 to 160 ns after a step
+of vctrl at tt, N = 16, while the linear loop took the static gain at every
+frequency; the bandwidths and phase margins of section 18.7 were therefore
+those of a loop that the circuit did not have. A model fitted to those step
+records puts that loop near 1.7 MHz and 31 to 38 degrees at tt (estimate
+from the model, not a bench figure).
+
+RF became res_high_po 1/4 um (1.68 kOhm at tt), a reference pole near
+60 MHz, and the bypass and start-delay devices went, since the reference
+now settles in nanoseconds. The model bench now refuses a ring whose step
+gain lies more than 10 % from its static gain, since one lag then does not
+describe the control path; the ratio is 0.99 to 1.01 at every corner. The
+filter and pump were then set for the ring's lag of 12 to 21 ns: C1 of 140
+MIM units (255 pF at tt, about 126000 um2 against 54900 um2) and R1 of
+1.50 kOhm at tt move the zero from about 680 to 420 kHz, and the pump table
+gives code 11 to N = 16 to 23 and 12 to N = 24. The model bench measures
+the pump at each channel's code and uses it for that channel's loop and
+jitter.
+
+The table gives ``signoff sim signoff/jujumerge.toml model --corner tt``,
+then ss and ff, on that tree (schematic cells with the extracted halved
+core; MHz, degrees, ps and us).
+
+======  =======  =======  =======  =======  ======  =========  =======
+Corner  bw N16   pm N16   bw N24   pm N24   Jitter  Cold lock  Relock
+======  =======  =======  =======  =======  ======  =========  =======
+tt      2.600    60.11    2.814    59.85    11.36   8.11       3.26
+ss      2.237    60.94    1.444    63.20    11.79   8.98       4.66
+ff      2.891    59.03    2.951    59.06    10.79   7.91       4.04
+======  =======  =======  =======  =======  ======  =========  =======
+
+Every row of the model bench is met except bandwidth_n24 at ss, 1.444 MHz
+against 1.5. At ss, N = 24 locks in band 0 at 0.740 V, where the relative
+gain is -1.37 /V against -2.18 to -2.53 /V at the other lock points; for
+every C1 and C2 that keep 50 degrees at ff, the bandwidth at ff over that at
+ss comes to 2.0 or more at N = 24, the ratio of the row's own limits, so no
+pump code or filter holds both while N = 24 locks there. Design review L19
+holds at tt and ff (N = 16 and 24 within 8 and 2 %) and not at ss. The row
+needs the lock of N = 24 at ss where the relative gain is about -1.65 /V or
+more, which asks for a ring faster at ss against the counters' 1.2 times
+(section 18.9) or a steeper curve at the fast edge of W. The jitter's
+control path, the replica amplifier's noise on vbn, is still 9.4 to 10 ps,
+and a quieter amplifier was not tried. The logic bench passed its 23 cases
+with the new table, and the fault dac_bit3_doubled was not run on it.
