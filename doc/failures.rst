@@ -2085,3 +2085,46 @@ more, which asks for a ring faster at ss against the counters' 1.2 times
 control path, the replica amplifier's noise on vbn, is still 9.4 to 10 ps,
 and a quieter amplifier was not tried. The logic bench passed its 23 cases
 with the new table, and the fault dac_bit3_doubled was not run on it.
+
+18.11 Transistor benches of the halved ring
+-------------------------------------------
+The loop, merge and d2s benches were run on the halved ring before the
+reference filter of section 18.10 was mended (``signoff sim
+signoff/jujumerge.toml loop --corner tt`` and so on, schematic cells with
+the extracted core, pump code 8, R = 2 kOhm). At ff the macro fit's chord
+put the lock level 0.264 % off the channel, so the phase-step run drifted
+23 ps a cycle and read a static error of 140 ps; the bench on that tree now
+reads the ring's period from counter 0's first two edges and, when it lies
+more than 0.02 % off, moves the level by one gain step and runs the first
+edges again, at 130 to 260 s more CPU a corner. The table gives the loop
+bench's figures, the ff row after that change.
+
+======  ========  =========  ===========  ===========  ========  ======
+Corner  lock_ps   Lock (us)  Phase error  model_err    Power     CPU
+======  ========  =========  ===========  ===========  ========  ======
+tt      3.834     1.273      39.65 ps     19.05 %      6.865 mW  1448 s
+ss      1.355     2.873      88.73 ps     20.49 %      6.744 mW  1683 s
+ff      5.347     3.613      43.27 ps     13.97 %      10.58 mW  2466 s
+======  ========  =========  ===========  ===========  ========  ======
+
+Row power, judged at tt, is met with 1.1 mW to spare and misses its 5 mW
+stretch; the ring, vcobias and six converters draw 3.13 to 3.28 mA at
+534 MHz and tt in the d2s bench. Row model_agreement misses at ss by
+0.49 %: the edge model takes the ring's static gain, and with the filtered
+reference the ring gave only 58 to 79 % of it at loop rates; the edge model
+run again with the gain scaled to 0.79 gave 12.4 % at ss. The mended
+reference of section 18.10 removes that gap and the bench was not run
+again on it. The static phase error still starts from the behavioural
+run's final error (design review L18). The merge bench at tt gave
+spacing_ps 4.361 and sideband -75.9 dBc (730 s), and the d2s bench at tt
+15.93 ps with the converters settled 174 ns after the supply ramp, inside
+the controller's 480 ns start-up wait. make crossings was not run on the
+halved ring; its CPU is estimated at about 16000 s.
+
+The logic bench on that tree failed 22 of its 23 cases: the controller's
+plant takes the crossed pump from the macro but its tt band table is the
+rising ring's, so every case but the falling-ring case stops, and
+jm_ctrl's LEVEL_SLOWER stays 2'b01 where the falling ring needs 2'b10.
+Fourteen unit tests of the tree assume the straight pump. These and row
+bandwidth_n24 at ss (section 18.10), row powerup_tuning at every corner
+(section 18.9) and the crossings keep the halved ring out of the product.
