@@ -372,7 +372,10 @@ held by a row there.
        benches and the controller follow a ring whose frequency falls with
        vctrl (section 18.2), with the product's figures unchanged. The vco
        bench prints df/dvctrl, df/dvbn and df/dvbp at the lock point of
-       N = 16 and 24.
+       N = 16 and 24. The halved replica-bias ring with its reference
+       filter mended gives 11.36, 11.79 and 10.79 ps at tt, ss and ff in
+       the model bench on a development tree, and misses bandwidth_n24 at
+       ss and powerup_tuning, so it has not landed (sections 18.9 to 18.11).
      - Row jitter (pending); vco bench sensitivities at every corner (run).
    * - L14
      - The merged edge passes about eight minimum-size stages after its
@@ -394,9 +397,11 @@ held by a row there.
        the d2s bench prints each converter's settling after a supply ramp
        against the controller's 480 ns wait. At that crossing band 0 at
        1.2 V runs 1246.9 MHz and powerup_tuning gives 0.340 % (design
-       notes, section 14.1).
+       notes, section 14.1). The core bench of the drawn core reads stage 0
+       differentially as well.
      - ``signoff sim benches/crossings.toml vco --corner ss_cold`` at commit
-       3e0b4f5 (run); vco bench at every corner in CI.
+       3e0b4f5 (run); vco bench at every corner and the core bench at tt,
+       ss and ff in CI.
    * - L17
      - Band 0 at the top of W runs 798.7 MHz at ss, 1.89 V, 125 C.
      - serious
@@ -414,7 +419,10 @@ held by a row there.
      - minor
      - Open. The loop and model benches now pick the band by the
        controller's own rule, which was not yet checked against the band
-       the loop settles in. The table waits for the new ring's gain.
+       the loop settles in. On the halved ring a table from each channel's
+       gain (code 11, 12 at N = 24) holds N = 16 and 24 within 8 and 2 % at
+       tt and ff but not at ss, where N = 24 locks near the fast edge of W
+       (design notes, section 18.10); it is not in the product.
      - Rows bandwidth_n16 and bandwidth_n24.
    * - L20
      - A stopped feedback clock shows only as lock low, and a relock of
