@@ -14,7 +14,7 @@ CROSSINGS_JOBS ?= 4
 # slowed by about two, and the loop bench at ff passed its 30 minutes.
 SIGNOFF_JOBS   ?= $(shell n=$$(nproc); echo $$(( (3 * n + 2) / 4 )))
 
-.PHONY: all netlists layout layout-plot lock settle-whole crossings phase-noise flow test unit signoff pending tools clean
+.PHONY: all netlists layout layout-plot lock settle-whole settle-held crossings phase-noise flow test unit signoff pending tools clean
 
 all: netlists layout
 
@@ -67,13 +67,35 @@ lock: netlists layout
 # -----------------------------------------------------------------------------
 # Longer run: the whole transistor macro settling from the preset at tt
 # -----------------------------------------------------------------------------
-# The whole run prints only lock_ps and lock_time_us, so signoff sim exits 1 on
-# the loop rows it leaves unmeasured; the target judges row lock_tt itself.
+# The whole run prints only lock_ps, lock_time_us and phase_error_ps, so signoff
+# sim exits 1 on the loop rows it leaves unmeasured; the target judges row
+# lock_tt itself.
 settle-whole: netlists layout
 	@mkdir -p build doc/plots
 	-signoff sim benches/long.toml loop --corner tt | tee build/settle-whole.log
 	grep -q '^row lock_tt, met' build/settle-whole.log
 	cp build/signoff/long.sim.loop/spec/loop/tt/lock.png doc/plots/lock_whole_tt.png
+
+# -----------------------------------------------------------------------------
+# Longer runs: static phase error of the whole transistor loop, settled
+# -----------------------------------------------------------------------------
+# One held run a corner, side by side, each in its own folder under build/held.
+# The target judges row static_phase_error from each log and exits 1 when a
+# run crashed, did not settle or missed the row.
+HELD_CORNERS ?= tt ss ff tt_hot ff_hot_low ff_hot_high
+
+settle-held: netlists layout
+	@mkdir -p build/held
+	@for corner in $(HELD_CORNERS); do \
+	  signoff sim benches/long.toml held --corner $$corner -j 1 --out build/held/$$corner \
+	    >build/held/$$corner.log 2>&1 & \
+	done; wait
+	@status=0; for corner in $(HELD_CORNERS); do \
+	  line=$$(grep '^row static_phase_error,' build/held/$$corner.log); \
+	  echo "$$corner: $${line:-no static_phase_error row, see build/held/$$corner.log}"; \
+	  case "$$line" in *", met "*) ;; *) status=1 ;; esac; \
+	  grep -q '^error:\|exited with' build/held/$$corner.log && status=1; \
+	done; exit $$status
 
 # -----------------------------------------------------------------------------
 # Short benches at the corner crossings, outside CI

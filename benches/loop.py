@@ -56,6 +56,9 @@ LOCK_BAND       = 20e-12
 
 LOCKED_CYCLES   = 6
 STATIC_CYCLES   = 3
+HELD_CYCLES     = 90
+DRIFT_WINDOW    = 15
+SETTLED_DRIFT   = 3e-12
 PHASE_STEP      = 1.0e-9
 AFTER_STEP      = 10
 STEP_FROM_EDGE  = 1
@@ -581,7 +584,7 @@ def merged_edge(edges, index):
 # -----------------------------------------------------------------------------
 # Settling run: ring and dividers behavioural, fitted at this corner
 # -----------------------------------------------------------------------------
-def settle(base, channel, band, fit, latency, slots, lag=None, whole=False):
+def settle(base, channel, band, fit, latency, slots, lag=None, whole=False, figures=True):
     """Settling from the VDD/2 preset at N = 23: lock spread and time to lock.
 
     In the two-run form the ring and dividers are the phase-domain stand-ins
@@ -623,10 +626,12 @@ def settle(base, channel, band, fit, latency, slots, lag=None, whole=False):
          f"({preset_hz / 1e6:.2f} MHz against {channel.f_out_hz / 1e6:.2f} MHz), initial "
          f"error {errors[0] * 1e12:.0f} ps, {errors.size} cycles in {seconds:.0f} s, final "
          f"mean error {final * 1e12:.1f} ps")
-    figure("lock_ps", spread * 1e12)
     locked_at = measure.settle_time(ref, errors, LOCK_BAND, LOCK_CYCLES) - release
-    figure("lock_time_us", locked_at * 1e6)
-    plot(base, t, vectors["vctrl"], ref, errors, channel, form)
+    if figures:
+        figure("lock_ps", spread * 1e12)
+        figure("lock_time_us", locked_at * 1e6)
+        figure("phase_error_ps", final * 1e12)
+        plot(base, t, vectors["vctrl"], ref, errors, channel, form)
     return final
 
 
@@ -657,36 +662,47 @@ def settle_run(run, channel, band, compared, cycles, step):
 # -----------------------------------------------------------------------------
 # Phase step on transistors, started in lock
 # -----------------------------------------------------------------------------
-def phase_step(base, channel, band, level, start, edges, settled_error, ring_sign):
-    """Whole macro at N = 23 in lock, then a reference step: count, sign, static error."""
+def in_lock(base, channel, band, level, edges, settled_error, cycles, name, step=0.0):
+    """Whole macro at N = 23 started in lock at settled_error, with a reference step
+    after LOCKED_CYCLES where step is not zero: edges, filter nodes and errors."""
     compared = merged_edge(edges, STEP_FROM_EDGE) - settled_error
-    cycles = LOCKED_CYCLES + AFTER_STEP
     ref_edges = compared + REF_PERIOD * np.arange(-int(compared / REF_PERIOD) + 1, cycles + 1)
-    stepped = compared + LOCKED_CYCLES * REF_PERIOD
-    ref_edges = np.where(ref_edges >= stepped - REF_PERIOD / 2, ref_edges + PHASE_STEP, ref_edges)
+    if step:
+        stepped = compared + LOCKED_CYCLES * REF_PERIOD
+        ref_edges = np.where(ref_edges >= stepped - REF_PERIOD / 2, ref_edges + step, ref_edges)
     release = compared - RELEASE_LEAD
     stop = ref_edges[-1] + REF_PERIOD / 2
     controls = {"en": 1, "div_start": [(DIVIDER_START, 1)], "pump_en": [(DIVIDER_START, 1)],
                 "pfd_rst": [(0, 1), (release, 0)]}
     body = macro(base, channel, band, controls, ref_edges, filter_level=level)
-    # The step run must keep the first-edges run's time step, or the ring's
-    # phase ahead of the compared edge moves the reference off lock
-    # (jujumerge design notes, section 16.5).
+    # The run must keep the first-edges run's time step, or the ring's phase
+    # ahead of the compared edge moves the reference off lock (jujumerge
+    # design notes, section 16.5).
     body += [".options klu"]
     body += control_block(["v(ref)", "v(fb)", "v(xjm.vctrl)", "v(xjm.vc1)"], stop,
                           max_step(channel.f_out_hz))
-    body += ["wrdata step.txt v(ref) v(fb) v(xjm.vctrl) v(xjm.vc1)", ".endc"]
+    body += [f"wrdata {name}.txt v(ref) v(fb) v(xjm.vctrl) v(xjm.vc1)", ".endc"]
     began = time.monotonic()
-    run_deck(base, "step", "\n".join(body))
+    run_deck(base, name, "\n".join(body))
     seconds = time.monotonic() - began
 
-    t, vectors, found = edges_of(base.folder / "step.txt", ["ref", "fb", "vctrl", "vc1"],
+    t, vectors, found = edges_of(base.folder / f"{name}.txt", ["ref", "fb", "vctrl", "vc1"],
                                   base.vdd / 2, ["ref", "fb"])
     ref = found["ref"][found["ref"] > release]
     fb = found["fb"]
     window = (fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)
     count = int(np.count_nonzero(window))
     errors = measure.phase_errors(ref, fb)
+    if count != ref.size:
+        raise BenchError(f"{name} run: {count} merged edges in {ref.size} reference cycles")
+    return t, vectors, ref, errors, seconds
+
+
+def phase_step(base, channel, band, level, start, edges, settled_error, ring_sign):
+    """Whole macro at N = 23 in lock, then a reference step: count and sign."""
+    t, vectors, ref, errors, seconds = in_lock(base, channel, band, level, edges,
+                                               settled_error, LOCKED_CYCLES + AFTER_STEP,
+                                               "step", step=PHASE_STEP)
     before = errors[:LOCKED_CYCLES]
     after = errors[LOCKED_CYCLES:]
     static = measure.static_error(before, STATIC_CYCLES)
@@ -697,7 +713,7 @@ def phase_step(base, channel, band, level, start, edges, settled_error, ring_sig
                   - np.interp(ref[LOCKED_CYCLES] - PUMP_LAG, t, vctrl))
     source = "stand-ins " + ", ".join(sorted(base.stand_ins)) if base.stand_ins else "transistors"
     note(f"phase-step run on {source}: N {channel.n}, band {band}, vctrl {level:.4f} V, "
-         f"{count} merged edges in {ref.size} reference cycles, error in lock "
+         f"{ref.size} merged edges in {ref.size} reference cycles, error in lock "
          f"{before[0] * 1e12:.1f} to {before[-1] * 1e12:.1f} ps, after the "
          f"{PHASE_STEP * 1e9:.1f} ns step {after[0] * 1e12:.0f} ps falling to "
          f"{after[-1] * 1e12:.0f} ps, vctrl moved {moved * 1e3:+.2f} mV over the first "
@@ -705,8 +721,6 @@ def phase_step(base, channel, band, level, start, edges, settled_error, ring_sig
     np.savetxt(base.folder / "step_response.txt",
                np.column_stack([ref - ref[LOCKED_CYCLES], errors]),
                header="reference edge after the step (s), phase error fb - ref (s)")
-    if count != ref.size:
-        raise BenchError(f"{count} merged edges in {ref.size} reference cycles")
     # A later reference leaves the ring too fast, so vctrl moves toward the
     # slower ring: down for a ring that rises with vctrl, up for one that falls.
     if not moved * ring_sign < 0:
@@ -714,11 +728,52 @@ def phase_step(base, channel, band, level, start, edges, settled_error, ring_sig
                          f"on a ring that {'rises' if ring_sign > 0 else 'falls'} with vctrl")
     if not abs(after[-1] - static) < 0.8 * abs(after[0] - static):
         raise BenchError("the phase error did not shrink after the step")
-    figure("phase_error_ps", static * 1e12)
     begin = ref[0] - REF_PERIOD / 2
     start = pll.StepStart(vctrl=float(np.interp(begin, t, vctrl)),
                           vc1=float(np.interp(begin, t, vectors["vc1"])), error=float(errors[0]))
     return errors, ref[0], start
+
+
+def held_lock(base, channel, band, level, edges, seed):
+    """Whole macro at N = 23 started in lock at the seed error and held until settled."""
+    t, vectors, ref, errors, seconds = in_lock(base, channel, band, level, edges, seed,
+                                               HELD_CYCLES, "held")
+    static = measure.static_error(errors, LOCK_CYCLES)
+    spread = measure.lock_spread(errors, LOCK_CYCLES)
+    drift = measure.static_drift(errors, DRIFT_WINDOW)
+    note(f"held run on transistors: N {channel.n}, band {band}, vctrl {level:.4f} V, "
+         f"started at {seed * 1e12:.1f} ps, {ref.size} cycles in {seconds:.0f} s, mean "
+         f"error over the last {LOCK_CYCLES} cycles {static * 1e12:.1f} ps, moved "
+         f"{drift * 1e12:+.2f} ps between the last two {DRIFT_WINDOW}-cycle windows, vctrl "
+         f"{vectors['vctrl'][-1]:.4f} V at the end")
+    np.savetxt(base.folder / "held_errors.txt", np.column_stack([ref, errors]),
+               header="reference edge (s), phase error fb - ref (s)")
+    figure("phase_error_ps", static * 1e12)
+    figure("lock_ps", spread * 1e12)
+    figure("drift_ps", drift * 1e12)
+    if abs(drift) > SETTLED_DRIFT:
+        raise BenchError(f"the held run had not settled: its mean error moved "
+                         f"{drift * 1e12:+.2f} ps, more than {SETTLED_DRIFT * 1e12:.0f} ps")
+
+
+def held_runs(base):
+    """Static phase error of the whole transistor loop, settled from the two-run seed."""
+    channel = plan.channel(SETTLE_N)
+    band, estimate = search_band(base, channel.f_out_hz, "settle")
+    levels = fit_points(base, estimate)
+    fit_hz = macro_frequencies(base, channel, band, levels, "settle")
+    fit = RingFit(levels, fit_hz)
+    level = fit.level_for(channel.f_out_hz, estimate)
+    sign = 1 if fit.gain(level) > 0 else -1
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        response = pool.submit(ring_response, base, band, level, channel.f_out_hz,
+                               LAG_AT + LAG_AFTER, sign, at=LAG_AT, after=LAG_AFTER)
+        start, edges = first_edges(base, channel, band, level, "lock")
+        lag = response.result()[1]
+    latency, *slots = divider_fit(start, edges, fit.frequency(level), channel)
+    note_divider(channel, latency, slots)
+    seed = settle(base, channel, band, fit, latency, slots, lag=lag, figures=False)
+    held_lock(base, channel, band, level, edges, seed)
 
 
 def model_agreement(base, channel, band, fit_levels, fit_hz, latency, slots, measured,
@@ -1210,6 +1265,9 @@ def main():
     parser.add_argument("--mode", choices=("model", "loop"), default="loop",
                         help="model: block figures and the linear loop; loop: transistor runs")
     parser.add_argument("--only", choices=("loop", "power"))
+    parser.add_argument("--held", action="store_true",
+                        help="hold the whole transistor macro in lock from the settling "
+                             "run's error until its static error has settled")
     parser.add_argument("--whole", action="store_true",
                         default=os.environ.get("LOOP_WHOLE") == "1",
                         help="settle the whole transistor macro from the preset "
@@ -1228,6 +1286,8 @@ def main():
             runs = [model_figures]
         elif args.whole:
             runs = [lambda setup: closed_loop(setup, whole=True)]
+        elif args.held:
+            runs = [held_runs]
         elif args.only == "loop":
             runs = [closed_loop]
         elif args.only == "power":

@@ -1,10 +1,10 @@
 * pump bench
 * =============================================================================
-* pump.sp -- pump mismatch, dead zone, preset levels and enable step
+* pump.sp -- pump mismatch, dead zone, idle current, preset levels and enable step
 * =============================================================================
 
 .param b4=1 b3=1 b2=1 b1=1 b0=1 window=1 offsets=0 inphase=0
-.param refon=1 etest=0 presets=0 pumpon=1 fstart=0.9 rhold=10m rfilt=1T
+.param refon=1 etest=0 presets=0 pumpon=1 fstart=0.9 rhold=10m rfilt=1T vmid=0.9
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -100,9 +100,9 @@ xpfd  vdd_d 0 rst ref fb up upb dn dnb pfd
 xpump vdd_p 0 en up upb dn dnb b4 b3 b2 b1 b0 ib_cp vctrl_p vc1_p preset plevel1 plevel0
 + cpump
 vhold vctrl 0 pwl(
-+ 0 {0.9+window*-0.3} 48n {0.9+window*-0.3} 63n {0.9+window*-0.15} 98n {0.9+window*-0.15}
-+ 113n {0.9+window*0} 148n {0.9+window*0} 163n {0.9+window*0.15} 198n {0.9+window*0.15}
-+ 213n {0.9+window*0.3})
++ 0 {vmid+window*-0.3} 48n {vmid+window*-0.3} 63n {vmid+window*-0.15} 98n {vmid+window*-0.15}
++ 113n {vmid+window*0} 148n {vmid+window*0} 163n {vmid+window*0.15} 198n {vmid+window*0.15}
++ 213n {vmid+window*0.3})
 rhold1 vctrl_p vctrl {rhold}
 rhold2 vc1_p vctrl {rhold}
 
@@ -303,6 +303,21 @@ set offset = $&offset
 rusage time
 
 * -----------------------------------------------------------------------------
+* Idle current into the filter at VDD/2, pump enabled, detector held in reset
+* -----------------------------------------------------------------------------
+* Any current here must be removed by the pump every cycle, so fb settles
+* ahead of or behind ref by idle/icp times the reference period.
+let half = vsup/2
+alterparam vmid = $&half
+reset
+op
+let idle = 1e9*i(vhold)
+let idle_offset = 1e3*idle*10e-9/( $icp *13/31)
+set idle = $&idle
+set idle_offset = $&idle_offset
+alterparam vmid = 0.9
+
+* -----------------------------------------------------------------------------
 * Power at code 18, both inputs in step, vctrl at 0.9 V
 * -----------------------------------------------------------------------------
 alterparam b3=0
@@ -416,6 +431,8 @@ echo "skew_ps = $skew"
 echo "offset_ps = $offset"
 let icp_ua = 1e6* $icp
 echo "icp_ua = $&icp_ua"
+echo "idle_na = $idle"
+echo "offset of fb from the idle current at code 13, ps: $idle_offset"
 echo "up and dn at 0.6 V: $iup0 $idn0"
 echo "up and dn at 0.75 V: $iup1 $idn1"
 echo "up and dn at 0.9 V: $iup2 $idn2"

@@ -219,6 +219,19 @@ def static_error(errors, cycles=30):
     return float(np.mean(window))
 
 
+def static_drift(errors, cycles=15):
+    """Mean error over the last cycles less the mean over the cycles before them.
+
+    Both windows hold a whole number of merges, so the merge pattern cancels
+    and what is left is the loop still moving toward its static error.
+    """
+    errors = _vector(errors, "errors")
+    cycles = _count(cycles, "cycles", 3)
+    if errors.size < 2 * cycles:
+        raise ValueError(f"{errors.size} phase errors, {2 * cycles} needed")
+    return static_error(errors, cycles) - static_error(errors[:-cycles], cycles)
+
+
 def settle_time(times, errors, band, cycles=30):
     """Time of the first edge after which every error stays within band of the final mean.
 

@@ -344,6 +344,28 @@ def test_static_error_refuses_bad_input(errors, cycles):
         measure.static_error(errors, cycles)
 
 
+def test_static_drift_of_a_settling_ramp():
+    errors = merge_pattern(20) + 0.1e-12 * np.arange(60)
+    assert measure.static_drift(errors, cycles=15) == pytest.approx(1.5e-12, rel=1e-9)
+    assert measure.static_drift(errors[::-1].copy(), cycles=15) == pytest.approx(
+        -1.5e-12, rel=1e-9)
+
+
+def test_static_drift_of_a_settled_run_is_zero():
+    errors = merge_pattern(20, offset=-40e-12)
+    errors[:12] += 1e-9
+    assert measure.static_drift(errors, cycles=15) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, cycles", [
+    (merge_pattern(9), 15), (merge_pattern(20), 14), (merge_pattern(20), 2),
+    (None, 15), ([1e-12, np.nan] * 20, 15),
+])
+def test_static_drift_refuses_bad_input(errors, cycles):
+    with pytest.raises(ValueError):
+        measure.static_drift(errors, cycles)
+
+
 # -----------------------------------------------------------------------------
 # Worst of several figures
 # -----------------------------------------------------------------------------

@@ -81,6 +81,7 @@ The make targets are given in the table below.
 |---|---|
 | `make lock` | Netlists the cells and runs the loop bench at the typical corner (the settling run of the two-run form, the transistor phase-step run and the power run), printing its figures and writing doc/plots/lock_tt.png. |
 | `make settle-whole` | The longer run: the whole transistor macro settling from the preset at the typical corner, judged on row lock_tt, writing doc/plots/lock_whole_tt.png. |
+| `make settle-held` | The static phase error of the whole transistor macro, held in lock from the settling run's error until it has settled, at tt, ss, ff and the hot crossings (HELD_CORNERS), side by side, each judged on row static_phase_error. |
 | `make layout` | Draws the ring core in Magic from layout/vco_core.tcl into build/layout; `make layout-plot` writes doc/plots/vco_core_layout.png. |
 | `make crossings` | The short benches at the six corner crossings, outside CI, writing the table of datasheet section 9. |
 | `make flow` | The controller through the stock OpenROAD flow, timed at the slow and fast corners. |
