@@ -16,7 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CROSSINGS = ("ss_cold", "ss_hot_high", "ff_hot_low", "ff_cold_low", "ss_low_rc", "ff_high_rc")
+CROSSINGS = ("ss_cold", "ss_hot_high", "ff_hot_low", "ff_cold_low", "tt_hot", "ff_hot_high",
+             "ss_low_rc", "ff_high_rc")
 BENCHES   = ("vco", "pump", "outbuf", "divider", "d2s")
 COLUMNS   = ("crossing", "bench", "figure", "value", "verdict")
 

@@ -43,9 +43,10 @@ bias       24       VDD/4 over 45.6 kOhm res_high_po, OTA,        0.42 mW with p
                     start-up, eight 10 uA PMOS outputs            cpump (0.6 mW)
 pfd        60       dynamic detector, OAI reset with mirrored     in the line above
                     pull-up stacks, 109 to 184 ps overlap
-cpump      129      5-bit steering pump, 2.5 uA steps, lvt        in the line above
+cpump      137      5-bit steering pump, 2.5 uA steps, lvt        in the line above
                     follower on the idle node, preset to VDD/3,
-                    VDD/2 or 2 VDD/3 through 250 Ohm
+                    VDD/2 or 2 VDD/3 through 250 Ohm, stacked
+                    top switches held off from the filter
 lpf        0        4 kOhm res_high_po, 61 + 2 MIM units of       none
                     30 x 30 um (111 pF and 3.6 pF)
 vcobias    39       complementary lvt V-to-I over res_high_po,    1.15 mW with vco_core
@@ -188,11 +189,15 @@ d_cosim. The stand-in ring is fitted in the searched band alone, so it cannot
 answer the counts that jm_ctrl makes in the other bands on its way there, and
 jm_ctrl has no entry that starts after the search. The search and the whole
 sequence run in the model bench instead, with jm_ctrl in Icarus around the
-edge model and the measured table of all 16 bands. The whole macro then runs on transistors at
-N = 23 (taps 0, 2, 1), started in lock, takes a 1 ns reference phase step and
-gives the static phase error as the mean over the three merge phases and the
-response that the model is compared with. The power figure comes from ten
-cycles at N = 24 on transistors, started in lock, with 100 fF on clk_out.
+edge model and the measured table of all 16 bands. The settling run's mean
+error over its last 30 cycles, ten rounds of the three merge phases, is the
+static phase error of row static_phase_error. The whole macro then runs on
+transistors at N = 23 (taps 0, 2, 1), started in lock at that error, takes
+a 1 ns reference phase step and gives the count, the sign of the correction
+and the response that the model is compared with. Its 6 cycles before the
+step are far shorter than the loop's settling, so they give no static error
+of their own. The power figure comes from ten cycles at N = 24 on
+transistors, started in lock, with 100 fF on clk_out.
 
 The edge model that the step response is compared with starts from the
 transistor run's filter nodes and first phase error and runs the same 12
@@ -615,6 +620,8 @@ ss_cold      ss       1.71 V  -40 C        high
 ss_hot_high  ss       1.89 V  125 C        high
 ff_hot_low   ff       1.71 V  125 C        low
 ff_cold_low  ff       1.71 V  -40 C        low
+tt_hot       tt       1.8 V   125 C        typical
+ff_hot_high  ff       1.89 V  125 C        low
 ss_low_rc    ss       1.71 V  125 C        low
 ff_high_rc   ff       1.89 V  -40 C        high
 ===========  =======  ======  ===========  =============
@@ -734,6 +741,10 @@ ff_high_rc   d2s      cpu_s             298       no row
 The table is written by ``make crossings`` (benches/crossings.py, which runs
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``) and names the
 commit and netlists of its run in its first line. These runs are outside CI.
+The run above predates the crossings tt_hot and ff_hot_high and row
+pump_idle. At those two crossings only the pump bench and the held loop run
+of section 5 have run, and the vco, outbuf, divider and d2s benches have
+not. The pump bench meets pump_idle at all eight crossings (section 5).
 The run above simulates the extracted vco_core of section 8. The pump and
 outbuf benches meet their rows at every crossing, and d2s_spread, which
 misses at every corner as well, misses at every crossing. At ss_cold (ss,

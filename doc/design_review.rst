@@ -411,8 +411,10 @@ held by a row there.
      - The transistor phase-step run returns the static error it was seeded
        with.
      - serious
-     - Open.
-     - Row static_phase_error.
+     - The row takes the settling run's mean over its last 30 cycles, and
+       the whole transistor macro, held in lock from it for 90 cycles, gives
+       the settled figures of the datasheet.
+     - Row static_phase_error; make settle-held.
    * - L19
      - The pump table is flat and the model bench measured the gain in a
        band the channel does not lock in.
@@ -441,3 +443,9 @@ held by a row there.
        in one part, and every channel stops half a cycle past counter 2's
        edge (design notes, sections 16.7 and 16.8).
      - CPU seconds per bench in the CI log.
+   * - L22
+     - At 125 C the off preset PMOS leaked 1.3 to 7.8 uA into the filter,
+       putting fb 0.4 to 2 ns ahead.
+     - serious
+     - Stacked top switches, middle node held at vss when off.
+     - Row pump_idle at every corner; make settle-held.

@@ -2128,3 +2128,48 @@ jm_ctrl's LEVEL_SLOWER stays 2'b01 where the falling ring needs 2'b10.
 Fourteen unit tests of the tree assume the straight pump. These and row
 bandwidth_n24 at ss (section 18.10), row powerup_tuning at every corner
 (section 18.9) and the crossings keep the halved ring out of the product.
+
+19. Static phase error at 125 C
+===============================
+
+19.1 Preset switches leaking into the filter
+--------------------------------------------
+The preset's top switches were four single PMOS of 96 um at L = 0.15 um,
+each from VDD through its preset units to vctrl or vc1, held off with the
+gate at VDD. At 125 C their subthreshold current reached the filter, and
+in lock the pump must remove it every cycle, so fb settles ahead of ref by
+the idle current over Icp times the reference period. The pump bench now
+prints that current (idle_na, an operating point at VDD/2 with the pump
+enabled and the detector in reset). On the old cell it read 1285 nA at
+tt_hot (tt, 1.8 V, 125 C), 6435 nA at ff_hot_low, 7792 nA at ff_hot_high
+(ff, 1.89 V, 125 C), 170 nA at ss and 197 nA at ss_hot_high, against
+2.9 nA at tt and under 0.2 nA at ff and ss_cold (``signoff sim
+benches/crossings.toml pump --corner C`` on commit b209f93's benches with
+the cell of df2ae4e). At code 13 that is 415 to 2063 ps of offset at the
+hot corners with typical or fast transistors. The loop bench stopped there
+at its first macro fit, where vctrl moved 3.4 mV at tt_hot, 16 mV at
+ff_hot_low and 19 mV at ff_hot_high with the pump off (``signoff sim
+benches/long.toml loop --corner C``). Sign-off runs 125 C only with slow
+transistors, where the loop still held its static error, and no bench
+printed the current into the filter, so nothing caught it.
+
+Each top switch is now a stacked pair of 192 um PMOS, 10 Ohm each, so that
+a leg keeps its 20 Ohm and the levels their ratio. A 1/1 um NMOS holds the
+pair's middle node at vss while the switch is off, so the device on the
+filter side has its gate a whole vctrl above its source, and the upper
+device's current goes to vss. A first cut with 96 um in each half and
+bottom switches halved to 14 um for the same 40 Ohm doubled the level
+errors (vc1 at VDD/2 -10.3 mV at tt and -28.2 mV at ff against -5.6 and
+-14.7 mV), since the errors follow the difference of the two sides'
+on-resistance. The fourfold gate load of the wide pairs opened the top
+switches about 0.2 ns after the bottom ones and moved vctrl 13 mV at
+release (5.8 mV before). The preset stage (96/48 um) and the pass gates
+doubled, and the bottom-gate inverter went to 1.75/1.75 um so that its
+slower fall matches the pairs turning off. With that the pump bench reads
+-1.35 to 0.003 nA of idle current over tt, ss, ff and all eight crossings,
+the preset levels within 1.1 mV of the old cell's at every corner run
+(within 0.1 mV but for the low level at the two fast hot crossings, which
+the old cell's leakage had pulled up), and the largest move of vctrl after the release 4.1 mV at tt (5.8 before),
+12.6 mV at ss (9.9), 10.4 mV at ff (11.4) and 42.9 mV at ff_hot_high
+(40.2). The planted fault preset_clamp_filter_side draws the clamp on the
+filter side of the vctrl pair and gives -110595 nA at tt on row pump_idle.
