@@ -82,12 +82,15 @@ settle-whole: netlists layout
 # One held run a corner, side by side, each in its own folder under build/held.
 # The target judges row static_phase_error from each log and exits 1 when a
 # run crashed, did not settle or missed the row.
+# HELD_CYCLES lengthens the held run where a slow loop has not settled in 90.
 HELD_CORNERS ?= tt ss ff tt_hot ff_hot_low ff_hot_high
+HELD_CYCLES  ?= 90
 
 settle-held: netlists layout
 	@mkdir -p build/held
 	@for corner in $(HELD_CORNERS); do \
-	  signoff sim benches/long.toml held --corner $$corner -j 1 --out build/held/$$corner \
+	  LOOP_HELD_CYCLES=$(HELD_CYCLES) \
+	  signoff sim benches/held.toml loop --corner $$corner -j 1 --out build/held/$$corner \
 	    >build/held/$$corner.log 2>&1 & \
 	done; wait
 	@status=0; for corner in $(HELD_CORNERS); do \

@@ -50,7 +50,6 @@ WHOLE_ERROR     = 3e-9
 SETTLE_CYCLES   = 450
 WHOLE_CYCLES    = 300
 SETTLE_STEP     = 100e-12
-MERGE_EDGE      = 60e-12
 LOCK_CYCLES     = 30
 LOCK_BAND       = 20e-12
 
@@ -562,6 +561,19 @@ def first_edges(setup, channel, band, level, tag):
     return edges["div_start"][0], fb[:FIRST_EDGES]
 
 
+def merged_rise(setup, tag):
+    """10 to 90 % rise time of the merged edges of a first-edges run."""
+    t, vectors, _ = edges_of(setup.folder / f"{tag}_edges.txt", ["fb", "div_start"],
+                             setup.vdd / 2, [])
+    try:
+        rise = measure.rise_time(t, vectors["fb"], 0.1 * setup.vdd, 0.9 * setup.vdd,
+                                 after=DIVIDER_START)
+    except ValueError as error:
+        raise BenchError(f"{tag}: merged edges: {error}") from None
+    note(f"merged edges rise in {rise * 1e12:.1f} ps from 10 to 90 % ({tag})")
+    return rise
+
+
 def divider_fit(start, edges, frequency_hz, channel):
     """Latency to counter 0's first edge and the slots of counters 1 and 2, in VCO cycles.
 
@@ -584,12 +596,14 @@ def merged_edge(edges, index):
 # -----------------------------------------------------------------------------
 # Settling run: ring and dividers behavioural, fitted at this corner
 # -----------------------------------------------------------------------------
-def settle(base, channel, band, fit, latency, slots, lag=None, whole=False, figures=True):
+def settle(base, channel, band, fit, latency, slots, lag=None, edge=None, whole=False,
+           figures=True):
     """Settling from the VDD/2 preset at N = 23: lock spread and time to lock.
 
     In the two-run form the ring and dividers are the phase-domain stand-ins
     fitted to the macro, the ring with the control lag of the transistor
-    ring alone; whole runs the transistor macro instead.
+    ring alone and the merged edges with the macro's rise time; whole runs
+    the transistor macro instead.
     """
     preset_hz = fit.frequency(base.vdd / 2)
     if whole:
@@ -598,10 +612,11 @@ def settle(base, channel, band, fit, latency, slots, lag=None, whole=False, figu
         values = fit.stand_in(channel.f_out_hz)
         values.update({"bhv_n": channel.n, "bhv_first": preset_hz * SETTLE_START + latency,
                        "bhv_slot1": slots[0], "bhv_slot2": slots[1], "bhv_lag": lag,
-                       "bhv_sharp": 2.197 * channel.n / (np.pi * channel.f_out_hz * MERGE_EDGE)})
+                       "bhv_sharp": 2.197 * channel.n / (np.pi * channel.f_out_hz * edge)})
         run = Setup(base.env, base.stand_ins | {"ring"}, "settle", ring_values=values)
         form = (f"two-run form, ring and dividers behavioural, fitted to the macro at "
-                f"{base.corner}, control lag {lag * 1e9:.1f} ns")
+                f"{base.corner}, control lag {lag * 1e9:.1f} ns, merged edges "
+                f"{edge * 1e12:.0f} ps")
 
     # The ring holds about the preset frequency until the pump is enabled, so
     # the merged edges ahead of that are known: the fourth is compared first.
@@ -734,10 +749,10 @@ def phase_step(base, channel, band, level, start, edges, settled_error, ring_sig
     return errors, ref[0], start
 
 
-def held_lock(base, channel, band, level, edges, seed):
+def held_lock(base, channel, band, level, edges, seed, cycles):
     """Whole macro at N = 23 started in lock at the seed error and held until settled."""
     t, vectors, ref, errors, seconds = in_lock(base, channel, band, level, edges, seed,
-                                               HELD_CYCLES, "held")
+                                               cycles, "held")
     static = measure.static_error(errors, LOCK_CYCLES)
     spread = measure.lock_spread(errors, LOCK_CYCLES)
     drift = measure.static_drift(errors, DRIFT_WINDOW)
@@ -756,7 +771,7 @@ def held_lock(base, channel, band, level, edges, seed):
                          f"{drift * 1e12:+.2f} ps, more than {SETTLED_DRIFT * 1e12:.0f} ps")
 
 
-def held_runs(base):
+def held_runs(base, cycles=HELD_CYCLES):
     """Static phase error of the whole transistor loop, settled from the two-run seed."""
     channel = plan.channel(SETTLE_N)
     band, estimate = search_band(base, channel.f_out_hz, "settle")
@@ -772,8 +787,9 @@ def held_runs(base):
         lag = response.result()[1]
     latency, *slots = divider_fit(start, edges, fit.frequency(level), channel)
     note_divider(channel, latency, slots)
-    seed = settle(base, channel, band, fit, latency, slots, lag=lag, figures=False)
-    held_lock(base, channel, band, level, edges, seed)
+    seed = settle(base, channel, band, fit, latency, slots, lag=lag,
+                  edge=merged_rise(base, "lock"), figures=False)
+    held_lock(base, channel, band, level, edges, seed, cycles)
 
 
 def model_agreement(base, channel, band, fit_levels, fit_hz, latency, slots, measured,
@@ -878,7 +894,8 @@ def locked_runs(base, channel, band, levels, fit_hz, fit, level):
     note_divider(channel, latency, slots)
     measured, response = measured.result(), response.result()
 
-    settled = settle(base, channel, band, fit, latency, slots, lag=response[1])
+    settled = settle(base, channel, band, fit, latency, slots, lag=response[1],
+                     edge=merged_rise(base, "lock"))
     stepped = phase_step(base, channel, band, level, start, edges, settled, sign)
     model_agreement(base, channel, band, levels, fit_hz, latency, slots, measured, stepped,
                     settled, response)
@@ -1268,6 +1285,9 @@ def main():
     parser.add_argument("--held", action="store_true",
                         help="hold the whole transistor macro in lock from the settling "
                              "run's error until its static error has settled")
+    parser.add_argument("--held-cycles", type=int,
+                        default=int(os.environ.get("LOOP_HELD_CYCLES", HELD_CYCLES)),
+                        help="reference cycles of the held run (LOOP_HELD_CYCLES sets it too)")
     parser.add_argument("--whole", action="store_true",
                         default=os.environ.get("LOOP_WHOLE") == "1",
                         help="settle the whole transistor macro from the preset "
@@ -1287,7 +1307,7 @@ def main():
         elif args.whole:
             runs = [lambda setup: closed_loop(setup, whole=True)]
         elif args.held:
-            runs = [held_runs]
+            runs = [lambda setup: held_runs(setup, args.held_cycles)]
         elif args.only == "loop":
             runs = [closed_loop]
         elif args.only == "power":

@@ -82,6 +82,30 @@ def crossings(t, v, level, edge):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def rise_time(t, v, low, high, after=0.0):
+    """Median time from low to high over the rising edges that start after a time.
+
+    Falling edges are never counted, and a rise that does not reach high
+    before v next rises through low is left out.
+    """
+    t, v = _waveform(t, v)
+    low, high, after = _number(low, "low"), _number(high, "high"), _number(after, "after")
+    if not low < high:
+        raise ValueError(f"low {low} must lie below high {high}")
+    starts = crossings(t, v, low, "rise")
+    ends = crossings(t, v, high, "rise")
+    starts = starts[starts > after]
+    times = []
+    for index, start in enumerate(starts):
+        following = starts[index + 1] if index + 1 < starts.size else np.inf
+        reached = ends[(ends > start) & (ends < following)]
+        if reached.size:
+            times.append(reached[0] - start)
+    if not times:
+        raise ValueError(f"no rise from {low} to {high} after {after}")
+    return float(np.median(times))
+
+
 def _rises_after(t, v, level, skip, least):
     skip = _count(skip, "skip", 0)
     rises = crossings(t, v, level, "rise")[skip:]

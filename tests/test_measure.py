@@ -305,6 +305,47 @@ def test_phase_errors_refuse_bad_edges(ref, fb):
         measure.phase_errors(ref, fb)
 
 
+def trapezoids(rise, fall, period=10e-9, cycles=4, vdd=1.8):
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        start = cycle * period + 1e-9
+        points += [(start, 0.0), (start + rise, vdd), (start + period / 2, vdd),
+                   (start + period / 2 + fall, 0.0)]
+    t, v = zip(*points)
+    return np.array(t), np.array(v)
+
+
+def test_rise_time_of_linear_edges():
+    t, v = trapezoids(rise=100e-12, fall=400e-12)
+    assert measure.rise_time(t, v, 0.18, 1.62) == pytest.approx(80e-12, rel=1e-9)
+    t, v = trapezoids(rise=200e-12, fall=50e-12)
+    assert measure.rise_time(t, v, 0.18, 1.62) == pytest.approx(160e-12, rel=1e-9)
+
+
+def test_rise_time_after_a_time():
+    t, v = trapezoids(rise=100e-12, fall=100e-12)
+    v = np.where(t < 5e-9, v * 0.5, v)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, v, 0.18, 1.62, after=30e-9 + 1.2e-9)
+    assert measure.rise_time(t, np.where(t < 5e-9, 0.0, v), 0.18, 1.62,
+                             after=5e-9) == pytest.approx(80e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1.62, 0.18), (0.9, 0.9), (None, 1.62), (0.18, np.nan)])
+def test_rise_time_refuses_bad_levels(low, high):
+    t, v = trapezoids(rise=100e-12, fall=100e-12)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, v, low, high)
+
+
+def test_rise_time_refuses_a_flat_or_garbled_waveform():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, np.zeros(11), 0.18, 1.62)
+    with pytest.raises(ValueError):
+        measure.rise_time(t[::-1], np.linspace(0, 1.8, 11), 0.18, 1.62)
+
+
 def merge_pattern(repeats, offset=0.0):
     return np.tile([10e-12, -5e-12, -5e-12], repeats) + offset
 
