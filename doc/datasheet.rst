@@ -209,73 +209,83 @@ clean clone (schematic). The loop benches of the CI runs of commits ebcd3ec,
 39a358d and 5e9facf printed the same figures. The settling run runs 450
 reference cycles, and the lock time is the release of the detector to the
 edge after which the three-edge mean stays within 20 ps of its final value.
-At ss the reference leads by about 50 ps in lock and the per-cycle errors
-carry a few ps of numerical spread from the time step (jujumerge design
-notes, section 12.5), which is most of the lock_ps figure there.
+At ss the per-cycle errors carry a few ps of numerical spread from the time
+step (jujumerge design notes, section 12.5), which is most of the lock_ps
+figure there. The static phase errors of that run are superseded by the
+next table and are left out.
 
-======  ===========  =========  ===========  ===========  =======
-Corner  lock_ps      Lock time  Phase error  Model error  Power
-======  ===========  =========  ===========  ===========  =======
-tt      0.853 ps     1.85 us    -6.8 ps      3.54 %       3.97 mW
-ss      2.62 ps      3.81 us    -18.9 ps     3.64 %       3.52 mW
-ff      8.64e-05 ps  1.11 us    -0.9 ps      3.42 %       4.96 mW
-======  ===========  =========  ===========  ===========  =======
+======  ===========  =========  ===========  =======
+Corner  lock_ps      Lock time  Model error  Power
+======  ===========  =========  ===========  =======
+tt      0.853 ps     1.85 us    3.54 %       3.97 mW
+ss      2.62 ps      3.81 us    3.64 %       3.52 mW
+ff      8.64e-05 ps  1.11 us    3.42 %       4.96 mW
+======  ===========  =========  ===========  =======
 
 The power row is judged at tt only.
-The whole transistor settling run at tt from the preset is the make target
-``settle-whole``. Its run at commit 1c93314 (the 512-MOSFET engen, the band
-plates still floating and a 5-unit C2) started in band 3 with vctrl at VDD/2,
-752.1 MHz against the 766.7 MHz channel and -3253 ps of phase error. The loop
-slipped one cycle, settled in 1.10 us and gave lock_ps of 1.35 ps with a mean
-error of -37.3 ps over the last 30 cycles (301 reference cycles in 2647 s of
-ngspice time, 2908 s for the bench). doc/plots/lock_whole_tt.png shows it.
-The run prints only lock_ps and lock_time_us, so signoff sim ends with exit 1
-on the loop rows that it leaves unmeasured, and the make target judges row
-lock_tt from its log.
 
-The CPU time of each bench in the CI run of commit 0ef1abc on a clean clone
-is given in the table below, as printed in its log (the command benches
-print their own CPU seconds, the decks ngspice's analysis time). The spec
-benches add up to about 417 CPU-minutes, well over the 240 that CI aims at,
-because every bench of the macro simulates the extracted core and the
-mismatch run carries 30 samples of five channels each. The spec check took
-3932 s (66 minutes) on 8 cores with ``signoff run -j 6``, and the longest
-bench, the loop bench at ff, took about 20 minutes of its 30. The CI run of
-commit 60ad030 at four benches at once took 6411 s for the same check, and
-its CI as a whole 7759 s, past the 7200 s that CI allows (jujumerge design
-notes, sections 16.1 and 16.5).
+5.1 Static phase error
+----------------------
 
-==========================  ======  =======  ======
-Bench                       tt      ss       ff
-==========================  ======  =======  ======
-vco (analysis time)         814 s   749 s    833 s
-pump (analysis time)        15.0 s  14.7 s   17.6 s
-outbuf (analysis time)      4.1 s   3.5 s    3.4 s
-divider                     500 s   553 s    477 s
-merge, nominal              574 s   570 s    644 s
-merge, 30 mismatch samples          10663 s
-d2s, 30 samples                     260 s
-model                       758 s   672 s    1069 s
-loop                        1515 s  1734 s   2052 s
-logic (no corner)           24 s
-flow (no corner)            473 s
-==========================  ======  =======  ======
+In lock the pump must cancel any current that reaches the filter between
+its pulses, so fb settles off ref by that idle current over Icp times the
+reference period, besides the detector's and pump's own offset. The pump
+bench prints the idle current (vctrl held at VDD/2, pump enabled, detector
+in reset), and the project row pump_idle holds it within 100 nA, 31 ps at
+code 13. The preset's top switches are stacked pairs whose middle node is
+held at vss while they are off, so they leak nothing into the filter.
 
-Every transient runs with KLU, one thread and trapezoidal integration. Its
-maximum step is a fiftieth of the period of the fastest ring or clock in the
-run. In the vco, divider, merge and d2s benches it is never more than 20 ps,
-so that the merge edges hold as well as the ring's frequency. The rule was
-checked by halving it at tt on the schematic. In the model bench's band
-table no band edge moved by more than 0.12 %, and in the merge bench's
-ring-gain run the frequencies moved by 0.05 % and the gain by 0.2 %
-(development runs of those benches before they landed). The loop and model
-benches take a fiftieth of the channel's VCO period with no ceiling (26 ps
-at N = 23). At corners of 0 C and above the merge bench steps each channel
-at a twentieth of its period through the ring's start-up and 13 cycles of
-the counters' latency, three before counter 0's earliest first edge, and at
-the rule's step from there (design notes, section 16.8). The loop bench's
-first-edges and phase-step runs must share their step, or the reference of
-the step run is placed off lock (jujumerge design notes, section 16.5).
+The settled figures come from ``make settle-held``, which holds the whole
+transistor macro in lock at N = 23 for 90 reference cycles (HELD_CYCLES),
+started at the settling run's final error (the seed) with the filter at the
+lock level of the macro fit. It reads the mean over the last 30 cycles and
+refuses a run whose mean still moves by more than 3 ps between the last two
+15-cycle windows (the last move). The table below gives the pump bench's
+idle current of the old cell (single top switches) and of the present one,
+and the held run of the present one, with its reference cycles and
+ngspice seconds. The pump figures are from ``signoff sim
+benches/crossings.toml pump --corner C`` on commit b209f93, the old cell's
+with the cpump schematic of commit df2ae4e. The held runs of tt to
+ff_hot_high ran the same bench on commit b209f93, whose stand-in had 60 ps
+merged edges (ff_hot_high with the cycle count that commit d97a623 made
+settable), and those of ss_cold to ff_high_rc ran ``signoff sim
+benches/held.toml loop --corner C`` on commit d97a623, whose stand-in takes
+the measured rise time. Every figure is from the schematic cells with the
+extracted vco_core.
+
+===========  =========  =========  ========  ========  =========  ===========
+Corner       Idle, old  Idle       Seed      Settled   Last move  Held run
+===========  =========  =========  ========  ========  =========  ===========
+tt           2.9 nA     -0.003 nA  -6.5 ps   -26.2 ps  -0.42 ps   91, 1397 s
+ss           170 nA     -1.24 nA   +4.2 ps   -25.5 ps  -2.97 ps   91, 1253 s
+ff           0.13 nA    0.00 nA    -0.5 ps   -12.7 ps  -0.23 ps   91, 2125 s
+tt_hot       1285 nA    -1.25 nA   -4.9 ps   -24.9 ps  +0.46 ps   91, 1373 s
+ff_hot_low   6435 nA    -0.94 nA   -2.9 ps   -23.4 ps  -1.56 ps   91, 1372 s
+ff_hot_high  7792 nA    -1.03 nA   +1.0 ps   -13.7 ps  +0.32 ps   211, 3323 s
+ss_cold      0.00 nA    0.00 nA    -40.8 ps  -54.4 ps  +1.02 ps   91, 1302 s
+ss_hot_high  197 nA     -1.34 nA   -19.6 ps  -23.0 ps  -2.35 ps   91, 1345 s
+ff_cold_low  0.07 nA    0.00 nA    -25.5 ps  -29.1 ps  +0.41 ps   91, 1427 s
+ss_low_rc    170 nA     -1.24 nA   -19.8 ps  -27.2 ps  -1.11 ps   91, 1303 s
+ff_high_rc   0.13 nA    0.00 nA    -11.6 ps  -18.4 ps  +0.37 ps   91, 2454 s
+===========  =========  =========  ========  ========  =========  ===========
+
+At ff_hot_high, where the ring's gain is lowest, 90 cycles did not settle:
+the filter started 2.2 mV off the level at which the transistor macro
+locks, and the error rose to +69 ps before it came back, so that corner ran
+with HELD_CYCLES = 210. The worst settled error is -54.4 ps at ss_cold,
+against the 150 ps limit. The old cell's idle current is 415 to 2063 ps of
+offset at code 13 at the three hot corners with typical or fast
+transistors, and the loop bench stopped there at its first macro fit,
+because vctrl moved with the pump off.
+
+Row static_phase_error in the sign-off takes the settling run's mean over
+its last 30 cycles. Its stand-in merged edges rise in the time that the
+bench measures on the macro's first edges at the corner (112 ps at tt,
+132 ps at ss, 99 ps at ff), and with them the loop bench gives -17.5 ps at
+tt, -24.6 ps at ss and -9.5 ps at ff (``signoff sim signoff/jujumerge.toml
+loop --corner C`` on commit d97a623), 0.9 to 8.7 ps less negative than the
+held runs. With 60 ps edges it read 10 to 30 ps less negative (jujumerge
+design notes, section 19.2).
 
 6. Controller
 =============
@@ -743,8 +753,9 @@ The table is written by ``make crossings`` (benches/crossings.py, which runs
 commit and netlists of its run in its first line. These runs are outside CI.
 The run above predates the crossings tt_hot and ff_hot_high and row
 pump_idle. At those two crossings only the pump bench and the held loop run
-of section 5 have run, and the vco, outbuf, divider and d2s benches have
-not. The pump bench meets pump_idle at all eight crossings (section 5).
+have run, and the vco, outbuf, divider and d2s benches have not. The pump
+bench meets pump_idle, and the held run static_phase_error, at all eight
+crossings (section 5.1).
 The run above simulates the extracted vco_core of section 8. The pump and
 outbuf benches meet their rows at every crossing, and d2s_spread, which
 misses at every corner as well, misses at every crossing. At ss_cold (ss,

@@ -2173,3 +2173,35 @@ the old cell's leakage had pulled up), and the largest move of vctrl after the r
 12.6 mV at ss (9.9), 10.4 mV at ff (11.4) and 42.9 mV at ff_hot_high
 (40.2). The planted fault preset_clamp_filter_side draws the clamp on the
 filter side of the vctrl pair and gives -110595 nA at tt on row pump_idle.
+
+19.2 Static error read from its seed
+------------------------------------
+The loop bench read the static phase error over 3 cycles of the transistor
+step run, which starts at the settling run's final error and settles over
+about a microsecond, so the figure was mostly its seed (design review L18).
+The row now takes the settling run's own final mean, and ``make
+settle-held`` holds the whole transistor macro in lock from that error for
+90 reference cycles, reading the mean of the last 30 and refusing a run
+whose mean still moves by more than 3 ps between the last two 15-cycle
+windows. On the mended pump these held runs settled 10 to 30 ps more
+negative than their seeds: -26.2 ps at tt against -6.5 ps, -25.5 ps at ss
+against +4.2 ps, -12.7 ps at ff against -0.5 ps, -24.9 ps at tt_hot and
+-23.4 ps at ff_hot_low (``signoff sim benches/long.toml held --corner C``
+on commit b209f93, the bench that benches/held.toml now names loop). At
+ff_hot_high, where the ring's gain is lowest (243 MHz/V), the 90 cycles
+did not settle: the error rose from +1 to +69 ps over 27 cycles and came
+back to -7.6 ps, still moving 2.4 ps a cycle, because the filter started
+2.2 mV off the level that the transistor macro locks at. HELD_CYCLES
+lengthens the run there.
+
+Part of the gap is the stand-in's merged edge. It rose in 60 ps from 10 to
+90 %, where the macro's merged edges rise in 112 ps at tt (first-edges
+run). The settling deck of the tt run above, rerun by hand with a 112 ps
+edge, settled at -17.75 ps instead of -6.5 ps, and the remaining 8 ps was
+not traced. The stand-in now takes the rise time that the bench measures
+on the first-edges run at its corner (measure.rise_time), and the loop bench
+gives -17.5, -24.6 and -9.5 ps at tt, ss and ff against held runs of -26.2,
+-25.5 and -12.7 ps. Held runs seeded that way at ss_cold, ss_hot_high,
+ff_cold_low, ss_low_rc and ff_high_rc settled 3.4 to 13.6 ps beyond their
+seeds, the worst -54.4 ps at ss_cold, and ff_hot_high settled at -13.7 ps
+in 210 cycles (jujumerge datasheet, section 5.1).

@@ -68,8 +68,10 @@ and the parts not built yet. The jitter figure is an estimate from
 noiseless run. The ring that is to meet row jitter, with its loads biased
 from the filter node and about three times the current, is studied and
 partly drawn in the design notes, section 18, and is not yet in the product.
-Ring frequencies are read on the ring's stage nodes in every bench. The
-datasheet (doc/datasheet.rst) gives each figure at every
+Ring frequencies are read on the ring's stage nodes in every bench. Row
+static_phase_error comes from the loop bench's settling run, and the whole
+transistor loop held in lock until settled gives the figures of datasheet
+section 5.1. The datasheet (doc/datasheet.rst) gives each figure at every
 corner with the run that made it, and the design notes (doc/failures.rst)
 the failures met on the way with their causes and fixes.
 
