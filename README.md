@@ -21,24 +21,24 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI run of commit 877fba9 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit 6903076 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
 | band_low | at most 533.3 | 411.3 | MHz | ff | met | schematic, vco_core extracted |
 | band_high | at least 800 | 845.9 | MHz | ss | met | schematic, vco_core extracted |
 | band_overlap | at least 15 | 83.56 | % | ss | met | schematic, vco_core extracted |
-| lock_tt | at most 10 | 1.992 | ps | tt | met | schematic, vco_core extracted |
-| lock_corners | at most 10 | 6.118 | ps | ss | met | schematic, vco_core extracted |
-| static_phase_error | at least -150, at most 150 | -17.66 | ps | ss | met | schematic, vco_core extracted |
+| lock_tt | at most 10 | 1.982 | ps | tt | met | schematic, vco_core extracted |
+| lock_corners | at most 10 | 4.566 | ps | ss | met | schematic, vco_core extracted |
+| static_phase_error | at least -150, at most 150 | -24.56 | ps | ss | met | schematic, vco_core extracted |
 | power | at most 8 | 3.971 | mW | tt | met | schematic, vco_core extracted |
 | power_stretch | at most 5 | 3.971 | mW | tt | stretch, gates nothing | schematic, vco_core extracted |
-| model_agreement | at most 20 | 3.84 | % | ff | met | schematic, vco_core extracted |
-| spacing_error | at most 25 | 66 | ps | ss, 3sigma of 30 samples | pending | schematic, vco_core extracted |
-| spacing_corners | at most 25 | 8.088 | ps | ss | met | schematic, vco_core extracted |
-| sideband | at most -30 | -77.95 | dBc | tt | met | schematic, vco_core extracted |
-| sideband_mismatch | at most -30 | -62.51 | dBc | ss sample 25 | met | schematic, vco_core extracted |
-| divider_margin | at least 20 | 37.5 | % | ss | met | schematic, vco_core extracted |
+| model_agreement | at most 20 | 3.777 | % | ss | met | schematic, vco_core extracted |
+| spacing_error | at most 25 | 65.79 | ps | ss, 3sigma of 30 samples | pending | schematic, vco_core extracted |
+| spacing_corners | at most 25 | 8.038 | ps | ss | met | schematic, vco_core extracted |
+| sideband | at most -30 | -79.4 | dBc | tt | met | schematic, vco_core extracted |
+| sideband_mismatch | at most -30 | -62.49 | dBc | ss sample 25 | met | schematic, vco_core extracted |
+| divider_margin | at least 20 | 40 | % | ss | met | schematic, vco_core extracted |
 | pump_mismatch | at most 10 | 3.116 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
 | duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
@@ -52,7 +52,7 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | jitter_stretch | at most 8 | 66.62 | ps | tt | stretch, gates nothing | schematic, vco_core extracted |
 | area | reported | 4172 | um2 | the bounding box of vco_core | stretch, gates nothing | configured |
 | logic_failures | at most 0 | 0 |  | tt | met | configured |
-| logic_cases | at least 8 | 22 |  | tt | met | configured |
+| logic_cases | at least 8 | 23 |  | tt | met | configured |
 | logic_reset | at most 0 | 0 |  | tt | met | configured |
 | slack_slow | at least 0 | 0.3662 | ns | tt | met | configured |
 | slack_fast | at least 0 | 0.1996 | ns | tt | met | configured |
