@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CROSSINGS = ("ss_cold", "ss_hot_high", "ff_hot_low", "ff_cold_low", "tt_hot", "ff_hot_high",
              "ss_low_rc", "ff_high_rc")
-BENCHES   = ("vco", "pump", "outbuf", "divider", "d2s")
+BENCHES   = ("vco", "pump", "outbuf", "divider", "d2s", "model")
 COLUMNS   = ("crossing", "bench", "figure", "value", "verdict")
 
 BEGIN = ".. crossings begin: written by benches/crossings.py, do not edit"

@@ -50,7 +50,8 @@ cpump      137      5-bit steering pump, 2.5 uA steps, lvt        in the line ab
 lpf        0        4 kOhm res_high_po, 61 + 2 MIM units of       none
                     30 x 30 um (111 pF and 3.6 pF)
 vcobias    39       complementary lvt V-to-I over res_high_po,    1.15 mW with vco_core
-                    replica half cell for vbp                     (1.4 mW)
+                    replica half cell for vbp at a 0.27 VDD       (1.4 mW)
+                    swing
 vco_core   71       three Maneatis stages, 4-bit MIM bank on      in the line above
                     each of the six nodes, idle plates held
                     near VDD by biased PMOS
@@ -638,10 +639,9 @@ ff_high_rc   ff       1.89 V  -40 C        high
 
 The benches are vco (bias, vcobias, vco_core, d2s loads), pump (bias, pfd,
 cpump, and lpf for the enable step and preset levels), outbuf (clkbuf, d2s),
-divider (clksel, tspcdiv, engen, ormerge on the ring) and d2s. The pump
-bench covers bias and lpf, so the model bench does not run here, and the
-loop rows (bandwidth, phase margin, lock times) are not judged at the
-crossings. The d2s bench runs without sampled rows and draws its own 30
+divider (clksel, tspcdiv, engen, ormerge on the ring), d2s and model (the
+loop rows: bandwidth and phase margin for N = 16 and 24, lock times and
+jitter). The d2s bench runs without sampled rows and draws its own 30
 mismatch samples, about two CPU-minutes. Every row is judged at each
 crossing, also those that the sign-off judges at fewer corners.
 

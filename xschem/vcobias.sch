@@ -64,7 +64,7 @@ C {lab_pin.sym} 1240 260 0 0 {name=l22 lab=pbd}
 C {lab_pin.sym} 1280 290 0 1 {name=l23 lab=pbd}
 C {lab_pin.sym} 1280 260 0 1 {name=l24 lab=vdd}
 T {band PMOS diode, L=2} 1320 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 260 0 0 {name=MBO L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 260 0 0 {name=MBO L=2 W=7.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1700 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1660 260 0 0 {name=l26 lab=pbd}
 C {lab_pin.sym} 1700 290 0 1 {name=l27 lab=vbn}
 C {lab_pin.sym} 1700 260 0 1 {name=l28 lab=vdd}
-T {band current into vbn} 1740 200 0 0 0.2 0.2 {}
+T {band current into vbn, 1.85x ib, scaled with R_v} 1740 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MBU L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,11 +224,11 @@ C {lab_pin.sym} 400 1040 0 0 {name=l86 lab=og}
 C {lab_pin.sym} 440 1070 0 1 {name=l87 lab=vbn}
 C {lab_pin.sym} 440 1040 0 1 {name=l88 lab=vdd}
 T {copy of vctrl/R_v into vbn, 2x} 480 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=RV W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=RV W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 1010 0 1 {name=l89 lab=vr}
 C {lab_pin.sym} 840 1070 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 820 1040 0 0 {name=l91 lab=vss}
-T {R_v, sets the gain} 900 980 0 0 0.2 0.2 {}
+T {R_v, sets the gain, longer with the smaller swing} 900 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1040 0 0 {name=MCC L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -309,12 +309,12 @@ C {lab_pin.sym} 1240 1560 0 0 {name=l121 lab=vbp}
 C {lab_pin.sym} 1280 1590 0 1 {name=l122 lab=rep}
 C {lab_pin.sym} 1280 1560 0 1 {name=l123 lab=vdd}
 T {replica load on vbp} 1320 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=RT W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=RT W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1790 0 1 {name=l124 lab=vdd}
 C {lab_pin.sym} 0 1850 0 1 {name=l125 lab=vref}
 C {lab_pin.sym} -20 1820 0 0 {name=l126 lab=vss}
-T {swing reference, top} 60 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1820 0 0 {name=RB W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
+T {swing reference, top, 0.27 VDD so the load diode never takes the whole tail when fast and hot} 60 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1820 0 0 {name=RB W=0.35 L=216 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1790 0 1 {name=l127 lab=vref}
 C {lab_pin.sym} 420 1850 0 1 {name=l128 lab=rsw}
 C {lab_pin.sym} 400 1820 0 0 {name=l129 lab=vss}
