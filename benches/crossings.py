@@ -227,12 +227,23 @@ def extracted_cells(folder):
             if not path.name.endswith(".schematic.spice")}
 
 
+def rerun_pairs(pairs, names):
+    """The pairs named CROSSING.BENCH, each of which must be a pair of the run."""
+    known = {f"{crossing}.{bench}": (bench, crossing) for bench, crossing in pairs}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError(f"no such crossing and bench: {', '.join(unknown)}")
+    return [known[name] for name in names]
+
+
 def main():
     parser = argparse.ArgumentParser(description="run the short benches at the crossings")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="signoff sim runs at once")
     parser.add_argument("--config", default="benches/crossings.toml")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    parser.add_argument("--rerun", action="append", default=[], metavar="CROSSING.BENCH",
+                        help="run only this pair again and read the others' earlier logs")
     args = parser.parse_args()
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -240,8 +251,18 @@ def main():
     (out / "logs").mkdir(parents=True, exist_ok=True)
 
     pairs = [(bench, crossing) for crossing in CROSSINGS for bench in BENCHES]
+    try:
+        again = rerun_pairs(pairs, args.rerun) if args.rerun else pairs
+    except ValueError as error:
+        parser.error(str(error))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = list(pool.map(lambda pair: run_one(args.config, *pair, out), pairs))
+        list(pool.map(lambda pair: run_one(args.config, *pair, out), again))
+    runs = [(out / f"{crossing}.{bench}", out / "logs" / f"{crossing}.{bench}.log")
+            for bench, crossing in pairs]
+    missing = [str(log) for _, log in runs if not log.is_file()]
+    if missing:
+        print(f"no log of an earlier run: {', '.join(missing)}")
+        return 1
 
     rows = read_rows(ROOT / args.config)
     lines, extracted = [], set()

@@ -110,29 +110,33 @@ from the vco bench logs of the same run.
 4. Loop
 =======
 
-The relative gain of the extracted ring is 0.66 to 0.74 /V over corners and
-channels, so Kvco is nearly proportional to f_out and the pump table is
-flat: icp = 13 (32.5 uA) for every N. On the schematic the relative gain was
-0.62 to 0.68 /V with code 14, and with the extracted ring code 14 put the
-loop at 2.99 MHz at ff and N = 16 (model bench at ff by hand on commit
-ef2ef75), so the table moved to 13. The ring's frequency follows vctrl with
-a first-order lag of 14 to 26 ns, set by the vcobias mirrors, which costs
-about 10 degrees of phase at the crossover. C2 is therefore 2 MIM units (3.6
-pF), which puts the filter's pole near 11 MHz, rather than the 8.5 pF of the
-first cut. The model bench (``benches/loop.py --mode model``) measures the
-blocks at its corner, including the ring's gain and lag at the lock point of
-N = 16 and 24, fits the edge-by-edge model and gives the closed-loop -3 dB
-bandwidth and the phase margin. The table below is from the CI run of commit
-0ef1abc on a clean clone (model fitted to the extracted vco_core and the
-schematic elsewhere).
+The replica holds the low end of the ring's swing at 0.73 VDD, so the
+swing is 0.27 VDD. At that swing the lvt load diode carries part of the
+tail current at every corner, and the symmetric load keeps its resistance
+near swing over current. The relative gain of the extracted ring at its
+lock point is then 0.45 to 0.78 /V over the corners and crossings run and
+both end channels, lowest at ff, 1.89 V, 125 C and highest at ff for
+N = 16, where band 15 locks at 0.77 V. Kvco thus follows f_out closely
+enough for a flat pump table, icp = 13 (32.5 uA at tt) for every N. The
+ring's frequency follows vctrl with a first-order lag of 7 to 28 ns, set by
+the vcobias mirrors, which costs about 10 degrees of phase at the
+crossover. C2 is therefore 2 MIM units (3.6 pF), which puts the filter's
+pole near 11 MHz, rather than the 8.5 pF of the first cut. The model bench
+(``benches/loop.py --mode model``) measures the blocks at its corner,
+including the ring's gain and lag at the lock point of N = 16 and 24, fits
+the edge-by-edge model and gives the closed-loop -3 dB bandwidth and the
+phase margin. The table below is from the model bench at tt, ss and ff
+(``signoff sim benches/crossings.toml model --corner C`` on the tree of
+commit 3ccb9eb, model fitted to the extracted vco_core and the schematic
+elsewhere). Section 9 gives the same rows at the eight crossings.
 
 ======  =========  =========  ======  ======
 Corner  Bandwidth  Bandwidth  Margin  Margin
         N = 16     N = 24     N = 16  N = 24
 ======  =========  =========  ======  ======
-tt      2.68 MHz   2.52 MHz   55.3°   56.0°
-ss      2.45 MHz   2.28 MHz   55.1°   54.8°
-ff      2.75 MHz   2.61 MHz   55.6°   56.4°
+tt      2.45 MHz   2.31 MHz   56.3°   57.0°
+ss      2.43 MHz   2.08 MHz   54.3°   56.0°
+ff      2.91 MHz   2.44 MHz   55.5°   56.5°
 ======  =========  =========  ======  ======
 
 The lock times come from the same bench, with jm_ctrl run in Icarus around
@@ -148,16 +152,16 @@ table below is from the same run.
 ======  =========  =======
 Corner  Cold lock  Relock
 ======  =========  =======
-tt      7.04 us    3.75 us
-ss      9.57 us    5.26 us
-ff      7.69 us    3.04 us
+tt      7.03 us    3.66 us
+ss      9.56 us    5.29 us
+ff      7.67 us    3.42 us
 ======  =========  =======
 
 These figures follow the divider bench's later start (jujumerge design
 notes, section 12.15), whose clock sources begin at 1 ns rather than 2 ns.
 That moves the clocks' phase at the start edge of the latency runs, so the
 CI run of commit 5e9facf, before it, measured 16.107 and 16.660 VCO cycles
-of latency at N = 16 and 24 at tt against 16.588 and 16.860 here, and gave
+of latency at N = 16 and 24 at tt against 16.582 and 16.870 here, and gave
 7.14 us and 3.46 us at tt and 3.55 us of relock at ff.
 
 The merged feedback edges do not fall exactly N/3 VCO cycles apart, so the

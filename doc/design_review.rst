@@ -449,3 +449,9 @@ held by a row there.
      - serious
      - Stacked top switches, middle node held at vss when off.
      - Row pump_idle at every corner; make settle-held.
+   * - L23
+     - At 125 C with typical or fast transistors the load diode took most
+       of the ring's tail, halving its gain (1.19 MHz at ff_hot_high).
+     - serious
+     - Swing reference 0.27 VDD, ring current 7 % lower.
+     - Model bench at every crossing.

@@ -2205,3 +2205,47 @@ gives -17.5, -24.6 and -9.5 ps at tt, ss and ff against held runs of -26.2,
 ff_cold_low, ss_low_rc and ff_high_rc settled 3.4 to 13.6 ps beyond their
 seeds, the worst -54.4 ps at ss_cold, and ff_hot_high settled at -13.7 ps
 in 210 cycles (jujumerge datasheet, section 5.1).
+
+20. Loop bandwidth at 125 C
+===========================
+
+20.1 The load diode taking the whole tail
+-----------------------------------------
+The model bench ran only at tt, ss and ff, where 125 C comes with slow
+transistors. Run at the hot crossings (``signoff sim
+benches/crossings.toml model --corner C`` on commit 98ab6a5) it gave a
+bandwidth of 1.189 and 1.183 MHz for N = 16 and 24 at ff_hot_high (ff,
+1.89 V, 125 C), 1.458 and 1.456 MHz at ff_hot_low and 1.528 and 1.571 MHz at
+tt_hot, against at least 1.5 MHz, and 10.72 us of relock at ff_hot_high.
+Phase margin held (54.1 to 59.6 degrees). The ring's gain at lock was
+173 MHz/V (0.324 /V) at ff_hot_high and 245 MHz/V (0.459 /V) at tt_hot,
+against 0.65 to 0.78 /V at tt, ss and ff, while the pump code is 13 for
+every channel and corner.
+
+The replica held the low end of the swing at 0.695 VDD. At the operating
+point (ring alone, vctrl 0.9 V, band 0, decks run by hand) the replica's
+lvt load diode carried 24 % of the replica tail at tt, 26 % at ff, 30 % at
+ss and 2 % at ss_cold, but 63 % at ff_hot_high, where vbp sat at 1.46 V and
+the device on vbp was nearly off. With the diode carrying the tail the load
+is a diode, whose conductance grows as the root of the current, so the
+ring's frequency stopped following its current. Over ±30 mV about 0.88 V
+(same decks, six converters and 20 fF on each output) the current of the
+core rose as fast in relative terms at every corner (0.59 to 0.68 /V), but
+the frequency rose 1.18 times as fast as the current at tt and only 0.59
+times at ff_hot_high.
+
+The swing reference is now 0.27 VDD (RT 80 um, RB 216 um of res_high_po),
+so the device on vbp keeps a share of the tail at every corner. The
+smaller swing makes the ring faster for its current, so R_v went from 70
+to 75 um and the band mirror from 8 to 7.4 um, 7 % less current, which
+keeps band 0 above 800 MHz at ss. Two other forms were run in the same
+decks and not taken. A swing of 0.25 VDD with 11.5 % less current gave
+1.84 and 1.77 MHz at ff_hot_high, 1.77 and 1.67 MHz at ss_cold and 2.29 and
+2.11 MHz at tt (model bench by hand), but band 15 at 0.6 V ran 538 MHz at
+ff_cold_low against the 533.3 MHz that band_low allows. A swing set by an
+lvt diode that carries a quarter of the replica tail, which fixes the
+diode's share, made the swing grow with the current: the relative gain
+fell to 0.36 to 0.63 /V and band 15 at 0.6 V ran 632 MHz at ff_hot_high.
+
+The model bench at tt, ss and ff and at every crossing (``make crossings``)
+now gives the figures of jujumerge datasheet, sections 4 and 9.

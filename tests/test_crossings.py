@@ -204,3 +204,15 @@ def test_rewrite_refuses_bad_markers(tmp_path, text):
     with pytest.raises(ValueError):
         crossings.rewrite(sheet, "new")
     assert sheet.read_text() == text
+
+
+def test_rerun_pairs_keep_their_order_of_naming():
+    pairs = [("vco", "ss_cold"), ("d2s", "ss_cold"), ("d2s", "tt_hot")]
+    assert crossings.rerun_pairs(pairs, ["tt_hot.d2s", "ss_cold.vco"]) == [
+        ("d2s", "tt_hot"), ("vco", "ss_cold")]
+
+
+@pytest.mark.parametrize("name", ["tt_hot.vco", "d2s.tt_hot", "nokit.d2s", ""])
+def test_rerun_of_an_unknown_pair_fails(name):
+    with pytest.raises(ValueError):
+        crossings.rerun_pairs([("d2s", "tt_hot")], [name])

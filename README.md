@@ -85,7 +85,7 @@ The make targets are given in the table below.
 | `make settle-whole` | The longer run: the whole transistor macro settling from the preset at the typical corner, judged on row lock_tt, writing doc/plots/lock_whole_tt.png. |
 | `make settle-held` | The static phase error of the whole transistor macro, held in lock from the settling run's error until it has settled, at tt, ss, ff and the hot crossings (HELD_CORNERS), side by side, each judged on row static_phase_error. |
 | `make layout` | Draws the ring core in Magic from layout/vco_core.tcl into build/layout; `make layout-plot` writes doc/plots/vco_core_layout.png. |
-| `make crossings` | The short benches and the model bench at the eight corner crossings, outside CI, writing the table of datasheet section 9. |
+| `make crossings` | The short benches and the model bench at the eight corner crossings, outside CI, writing the table of datasheet section 9. `python3 benches/crossings.py --rerun CROSSING.BENCH` runs one pair again and rewrites the table from every pair's log. |
 | `make flow` | The controller through the stock OpenROAD flow, timed at the slow and fast corners. |
 | `make phase-noise` | The phase-noise plot by source from a model bench run folder (PHASE_NOISE_RUN). |
 | `make test` | The test command: unit tests of the project's measurement code, `signoff run` on every configuration in signoff/, then the pending list. |
