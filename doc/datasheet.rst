@@ -657,127 +657,242 @@ figure as well.
 
 .. crossings begin: written by benches/crossings.py, do not edit
 
-Runs of commit dcb16f3 on the extracted vco_core and the schematic of every other cell.
+Runs of commit af592ed on the extracted vco_core and the schematic of every other cell.
 
-===========  =======  ================  ========  ===========================
-Crossing     Bench    Figure            Value     Verdict
-===========  =======  ================  ========  ===========================
-ss_cold      vco      fmin_mhz          399.5     band_low met
-ss_cold      vco      fmax_mhz          1177.9    band_high met
-ss_cold      vco      overlap_pct       76.515    band_overlap met
-ss_cold      vco      powerup_diff_pct  5.8675    powerup_tuning missed
-ss_cold      vco      cpu_s             825.503   no row
-ss_cold      pump     mismatch_pct      4.8287    pump_mismatch met
-ss_cold      pump     deadzone_ps       0         dead_zone met
-ss_cold      pump     cpu_s             55.6969   no row
-ss_cold      outbuf   duty_pct          52.239    duty_cycle met
-ss_cold      outbuf   cpu_s             3.85091   no row
-ss_cold      divider  run               none      crashed, exit 1, N 16: tap 0 made 1 full cycles before start, 3 needed
-ss_cold      divider  margin_pct        none      divider_margin not measured
-ss_cold      divider  cpu_s             252       no row
-ss_cold      d2s      run               none      crashed, exit 1, d2s_sample2: 11 rising edges after settling, 12 needed
-ss_cold      d2s      spread_ps         none      d2s_spread not measured
-ss_cold      d2s      cpu_s             54        no row
-ss_hot_high  vco      fmin_mhz          249.05    band_low met
-ss_hot_high  vco      fmax_mhz          798.98    band_high missed
-ss_hot_high  vco      overlap_pct       78.896    band_overlap met
-ss_hot_high  vco      powerup_diff_pct  0.28791   powerup_tuning met
-ss_hot_high  vco      cpu_s             701.098   no row
-ss_hot_high  pump     mismatch_pct      1.128     pump_mismatch met
-ss_hot_high  pump     deadzone_ps       0         dead_zone met
-ss_hot_high  pump     cpu_s             25.7319   no row
-ss_hot_high  outbuf   duty_pct          51.785    duty_cycle met
-ss_hot_high  outbuf   cpu_s             4.99316   no row
-ss_hot_high  divider  margin_pct        93.75     divider_margin met
-ss_hot_high  divider  cpu_s             698       no row
-ss_hot_high  d2s      spread_ps         14.575    d2s_spread missed
-ss_hot_high  d2s      cpu_s             276       no row
-ff_hot_low   vco      fmin_mhz          454.84    band_low met
-ff_hot_low   vco      fmax_mhz          1095.8    band_high met
-ff_hot_low   vco      overlap_pct       82.119    band_overlap met
-ff_hot_low   vco      powerup_diff_pct  0.044544  powerup_tuning met
-ff_hot_low   vco      cpu_s             632.731   no row
-ff_hot_low   pump     mismatch_pct      3.4235    pump_mismatch met
-ff_hot_low   pump     deadzone_ps       0         dead_zone met
-ff_hot_low   pump     cpu_s             14.9314   no row
-ff_hot_low   outbuf   duty_pct          52.862    duty_cycle met
-ff_hot_low   outbuf   cpu_s             3.79105   no row
-ff_hot_low   divider  margin_pct        93.75     divider_margin met
-ff_hot_low   divider  cpu_s             656       no row
-ff_hot_low   d2s      spread_ps         17.587    d2s_spread missed
-ff_hot_low   d2s      cpu_s             318       no row
-ff_cold_low  vco      fmin_mhz          445.6     band_low met
-ff_cold_low  vco      fmax_mhz          1334.2    band_high met
-ff_cold_low  vco      overlap_pct       88.087    band_overlap met
-ff_cold_low  vco      powerup_diff_pct  0.058369  powerup_tuning met
-ff_cold_low  vco      cpu_s             595.518   no row
-ff_cold_low  pump     mismatch_pct      4.2443    pump_mismatch met
-ff_cold_low  pump     deadzone_ps       0         dead_zone met
-ff_cold_low  pump     cpu_s             14.4107   no row
-ff_cold_low  outbuf   duty_pct          51.466    duty_cycle met
-ff_cold_low  outbuf   cpu_s             3.41319   no row
-ff_cold_low  divider  margin_pct        37.5      divider_margin met
-ff_cold_low  divider  cpu_s             400       no row
-ff_cold_low  d2s      spread_ps         24.068    d2s_spread missed
-ff_cold_low  d2s      cpu_s             307       no row
-ss_low_rc    vco      fmin_mhz          415.02    band_low met
-ss_low_rc    vco      fmax_mhz          1081.4    band_high met
-ss_low_rc    vco      overlap_pct       86.637    band_overlap met
-ss_low_rc    vco      powerup_diff_pct  0.057866  powerup_tuning met
-ss_low_rc    vco      cpu_s             584.032   no row
-ss_low_rc    pump     mismatch_pct      2.7782    pump_mismatch met
-ss_low_rc    pump     deadzone_ps       0         dead_zone met
-ss_low_rc    pump     cpu_s             18.584    no row
-ss_low_rc    outbuf   duty_pct          51.618    duty_cycle met
-ss_low_rc    outbuf   cpu_s             3.63136   no row
-ss_low_rc    divider  margin_pct        18.75     divider_margin missed
-ss_low_rc    divider  cpu_s             519       no row
-ss_low_rc    d2s      spread_ps         19.978    d2s_spread missed
-ss_low_rc    d2s      cpu_s             254       no row
-ff_high_rc   vco      fmin_mhz          249.94    band_low met
-ff_high_rc   vco      fmax_mhz          865.06    band_high met
-ff_high_rc   vco      overlap_pct       77.083    band_overlap met
-ff_high_rc   vco      powerup_diff_pct  0.66639   powerup_tuning missed
-ff_high_rc   vco      cpu_s             613.244   no row
-ff_high_rc   pump     mismatch_pct      3.3797    pump_mismatch met
-ff_high_rc   pump     deadzone_ps       0         dead_zone met
-ff_high_rc   pump     cpu_s             21.6885   no row
-ff_high_rc   outbuf   duty_pct          51.478    duty_cycle met
-ff_high_rc   outbuf   cpu_s             6.48251   no row
-ff_high_rc   divider  margin_pct        131.25    divider_margin met
-ff_high_rc   divider  cpu_s             566       no row
-ff_high_rc   d2s      spread_ps         14.516    d2s_spread missed
-ff_high_rc   d2s      cpu_s             298       no row
-===========  =======  ================  ========  ===========================
+===========  =======  ================  ===========  =============================
+Crossing     Bench    Figure            Value        Verdict
+===========  =======  ================  ===========  =============================
+ss_cold      vco      fmin_mhz          401.12       band_low met
+ss_cold      vco      fmax_mhz          1236.2       band_high met
+ss_cold      vco      overlap_pct       79.509       band_overlap met
+ss_cold      vco      powerup_diff_pct  0.56042      powerup_tuning missed
+ss_cold      vco      cpu_s             1221         no row
+ss_cold      pump     mismatch_pct      4.8287       pump_mismatch met
+ss_cold      pump     deadzone_ps       0            dead_zone met
+ss_cold      pump     idle_na           -6.6613e-05  pump_idle met
+ss_cold      pump     cpu_s             53.6622      no row
+ss_cold      outbuf   duty_pct          52.239       duty_cycle met
+ss_cold      outbuf   cpu_s             6.56465      no row
+ss_cold      divider  margin_pct        -30          divider_margin missed
+ss_cold      divider  cpu_s             365          no row
+ss_cold      d2s      run               none         crashed, exit 1, d2s_sample1: 11 rising edges after settling, 12 needed
+ss_cold      d2s      spread_ps         none         d2s_spread not measured
+ss_cold      d2s      cpu_s             193          no row
+ss_cold      model    run               none         crashed, exit 1, jitter_n24: the double kick gives +27% against the single kicks
+ss_cold      model    bw_n16_mhz        none         bandwidth_n16 not measured
+ss_cold      model    bw_n24_mhz        none         bandwidth_n24 not measured
+ss_cold      model    pm_n16_deg        none         phase_margin_n16 not measured
+ss_cold      model    pm_n24_deg        none         phase_margin_n24 not measured
+ss_cold      model    cold_lock_us      none         cold_lock not measured
+ss_cold      model    relock_us         none         relock not measured
+ss_cold      model    jitter_ps         none         jitter not measured
+ss_cold      model    jitter_ps         none         jitter_stretch not measured
+ss_cold      model    cpu_s             965          no row
+ss_hot_high  vco      fmin_mhz          250.25       band_low met
+ss_hot_high  vco      fmax_mhz          830.88       band_high met
+ss_hot_high  vco      overlap_pct       81.525       band_overlap met
+ss_hot_high  vco      powerup_diff_pct  0.060191     powerup_tuning met
+ss_hot_high  vco      cpu_s             1267         no row
+ss_hot_high  pump     mismatch_pct      1.128        pump_mismatch met
+ss_hot_high  pump     deadzone_ps       0            dead_zone met
+ss_hot_high  pump     idle_na           -1.3438      pump_idle met
+ss_hot_high  pump     cpu_s             32.1514      no row
+ss_hot_high  outbuf   duty_pct          51.785       duty_cycle met
+ss_hot_high  outbuf   cpu_s             10.9798      no row
+ss_hot_high  divider  run               none         crashed, exit 1, ngspice exited with 1 on divider_clock0_n24.sp, see /work/w22x/build/crossings/ss_hot_high.divider/spec/divider/ss_hot_high/divider_clock0_n24.log
+ss_hot_high  divider  margin_pct        none         divider_margin not measured
+ss_hot_high  divider  cpu_s             316          no row
+ss_hot_high  d2s      spread_ps         15.773       d2s_spread missed
+ss_hot_high  d2s      cpu_s             423          no row
+ss_hot_high  model    bw_n16_mhz        2.4723       bandwidth_n16 met
+ss_hot_high  model    pm_n16_deg        55.486       phase_margin_n16 met
+ss_hot_high  model    bw_n24_mhz        2.114        bandwidth_n24 met
+ss_hot_high  model    pm_n24_deg        57.06        phase_margin_n24 met
+ss_hot_high  model    jitter_ps         64.018       jitter missed
+ss_hot_high  model    jitter_ps         64.018       jitter_stretch missed
+ss_hot_high  model    cold_lock_us      9.44         cold_lock met
+ss_hot_high  model    relock_us         5.14         relock met
+ss_hot_high  model    cpu_s             1186         no row
+ff_hot_low   vco      fmin_mhz          440.65       band_low met
+ff_hot_low   vco      fmax_mhz          1105.9       band_high met
+ff_hot_low   vco      overlap_pct       84.884       band_overlap met
+ff_hot_low   vco      powerup_diff_pct  0.057767     powerup_tuning met
+ff_hot_low   vco      cpu_s             1225         no row
+ff_hot_low   pump     mismatch_pct      3.4234       pump_mismatch met
+ff_hot_low   pump     deadzone_ps       0            dead_zone met
+ff_hot_low   pump     idle_na           -0.94275     pump_idle met
+ff_hot_low   pump     cpu_s             41.0211      no row
+ff_hot_low   outbuf   duty_pct          52.862       duty_cycle met
+ff_hot_low   outbuf   cpu_s             8.74734      no row
+ff_hot_low   divider  margin_pct        80           divider_margin met
+ff_hot_low   divider  cpu_s             1098         no row
+ff_hot_low   d2s      spread_ps         19.131       d2s_spread missed
+ff_hot_low   d2s      cpu_s             516          no row
+ff_hot_low   model    bw_n16_mhz        1.8154       bandwidth_n16 met
+ff_hot_low   model    pm_n16_deg        53.072       phase_margin_n16 met
+ff_hot_low   model    bw_n24_mhz        1.7476       bandwidth_n24 met
+ff_hot_low   model    pm_n24_deg        53.269       phase_margin_n24 met
+ff_hot_low   model    jitter_ps         48.03        jitter missed
+ff_hot_low   model    jitter_ps         48.03        jitter_stretch missed
+ff_hot_low   model    cold_lock_us      6.99         cold_lock met
+ff_hot_low   model    relock_us         3.75         relock met
+ff_hot_low   model    cpu_s             1076         no row
+ff_cold_low  vco      fmin_mhz          505.02       band_low met
+ff_cold_low  vco      fmax_mhz          1391         band_high met
+ff_cold_low  vco      overlap_pct       86.776       band_overlap met
+ff_cold_low  vco      powerup_diff_pct  0.11593      powerup_tuning met
+ff_cold_low  vco      cpu_s             1135         no row
+ff_cold_low  pump     mismatch_pct      4.2443       pump_mismatch met
+ff_cold_low  pump     deadzone_ps       0            dead_zone met
+ff_cold_low  pump     idle_na           0            pump_idle met
+ff_cold_low  pump     cpu_s             17.9886      no row
+ff_cold_low  outbuf   duty_pct          51.466       duty_cycle met
+ff_cold_low  outbuf   cpu_s             4.94551      no row
+ff_cold_low  divider  margin_pct        40           divider_margin met
+ff_cold_low  divider  cpu_s             655          no row
+ff_cold_low  d2s      spread_ps         26.936       d2s_spread missed
+ff_cold_low  d2s      cpu_s             465          no row
+ff_cold_low  model    bw_n16_mhz        2.6763       bandwidth_n16 met
+ff_cold_low  model    pm_n16_deg        55.822       phase_margin_n16 met
+ff_cold_low  model    bw_n24_mhz        2.129        bandwidth_n24 met
+ff_cold_low  model    pm_n24_deg        56.042       phase_margin_n24 met
+ff_cold_low  model    jitter_ps         69.337       jitter missed
+ff_cold_low  model    jitter_ps         69.337       jitter_stretch missed
+ff_cold_low  model    cold_lock_us      8.07         cold_lock met
+ff_cold_low  model    relock_us         3.83         relock met
+ff_cold_low  model    cpu_s             1063         no row
+tt_hot       vco      fmin_mhz          330.55       band_low met
+tt_hot       vco      fmax_mhz          935.56       band_high met
+tt_hot       vco      overlap_pct       82.275       band_overlap met
+tt_hot       vco      powerup_diff_pct  0.076565     powerup_tuning met
+tt_hot       vco      cpu_s             998          no row
+tt_hot       pump     mismatch_pct      1.6507       pump_mismatch met
+tt_hot       pump     deadzone_ps       0            dead_zone met
+tt_hot       pump     idle_na           -1.2489      pump_idle met
+tt_hot       pump     cpu_s             19.5224      no row
+tt_hot       outbuf   duty_pct          52.132       duty_cycle met
+tt_hot       outbuf   cpu_s             4.59866      no row
+tt_hot       divider  margin_pct        80           divider_margin met
+tt_hot       divider  cpu_s             1026         no row
+tt_hot       d2s      spread_ps         17.107       d2s_spread missed
+tt_hot       d2s      cpu_s             442          no row
+tt_hot       model    bw_n16_mhz        2.0408       bandwidth_n16 met
+tt_hot       model    pm_n16_deg        56.798       phase_margin_n16 met
+tt_hot       model    bw_n24_mhz        1.917        bandwidth_n24 met
+tt_hot       model    pm_n24_deg        57.143       phase_margin_n24 met
+tt_hot       model    jitter_ps         52.865       jitter missed
+tt_hot       model    jitter_ps         52.865       jitter_stretch missed
+tt_hot       model    cold_lock_us      7.96         cold_lock met
+tt_hot       model    relock_us         3.67         relock met
+tt_hot       model    cpu_s             997          no row
+ff_hot_high  vco      fmin_mhz          462.8        band_low met
+ff_hot_high  vco      fmax_mhz          1071.5       band_high met
+ff_hot_high  vco      overlap_pct       78.247       band_overlap met
+ff_hot_high  vco      powerup_diff_pct  0.04256      powerup_tuning met
+ff_hot_high  vco      cpu_s             1049         no row
+ff_hot_high  pump     mismatch_pct      2.3583       pump_mismatch met
+ff_hot_high  pump     deadzone_ps       0            dead_zone met
+ff_hot_high  pump     idle_na           -1.0328      pump_idle met
+ff_hot_high  pump     cpu_s             19.8361      no row
+ff_hot_high  outbuf   duty_pct          52.795       duty_cycle met
+ff_hot_high  outbuf   cpu_s             3.68918      no row
+ff_hot_high  divider  margin_pct        80           divider_margin met
+ff_hot_high  divider  cpu_s             931          no row
+ff_hot_high  d2s      spread_ps         15.926       d2s_spread missed
+ff_hot_high  d2s      cpu_s             498          no row
+ff_hot_high  model    bw_n16_mhz        1.6633       bandwidth_n16 met
+ff_hot_high  model    pm_n16_deg        53.991       phase_margin_n16 met
+ff_hot_high  model    bw_n24_mhz        1.6589       bandwidth_n24 met
+ff_hot_high  model    pm_n24_deg        53.944       phase_margin_n24 met
+ff_hot_high  model    jitter_ps         42.783       jitter missed
+ff_hot_high  model    jitter_ps         42.783       jitter_stretch missed
+ff_hot_high  model    cold_lock_us      8.26         cold_lock met
+ff_hot_high  model    relock_us         4.42         relock met
+ff_hot_high  model    cpu_s             999          no row
+ss_low_rc    vco      fmin_mhz          437.93       band_low met
+ss_low_rc    vco      fmax_mhz          1117         band_high met
+ss_low_rc    vco      overlap_pct       86.917       band_overlap met
+ss_low_rc    vco      powerup_diff_pct  0.069935     powerup_tuning met
+ss_low_rc    vco      cpu_s             1089         no row
+ss_low_rc    pump     mismatch_pct      2.7782       pump_mismatch met
+ss_low_rc    pump     deadzone_ps       0            dead_zone met
+ss_low_rc    pump     idle_na           -1.2355      pump_idle met
+ss_low_rc    pump     cpu_s             17.5773      no row
+ss_low_rc    outbuf   duty_pct          51.618       duty_cycle met
+ss_low_rc    outbuf   cpu_s             4.07384      no row
+ss_low_rc    divider  margin_pct        15           divider_margin missed
+ss_low_rc    divider  cpu_s             1096         no row
+ss_low_rc    d2s      spread_ps         22.588       d2s_spread missed
+ss_low_rc    d2s      cpu_s             492          no row
+ss_low_rc    model    bw_n16_mhz        2.266        bandwidth_n16 met
+ss_low_rc    model    pm_n16_deg        51.529       phase_margin_n16 met
+ss_low_rc    model    bw_n24_mhz        2.1517       bandwidth_n24 met
+ss_low_rc    model    pm_n24_deg        52.255       phase_margin_n24 met
+ss_low_rc    model    jitter_ps         59.024       jitter missed
+ss_low_rc    model    jitter_ps         59.024       jitter_stretch missed
+ss_low_rc    model    cold_lock_us      6.73         cold_lock met
+ss_low_rc    model    relock_us         8.57         relock missed
+ss_low_rc    model    cpu_s             961          no row
+ff_high_rc   vco      fmin_mhz          252.72       band_low met
+ff_high_rc   vco      fmax_mhz          965.97       band_high met
+ff_high_rc   vco      overlap_pct       83.198       band_overlap met
+ff_high_rc   vco      powerup_diff_pct  0.18857      powerup_tuning met
+ff_high_rc   vco      cpu_s             1110         no row
+ff_high_rc   pump     mismatch_pct      3.3796       pump_mismatch met
+ff_high_rc   pump     deadzone_ps       0            dead_zone met
+ff_high_rc   pump     idle_na           4.4409e-05   pump_idle met
+ff_high_rc   pump     cpu_s             17.5121      no row
+ff_high_rc   outbuf   duty_pct          51.478       duty_cycle met
+ff_high_rc   outbuf   cpu_s             5.37824      no row
+ff_high_rc   divider  margin_pct        80           divider_margin met
+ff_high_rc   divider  cpu_s             788          no row
+ff_high_rc   d2s      spread_ps         17.023       d2s_spread missed
+ff_high_rc   d2s      cpu_s             497          no row
+ff_high_rc   model    bw_n16_mhz        2.8401       bandwidth_n16 met
+ff_high_rc   model    pm_n16_deg        57.178       phase_margin_n16 met
+ff_high_rc   model    bw_n24_mhz        2.7281       bandwidth_n24 met
+ff_high_rc   model    pm_n24_deg        57.934       phase_margin_n24 met
+ff_high_rc   model    jitter_ps         80.989       jitter missed
+ff_high_rc   model    jitter_ps         80.989       jitter_stretch missed
+ff_high_rc   model    cold_lock_us      8.83         cold_lock met
+ff_high_rc   model    relock_us         3.97         relock met
+ff_high_rc   model    cpu_s             1328         no row
+===========  =======  ================  ===========  =============================
 
 .. crossings end
 
 The table is written by ``make crossings`` (benches/crossings.py, which runs
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``) and names the
 commit and netlists of its run in its first line. These runs are outside CI.
-The run above predates the crossings tt_hot and ff_hot_high and row
-pump_idle. At those two crossings only the pump bench and the held loop run
-have run, and the vco, outbuf, divider and d2s benches have not. The pump
-bench meets pump_idle, and the held run static_phase_error, at all eight
-crossings (section 5.1).
-The run above simulates the extracted vco_core of section 8. The pump and
-outbuf benches meet their rows at every crossing, and d2s_spread, which
-misses at every corner as well, misses at every crossing. At ss_cold (ss,
-1.71 V, -40 °C) the ring runs, but the power-up tuning of band 0 differs by
-5.9 % from the operating point, the divider bench stops because tap 0 made
-one full cycle before start where three are needed, and a d2s sample drops a
-ring edge. The 5.9 % came from the vco bench, which then read the ring
-through a converter still biasing up. Read on the ring's stage nodes, the
-power-up tuning there is 0.340 % (jujumerge design notes, section 14.1). At ss_hot_high (ss, 1.89 V, 125 °C) the top band gives
-798.98 MHz against the 800 MHz of row band_high. At ss_low_rc the divider
-margin is 18.75 % against 20 %, and at ff_high_rc the power-up tuning is
-0.666 % against 0.5 %. An earlier run on the schematic core (commit e7fb7d3)
-failed in the same places, with the divider margin at 0 % at ss_low_rc and
-the divider bench stopped by its 1.4 GHz step rule at ff_cold_low, where the
-extracted ring tops at 1334 MHz and the margin is 37.5 %. None of these
-misses is mended, and the crossing row of signoff/pending lists them. The
-failures and their reading are kept in the jujumerge design notes, section
-14.
+The runs above were made on commit 3ccb9eb, whose cells and benches are
+those of af592ed. The d2s bench at ss_hot_high timed out there while other
+runs loaded the machine and was run again on its own, and the table was
+then written at af592ed with ``--rerun ss_hot_high.pump``. The run simulates
+the extracted vco_core of section 8.
+
+The model bench meets bandwidth_n16, bandwidth_n24, phase_margin_n16 and
+phase_margin_n24 at every crossing where it finished: the bandwidth is 1.66
+to 2.84 MHz and the phase margin 51.5 to 57.9 degrees. At ss_cold it stopped
+in the jitter estimate for N = 24 (the double kick gave +27 % against the
+single kicks, where 25 % is allowed), after it had written 1.79 and 1.69 MHz
+of bandwidth and 63.4 degrees of phase margin for N = 16 and 24 to its log,
+so no loop row is judged there. Its relock misses at ss_low_rc (8.57 us
+against 6 us), where the step from N = 17 to 16 ends on band 15 and takes
+the range-end count. The jitter rows miss at every crossing, as at every
+corner.
+
+The pump and outbuf benches meet their rows at every crossing, and
+d2s_spread, which misses at every corner as well, misses at every crossing.
+The vco bench meets band_low, band_high and band_overlap at every crossing,
+and powerup_tuning everywhere but at ss_cold (0.560 % against 0.5 %). The
+divider bench meets divider_margin at the five crossings with typical or
+fast transistors. At ss_cold (ss, 1.71 V, -40 °C) the margin is -30 %, at
+ss_low_rc 15 % against 20 %, and at ss_hot_high ngspice stopped with a time
+step too small in the deck of N = 24 at the fastest ring (830.8 MHz), so the
+row is not measured there. A d2s sample at ss_cold drops a ring edge. None
+of these misses is mended, and the crossing row of signoff/pending lists
+them. The failures and their reading are kept in the jujumerge design notes,
+sections 14 and 20.
 
 10. Random jitter
 =================

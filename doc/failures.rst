@@ -2249,3 +2249,30 @@ fell to 0.36 to 0.63 /V and band 15 at 0.6 V ran 632 MHz at ff_hot_high.
 
 The model bench at tt, ss and ff and at every crossing (``make crossings``)
 now gives the figures of jujumerge datasheet, sections 4 and 9.
+
+20.2 The new swing at the crossings
+-----------------------------------
+With the swing at 0.27 VDD the model bench gives 1.66 to 2.91 MHz of
+bandwidth over tt, ss, ff and the seven crossings where it finished, the
+lowest at ff_hot_high (1.66 MHz for N = 16 and 24) and the highest at ff for
+N = 16, where band 15 locks at 0.77 V. Against the old cell, ff_hot_low went
+from 1.46 to 1.82 MHz, tt_hot from 1.53 to 2.04 MHz, ff from 2.75 to 2.91
+MHz and tt from 2.68 to 2.45 MHz. The band ends moved with the faster ring
+at cold: band 15 at 0.6 V runs 505.0 MHz at ff_cold_low (445.6 before),
+and band 0 at 1.2 V 830.9 MHz at ss_hot_high, where it gave 799.0 MHz
+against the 800 MHz of band_high before. The power-up tuning at ff_high_rc
+fell from 0.666 to 0.189 %.
+
+Four misses remain at the crossings and are not mended. At ss_cold the
+model bench stopped in its jitter estimate for N = 24, where the double kick
+gave +27 % against the single kicks. The ring's stage node there swings
+171 mV in that estimate for N = 16, against 253 to 313 mV at tt, ff,
+ff_hot_high and ff_high_rc, and the model bench was not run at ss_cold before the change, so whether
+the old swing passed there is not known. At ss_low_rc the relock from N = 17
+to 16 ends on band 15 and takes the range-end count, 8.57 us against 6 us.
+At ss_hot_high the divider bench stopped with a time step too small in its
+deck of N = 24 at the fastest ring, 830.8 MHz, where it met the row with
+93.75 % before. At ss_cold the power-up tuning is 0.560 % against 0.5 %
+(0.340 % on the old cell, read on the stage nodes). The held runs of
+jujumerge datasheet, section 5.1, were made on the old cell and were not
+repeated.
