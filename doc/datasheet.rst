@@ -348,6 +348,8 @@ Address  Name     Access  Bits
                           other value is refused, sets ERROR and changes nothing.
 0x01     CONTROL  rw      [0] AUTO_RELOCK, a new search after a loss of lock.
                           [1] SEARCH, write 1 to run the full search, reads 0.
+                          A band holds near the temperature of its search only
+                          (section 6.3).
 0x02     STATUS   r, w1c  [0] LOCK, [1] CAL_DONE, [2] CAL_FAIL, [3] ERROR (write 1 to
                           clear)
 0x03     BAND     r       [3:0] band, [5:4] plevel
@@ -383,6 +385,12 @@ preset at the edge of W toward the target (2 VDD/3 when the ring is slow),
 and cal_fail is set only if that count still misses. The sequencer then
 holds in that state with the preset on and the pump off, and lock is never
 asserted.
+
+The search calibrates the band at the temperature of that moment. At
+typical and slow transistors a band found at one end of the temperature
+range does not hold the channel at the other, so a host that expects the
+temperature to move sets SEARCH again, or sets AUTO_RELOCK so that a loss of
+lock starts a new search.
 
 After the search the counters are held for two cycles, the preset is
 released and the pump enabled, and on the next edge the counters restart
@@ -886,10 +894,14 @@ d2s_spread, which misses at every corner as well, misses at every crossing.
 The vco bench meets band_low, band_high and band_overlap at every crossing,
 and powerup_tuning everywhere but at ss_cold (0.560 % against 0.5 %). The
 divider bench meets divider_margin at the five crossings with typical or
-fast transistors. At ss_cold (ss, 1.71 V, -40 °C) the margin is -30 %, at
-ss_low_rc 15 % against 20 %, and at ss_hot_high ngspice stopped with a time
-step too small in the deck of N = 24 at the fastest ring (830.8 MHz), so the
-row is not measured there. A d2s sample at ss_cold drops a ring edge. None
+fast transistors. At ss_cold (ss, 1.71 V, -40 °C) the counters do not divide
+the fastest ring (band 0 at the top of W, 1235.8 MHz), because the
+converters there no longer swing rail to rail (tap 0 from 0.55 to 1.73 V in
+the bench's run at that clock), so divider_margin is missed. The counters
+divide at 865.1 MHz there, with tap 0 rail to rail, which puts the margin
+at -30 %. At ss_low_rc the margin is 15 % against 20 %, and at ss_hot_high
+ngspice stopped with a time step too small in the deck of N = 24 at the
+fastest ring (830.8 MHz), so the row is not measured there. A d2s sample at ss_cold drops a ring edge. None
 of these misses is mended, and the crossing row of signoff/pending lists
 them. The failures and their reading are kept in the jujumerge design notes,
 sections 14 and 20.
