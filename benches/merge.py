@@ -17,12 +17,12 @@ from benchlib import (DIVIDER, RING_SETTLE, RING_TOP_HZ, WIRE_CAP, BenchError, b
 from model import direction, measure, plan, pll, sideband, spur
 
 # A mismatch sample runs at ss, where every one of its channels lies in
-# bands 0 to 5, and the interpolation over bands 0 to 5 is the same with or
-# without the sweep points beyond, so a sample sweeps those two.
+# bands 0 to 10, and the interpolation over those bands is the same with or
+# without the sweep point beyond, so a sample sweeps three of the four.
 NOMINAL_N      = list(range(plan.N_MIN, plan.N_MAX + 1))
 MISMATCH_N     = [16, 17, 22, 23, 24]
 SWEEP_BANDS    = [0, 5, 10, 15]
-MISMATCH_BANDS = [0, 5]
+MISMATCH_BANDS = [0, 5, 10]
 SIDEBAND_N     = [22, 23, 24]
 BAND_LAST      = 15
 

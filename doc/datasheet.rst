@@ -72,13 +72,13 @@ table were drawn, so they are not rerun for those cells. The macro's own
 figure is the loop bench's power row.
 
 engen is written by its generator, xschem/engen.py, next to it. The figures
-below are from the CI run of commit 0ef1abc on a clean clone (extracted
-vco_core, schematic elsewhere). The divider bench gave margin_pct 56.25 at
-tt (1623.9 MHz against a 1039.3 MHz ring), 37.5 at ss (1163.7 MHz against a
-846.3 MHz ring) and 93.75 at ff (2377.3 MHz against a 1227.0 MHz ring). The
-merge bench without mismatch placed the counters of all nine N on their
-planned slots at every corner and gave spacing_ps 6.35 at tt (N = 20), 8.09
-at ss (N = 20) and 5.97 at ff (N = 16). Its mismatch run at ss is in section
+below are from the CI run of commit af592ed on a clean clone (extracted
+vco_core, schematic elsewhere). The divider bench gave margin_pct 60 at tt
+(1750.8 MHz against a 1094.2 MHz ring), 40 at ss (1227.3 MHz against a
+876.7 MHz ring) and 80 at ff (2378.8 MHz against a 1321.6 MHz ring, no clock
+failed). The merge bench without mismatch placed the counters of all nine N
+on their planned slots at every corner and gave spacing_ps 7.24 at tt, 6.97
+at ss and 4.85 at ff (N = 20 at each). Its mismatch run at ss is in section
 7. The design notes (section 12) keep the bench failures met on the way:
 operating points that hung or failed, a ring kick lost after stepping,
 starts raised before the ring ran, and the node shunt.
@@ -87,7 +87,7 @@ starts raised before the ring ran, and the node shunt.
 =============
 
 The ring covers the range at every corner with a wide overlap of bands. The
-table below is from the vco bench in the CI run of commit 0ef1abc on a clean
+table below is from the vco bench in the CI run of commit af592ed on a clean
 clone (extracted vco_core, schematic elsewhere). The gain is the loop
 bench's fit of the ring in the macro at its lock point for 766.7 MHz, in the
 same run. The last column is the largest change of a tuning point read after
@@ -98,12 +98,12 @@ project's own row powerup_tuning.
 ======  =======  ========  =======  ====================  ========
 Corner  fmin     fmax      Overlap  Gain at 766.7 MHz     Power-up
 ======  =======  ========  =======  ====================  ========
-tt      318 MHz  1039 MHz  85.5 %   530 MHz/V (0.691 /V)  0.050 %
-ss      245 MHz  846 MHz   83.6 %   496 MHz/V (0.647 /V)  0.148 %
-ff      411 MHz  1227 MHz  87.3 %   544 MHz/V (0.710 /V)  0.043 %
+tt      354 MHz  1094 MHz  84.7 %   500 MHz/V (0.653 /V)  0.074 %
+ss      258 MHz  877 MHz   83.9 %   471 MHz/V (0.615 /V)  0.062 %
+ff      465 MHz  1321 MHz  86.7 %   512 MHz/V (0.668 /V)  0.020 %
 ======  =======  ========  =======  ====================  ========
 
-At ss no band reaches 766.7 MHz at VDD/2, so band 0 is used at 0.89 V. The
+At ss no band reaches 766.7 MHz at VDD/2, so band 0 is used at 0.99 V. The
 tuning curves are in doc/plots/vco_tuning.png, made by benches/vco_plot.py
 from the vco bench logs of the same run.
 
@@ -172,10 +172,10 @@ computes that sideband from its own slot errors, the pump current at the
 controller's code, the filter's R, C1 and C2 and the ring's gain, all
 simulated in the same run (model/sideband.py). A plain divide-by-N has no
 such pattern, and section 11 sets this sideband against its reference spur
-at the same offset. The worst of N = 22, 23 and 24 was -78.0 dBc at tt,
--80.8 dBc at ss and -79.5 dBc at ff in the CI run of commit 0ef1abc on a
+at the same offset. The worst of N = 22, 23 and 24 was -80.8 dBc at tt,
+-83.0 dBc at ss and -81.8 dBc at ff in the CI run of commit af592ed on a
 clean clone (extracted vco_core), against the -30 dBc limit. Its 30 mismatch
-samples at ss gave -62.5 to -76.9 dBc.
+samples at ss gave -62.2 to -77.0 dBc.
 
 5. Closed-loop runs
 ===================
@@ -209,22 +209,20 @@ transistor run's filter nodes and first phase error and runs the same 12
 cycles before the step. Its ring is the macro fit with the control lag and
 the start-up drift that the bench measures on the ring alone at the lock
 point, and its pump carries the idle current that gives the settling run's
-static error. The table below is from the CI run of commit 2412761 on a
-clean clone (schematic). The loop benches of the CI runs of commits ebcd3ec,
-39a358d and 5e9facf printed the same figures. The settling run runs 450
+static error. The table below is from the CI run of commit af592ed on a
+clean clone (extracted vco_core, schematic elsewhere). The settling run runs 450
 reference cycles, and the lock time is the release of the detector to the
 edge after which the three-edge mean stays within 20 ps of its final value.
 At ss the per-cycle errors carry a few ps of numerical spread from the time
 step (jujumerge design notes, section 12.5), which is most of the lock_ps
-figure there. The static phase errors of that run are superseded by the
-next table and are left out.
+figure there. The static phase errors of that run are in section 5.1.
 
 ======  ===========  =========  ===========  =======
 Corner  lock_ps      Lock time  Model error  Power
 ======  ===========  =========  ===========  =======
-tt      0.853 ps     1.85 us    3.54 %       3.97 mW
-ss      2.62 ps      3.81 us    3.64 %       3.52 mW
-ff      8.64e-05 ps  1.11 us    3.42 %       4.96 mW
+tt      0.00194 ps   1.41 us    3.73 %       3.94 mW
+ss      1.68 ps      3.07 us    4.00 %       3.45 mW
+ff      0.409 ps     0.90 us    3.95 %       4.90 mW
 ======  ===========  =========  ===========  =======
 
 The power row is judged at tt only.
@@ -256,7 +254,9 @@ merged edges (ff_hot_high with the cycle count that commit d97a623 made
 settable), and those of ss_cold to ff_high_rc ran ``signoff sim
 benches/held.toml loop --corner C`` on commit d97a623, whose stand-in takes
 the measured rise time. Every figure is from the schematic cells with the
-extracted vco_core.
+extracted vco_core, and the held runs were made on the ring of the
+earlier 0.305 VDD swing (jujumerge design notes, section 20). They were not
+repeated on the present swing.
 
 ===========  =========  =========  ========  ========  =========  ===========
 Corner       Idle, old  Idle       Seed      Settled   Last move  Held run
@@ -286,11 +286,12 @@ because vctrl moved with the pump off.
 Row static_phase_error in the sign-off takes the settling run's mean over
 its last 30 cycles. Its stand-in merged edges rise in the time that the
 bench measures on the macro's first edges at the corner (112 ps at tt,
-132 ps at ss, 99 ps at ff), and with them the loop bench gives -17.5 ps at
-tt, -24.6 ps at ss and -9.5 ps at ff (``signoff sim signoff/jujumerge.toml
-loop --corner C`` on commit d97a623), 0.9 to 8.7 ps less negative than the
-held runs. With 60 ps edges it read 10 to 30 ps less negative (jujumerge
-design notes, section 19.2).
+132 ps at ss, 100 ps at ff), and with them the loop bench gives -15.2 ps at
+tt, -26.0 ps at ss and -7.7 ps at ff on the present swing (CI run of commit
+af592ed). On the earlier swing it gave -17.5, -24.6 and -9.5 ps (``signoff
+sim signoff/jujumerge.toml loop --corner C`` on commit d97a623), 0.9 to
+8.7 ps less negative than the held runs of the table. With 60 ps edges it
+read 10 to 30 ps less negative (jujumerge design notes, section 19.2).
 
 6. Controller
 =============
@@ -899,7 +900,11 @@ the fastest ring (band 0 at the top of W, 1235.8 MHz), because the
 converters there no longer swing rail to rail (tap 0 from 0.55 to 1.73 V in
 the bench's run at that clock), so divider_margin is missed. The counters
 divide at 865.1 MHz there, with tap 0 rail to rail, which puts the margin
-at -30 %. At ss_low_rc the margin is 15 % against 20 %, and at ss_hot_high
+at -30 %. The band search is not hurt, with little room. The fastest band
+that it counts there is band 2, at about 907 MHz at VDD/2 for N = 24 (the
+model bench's band table), and the bench's deck for N = 24 run by hand with
+the same converter drive divides at 907 MHz (tap 0 from 0.03 to 1.73 V) but
+not at 990 MHz (0.26 to 1.73 V). At ss_low_rc the margin is 15 % against 20 %, and at ss_hot_high
 ngspice stopped with a time step too small in the deck of N = 24 at the
 fastest ring (830.8 MHz), so the row is not measured there. A d2s sample at ss_cold drops a ring edge. None
 of these misses is mended, and the crossing row of signoff/pending lists
@@ -934,31 +939,33 @@ a reference of -150 dBc/Hz then go through the model's loop transfer, and
 the single-sideband phase noise is integrated from 10 kHz to 50 MHz.
 
 The table below gives the estimate by source at each corner for the worse of
-N = 16 and 24, from the model bench in the CI run of commit 0ef1abc on a
-clean clone (model estimate, with vco_core extracted and every other cell
-schematic).
+N = 16 and 24, from the model bench at tt, ss and ff on the tree of commit
+3ccb9eb, the runs of section 4 (model estimate, with vco_core extracted and
+every other cell schematic).
 
 ============================  ======  ======  ======
 Source (ps rms)               tt      ss      ff
 ============================  ======  ======  ======
-Ring thermal                  12.1    16.9    8.8
-Ring flicker                  2.0     1.5     2.2
-Control path                  65.7    63.2    60.0
-Pump and pfd                  0.7     0.9     0.5
-Filter resistor               1.1     1.3     0.8
-Divider, merge and reference  0.3     0.4     0.3
-Total                         66.8    65.4    60.7
+Ring thermal                  14.4    20.4    10.5
+Ring flicker                  3.0     1.5     3.4
+Control path                  67.2    68.6    66.4
+Pump and pfd                  0.6     0.9     0.5
+Filter resistor               1.0     1.3     0.9
+Divider, merge and reference  0.4     0.5     0.3
+Total                         68.8    71.6    67.4
 Worst channel                 N = 16  N = 16  N = 16
 ============================  ======  ======  ======
 
-doc/plots/phase_noise.png shows the phase noise by source at tt, the worst
-corner, for N = 16 and 24, from the model bench of the CI run of commit
-60ad030, whose tt estimate differs from the table's by under 0.1 ps.
+doc/plots/phase_noise.png shows the phase noise by source at tt for N = 16
+and 24, from the model bench of the CI run of commit 60ad030, on the ring
+of the earlier 0.305 VDD swing, whose tt estimate was 66.8 ps. It was not
+redrawn for the present swing.
 
 .. image:: plots/phase_noise.png
 
-The control path is the noise of vcobias on vbp, to which the ring is about
-ten times more sensitive than to vbn, and it is most of the figure. The
+The control path is the noise of vcobias on vbp, to which the ring is 2.6
+to 15 times more sensitive than to vbn over tt, ss and ff, and it is most
+of the figure. The
 ring's own thermal noise alone is about the size of the whole limit. Row
 jitter is unmet and stands on signoff/pending. Two reworks of vcobias, a
 whole-stage replica with larger mirrors and then filtered band-current

@@ -2273,6 +2273,22 @@ to 16 ends on band 15 and takes the range-end count, 8.57 us against 6 us.
 At ss_hot_high the divider bench stopped with a time step too small in its
 deck of N = 24 at the fastest ring, 830.8 MHz, where it met the row with
 93.75 % before. At ss_cold the power-up tuning is 0.560 % against 0.5 %
-(0.340 % on the old cell, read on the stage nodes). The held runs of
+(0.340 % on the old cell, read on the stage nodes). At ss_cold the
+counters now divide up to between 907 and 990 MHz (the divider bench's deck
+of N = 24 at those clocks, run by hand with the drive that the bench
+measured at the fastest ring; the old cell was not run at those clocks),
+so the band search there, which counts band 2 at about 907 MHz for N = 24,
+keeps little room. The held runs of
 jujumerge datasheet, section 5.1, were made on the old cell and were not
 repeated.
+
+20.3 Mismatch samples past the swept bands
+------------------------------------------
+A mismatch sample of the merge bench swept bands 0 and 5 only, since on the
+old swing every channel at ss lay in those bands. On the 0.27 VDD swing the
+ring at ss is faster, N = 16 locks in band 4 at ss without mismatch, and in
+the CI run of commit af592ed samples 2, 11 and 24 stopped with "a 533.3 MHz
+ring is slower than band 5, the slowest swept", so rows spacing_error and
+sideband_mismatch had no value from 3 of their 30 samples. A sample now
+sweeps bands 0, 5 and 10. Channels in bands 0 to 5 interpolate over the
+same two points as before, so their figures do not move.
