@@ -568,7 +568,7 @@ budget (3-sigma parts added as the root of squares, systematic parts
 directly). The d2s line is the skew of two converters on one ring stage from
 the d2s bench at ss (30 samples), and the systematic line is the merge
 bench's worst nominal spacing over the nine N at the three corners, both
-from the CI run of commit 0ef1abc on a clean clone (extracted vco_core,
+from the CI run of commit af592ed on a clean clone (extracted vco_core,
 schematic elsewhere). The ring's tap mismatch and the clock select and
 counter paths are not measured alone.
 
@@ -576,10 +576,10 @@ counter paths are not measured alone.
 Source                                     Budget   Measured
 =========================================  =======  ====================
 Ring tap phase mismatch                    8 ps     not measured alone
-d2s mismatch                               8 ps     19.5 ps
+d2s mismatch                               8 ps     21.4 ps
 clksel and counter output mismatch         8 ps     not measured alone
 ormerge input mismatch                     4 ps     not measured alone
-Systematic, mismatch off                   6 ps     8.1 ps
+Systematic, mismatch off                   6 ps     7.2 ps
 Total                                      20.4 ps  over 25 ps
 =========================================  =======  ====================
 
@@ -613,7 +613,8 @@ of the cells. Every bench of the macro simulates the extracted core
 .. image:: plots/vco_core_layout.png
 
 The table below gives the drawn core's figures from ``signoff run
-signoff/vco_core.toml`` (extracted).
+signoff/vco_core.toml`` (extracted) in the CI run of commit af592ed, whose
+core bench takes its bias from vcobias.
 
 ======================================  ===========================
 Figure                                  Value
@@ -622,7 +623,7 @@ Area                                    4172 um2 (60.3 x 69.2 um)
 DRC (KLayout deck and Magic, full)      0 errors
 LVS (Magic extraction, Netgen)          match
 Stage-node wiring                       34 to 37 fF a node
-core_fmax at tt, ss, ff                 1039.2, 845.6, 1226.8 MHz
+core_fmax at tt, ss, ff                 1094.1, 876.7, 1321.5 MHz
 ======================================  ===========================
 
 The first layout ran band 0 at 634 MHz at ss, because its stage tracks
@@ -1011,45 +1012,45 @@ a sign-off run, one table for each corner.
 .. spurs begin: written by doc/spurs.py, do not edit
 
 The table below gives the model's figures on the blocks that the merge bench
-simulated at tt in the CI run of commit 0ef1abc on a clean clone (extracted
+simulated at tt in the CI run of commit af592ed on a clean clone (extracted
 vco_core, schematic elsewhere). The detector overlap was 137.1 ps, and the
-comparison took 11.0 s of CPU.
+comparison took 19.4 s of CPU.
 
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      Bandwidth            Phase margin
                      33.3 MHz         100.0 MHz    33.3 MHz          33.3 MHz  merged, divide-by-N  merged, divide-by-N
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
-22  32.79, 32.86 uA  -79.2 dBc        -139.9 dBc   -140.3 dBc        61.0 dB   2.201, 0.878 MHz     66.3°, 52.2°
-23  32.72, 32.91 uA  -78.0 dBc        -131.6 dBc   -132.0 dBc        54.0 dB   2.070, 0.838 MHz     66.1°, 51.3°
-24  32.77, 32.88 uA  -86.6 dBc        -135.9 dBc   -136.3 dBc        49.8 dB   2.142, 0.860 MHz     66.2°, 51.8°
+22  32.74, 32.90 uA  -83.9 dBc        -134.1 dBc   -134.6 dBc        50.7 dB   1.940, 0.798 MHz     65.8°, 50.2°
+23  32.79, 32.87 uA  -80.8 dBc        -139.9 dBc   -140.3 dBc        59.5 dB   1.965, 0.806 MHz     65.9°, 50.4°
+24  32.81, 32.86 uA  -92.1 dBc        -143.7 dBc   -144.1 dBc        52.0 dB   1.969, 0.807 MHz     65.9°, 50.5°
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 
 The table below gives the model's figures on the blocks that the merge bench
-simulated at ss in the CI run of commit 0ef1abc on a clean clone (extracted
+simulated at ss in the CI run of commit af592ed on a clean clone (extracted
 vco_core, schematic elsewhere). The detector overlap was 171.9 ps, and the
-comparison took 9.6 s of CPU.
+comparison took 11.9 s of CPU.
 
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      Bandwidth            Phase margin
                      33.3 MHz         100.0 MHz    33.3 MHz          33.3 MHz  merged, divide-by-N  merged, divide-by-N
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
-22  26.03, 26.28 uA  -82.7 dBc        -127.4 dBc   -127.7 dBc        45.0 dB   1.820, 0.707 MHz     67.2°, 54.9°
-23  25.87, 26.23 uA  -80.8 dBc        -123.5 dBc   -123.7 dBc        42.9 dB   1.914, 0.735 MHz     67.3°, 55.6°
-24  25.72, 26.18 uA  -87.6 dBc        -121.3 dBc   -121.5 dBc        34.0 dB   1.810, 0.704 MHz     67.2°, 54.8°
+22  26.14, 26.24 uA  -84.2 dBc        -135.8 dBc   -136.0 dBc        51.8 dB   1.800, 0.701 MHz     67.2°, 54.7°
+23  26.00, 26.23 uA  -83.0 dBc        -128.3 dBc   -128.5 dBc        45.5 dB   1.748, 0.686 MHz     67.2°, 54.3°
+24  25.87, 26.22 uA  -87.9 dBc        -123.9 dBc   -124.1 dBc        36.2 dB   1.783, 0.696 MHz     67.2°, 54.5°
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 
 The table below gives the model's figures on the blocks that the merge bench
-simulated at ff in the CI run of commit 0ef1abc on a clean clone (extracted
+simulated at ff in the CI run of commit af592ed on a clean clone (extracted
 vco_core, schematic elsewhere). The detector overlap was 109.9 ps, and the
-comparison took 11.3 s of CPU.
+comparison took 19.1 s of CPU.
 
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 N   Pump up, dn      Merged sideband  Merged spur  Divide-by-N spur  Cost      Bandwidth            Phase margin
                      33.3 MHz         100.0 MHz    33.3 MHz          33.3 MHz  merged, divide-by-N  merged, divide-by-N
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
-22  40.66, 41.39 uA  -80.9 dBc        -122.6 dBc   -123.4 dBc        42.4 dB   2.320, 0.984 MHz     64.2°, 46.9°
-23  40.65, 41.40 uA  -79.5 dBc        -122.1 dBc   -122.8 dBc        43.3 dB   2.291, 0.975 MHz     64.1°, 46.7°
-24  40.66, 41.39 uA  -80.9 dBc        -122.1 dBc   -122.8 dBc        41.9 dB   2.294, 0.976 MHz     64.1°, 46.7°
+22  40.62, 41.42 uA  -82.2 dBc        -122.8 dBc   -123.5 dBc        41.3 dB   2.092, 0.909 MHz     63.4°, 45.2°
+23  40.66, 41.34 uA  -81.8 dBc        -123.6 dBc   -124.3 dBc        42.5 dB   2.156, 0.930 MHz     63.6°, 45.7°
+24  40.67, 41.34 uA  -84.5 dBc        -123.4 dBc   -124.1 dBc        39.7 dB   2.151, 0.929 MHz     63.6°, 45.6°
 ==  ===============  ===============  ===========  ================  ========  ===================  ===================
 
 .. spurs end

@@ -21,35 +21,35 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI run of commit 6903076 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit af592ed on a clean clone` (signoff 1.6c, verdict SIGNOFF FAIL). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
-| band_low | at most 533.3 | 411.3 | MHz | ff | met | schematic, vco_core extracted |
-| band_high | at least 800 | 845.9 | MHz | ss | met | schematic, vco_core extracted |
-| band_overlap | at least 15 | 83.56 | % | ss | met | schematic, vco_core extracted |
-| lock_tt | at most 10 | 1.982 | ps | tt | met | schematic, vco_core extracted |
-| lock_corners | at most 10 | 4.566 | ps | ss | met | schematic, vco_core extracted |
-| static_phase_error | at least -150, at most 150 | -24.56 | ps | ss | met | schematic, vco_core extracted |
-| power | at most 8 | 3.971 | mW | tt | met | schematic, vco_core extracted |
-| power_stretch | at most 5 | 3.971 | mW | tt | stretch, gates nothing | schematic, vco_core extracted |
-| model_agreement | at most 20 | 3.777 | % | ss | met | schematic, vco_core extracted |
-| spacing_error | at most 25 | 65.79 | ps | ss, 3sigma of 30 samples | pending | schematic, vco_core extracted |
-| spacing_corners | at most 25 | 8.038 | ps | ss | met | schematic, vco_core extracted |
-| sideband | at most -30 | -79.4 | dBc | tt | met | schematic, vco_core extracted |
-| sideband_mismatch | at most -30 | -62.49 | dBc | ss sample 25 | met | schematic, vco_core extracted |
+| band_low | at most 533.3 | 464.7 | MHz | ff | met | schematic, vco_core extracted |
+| band_high | at least 800 | 876.6 | MHz | ss | met | schematic, vco_core extracted |
+| band_overlap | at least 15 | 83.9 | % | ss | met | schematic, vco_core extracted |
+| lock_tt | at most 10 | 0.001936 | ps | tt | met | schematic, vco_core extracted |
+| lock_corners | at most 10 | 1.679 | ps | ss | met | schematic, vco_core extracted |
+| static_phase_error | at least -150, at most 150 | -25.99 | ps | ss | met | schematic, vco_core extracted |
+| power | at most 8 | 3.937 | mW | tt | met | schematic, vco_core extracted |
+| power_stretch | at most 5 | 3.937 | mW | tt | stretch, gates nothing | schematic, vco_core extracted |
+| model_agreement | at most 20 | 4 | % | ss | met | schematic, vco_core extracted |
+| spacing_error | at most 25 | not measured | ps |  | pending |  |
+| spacing_corners | at most 25 | 7.239 | ps | tt | met | schematic, vco_core extracted |
+| sideband | at most -30 | -80.81 | dBc | tt | met | schematic, vco_core extracted |
+| sideband_mismatch | at most -30 | not measured | dBc |  | no value at a corner |  |
 | divider_margin | at least 20 | 40 | % | ss | met | schematic, vco_core extracted |
 | pump_mismatch | at most 10 | 3.116 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
 | duty_cycle | at least 45, at most 55 | 51.85 | % | ss | met | schematic |
-| bandwidth_n16 | at least 1.5, at most 3 | 2.749 | MHz | ff | met | schematic, vco_core extracted |
-| bandwidth_n24 | at least 1.5, at most 3 | 2.629 | MHz | ff | met | schematic, vco_core extracted |
-| phase_margin_n16 | at least 50 | 55.28 | deg | ss | met | schematic, vco_core extracted |
-| phase_margin_n24 | at least 50 | 54.97 | deg | ss | met | schematic, vco_core extracted |
-| cold_lock | at most 15 | 9.53 | us | ss | met | schematic, vco_core extracted |
-| relock | at most 6 | 5.22 | us | ss | met | schematic, vco_core extracted |
-| jitter | at most 12 | 66.62 | ps | tt | pending | schematic, vco_core extracted |
-| jitter_stretch | at most 8 | 66.62 | ps | tt | stretch, gates nothing | schematic, vco_core extracted |
+| bandwidth_n16 | at least 1.5, at most 3 | 2.913 | MHz | ff | met | schematic, vco_core extracted |
+| bandwidth_n24 | at least 1.5, at most 3 | 2.44 | MHz | ff | met | schematic, vco_core extracted |
+| phase_margin_n16 | at least 50 | 54.26 | deg | ss | met | schematic, vco_core extracted |
+| phase_margin_n24 | at least 50 | 56.01 | deg | ss | met | schematic, vco_core extracted |
+| cold_lock | at most 15 | 9.56 | us | ss | met | schematic, vco_core extracted |
+| relock | at most 6 | 5.29 | us | ss | met | schematic, vco_core extracted |
+| jitter | at most 12 | 71.61 | ps | ss | pending | schematic, vco_core extracted |
+| jitter_stretch | at most 8 | 71.61 | ps | ss | stretch, gates nothing | schematic, vco_core extracted |
 | area | reported | 4172 | um2 | the bounding box of vco_core | stretch, gates nothing | configured |
 | logic_failures | at most 0 | 0 |  | tt | met | configured |
 | logic_cases | at least 8 | 23 |  | tt | met | configured |
