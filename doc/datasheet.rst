@@ -175,7 +175,8 @@ such pattern, and section 11 sets this sideband against its reference spur
 at the same offset. The worst of N = 22, 23 and 24 was -80.8 dBc at tt,
 -83.0 dBc at ss and -81.8 dBc at ff in the CI run of commit af592ed on a
 clean clone (extracted vco_core), against the -30 dBc limit. Its 30 mismatch
-samples at ss gave -62.2 to -77.0 dBc.
+samples at ss, run again on commit 1d58559 after 3 of them had stopped in
+that CI run (section 7), gave -62.2 to -77.0 dBc.
 
 5. Closed-loop runs
 ===================
@@ -585,14 +586,19 @@ Total                                      20.4 ps  over 25 ps
 
 The drawn d2s alone takes more than twice its budget, the extracted core's
 taps 1 and 2 arrive about 7 ps late (jujumerge design notes, section 13.2),
-and the total misses the limit. In the same run every one of the 30 merge
-samples placed all counters of N = 16, 17, 22, 23 and 24, and their worst
-spacings spread from 11.3 to 59.9 ps, mean 27.9 ps and sigma 12.7 ps, so the
-mean plus 3 sigma that row spacing_error judges is 66.0 ps. A differential
+and the total misses the limit. In that run 3 of the 30 merge samples
+stopped before their channels, because their sweep ended at band 5
+(jujumerge design notes, section 20.3). With the sweep mended, the merge
+bench at ss (``signoff sim signoff/jujumerge.toml merge --corner ss
+--samples 30`` on commit 1d58559) placed all counters of N = 16, 17, 22, 23
+and 24 in every one of the 30 samples, and their worst spacings spread from
+11.8 to 58.7 ps, mean 28.1 ps and sigma 12.5 ps, so the mean plus 3 sigma
+that row spacing_error judges is about 65.6 ps. Their sideband gave -62.2
+to -77.0 dBc, which meets row sideband_mismatch. A differential
 converter that took the d2s line to 14.7 ps in the d2s bench lost counter
 slots under mismatch at ss and did not land (jujumerge design notes, section
 11). In those samples N = 24, where every counter runs from tap 0 through
-the same converter, still spread 4.3 to 45.0 ps, so the counter path carries
+the same converter, still spread 4.3 to 45.3 ps, so the counter path carries
 a large share that has no line of its own yet.
 
 8. Ring core layout

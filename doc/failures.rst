@@ -2291,4 +2291,7 @@ the CI run of commit af592ed samples 2, 11 and 24 stopped with "a 533.3 MHz
 ring is slower than band 5, the slowest swept", so rows spacing_error and
 sideband_mismatch had no value from 3 of their 30 samples. A sample now
 sweeps bands 0, 5 and 10. Channels in bands 0 to 5 interpolate over the
-same two points as before, so their figures do not move.
+same two points as before, so their figures do not move. Run again with
+the wider sweep (merge bench at ss with 30 samples, commit 1d58559), all 30
+samples placed their counters, and the three that had stopped chose band 5
+for N = 16 at 536.0 to 545.5 MHz.
