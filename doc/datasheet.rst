@@ -593,7 +593,7 @@ bench at ss (``signoff sim signoff/jujumerge.toml merge --corner ss
 --samples 30`` on commit 1d58559) placed all counters of N = 16, 17, 22, 23
 and 24 in every one of the 30 samples, and their worst spacings spread from
 11.8 to 58.7 ps, mean 28.1 ps and sigma 12.5 ps, so the mean plus 3 sigma
-that row spacing_error judges is about 65.6 ps. Their sideband gave -62.2
+that row spacing_error judges is 65.6 ps. Their sideband gave -62.2
 to -77.0 dBc, which meets row sideband_mismatch. A differential
 converter that took the d2s line to 14.7 ps in the d2s bench lost counter
 slots under mismatch at ss and did not land (jujumerge design notes, section

@@ -60,7 +60,7 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | flow_derate | at least 5 | 5 | % | tt | met | configured |
 <!-- results end -->
 
-In that CI run 3 of the 30 merge samples at ss stopped before their channels, because their band sweep ended at band 5, so rows spacing_error and sideband_mismatch had no value and the sign-off failed on them. The sweep now reaches band 10 (commit 1d58559), and the merge bench at ss with its 30 samples (`signoff sim signoff/jujumerge.toml merge --corner ss --samples 30`) then ran every sample: sideband_mismatch -62.2 dBc (met), spacing_error about 65.6 ps (pending). The whole CI has not been run again since that change.
+In that CI run 3 of the 30 merge samples at ss stopped before their channels, because their band sweep ended at band 5, so rows spacing_error and sideband_mismatch had no value and the sign-off failed on them. The sweep now reaches band 10 (commit 1d58559), and the merge bench at ss with its 30 samples (`signoff sim signoff/jujumerge.toml merge --corner ss --samples 30`) then ran every sample: sideband_mismatch -62.2 dBc (met), spacing_error 65.6 ps (pending). The whole CI has not been run again since that change.
 
 The rows spacing_error, d2s_spread and jitter miss their limits after three
 recorded attempts each (design notes, section 17) and stand on
