@@ -207,9 +207,12 @@ def netlist_text(extracted):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
+def pair_paths(out, bench, crossing):
+    return out / f"{crossing}.{bench}", out / "logs" / f"{crossing}.{bench}.log"
+
+
 def run_one(config, bench, crossing, out):
-    folder = out / f"{crossing}.{bench}"
-    log = out / "logs" / f"{crossing}.{bench}.log"
+    folder, log = pair_paths(out, bench, crossing)
     command = ["signoff", "sim", str(config), bench, "--corner", crossing, "-j", "1",
                "--samples", "0", "--out", str(folder)]
     with log.open("w") as handle:
@@ -257,8 +260,7 @@ def main():
         parser.error(str(error))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(lambda pair: run_one(args.config, *pair, out), again))
-    runs = [(out / f"{crossing}.{bench}", out / "logs" / f"{crossing}.{bench}.log")
-            for bench, crossing in pairs]
+    runs = [pair_paths(out, bench, crossing) for bench, crossing in pairs]
     missing = [str(log) for _, log in runs if not log.is_file()]
     if missing:
         print(f"no log of an earlier run: {', '.join(missing)}")

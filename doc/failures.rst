@@ -2235,7 +2235,10 @@ the frequency rose 1.18 times as fast as the current at tt and only 0.59
 times at ff_hot_high.
 
 The swing reference is now 0.27 VDD (RT 80 um, RB 216 um of res_high_po),
-so the device on vbp keeps a share of the tail at every corner. The
+so the device on vbp keeps a share of the tail at every corner. At the
+same operating point the replica's diode now carries 16 % of its tail at tt,
+1 % at ss_cold and 53 % at ff_hot_high (vbp 1.41 V), so the fast hot corner
+is eased rather than cured, and its gain stays the lowest (0.45 /V). The
 smaller swing makes the ring faster for its current, so R_v went from 70
 to 75 um and the band mirror from 8 to 7.4 um, 7 % less current, which
 keeps band 0 above 800 MHz at ss. Two other forms were run in the same

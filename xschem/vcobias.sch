@@ -313,7 +313,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=RT W=0.35 L=80 model=res_high_
 C {lab_pin.sym} 0 1790 0 1 {name=l124 lab=vdd}
 C {lab_pin.sym} 0 1850 0 1 {name=l125 lab=vref}
 C {lab_pin.sym} -20 1820 0 0 {name=l126 lab=vss}
-T {swing reference, top, 0.27 VDD so the load diode never takes the whole tail when fast and hot} 60 1760 0 0 0.2 0.2 {}
+T {swing reference, top, 0.27 VDD so the load diode keeps under 55 % of the tail when fast and hot} 60 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1820 0 0 {name=RB W=0.35 L=216 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1790 0 1 {name=l127 lab=vref}
 C {lab_pin.sym} 420 1850 0 1 {name=l128 lab=rsw}
