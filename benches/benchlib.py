@@ -317,18 +317,78 @@ def write_spiceinit(folder):
     return path
 
 
+# -----------------------------------------------------------------------------
+# Deck slots
+# -----------------------------------------------------------------------------
+# A bench always runs up to OWN_DECKS decks at once, and more only while the
+# machine runs fewer simulators than it has cores. Decks of the extracted
+# macro take up to twice their CPU time on a machine running more of them
+# than it has cores (jujumerge design notes, section 16.1), while the last
+# benches of a sign-off and its fault runs leave most cores idle.
+OWN_DECKS = 2
+SLOT_POLL = 1.0
+
+
+def machine_decks(proc="/proc"):
+    """Simulator processes running on the machine."""
+    count = 0
+    for entry in Path(proc).iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice":
+                count += 1
+        except OSError:
+            continue
+    return count
+
+
+def machine_cores():
+    return len(os.sched_getaffinity(0))
+
+
+class DeckSlots:
+    """Slots for the decks of one bench process."""
+
+    def __init__(self, own=OWN_DECKS, busy=machine_decks, cores=machine_cores,
+                 poll=SLOT_POLL):
+        self.own, self.busy, self.cores, self.poll = own, busy, cores, poll
+        self.running = 0
+        self.condition = threading.Condition()
+
+    def free(self):
+        return self.running < self.own or self.busy() < self.cores()
+
+    def __enter__(self):
+        with self.condition:
+            while not self.free():
+                self.condition.wait(self.poll)
+            self.running += 1
+        return self
+
+    def __exit__(self, *_):
+        with self.condition:
+            self.running -= 1
+            self.condition.notify_all()
+        return False
+
+
+SLOTS = DeckSlots()
+
+
 def run_ngspice(deck, text):
     """Writes deck, runs ngspice in its folder and returns the log text."""
     deck = Path(deck)
     deck.write_text(text)
     write_spiceinit(deck.parent)
     log = deck.with_suffix(".log")
-    started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name],
-                            cwd=deck.parent, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
-    seconds = time.monotonic() - started
+    with SLOTS:
+        started = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name],
+                                cwd=deck.parent, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True)
+        seconds = time.monotonic() - started
     output = log.read_text(errors="replace") if log.is_file() else ""
     output += result.stdout
     if result.returncode != 0:
@@ -366,16 +426,27 @@ def sweep_periods(folder, prefix, bands, after):
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
+# Decks of one bench finish on several threads, and print's text and line
+# end are two writes, so a line is written whole under a lock.
+PRINTING = threading.Lock()
+
+
+def print_line(text):
+    with PRINTING:
+        sys.stdout.write(text + "\n")
+        sys.stdout.flush()
+
+
 def figure(name, value):
     if not math.isfinite(value):
         raise BenchError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
+    print_line(f"{name} = {value:.6g}")
 
 
 def note(text):
     if "=" in text:
         raise BenchError("a note must not hold '=', it would read as a figure")
-    print(text, flush=True)
+    print_line(text)
 
 
 def cpu_seconds():

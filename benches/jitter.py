@@ -930,8 +930,18 @@ def check_run(tag, kicked, held, q_max, kvco_hz):
                          f"{held.kvco_hz / 1e6:.0f} MHz/V against {kvco_hz / 1e6:.0f} MHz/V")
 
 
-def estimate(setup, channel, band, level, kvco_hz, lag, pump, lpf):
-    """Phase noise at the output by source for one channel, with its notes."""
+@dataclass(frozen=True)
+class RingRuns:
+    """The ring's kicked and held runs of one channel, which need no loop figure."""
+    folder: Path
+    tag: str
+    kicked: object
+    isf: Isf
+    held: object
+
+
+def ring_runs(setup, channel, band, level):
+    """Kicked run and held noise of the ring alone at a channel's lock point."""
     # Each channel's decks run in a folder of their own, since ngspice reads
     # the folder's .spiceinit as it starts and the other channel's runs
     # rewrite theirs.
@@ -942,6 +952,17 @@ def estimate(setup, channel, band, level, kvco_hz, lag, pump, lpf):
     singles = np.abs(kicked.charges) == KICK_CHARGE
     isf = Isf(kicked.phases[singles], kicked.per_charge[singles])
     held = held_noise(setup, folder, band, level, kicked, isf, f"{tag}_held")
+    return RingRuns(folder=folder, tag=tag, kicked=kicked, isf=isf, held=held)
+
+
+def estimate(setup, channel, band, level, kvco_hz, lag, pump, lpf, runs=None):
+    """Phase noise at the output by source for one channel, with its notes.
+
+    runs are the channel's ring runs where they were made beforehand.
+    """
+    if runs is None:
+        runs = ring_runs(setup, channel, band, level)
+    folder, tag, kicked, isf, held = runs.folder, runs.tag, runs.kicked, runs.isf, runs.held
     pumped = pump_noise(setup, folder, pump.code, level, f"{tag}_pump")
     q_max = held.capacitance * kicked.swing
     check_run(tag, kicked, held, q_max, kvco_hz)

@@ -9,7 +9,7 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
@@ -78,7 +78,7 @@ LAG_AT          = 80e-9
 LAG_AFTER       = 160e-9
 
 MODEL_N         = (16, 24)
-DECKS_AT_ONCE   = 2
+MODEL_WORKERS   = 8
 GAIN_SPAN       = 0.03
 
 TABLE_BANDS     = 16
@@ -958,67 +958,95 @@ def ring_gain(base, channel, band, estimate):
     return gain, level
 
 
-def ring_at_lock(base, channel):
-    """Band, Kvco, lock-point vctrl and control lag of the ring alone at a channel."""
+def lock_point(base, channel):
+    """Band, Kvco and lock-point vctrl of the ring alone at a channel."""
     band, estimate = search_band(base, channel.f_out_hz, f"model_n{channel.n}")
     gain, level = ring_gain(base, channel, band, estimate)
+    return band, gain, level
+
+
+def control_lag(base, channel, band, gain, level):
+    """Control lag of the ring alone after a vctrl step at the lock point."""
     sign = 1 if gain > 0 else -1
     _, lag, _ = ring_response(base, band, level, channel.f_out_hz, LAG_AT + LAG_AFTER, sign,
                               f"response_n{channel.n}", at=LAG_AT, after=LAG_AFTER)
-    return band, gain, level, lag
+    return lag
 
 
 def model_figures(base):
-    # The block decks, the band table and each channel's ring runs share no
-    # file and no result, so they run two at a time, one ngspice thread each,
-    # which keeps the three corners' benches within the machine.
-    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+    # The block decks, the band table, each channel's lock point and then its
+    # lag and noise runs share no file and no result, so each starts as soon
+    # as what it needs is done, in the deck slots that the machine leaves.
+    with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
         measured = pool.submit(blocks.loop_blocks, base.env)
         table = pool.submit(band_table, base)
-        rings = {n: pool.submit(ring_at_lock, base, plan.channel(n)) for n in MODEL_N}
-        gains = {n: job.result() for n, job in rings.items()}
+        points = {pool.submit(lock_point, base, plan.channel(n)): n for n in MODEL_N}
+        found, lags, rings = {}, {}, {}
+        for job in as_completed(points):
+            n = points[job]
+            channel = plan.channel(n)
+            found[n] = job.result()
+            band, gain, level = found[n]
+            lags[n] = pool.submit(control_lag, base, channel, band, gain, level)
+            rings[n] = pool.submit(jitter.ring_runs, base, channel, band, level)
         pump, lpf, overlaps = measured.result()
-        table = table.result()
-    note(f"filter at {base.corner}: R {lpf.r / 1e3:.3f} kOhm, C1 {lpf.c1 * 1e12:.1f} pF, "
-         f"C2 {lpf.c2 * 1e12:.2f} pF; detector overlap {pump.overlap * 1e12:.1f} ps")
-    for n in MODEL_N:
-        channel = plan.channel(n)
-        band, gain, level, lag = gains[n]
-        up, down = pump.currents(level)
-        bandwidth, margin = pll.loop_figures(n, up, down, gain, channel.f_out_hz,
-                                             lpf.r, lpf.c1, lpf.c2, lag,
-                                             polarity=pump.polarity)
-        note(f"linear loop at N {n}: band {band}, vctrl {level:.3f} V, Kvco "
-             f"{gain / 1e6:.0f} MHz/V ({gain / channel.f_out_hz:.3f} /V), control lag "
-             f"{lag * 1e9:.1f} ns, pump code "
-             f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
-        figure(f"bw_n{n}_mhz", bandwidth)
-        figure(f"pm_n{n}_deg", margin)
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        locks = pool.submit(lock_figures, base, pump, lpf, table.result())
+        lags = {n: job.result() for n, job in lags.items()}
+        rings = {n: job.result() for n, job in rings.items()}
+
+        note(f"filter at {base.corner}: R {lpf.r / 1e3:.3f} kOhm, C1 {lpf.c1 * 1e12:.1f} pF, "
+             f"C2 {lpf.c2 * 1e12:.2f} pF; detector overlap {pump.overlap * 1e12:.1f} ps")
+        estimates = {}
         for n in MODEL_N:
-            band, gain, level, lag = gains[n]
-            jobs[n] = pool.submit(jitter.estimate, base, plan.channel(n), band, level, gain,
-                                  lag, pump, lpf)
-        estimates = {n: job.result() for n, job in jobs.items()}
-    jitter.report(estimates, base.folder, base.corner)
-    lock_figures(base, pump, lpf, table)
+            channel = plan.channel(n)
+            band, gain, level = found[n]
+            lag = lags[n]
+            up, down = pump.currents(level)
+            bandwidth, margin = pll.loop_figures(n, up, down, gain, channel.f_out_hz,
+                                                 lpf.r, lpf.c1, lpf.c2, lag,
+                                                 polarity=pump.polarity)
+            note(f"linear loop at N {n}: band {band}, vctrl {level:.3f} V, Kvco "
+                 f"{gain / 1e6:.0f} MHz/V ({gain / channel.f_out_hz:.3f} /V), control lag "
+                 f"{lag * 1e9:.1f} ns, pump code "
+                 f"{pump.code} up {up * 1e6:.2f} uA dn {down * 1e6:.2f} uA")
+            figure(f"bw_n{n}_mhz", bandwidth)
+            figure(f"pm_n{n}_deg", margin)
+            estimates[n] = jitter.estimate(base, channel, band, level, gain, lag, pump, lpf,
+                                           runs=rings[n])
+        jitter.report(estimates, base.folder, base.corner)
+        locks.result()
 
 
 # -----------------------------------------------------------------------------
 # Model mode: lock times with the controller RTL around the loop model
 # -----------------------------------------------------------------------------
 def band_table(setup):
-    """Ring frequency and stage swing of every band at both edges of W, one ngspice call.
+    """Ring frequency and stage swing of every band at both edges of W.
 
-    Each edge of W runs from band 0 down, and every point takes its time step
-    from the point before, which is faster, so that the step rule holds
-    without knowing the ring.  A band may run no slower than the one before
-    divided by TABLE_SPREAD, or its periods fall past the stop.
+    Each edge of W is one ngspice call that runs from band 0 down, and every
+    point takes its time step from the point before, which is faster, so
+    that the step rule holds without knowing the ring.  A band may run no
+    slower than the one before divided by TABLE_SPREAD, or its periods fall
+    past the stop.  The two edges share nothing and run side by side.
     """
+    with ThreadPoolExecutor(max_workers=len(WINDOW)) as pool:
+        jobs = [pool.submit(band_edge, setup, level) for level in WINDOW]
+        edges = [job.result() for job in jobs]
+    table = {}
+    for level, (rows, seconds) in zip(WINDOW, edges):
+        for band, row in rows.items():
+            table.setdefault(band, {})[level] = row
+    note(f"band table ({len(WINDOW) * TABLE_BANDS} points, ring alone, in "
+         f"{' and '.join(f'{seconds:.0f}' for _, seconds in edges)} s): " + ", ".join(
+             f"{band} {table[band][WINDOW[0]][0] / 1e6:.0f} to "
+             f"{table[band][WINDOW[1]][0] / 1e6:.0f}" for band in sorted(table)) + " MHz")
+    return table
+
+
+def band_edge(setup, level):
+    """{band: (Hz, low, high)} of every band at one edge of W, and the run's seconds."""
     body = ring_alone(setup)
-    points = [(band, level) for level in WINDOW for band in range(TABLE_BANDS)]
-    for number, (band, level) in enumerate(points):
+    for band in range(TABLE_BANDS):
         if band == 0:
             body += [f"let fprev = {benchlib.RING_TOP_HZ:.6e}",
                      f"let fslow = {TABLE_FLOOR:.6e}"]
@@ -1031,29 +1059,30 @@ def band_table(setup):
             f"alterparam vtune={level:.5f}",
             "reset",
             "tran 5p $&stop 0 $&step",
-            *longer_read(number, TABLE_PERIODS, TABLE_SKIP, "$&step"),
-            f"let first_{number} = 0",
-            f"let last_{number} = 0",
-            f"meas tran first_{number} when {STAGE} rise=1 td={TABLE_SKIP:.3e}",
-            f"meas tran last_{number} when {STAGE} rise={TABLE_PERIODS + 1} "
+            *longer_read(band, TABLE_PERIODS, TABLE_SKIP, "$&step"),
+            f"let first_{band} = 0",
+            f"let last_{band} = 0",
+            f"meas tran first_{band} when {STAGE} rise=1 td={TABLE_SKIP:.3e}",
+            f"meas tran last_{band} when {STAGE} rise={TABLE_PERIODS + 1} "
             f"td={TABLE_SKIP:.3e}",
-            f"meas tran high_{number} max v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",
-            f"meas tran low_{number} min v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",
-            f"echo band point {number} $&first_{number} $&last_{number} $&high_{number} "
-            f"$&low_{number} $&fprev",
-            f"let fprev = {TABLE_PERIODS} / (last_{number} - first_{number})",
+            f"meas tran high_{band} max v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",
+            f"meas tran low_{band} min v(xvco.s0p) from={TABLE_SKIP:.3e} to=$&stop",
+            f"echo band point {band} $&first_{band} $&last_{band} $&high_{band} "
+            f"$&low_{band} $&fprev",
+            f"let fprev = {TABLE_PERIODS} / (last_{band} - first_{band})",
             "destroy all",
         ]
     body += [".endc"]
     began = time.monotonic()
-    text = run_deck(setup, "band_table", "\n".join(body))
+    name = "band_table_" + ("low" if level == WINDOW[0] else "high")
+    text = run_deck(setup, name, "\n".join(body))
     seconds = time.monotonic() - began
 
-    table = {}
-    for number, (band, level) in enumerate(points):
-        match = re.search(rf"(?m)^band point {number} (\S+) (\S+) (\S+) (\S+) (\S+)$", text)
+    rows = {}
+    for band in range(TABLE_BANDS):
+        match = re.search(rf"(?m)^band point {band} (\S+) (\S+) (\S+) (\S+) (\S+)$", text)
         if not match:
-            raise BenchError(f"band table point {number} gave no period")
+            raise BenchError(f"band table point {band} at {level} V gave no period")
         first, last, high, low, ceiling = (float(value) for value in match.groups())
         # A crossing close after td can be interpolated a little before it.
         if not (last > first > TABLE_SKIP / 2):
@@ -1062,11 +1091,8 @@ def band_table(setup):
         if hz > ceiling * 1.0001:
             raise BenchError(f"band {band} at {level} V runs {hz / 1e6:.1f} MHz, faster "
                              f"than the {ceiling / 1e6:.1f} MHz that its step was set for")
-        table.setdefault(band, {})[level] = (hz, low, high)
-    note(f"band table ({len(points)} points, ring alone, in {seconds:.0f} s): " + ", ".join(
-        f"{band} {table[band][WINDOW[0]][0] / 1e6:.0f} to {table[band][WINDOW[1]][0] / 1e6:.0f}"
-        for band in sorted(table)) + " MHz")
-    return table
+        rows[band] = (hz, low, high)
+    return rows, seconds
 
 
 def write_band_table(table, path, corner):

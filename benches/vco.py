@@ -147,13 +147,21 @@ def powerup_run(env):
 
 
 def table_run(env):
-    """Every band at both edges of W from the operating point."""
+    """Every band at both edges of W from the operating point, one deck an edge."""
+    with ThreadPoolExecutor(max_workers=len(WINDOW)) as pool:
+        edges = [job.result() for job in
+                 [pool.submit(table_edge, env, level) for level in WINDOW]]
+    return list(zip(*edges))
+
+
+def table_edge(env, level):
+    """Every band at one edge of W, band 0 first."""
+    edge = "low" if level == WINDOW[0] else "high"
     points = [(f"band{band}_{level}", band_alters(band, env.vdd) + [("vctl", level)])
-              for band in range(plan.BANDS) for level in WINDOW]
-    run_points(env, "vco_table", points, RUN)
-    read_slow_again(env, "vco_table_long", points)
-    return [tuple(stage_hz(env, f"band{band}_{level}", SKIP, PERIODS) for level in WINDOW)
-            for band in range(plan.BANDS)]
+              for band in range(plan.BANDS)]
+    run_points(env, f"vco_table_{edge}", points, RUN)
+    read_slow_again(env, f"vco_table_{edge}_long", points)
+    return [stage_hz(env, f"band{band}_{level}", SKIP, PERIODS) for band in range(plan.BANDS)]
 
 
 def middle_hz(env, band):
@@ -306,15 +314,16 @@ def bench(env):
             middles[band] = middle_hz(env, band)
         return middles[band]
 
-    def powerup_and_search():
-        readings = powerup_run(env)
-        return readings, {n: searched_band(n, middle) for n in END_CHANNELS}
+    def search():
+        return {n: searched_band(n, middle) for n in END_CHANNELS}
 
-    # Two decks at a time: the power-up run and the search beside the table
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        beside = pool.submit(powerup_and_search)
+    # The power-up run and the search beside the table's two decks, as the
+    # machine's deck slots allow
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        powerup = pool.submit(powerup_run, env)
+        searched = pool.submit(search)
         table = table_run(env)
-        readings, bands = beside.result()
+        readings, bands = powerup.result(), searched.result()
 
     print("band f(0.6 V) MHz f(1.2 V) MHz", flush=True)
     for band, (low, high) in enumerate(table):

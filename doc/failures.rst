@@ -2298,3 +2298,31 @@ same two points as before, so their figures do not move. Run again with
 the wider sweep (merge bench at ss with 30 samples, commit 1d58559), all 30
 samples placed their counters, and the three that had stopped chose band 5
 for N = 16 at 536.0 to 545.5 MHz.
+
+21. Sign-off time
+=================
+
+21.1 Fault runs one corner after another
+----------------------------------------
+The CI run of commit 7fd6328 on a clean clone was stopped at the 7200 s
+that CI allows, and that of commit af592ed took 7011 s (spec check 4715 s,
+faults check 2219 s). The faults check runs each planted fault's rows in a
+sign-off of its own, one corner after another, so the pump-code fault runs
+the model bench at tt, ss and ff in turn while most of the machine's cores
+are idle, and the model bench ran two decks at a time in four rounds
+(blocks, band table and lock points; lag and jitter runs; latency runs;
+lock cases). During the spec check, benches of eight to twelve decks at
+once on 8 cores printed 1.6 times the CPU seconds of the same bench alone
+(vco bench at tt, 1289 s beside other benches against 802 s alone).
+
+A bench now always runs up to two decks at once and starts more only while
+the machine runs fewer ngspice processes than it has cores
+(benches/benchlib.py, DeckSlots). The model bench starts every deck as
+soon as the runs that it needs have finished, so the lag and ring noise runs
+of a channel go beside each other after its lock point, and the band table
+runs each edge of W as a deck of its own, as does the vco bench's table.
+The benches of the configuration are listed longest first. Run alone at tt
+(``signoff sim signoff/jujumerge.toml model --corner tt`` and the same for
+vco, commit of this section), the model bench took 229 s and the vco bench
+267 s against 448 s, with the same CPU time, and every figure and table
+line that they print was the same as before.

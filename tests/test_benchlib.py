@@ -3,6 +3,8 @@
 # =============================================================================
 
 import shutil
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -367,3 +369,59 @@ def test_sweep_periods_fail_on_a_missing_or_flat_band(tmp_path):
     write_stage(tmp_path / "sweep1.txt", 40e-9)
     with pytest.raises(benchlib.BenchError):
         benchlib.sweep_periods(tmp_path, "sweep", [1], 10e-9)
+
+
+# -----------------------------------------------------------------------------
+# Deck slots
+# -----------------------------------------------------------------------------
+def test_machine_decks_counts_simulators_alone(tmp_path):
+    for pid, name in (("11", "ngspice"), ("12", "ngspice"), ("13", "python3"),
+                      ("14", "ngspice-old")):
+        (tmp_path / pid).mkdir()
+        (tmp_path / pid / "comm").write_text(name + "\n")
+    (tmp_path / "15").mkdir()
+    (tmp_path / "self").mkdir()
+    (tmp_path / "self" / "comm").write_text("ngspice\n")
+    assert benchlib.machine_decks(tmp_path) == 2
+
+
+def test_machine_decks_fails_without_a_process_table(tmp_path):
+    with pytest.raises(OSError):
+        benchlib.machine_decks(tmp_path / "missing")
+
+
+def held_slots(slots, count, seconds=0.3):
+    """Threads that each hold a slot for seconds; returns them and their start times."""
+    started = []
+
+    def hold():
+        with slots:
+            started.append(time.monotonic())
+            time.sleep(seconds)
+
+    threads = [threading.Thread(target=hold) for _ in range(count)]
+    for thread in threads:
+        thread.start()
+    return threads, started
+
+
+@pytest.mark.parametrize("busy, waiting", [(8, 1), (3, 0)])
+def test_slots_beyond_the_own_wait_for_a_free_core(busy, waiting):
+    slots = benchlib.DeckSlots(own=2, busy=lambda: busy, cores=lambda: 8, poll=0.01)
+    began = time.monotonic()
+    threads, started = held_slots(slots, 3)
+    for thread in threads:
+        thread.join()
+    late = [moment - began for moment in started if moment - began > 0.2]
+    assert len(late) == waiting
+    assert slots.running == 0
+
+
+def test_a_slot_is_freed_when_its_run_fails():
+    slots = benchlib.DeckSlots(own=1, busy=lambda: 99, cores=lambda: 8, poll=0.01)
+    with pytest.raises(RuntimeError):
+        with slots:
+            raise RuntimeError("run failed")
+    assert slots.running == 0
+    with slots:
+        assert slots.running == 1
