@@ -2321,9 +2321,10 @@ the machine runs fewer ngspice processes than it has cores
 soon as the runs that it needs have finished, so the lag and ring noise runs
 of a channel go beside each other after its lock point, and the band table
 runs each edge of W as a deck of its own, as does the vco bench's table.
-The sign-off starts the benches in the order in which the rows of the
-limits first name them (vco, loop, merge, divider, pump, outbuf, model),
-whatever their order in the configuration. Run alone at tt
+The sign-off does not start the benches in the order of the
+configuration: with loop listed first, the CI run of commit 3e79dd7 began
+with the vco and loop benches and then the merge bench's mismatch samples,
+the order in which the rows of the limits name them. Run alone at tt
 (``signoff sim signoff/jujumerge.toml model --corner tt`` and the same for
 vco, commit of this section), the model bench took 229 s and the vco bench
 267 s against 448 s, with the same CPU time, and every figure and table
