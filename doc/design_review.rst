@@ -435,14 +435,11 @@ held by a row there.
    * - L21
      - CI's CPU time is nearly twice its aim.
      - minor
-     - Open. The stage-node readings add about 13 CPU-minutes to the vco
-       bench and 5 to the d2s bench. Channel runs of the merge bench in two
-       parts, handed over from the counters' measured latency, took 30 %
-       off its mismatch samples at ss and about a third off its nominal
-       runs at ss and tt; ff, where a coarse step costs more at -40 C, runs
-       in one part, and every channel stops half a cycle past counter 2's
-       edge (design notes, sections 16.7 and 16.8).
-     - CPU seconds per bench in the CI log.
+     - Open. Two-part merge channels took 30 % off the mismatch samples
+       (design notes, 16.7 and 16.8). Decks now take idle cores, so the
+       faults check fell from 2219 to 649 s and CI to 4730 s, still 476
+       CPU-minutes (21.1).
+     - CPU seconds per bench in the CI log; pending row ci-time.
    * - L22
      - At 125 C the off preset PMOS leaked 1.3 to 7.8 uA into the filter,
        putting fb 0.4 to 2 ns ahead.

@@ -2329,3 +2329,13 @@ the order in which the rows of the limits name them. Run alone at tt
 vco, commit of this section), the model bench took 229 s and the vco bench
 267 s against 448 s, with the same CPU time, and every figure and table
 line that they print was the same as before.
+
+The CI run of commit 3e79dd7 on a clean clone with an empty HOME then
+took 4730 s: the spec check 4029 s and the faults check 649 s against
+4715 and 2219 s, with the same figures as the run of commit af592ed and
+all 30 mismatch samples placed. Its benches printed 434 CPU-minutes in the
+spec check (merge bench 198, of which the mismatch samples 166, loop
+97, vco 54, model 41, divider 32, flow 7, d2s 5) and 42 in the faults
+check, about twice the 240 CPU-minutes that CI aims at. On a machine with
+two cores that would not finish within the two hours, so the aim stays on
+signoff/pending as row ci-time.

@@ -21,7 +21,7 @@ rather than by N.
 ## 1. Results
 
 <!-- results begin -->
-The table below is written by doc/results.py from the run `make test in the CI run of commit af592ed on a clean clone` (signoff 1.6c, verdict SIGNOFF FAIL). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
+The table below is written by doc/results.py from the run `make test in the CI run of commit 3e79dd7 on a clean clone` (signoff 1.6c, verdict SIGNOFF OPEN). Each figure is the worst over the corners run, and its source says whether it comes from the schematic, an extracted layout or the model. A row marked pending stands on signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Corner | Status | Source |
 |---|---|---|---|---|---|---|
@@ -34,10 +34,10 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | power | at most 8 | 3.937 | mW | tt | met | schematic, vco_core extracted |
 | power_stretch | at most 5 | 3.937 | mW | tt | stretch, gates nothing | schematic, vco_core extracted |
 | model_agreement | at most 20 | 4 | % | ss | met | schematic, vco_core extracted |
-| spacing_error | at most 25 | not measured | ps |  | pending |  |
+| spacing_error | at most 25 | 65.56 | ps | ss, 3sigma of 30 samples | pending | schematic, vco_core extracted |
 | spacing_corners | at most 25 | 7.239 | ps | tt | met | schematic, vco_core extracted |
 | sideband | at most -30 | -80.81 | dBc | tt | met | schematic, vco_core extracted |
-| sideband_mismatch | at most -30 | not measured | dBc |  | no value at a corner |  |
+| sideband_mismatch | at most -30 | -62.24 | dBc | ss sample 25 | met | schematic, vco_core extracted |
 | divider_margin | at least 20 | 40 | % | ss | met | schematic, vco_core extracted |
 | pump_mismatch | at most 10 | 3.116 | % | ff | met | schematic |
 | dead_zone | at most 5 | 0 | ps | tt | met | schematic |
@@ -60,7 +60,8 @@ The table below is written by doc/results.py from the run `make test in the CI r
 | flow_derate | at least 5 | 5 | % | tt | met | configured |
 <!-- results end -->
 
-In that CI run 3 of the 30 merge samples at ss stopped before their channels, because their band sweep ended at band 5, so rows spacing_error and sideband_mismatch had no value and the sign-off failed on them. The sweep now reaches band 10 (commit 1d58559), and the merge bench at ss with its 30 samples (`signoff sim signoff/jujumerge.toml merge --corner ss --samples 30`) then ran every sample: sideband_mismatch -62.2 dBc (met), spacing_error 65.6 ps (pending). The whole CI has not been run again since that change.
+That CI run took 4730 s on 8 cores, and its benches printed about 476
+CPU-minutes, twice the 240 that CI aims at (signoff/pending, row ci-time).
 
 The rows spacing_error, d2s_spread and jitter miss their limits after three
 recorded attempts each (design notes, section 17) and stand on
