@@ -474,7 +474,7 @@ checked for the target N, for a ring within 0.2 % of the channel and for a
 mean phase error under 150 ps over 32 cycles.
 
 The cases are given in the table below, each with what it checks. In the
-run of tb/logic.py at commit af1eff2 every case passed. A scale names
+logic bench of the CI run of commit 3e79dd7 every case passed. A scale names
 the ring as a fraction of the tt band table, so that a range end falls where
 the case needs it.
 
@@ -485,16 +485,16 @@ cold_lock_n16, _n20, _n24            search, restart and lock, no cal_fail
 relock 16 to 17, 17 to 16            one-step relocks inside the band table's middle
 relock 23 to 24, 24 to 23            one-step relocks near the fast end
 write_16_to_24                       a write across the range runs the full search
-ring_too_slow_fails                  scale 0.65: cal_fail, never lock or pump
-range_end_locks                      scale 0.8: 800 MHz locks in band 0 above VDD/2
-range_end_restart_level (two)        scales 0.8 and 0.72 at N = 23: the loop restarts
+ring_too_slow_fails                  scale 0.685: cal_fail, never lock or pump
+range_end_locks                      scale 0.844: 800 MHz locks in band 0 above VDD/2
+range_end_restart_level (two)        scales 0.844 and 0.76 at N = 23: the loop restarts
                                      from VDD/2 or from the edge of W, whichever count
                                      was nearer the window
-relock_at_range_end                  scale 0.8, 23 to 24 in band 0: range-end count,
+relock_at_range_end                  scale 0.844, 23 to 24 in band 0: range-end count,
                                      no full search
-relock_at_slow_end                   scale 1.35, 17 to 16 in band 15: range-end count,
+relock_at_slow_end                   scale 1.42, 17 to 16 in band 15: range-end count,
                                      no full search
-relock_past_range_end_fails          scale 0.72, 23 to 24: band 0 tops at 789 MHz, so
+relock_past_range_end_fails          scale 0.76, 23 to 24: band 0 tops at 790 MHz, so
                                      cal_fail, with no other band and no pump
 relock_skips_counts                  22 to 23 inside band 3: no count before the pump
 fb_stopped_in_search                 cal_fail with no hang, then lock once fb returns
@@ -504,10 +504,12 @@ invalid_n_refused                    N = 0, 15, 25, 31 set ERROR and change noth
 write_in_search                      a write of 24 during the search at 16 locks at 24
 search_command                       SEARCH clears lock and runs the search
 reset_in_search                      reset values in reset, idle after it, then lock
+range_end_locks_falling_ring         a ring mirrored to fall with vctrl, scale 0.844:
+                                     800 MHz locks in band 0, counted at the bottom of W
 ===================================  =====================================================
 
 The bench's figures in that run are given in the table below, with the
-synthesis of the same commit. Yosys (read_slang, ``synth``, flattened generic
+synthesis of the same tree (tb/synth.py). Yosys (read_slang, ``synth``, flattened generic
 cells) synthesises the controller with no latch, no loop and no front-end
 warning, and the unit tests repeat that synthesis.
 
@@ -515,18 +517,18 @@ warning, and the unit tests repeat that synthesis.
 Figure                      Value
 ==========================  =====
 failures                    0
-cases                       22
+cases                       23
 reset_unknown_bits          0
 CPU time of the bench       22 s
-Synthesised cells           1496
-Flops                       137
+Synthesised cells           1499
+Flops                       148
 Latches and loops           0
 ==========================  =====
 
 The planted logic fault (tests/faults/relock_wrong_way.patch) turns the
-relock's band move the wrong way. Applied to a copy and run through the logic
-bench (``signoff sim signoff/jujumerge.toml logic``), it gave 2 failures of
-22 cases, and sign-off lists it as a fault that row logic_failures must catch.
+relock's band move the wrong way. In the faults check of the CI run of
+commit 3e79dd7 the logic bench gave 2 failures of 23 cases with it, and
+sign-off lists it as a fault that row logic_failures must catch.
 
 6.6 Implementation
 ------------------
