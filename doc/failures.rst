@@ -2338,4 +2338,6 @@ spec check (merge bench 198, of which the mismatch samples 166, loop
 97, vco 54, model 41, divider 32, flow 7, d2s 5) and 42 in the faults
 check, about twice the 240 CPU-minutes that CI aims at. On a machine with
 two cores that would not finish within the two hours, so the aim stays on
-signoff/pending as row ci-time.
+signoff/pending as row ci-time. The CI run of commit f710ebe took 4367 s
+(spec check 3648 s, faults check 663 s, 435 CPU-minutes) with the same
+table of figures.
