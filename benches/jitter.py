@@ -955,13 +955,8 @@ def ring_runs(setup, channel, band, level):
     return RingRuns(folder=folder, tag=tag, kicked=kicked, isf=isf, held=held)
 
 
-def estimate(setup, channel, band, level, kvco_hz, lag, pump, lpf, runs=None):
-    """Phase noise at the output by source for one channel, with its notes.
-
-    runs are the channel's ring runs where they were made beforehand.
-    """
-    if runs is None:
-        runs = ring_runs(setup, channel, band, level)
+def estimate(setup, channel, band, level, kvco_hz, lag, pump, lpf, runs):
+    """Phase noise at the output by source for one channel from its ring runs."""
     folder, tag, kicked, isf, held = runs.folder, runs.tag, runs.kicked, runs.isf, runs.held
     pumped = pump_noise(setup, folder, pump.code, level, f"{tag}_pump")
     q_max = held.capacitance * kicked.swing
